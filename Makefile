@@ -12,6 +12,8 @@ KIT_CELLS := DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L NAND2xp5_A
              TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L
 
 .PHONY: all setup netlists test clean
+
+-include mk/*.mk
 all: netlists
 
 setup: $(VENV)/.done
