@@ -13,7 +13,6 @@ KIT_CELLS := DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L NAND2xp5_A
 
 .PHONY: all setup netlists test clean
 
--include mk/*.mk
 all: netlists
 
 setup: $(VENV)/.done
@@ -36,3 +35,5 @@ test: setup netlists
 
 clean:
 	rm -rf build
+
+-include mk/*.mk
