@@ -1,0 +1,53 @@
+* ishphaselock DLL core: input buffer, line, detector, pump, bias, sampler, divider, window
+
+.subckt dll_core VDD VSS CLK_IN EN_BIAS RST PRESET PRESETB PUMP_EN B0 B1 B2 VC
++ P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17
++ CLK_DIV4 DET0 DET1 DET2 DET3 DET4 DET5 VC_LOW VC_HIGH
+
+* input
+xinbuf VDD VSS CLK_IN CK inbuf
+
+* line, replica and buffers
+xline VDD VSS CK VC VBNX VBPX B0 B1 B2
++ P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 line
+
+* detector
+xsampler VDD VSS Q0 Q1 Q4 Q6 Q8 Q12 Q16 Q17 S4 S6 S8 S12 EARLY LATE BLKUP BLKDN tap_sampler
+xpfd VDD VSS Q0 Q16 CK PUMP_EN BLKUP BLKDN UP UPB DN DNB pfd
+
+* pump and loop filter
+xcp VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC PRESET PRESETB VMID cp
+clf VC VSS {0.5p*cscale}
+
+* bias
+xbias VDD VSS EN_BIAS VBP VBPC VBN VBNC VBNX VBPX VMID VLO VHI bias
+
+* divider, retiming and window
+xdiv VDD VSS CK RST S4 S6 S8 S12 EARLY LATE CLK_DIV4 DET0 DET1 DET2 DET3 DET4 DET5 div4
+xwindow VDD VSS CLK_DIV4 VC VLO VHI VC_LOW VC_HIGH vc_window
+
+* wire load on every local net
+cw_ck CK VSS {0.15f*cscale*wire_scale}
+cw_up UP VSS {0.15f*cscale*wire_scale}
+cw_upb UPB VSS {0.15f*cscale*wire_scale}
+cw_dn DN VSS {0.15f*cscale*wire_scale}
+cw_dnb DNB VSS {0.15f*cscale*wire_scale}
+cw_blkup BLKUP VSS {0.15f*cscale*wire_scale}
+cw_blkdn BLKDN VSS {0.15f*cscale*wire_scale}
+cw_s4 S4 VSS {0.15f*cscale*wire_scale}
+cw_s6 S6 VSS {0.15f*cscale*wire_scale}
+cw_s8 S8 VSS {0.15f*cscale*wire_scale}
+cw_s12 S12 VSS {0.15f*cscale*wire_scale}
+cw_early EARLY VSS {0.15f*cscale*wire_scale}
+cw_late LATE VSS {0.15f*cscale*wire_scale}
+cw_vbp VBP VSS {0.15f*cscale*wire_scale}
+cw_vbpc VBPC VSS {0.15f*cscale*wire_scale}
+cw_vbn VBN VSS {0.15f*cscale*wire_scale}
+cw_vbnc VBNC VSS {0.15f*cscale*wire_scale}
+cw_vbnx VBNX VSS {0.15f*cscale*wire_scale}
+cw_vbpx VBPX VSS {0.15f*cscale*wire_scale}
+cw_vmid VMID VSS {0.15f*cscale*wire_scale}
+cw_vlo VLO VSS {0.15f*cscale*wire_scale}
+cw_vhi VHI VSS {0.15f*cscale*wire_scale}
+.ends dll_core
