@@ -1,0 +1,181 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=UP}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=UPB}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=DN}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=DNB}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VC}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=VBPC}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=VBN}
+C {ipin.sym} -200 400 0 0 {name=p11 lab=VBNC}
+C {ipin.sym} -200 440 0 0 {name=p12 lab=PRESET}
+C {ipin.sym} -200 480 0 0 {name=p13 lab=PRESETB}
+C {ipin.sym} -200 520 0 0 {name=p14 lab=VMID}
+C {sym/pfet.sym} 200 0 0 0 {name=M1 model=pmos_lvt nfin=64 l=320n}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 220 30 0 0 {name=l2 lab=PS}
+C {lab_pin.sym} 180 0 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
+T {64 fins 320n: mirror matching} 240 40 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 460 0 0 0 {name=M2 model=pmos_lvt nfin=64 l=80n}
+C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=PS}
+C {lab_pin.sym} 480 30 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} 440 0 0 0 {name=l7 lab=VBPC}
+C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
+T {cascode, low Vdsat} 500 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 720 0 0 0 {name=M3 model=nmos_lvt nfin=64 l=80n}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=ND}
+C {lab_pin.sym} 740 30 0 0 {name=l10 lab=NS}
+C {lab_pin.sym} 700 0 0 0 {name=l11 lab=VBNC}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
+T {cascode, low Vdsat} 760 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 980 0 0 0 {name=M4 model=nmos_lvt nfin=64 l=320n}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=NS}
+C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 960 0 0 0 {name=l15 lab=VBN}
+C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VSS}
+T {64 fins 320n: mirror matching} 1020 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1240 0 0 0 {name=M5 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=PD}
+C {lab_pin.sym} 1260 30 0 0 {name=l18 lab=VC}
+C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=UP}
+C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VSS}
+T {switch to VC} 1280 40 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1500 0 0 0 {name=M6 model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VC}
+C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=PD}
+C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=UPB}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
+T {complementary half} 1540 40 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1760 0 0 0 {name=M7 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1780 -30 0 0 {name=l25 lab=PD}
+C {lab_pin.sym} 1780 30 0 0 {name=l26 lab=VX}
+C {lab_pin.sym} 1740 0 0 0 {name=l27 lab=UPB}
+C {lab_pin.sym} 1780 0 0 0 {name=l28 lab=VSS}
+T {switch to idle node} 1800 40 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2020 0 0 0 {name=M8 model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 2040 -30 0 0 {name=l29 lab=VX}
+C {lab_pin.sym} 2040 30 0 0 {name=l30 lab=PD}
+C {lab_pin.sym} 2000 0 0 0 {name=l31 lab=UP}
+C {lab_pin.sym} 2040 0 0 0 {name=l32 lab=VDD}
+C {sym/nfet.sym} 200 200 0 0 {name=M9 model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 220 170 0 0 {name=l33 lab=VC}
+C {lab_pin.sym} 220 230 0 0 {name=l34 lab=VC}
+C {lab_pin.sym} 180 200 0 0 {name=l35 lab=UPB}
+C {lab_pin.sym} 220 200 0 0 {name=l36 lab=VSS}
+T {half-size dummy} 240 240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 460 200 0 0 {name=M10 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 480 170 0 0 {name=l37 lab=VC}
+C {lab_pin.sym} 480 230 0 0 {name=l38 lab=VC}
+C {lab_pin.sym} 440 200 0 0 {name=l39 lab=UP}
+C {lab_pin.sym} 480 200 0 0 {name=l40 lab=VDD}
+T {half-size dummy} 500 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 720 200 0 0 {name=M11 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 740 170 0 0 {name=l41 lab=ND}
+C {lab_pin.sym} 740 230 0 0 {name=l42 lab=VC}
+C {lab_pin.sym} 700 200 0 0 {name=l43 lab=DN}
+C {lab_pin.sym} 740 200 0 0 {name=l44 lab=VSS}
+T {switch to VC} 760 240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 980 200 0 0 {name=M12 model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1000 170 0 0 {name=l45 lab=VC}
+C {lab_pin.sym} 1000 230 0 0 {name=l46 lab=ND}
+C {lab_pin.sym} 960 200 0 0 {name=l47 lab=DNB}
+C {lab_pin.sym} 1000 200 0 0 {name=l48 lab=VDD}
+T {complementary half} 1020 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1240 200 0 0 {name=M13 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1260 170 0 0 {name=l49 lab=ND}
+C {lab_pin.sym} 1260 230 0 0 {name=l50 lab=VX}
+C {lab_pin.sym} 1220 200 0 0 {name=l51 lab=DNB}
+C {lab_pin.sym} 1260 200 0 0 {name=l52 lab=VSS}
+T {switch to idle node} 1280 240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1500 200 0 0 {name=M14 model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1520 170 0 0 {name=l53 lab=VX}
+C {lab_pin.sym} 1520 230 0 0 {name=l54 lab=ND}
+C {lab_pin.sym} 1480 200 0 0 {name=l55 lab=DN}
+C {lab_pin.sym} 1520 200 0 0 {name=l56 lab=VDD}
+C {sym/nfet.sym} 1760 200 0 0 {name=M15 model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 1780 170 0 0 {name=l57 lab=VC}
+C {lab_pin.sym} 1780 230 0 0 {name=l58 lab=VC}
+C {lab_pin.sym} 1740 200 0 0 {name=l59 lab=DNB}
+C {lab_pin.sym} 1780 200 0 0 {name=l60 lab=VSS}
+T {half-size dummy} 1800 240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2020 200 0 0 {name=M16 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 2040 170 0 0 {name=l61 lab=VC}
+C {lab_pin.sym} 2040 230 0 0 {name=l62 lab=VC}
+C {lab_pin.sym} 2000 200 0 0 {name=l63 lab=DN}
+C {lab_pin.sym} 2040 200 0 0 {name=l64 lab=VDD}
+T {half-size dummy} 2060 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 200 400 0 0 {name=M17 model=nmos_lvt nfin=16 l=40n}
+C {lab_pin.sym} 220 370 0 0 {name=l65 lab=OA}
+C {lab_pin.sym} 220 430 0 0 {name=l66 lab=TAIL}
+C {lab_pin.sym} 180 400 0 0 {name=l67 lab=VC}
+C {lab_pin.sym} 220 400 0 0 {name=l68 lab=VSS}
+T {16 fins: offset, weak inversion} 240 440 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 460 400 0 0 {name=M18 model=nmos_lvt nfin=16 l=40n}
+C {lab_pin.sym} 480 370 0 0 {name=l69 lab=VX}
+C {lab_pin.sym} 480 430 0 0 {name=l70 lab=TAIL}
+C {lab_pin.sym} 440 400 0 0 {name=l71 lab=VX}
+C {lab_pin.sym} 480 400 0 0 {name=l72 lab=VSS}
+T {16 fins: offset, weak inversion} 500 440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 720 400 0 0 {name=M19 model=pmos_lvt nfin=4 l=80n}
+C {lab_pin.sym} 740 370 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 740 430 0 0 {name=l74 lab=OA}
+C {lab_pin.sym} 700 400 0 0 {name=l75 lab=OA}
+C {lab_pin.sym} 740 400 0 0 {name=l76 lab=VDD}
+T {load} 760 440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 980 400 0 0 {name=M20 model=pmos_lvt nfin=4 l=80n}
+C {lab_pin.sym} 1000 370 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1000 430 0 0 {name=l78 lab=VX}
+C {lab_pin.sym} 960 400 0 0 {name=l79 lab=OA}
+C {lab_pin.sym} 1000 400 0 0 {name=l80 lab=VDD}
+T {load} 1020 440 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1240 400 0 0 {name=M21 model=nmos_lvt nfin=16 l=320n}
+C {lab_pin.sym} 1260 370 0 0 {name=l81 lab=TAIL}
+C {lab_pin.sym} 1260 430 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l83 lab=VBN}
+C {lab_pin.sym} 1260 400 0 0 {name=l84 lab=VSS}
+T {1/4 of the sink: clamp gm} 1280 440 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1500 400 0 0 {name=C1 value=\{100f*cscale\}}
+C {lab_pin.sym} 1500 370 0 0 {name=l85 lab=VX}
+C {lab_pin.sym} 1500 430 0 0 {name=l86 lab=VSS}
+T {holds VX through one-sided pulses} 1540 440 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1760 400 0 0 {name=M22 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1780 370 0 0 {name=l87 lab=VC}
+C {lab_pin.sym} 1780 430 0 0 {name=l88 lab=VMID}
+C {lab_pin.sym} 1740 400 0 0 {name=l89 lab=PRESET}
+C {lab_pin.sym} 1780 400 0 0 {name=l90 lab=VSS}
+T {preset gate} 1800 440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2020 400 0 0 {name=M23 model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2040 370 0 0 {name=l91 lab=VMID}
+C {lab_pin.sym} 2040 430 0 0 {name=l92 lab=VC}
+C {lab_pin.sym} 2000 400 0 0 {name=l93 lab=PRESETB}
+C {lab_pin.sym} 2040 400 0 0 {name=l94 lab=VDD}
+T {preset gate} 2060 440 0 0 0.15 0.15 {}
+C {sym/cap.sym} 200 -300 0 0 {name=C2 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 200 -330 0 0 {name=l95 lab=PS}
+C {lab_pin.sym} 200 -270 0 0 {name=l96 lab=VSS}
+C {sym/cap.sym} 280 -300 0 0 {name=C3 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 280 -330 0 0 {name=l97 lab=PD}
+C {lab_pin.sym} 280 -270 0 0 {name=l98 lab=VSS}
+C {sym/cap.sym} 360 -300 0 0 {name=C4 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 360 -330 0 0 {name=l99 lab=NS}
+C {lab_pin.sym} 360 -270 0 0 {name=l100 lab=VSS}
+C {sym/cap.sym} 440 -300 0 0 {name=C5 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 440 -330 0 0 {name=l101 lab=ND}
+C {lab_pin.sym} 440 -270 0 0 {name=l102 lab=VSS}
+C {sym/cap.sym} 520 -300 0 0 {name=C6 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 520 -330 0 0 {name=l103 lab=VX}
+C {lab_pin.sym} 520 -270 0 0 {name=l104 lab=VSS}
+C {sym/cap.sym} 600 -300 0 0 {name=C7 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 600 -330 0 0 {name=l105 lab=OA}
+C {lab_pin.sym} 600 -270 0 0 {name=l106 lab=VSS}
+C {sym/cap.sym} 680 -300 0 0 {name=C8 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 680 -330 0 0 {name=l107 lab=TAIL}
+C {lab_pin.sym} 680 -270 0 0 {name=l108 lab=VSS}
