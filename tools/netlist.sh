@@ -15,6 +15,11 @@ if ! grep -q "^\.subckt $name " "$out/$name.spice" 2>/dev/null; then
     cat "$out/$name.xschem.log" >&2
     exit 1
 fi
+# xschem drops an unescaped brace from a value, which leaves a capacitor with no value
+if awk '/^[CcRr]/ && NF < 4 {bad=1} END {exit !bad}' "$out/$name.spice"; then
+    echo "netlist.sh: element without a value in $name" >&2
+    exit 1
+fi
 if grep -qiE '^\*\*.*(error|unconnected)' "$out/$name.spice"; then
     echo "netlist.sh: xschem reported a problem in $name" >&2
     exit 1
