@@ -4,18 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -100 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 0 100 0 0 {name=p4 lab=VSS}
-C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
-C {opin.sym} 300 0 0 0 {name=p2 lab=OUT}
-C {sym/pfet.sym} 100 -40 0 0 {name=M1 model=pmos_lvt nfin=8 l=20n}
-T {8 fins at the input for mismatch} 140 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 80 -40 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} 120 -70 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 120 -40 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 120 -10 0 0 {name=l4 lab=MID}
-C {sym/nfet.sym} 100 40 0 0 {name=M2 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 80 40 0 0 {name=l5 lab=IN}
-C {lab_pin.sym} 120 10 0 0 {name=l6 lab=MID}
-C {lab_pin.sym} 120 40 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 120 70 0 0 {name=l8 lab=VSS}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -120 0 0 {name=p3 lab=IN}
+C {opin.sym} -200 -80 0 0 {name=p4 lab=OUT}
+C {sym/pfet.sym} 100 100 0 0 {name=M1 model=pmos_lvt nfin=4 l=20n}
+T {4 fins: light tap load} 140 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 70 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 120 130 0 0 {name=l2 lab=MID}
+C {lab_pin.sym} 80 100 0 0 {name=l3 lab=IN}
+C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VDD}
+C {sym/nfet.sym} 360 100 0 0 {name=M2 model=nmos_lvt nfin=4 l=20n}
+T {4 fins: 8 in all for mismatch} 400 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 380 70 0 0 {name=l5 lab=MID}
+C {lab_pin.sym} 380 130 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 340 100 0 0 {name=l7 lab=IN}
+C {lab_pin.sym} 380 100 0 0 {name=l8 lab=VSS}
+C {sym/pfet.sym} 620 100 0 0 {name=M3 model=pmos_lvt nfin=12 l=20n}
+T {12 fins: rise edge matched} 660 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 640 70 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 640 130 0 0 {name=l10 lab=OUT}
+C {lab_pin.sym} 600 100 0 0 {name=l11 lab=MID}
+C {lab_pin.sym} 640 100 0 0 {name=l12 lab=VDD}
+C {sym/nfet.sym} 880 100 0 0 {name=M4 model=nmos_lvt nfin=10 l=20n}
+T {10 fins: eight flop clocks} 920 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 70 0 0 {name=l13 lab=OUT}
+C {lab_pin.sym} 900 130 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 860 100 0 0 {name=l15 lab=MID}
+C {lab_pin.sym} 900 100 0 0 {name=l16 lab=VSS}
+C {sym/cap.sym} 1140 100 0 0 {name=C1 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1140 70 0 0 {name=l17 lab=MID}
+C {lab_pin.sym} 1140 130 0 0 {name=l18 lab=VSS}
