@@ -11,7 +11,7 @@ KIT_CELLS := DFFHQNx1_ASAP7_75t_L INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L NAND2xp5_A
              NOR2xp33_ASAP7_75t_L AND2x2_ASAP7_75t_L OR2x2_ASAP7_75t_L AO21x1_ASAP7_75t_L \
              TIEHIx1_ASAP7_75t_L TIELOx1_ASAP7_75t_L
 
-.PHONY: all setup netlists test clean
+.PHONY: all setup netlists test loop plots clean
 
 all: netlists
 
@@ -32,6 +32,13 @@ build/kit/asap7_L.spice: tools/kitcells.py
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
+
+loop: setup netlists
+	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+plots: setup netlists
+	$(PYTHON) benches/line.py --plot doc/tuning_tt.png
+	$(PYTHON) benches/loop.py --corner tt --plot doc/lock_tt.png
 
 clean:
 	rm -rf build

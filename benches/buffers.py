@@ -90,7 +90,7 @@ def fit_flop_load(corner, flops=7, extra_ff=0.0):
         corner = spice.Corner.named(corner)
     load = flop_pins("OUT", flops)
     if extra_ff:
-        load.append(f"CX OUT 0 {extra_ff * 1e-15:.6g}")
+        load.append(f"CX OUT 0 {{{extra_ff:g}f*cscale}}")
     tag = f"fit_{flops}_{extra_ff:g}".replace(".", "p")
     real = phase_delay(corner, load, f"{tag}_flops")
     target = (real["pb_tdr"] + real["pb_tdf"]) / 2

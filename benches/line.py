@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Open-loop testbench of the delay line: delay range, band overlap and delay gain."""
+"""Open line at the usable window's ends, every band: delay range, band overlap, delay gain."""
 import math
 import sys
 from pathlib import Path
@@ -7,22 +7,119 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-LINE = spice.ROOT / "spice" / "line.spice"
-FLOP = "DFFHQNx1_ASAP7_75t_L"
-DRIVER = "INVx2_ASAP7_75t_L"
-EDGE = 20e-12
+from ishphaselock import measure, spice  # noqa: E402
+import buffers  # noqa: E402
+
 FAST_PERIOD = 625e-12
 SLOW_PERIOD = 1000e-12
-BANDS = range(8)
-SETTLE_EDGES = 4
-FIT_LOADS = np.arange(0.0, 12.01, 3.0) * 1e-15
+SEGMENT = 6             # periods a probe holds its band and VC
+RAMP = 2                # periods VC takes to move, so VCP can follow it
+SETTLE = 4              # periods after a change before the delay is read
+PULL_IN = 0.02          # comparators' 3 sigma offset and kickback, rounded up (vc_window bench)
+FLOP = "DFFHQNx1_ASAP7_75t_L"
+TAPS = " ".join(f"v(xline.t{k})" for k in range(17))
 
 
 def window(corner):
-    """Usable VC window ends (slow, fast): VLO + 20 mV and VHI - 20 mV."""
-    return round(0.42 * corner.vdd + 0.02, 4), round(0.58 * corner.vdd - 0.02, 4)
+    """Usable VC window (slow end, fast end): VLO and VHI pulled in."""
+    return 0.42 * corner.vdd + PULL_IN, 0.58 * corner.vdd - PULL_IN
+
+
+def probe_deck(corner, segments, period, cload, flops, name):
+    """Bias, inbuf and line, stepping (band, VC) every SEGMENT periods."""
+    span = SEGMENT * period
+    start = 1e-9
+    ramp = RAMP * period
+
+    def pwl(values):
+        points = [f"0 {values[0]:.4f}"]
+        for index in range(1, len(values)):
+            edge = start + index * span
+            points += [f"{edge:.4e} {values[index - 1]:.4f}", f"{edge + ramp:.4e} {values[index]:.4f}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    bits = [[corner.vdd * ((band >> bit) & 1) for band, _ in segments] for bit in range(3)]
+    stop = start + len(segments) * span + 3e-9
+    phases = " ".join(f"p{k}" for k in range(18))
+    taps = " ".join(f"q{k}" for k in range(18))
+    loads = []
+    for k in range(18):
+        loads.append(f"cl{k} p{k} 0 {cload:.4e}")
+        if flops:
+            loads.append(f"xf{k} VSS VDD p{k} VSS qn{k} {FLOP}")
+        loads.append(f"cq{k} q{k} 0 {{0.15f*cscale*wire_scale}}")
+    loads = "\n".join(loads)
+    deck = f"""* line probe {name}
+{corner.header_lines()}
+.param wire_scale=1
+{corner.cell_lines()}
+.include {spice.KIT_NETLIST}
+.include {spice.ROOT / 'spice' / 'line.spice'}
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+
+* core clock through its driver
+vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+xdrv1 VSS VDD clk_src clk_n INVx2_ASAP7_75t_L
+xdrv2 VSS VDD clk_n clk_in INVx2_ASAP7_75t_L
+xinbuf VDD VSS clk_in ck inbuf
+cck ck 0 {{0.15f*cscale*wire_scale}}
+
+* bias enabled, VC and band stepped
+xbias VDD VSS VDD vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias
+vc vc 0 {pwl([vc for _, vc in segments])}
+vb0 b0 0 {pwl(bits[0])}
+vb1 b1 0 {pwl(bits[1])}
+vb2 b2 0 {pwl(bits[2])}
+xline VDD VSS ck vc vbnx vbpx b0 b1 b2 {phases} {taps} line
+
+* phase buffer loads
+{loads}
+
+.options method=trap gmin=1e-10 rshunt=1e9
+.tran 1p {stop:.4e} 0 2p
+.save {TAPS} i(vdd)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {TAPS} i(vdd)
+.endc
+.end
+"""
+    return deck, start, span
+
+
+def probe(corner, segments, period, cload, workdir, name, flops=False):
+    """Line delay D (s) and supply power (W) in each (band, VC) segment, once settled.
+
+    A first segment in the fastest setting lets the line start from rest without
+    losing its first pulse; it is not reported.
+    """
+    segments = [(0, 0.58 * corner.vdd)] + list(segments)
+    deck, start, span = probe_deck(corner, segments, period, cload, flops, name)
+    spice.run(deck, workdir, name)
+    names = TAPS.split() + ["i(vdd)"]
+    data = measure.read_wrdata(Path(workdir) / f"{name}.txt", names)
+    half = corner.vdd / 2
+    taps = [measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS.split()]
+    measure.check_chain(taps, period / 2)
+    t0, t16 = taps[0], taps[16]
+    times, errors = measure.pair_by_count(t0, t16, 0.0)
+    delays, powers = [], []
+    for index in range(len(segments)):
+        begin = start + index * span + SETTLE * period
+        end = start + (index + 1) * span
+        chosen = errors[(times > begin) & (times < end)]
+        if len(chosen) < 2:
+            raise ValueError(f"{name}: no settled edges in segment {index}")
+        delays.append(float(chosen.mean()) + period)
+        inside = (data["time"] > begin) & (data["time"] < end)
+        current = np.trapezoid(data["i(vdd)"][inside], data["time"][inside]) / (end - begin)
+        powers.append(-current * corner.vdd)
+    return delays[1:], powers[1:]
 
 
 def workdir(corner):
@@ -31,167 +128,68 @@ def workdir(corner):
     return spice.ROOT / "build" / "runs" / "line" / f"{corner.name}_{corner.temp:g}"
 
 
-def head(corner, title):
-    for path in (LINE, spice.KIT_NETLIST):
-        if not path.exists():
-            raise spice.SpiceError(f"missing {path}")
-    return [f"* {title}", corner.header_lines().rstrip(), ".param wire_scale=1",
-            corner.cell_lines().rstrip(), f".include {spice.KIT_NETLIST}", f".include {LINE}",
-            ".options method=trap", "VDD vdd 0 {vdd}", "VSS vss 0 0"]
-
-
-def fit_flop_load(corner):
-    """Capacitor that stands for seven flop clock pins plus 2 fF on a phase buffer."""
-    vdd = corner.vdd
-    lines = head(corner, "phase buffer load fit") + [
-        f"VIN src 0 pulse(0 {{vdd}} 50p {EDGE} {EDGE} {FAST_PERIOD / 2 - EDGE:.4g} {FAST_PERIOD:.4g})",
-        "VLO dlo 0 0"]
-
-    # reference: eight real clock pins and 2 fF
-    lines += [f"XDR vss vdd src in_ref {DRIVER}", "XPB_ref vdd 0 in_ref out_ref phase_buffer", "CX_ref out_ref 0 {2f*cscale}"]
-    lines += [f"XF_ref{k} vss vdd out_ref dlo qn_ref{k} {FLOP}" for k in range(8)]
-
-    # candidates: one real pin and a capacitor each
-    for index, cap in enumerate(FIT_LOADS):
-        lines += [f"XD{index} vss vdd src in{index} {DRIVER}",
-                  f"XPB{index} vdd 0 in{index} out{index} phase_buffer",
-                  f"C{index} out{index} 0 {cap:.4g}",
-                  f"XF{index} vss vdd out{index} dlo qn{index} {FLOP}"]
-    lines += [f".tran 1p {2.6 * FAST_PERIOD:.4g} 0 1p",
-              f".meas tran t_ref trig v(in_ref) val={vdd / 2} fall=2 targ v(out_ref) val={vdd / 2} fall=2"]
-    lines += [f".meas tran t_{index} trig v(in{index}) val={vdd / 2} fall=2 "
-              f"targ v(out{index}) val={vdd / 2} fall=2" for index in range(len(FIT_LOADS))]
-    lines += [".end"]
-    found = spice.measures(spice.run("\n".join(lines) + "\n", workdir(corner), "flop_fit"))
-    names = ["t_ref"] + [f"t_{index}" for index in range(len(FIT_LOADS))]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise spice.SpiceError(f"load fit: no value for {missing}")
-    delays = np.array([found[f"t_{index}"] for index in range(len(FIT_LOADS))])
-    target = found["t_ref"]
-    if not delays[0] <= target <= delays[-1]:
-        raise spice.SpiceError(f"load fit: {target:.3g} s outside {delays[0]:.3g}..{delays[-1]:.3g}")
-    # the grid is in cscale units of the deck, so divide it back out
-    return float(np.interp(target, delays, FIT_LOADS)) / corner.cscale
-
-
-def line_deck(corner, points, load, title="line"):
-    """One ngspice session that runs every (band, vc, period) point in turn."""
-    vdd = corner.vdd
-    lines = head(corner, title) + [
-        "VC vc 0 0.35", "VB0 b0 0 0", "VB1 b1 0 0", "VB2 b2 0 0", "VLO dlo 0 0",
-        f"VIN src 0 pulse(0 {{vdd}} 50p {EDGE} {EDGE} {FAST_PERIOD / 2 - EDGE:.4g} {FAST_PERIOD:.4g})",
-        f"XDR vss vdd src ckb {DRIVER}",
-        "XIB vdd 0 ckb ck inbuf",
-        "CCK ck 0 {0.15f*cscale*wire_scale}",
-        "XB vdd 0 vdd vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias",
-        "XL vdd 0 ck vc vbnx vbpx b0 b1 b2 " + " ".join(f"p{k}" for k in range(18))
-        + " " + " ".join(f"q{k}" for k in range(18)) + " line"]
-    for k in range(18):
-        lines += [f"XF{k} vss vdd p{k} dlo qn{k} {FLOP}", f"CP{k} p{k} 0 {{{load * 1e15:.4g}f*cscale}}",
-                  f"XQL{k} vss vdd q{k} ql{k} INVx1_ASAP7_75t_L"]
-    # the flops' latches and the bias stall the operating point, so every run starts from zero
-    lines += [".control", "set noaskquit"]
-    names = []
-    for index, (band, vc, period) in enumerate(points):
-        first = 50e-12 + SETTLE_EDGES * period
-        stop = first + 3 * period + 1.8e-9 * (0.45 + 0.27 * band) * (1.0 if corner.process != "ss" else 1.4)
-        lines += [f"alter VB{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(3)]
-        lines += [f"alter VC dc={vc}",
-                  f"alter @VIN[pulse] = [ 0 {vdd} 50e-12 {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.4g} {period:.4g} ]",
-                  f"tran 1p {stop:.4g} 0 1p uic",
-                  f"meas tran d_{index} trig v(xl.t0) val={vdd / 2} rise={SETTLE_EDGES} "
-                  f"targ v(xl.t16) val={vdd / 2} rise={SETTLE_EDGES}",
-                  f"meas tran i_{index} avg i(VDD) from={first:.4g} to={first + 2 * period:.4g}",
-                  f"meas tran vbnx_{index} find v(vbnx) at={first:.4g}"]
-        names.append(f"d_{index}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
-
-
-def sweep(corner, points, load=None, name="line"):
-    """Delays (s) and supply power (W) of the whole deck for each (band, vc, period)."""
-    if load is None:
-        load = fit_flop_load(corner)
-    deck, names = line_deck(corner, points, load)
-    found = spice.measures(spice.run(deck, workdir(corner), name))
-    missing = [item for item in names if item not in found]
-    if missing:
-        raise spice.SpiceError(f"{corner.name}: no delay for {missing}")
-    delays = [found[item] for item in names]
-    power = [-found.get(f"i_{index}", float("nan")) * corner.vdd for index in range(len(points))]
-    return delays, power, load
-
-
-def delay(corner, band, vc, period, load=None):
-    """Line delay D (s) from tap 0 to tap 16 at one band, VC (V) and input period (s)."""
-    delays, _, _ = sweep(corner, [(band, vc, period)], load, name=f"point_b{band}")
-    return delays[0]
-
-
-def band_overlap(fast, slow):
-    try:
-        from ishphaselock.measure import band_overlap as shared
-    except ImportError:
-        shared = None
-    if shared:
-        return shared(fast, slow)[0]
-    span = np.array(slow) - np.array(fast)
-    return float(np.min((np.array(slow[:-1]) - np.array(fast[1:])) / np.minimum(span[:-1], span[1:]) * 100))
-
-
-def plot(path, steps=5):
+def tuning_plot(path, steps=5):
     """Delay against VC for every band at tt, across VLO..VHI."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     corner = spice.Corner.named("tt")
+    cload = buffers.fit_flop_load(corner, flops=8, extra_ff=2.0)
     voltages = np.linspace(0.42 * corner.vdd, 0.58 * corner.vdd, steps)
-    points = [(band, vc, FAST_PERIOD if band < 4 else SLOW_PERIOD) for band in BANDS for vc in voltages]
-    delays, _, _ = sweep(corner, points, name="tuning")
+    segments = [(band, vc) for band in range(8) for vc in voltages]
+    delays, _ = probe(corner, segments, FAST_PERIOD, cload, workdir(corner), "tuning")
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
-    for band in BANDS:
+    for band in range(8):
         axes.plot(voltages, np.array(delays[band * steps:(band + 1) * steps]) * 1e12, "o-", ms=3,
                   label=f"band {band}")
     for level in (625, 1000):
         axes.axhline(level, color="grey", lw=0.6, ls=":")
     axes.set_xlabel("VC (V)")
     axes.set_ylabel("line delay D (ps)")
-    axes.set_title("Delay line tuning, tt 0.70 V 25 C")
+    axes.set_title("Line tuning, tt 0.70 V 25 C, schematic")
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
 
 
 def main():
-    if len(sys.argv) == 3 and sys.argv[1] == "--plot":
-        plot(sys.argv[2])
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", help="draw the tuning curves at tt to this PNG instead")
+    args = parser.parse_args()
+    if args.plot:
+        tuning_plot(args.plot)
         return
-    corner = spice.Corner.from_env()
+    corner = spice.Corner.from_env(args.corner)
+    here = workdir(corner)
     slow_vc, fast_vc = window(corner)
-    points = []
-    for band in BANDS:
-        period = FAST_PERIOD if band < 4 else SLOW_PERIOD
-        points += [(band, fast_vc, period), (band, slow_vc, period)]
-    # the range ends at the frequencies that use them
-    points[0] = (0, fast_vc, FAST_PERIOD)
-    points[-1] = (7, slow_vc, SLOW_PERIOD)
-    delays, power, load = sweep(corner, points)
-    fast = [delays[2 * band] * 1e12 for band in BANDS]
-    slow = [delays[2 * band + 1] * 1e12 for band in BANDS]
 
-    print(f"flop_load_ff = {load * 1e15:.3f}")
-    print(f"fastest_ps = {fast[0]:.2f}")
-    print(f"slowest_ps = {slow[7]:.2f}")
-    print(f"overlap_pct = {band_overlap(fast, slow):.2f}")
-    for band in BANDS:
-        gain = abs(math.log(slow[band] / fast[band])) / (fast_vc - slow_vc)
+    # one real flop and a capacitor for seven more pins and 2 fF on every phase buffer
+    cload = buffers.fit_flop_load(corner, flops=7, extra_ff=2.0)
+    segments = [(band, vc) for band in range(8) for vc in (fast_vc, slow_vc)]
+    delays, powers = probe(corner, segments, FAST_PERIOD, cload, here, "bands", flops=True)
+    slowest, _ = probe(corner, [(7, slow_vc)], SLOW_PERIOD, cload, here, "slowest", flops=True)
+
+    fast = np.array(delays[0::2])
+    slow = np.array(delays[1::2])
+    overlap, pair = measure.band_overlap(fast, slow)
+
+    print(f"flop_load_ff = {cload * 1e15:.3f}")
+    print(f"vc_fast_v = {fast_vc:.4f}")
+    print(f"vc_slow_v = {slow_vc:.4f}")
+    print(f"fastest_ps = {fast[0] * 1e12:.2f}")
+    print(f"slowest_ps = {slowest[0] * 1e12:.2f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"overlap_band = {pair}")
+    for band in range(8):
+        gain = math.log(slow[band] / fast[band]) / (fast_vc - slow_vc)
         print(f"gain_b{band}_per_v = {gain:.3f}")
-    for band in BANDS:
-        print(f"d_fast_b{band}_ps = {fast[band]:.2f}")
-        print(f"d_slow_b{band}_ps = {slow[band]:.2f}")
-    print(f"power_b0_fast_uw = {power[0] * 1e6:.2f}")
+    for band in range(8):
+        print(f"d_fast_b{band}_ps = {fast[band] * 1e12:.2f}")
+        print(f"d_slow_b{band}_ps = {slow[band] * 1e12:.2f}")
+    print(f"power_b0_fast_uw = {powers[0] * 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -16,39 +16,36 @@ RELEASE = 4e-9          # bench raises PUMP_EN here; the PFD applies it on a lat
 AFTER = 90e-9           # record after the release
 TOLERANCE = 10e-12
 HOLD = 50e-9
+TAPS = " ".join(f"v(xcore.xline.t{k})" for k in range(17))
 
 
-def search_band(corner, workdir):
-    """The band a binary search at VMID would pick: the slowest band that is not too slow."""
+def search_band(corner, cload, workdir):
+    """The band a binary search at VMID picks: the slowest band whose delay is within T.
+
+    The sampler reads a line slower than T as S8 high, so each decision keeps the
+    probed bit only when the band is not too slow.
+    """
     vmid = 0.5 * corner.vdd
-    band, probes = 0, []
+    delays, _ = line.probe(corner, [(band, vmid) for band in range(8)], PERIOD, cload, workdir, "bands")
+    band = 0
     for bit in (4, 2, 1):
-        probe = band | bit
-        delay = line.line_delay(corner, probe, vmid, PERIOD, workdir / f"probe{probe}")
-        probes.append((probe, delay))
-        if delay <= PERIOD:
-            band = probe
-    return band, probes
+        if delays[band | bit] <= PERIOD:
+            band |= bit
+    return band, delays
 
 
-def preset_vc(corner, band, target, workdir, steps=5):
-    """VC that gives a line delay of target in this band, by secant steps on ln D."""
-    import math
-    lo, hi = 0.42 * corner.vdd, 0.58 * corner.vdd
-    points = [(v, line.line_delay(corner, band, v, PERIOD, workdir / f"vc{i}"))
-              for i, v in enumerate((lo, hi))]
-    for step in range(steps):
-        (v1, d1), (v2, d2) = points[-2], points[-1]
-        if abs(d2 - target) < 1e-12:
-            break
-        slope = (math.log(d2) - math.log(d1)) / (v2 - v1)
-        if slope == 0:
-            raise RuntimeError("line delay does not depend on VC")
-        v = v2 + (math.log(target) - math.log(d2)) / slope
-        v = min(max(v, 0.1), 0.6)
-        points.append((v, line.line_delay(corner, band, v, PERIOD, workdir / f"vc{step + 2}")))
-    v, d = min(points, key=lambda p: abs(p[1] - target))
-    return v, d
+def preset_vc(corner, cload, band, target, workdir):
+    """VC for a line delay of target in this band, interpolated in ln D."""
+    import numpy as np
+    voltages = np.linspace(0.42 * corner.vdd - 0.02, 0.58 * corner.vdd + 0.02, 6)
+    delays, _ = line.probe(corner, [(band, v) for v in voltages], PERIOD, cload, workdir, "preset")
+    delays = np.array(delays)
+    order = np.argsort(delays)
+    if not delays.min() <= target <= delays.max():
+        raise ValueError(f"band {band}: {target * 1e12:.0f} ps outside "
+                         f"{delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps")
+    vc = float(np.interp(np.log(target), np.log(delays[order]), voltages[order]))
+    return vc, voltages, delays
 
 
 def loop_deck(corner, band, vc0, cload, stop):
@@ -87,14 +84,14 @@ xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {
 {loads}
 
 .ic v(vc)={vc0:.5f}
-.options method=trap
-.tran 1p {stop:.4e} 0 1p
-.save v(xcore.xline.tap0) v(xcore.xline.tap16) v(vc) v(pump_en)
+.options method=trap gmin=1e-10 rshunt=1e9
+.tran 1p {stop:.4e} 0 2p
+.save {TAPS} v(vc)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xcore.xline.tap0) v(xcore.xline.tap16) v(vc)
+wrdata loop.txt {TAPS} v(vc)
 .endc
 .end
 """
@@ -110,18 +107,19 @@ def main():
     workdir = Path(corner.workdir) / "loop"
 
     cload = buffers.fit_flop_load(corner, flops=8, extra_ff=2.0)
-    band, probes = search_band(corner, workdir / "search")
-    for probe, delay in probes:
-        print(f"# search probe band {probe}: D = {delay * 1e12:.1f} ps")
-    vc0, d0 = preset_vc(corner, band, 9 * PERIOD / 8, workdir / "preset")
+    band, delays = search_band(corner, cload, workdir)
+    for index, delay in enumerate(delays):
+        print(f"d_vmid_b{index}_ps = {delay * 1e12:.1f}")
+    vc0, voltages, preset = preset_vc(corner, cload, band, 9 * PERIOD / 8, workdir)
+    d0 = float(__import__("numpy").interp(vc0, voltages, preset))
 
     stop = RELEASE + AFTER
     log = spice.run(loop_deck(corner, band, vc0, cload, stop), workdir, "loop")
-    data = measure.read_wrdata(workdir / "loop.txt",
-                               ["v(xcore.xline.tap0)", "v(xcore.xline.tap16)", "v(vc)"])
+    data = measure.read_wrdata(workdir / "loop.txt", TAPS.split() + ["v(vc)"])
     half = corner.vdd / 2
-    t0 = measure.crossings(data["time"], data["v(xcore.xline.tap0)"], half, "rise")
-    t16 = measure.crossings(data["time"], data["v(xcore.xline.tap16)"], half, "rise")
+    taps = [measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS.split()]
+    cell = measure.check_chain(taps, PERIOD / 2)
+    t0, t16 = taps[0], taps[16]
     times, errors = measure.pair_by_count(t0, t16, 0.0)
     lock = measure.lock_time(times - RELEASE, errors, TOLERANCE, HOLD)
     static = measure.static_error(times - RELEASE, errors, lock)
@@ -132,6 +130,7 @@ def main():
     print(f"d_preset_ps = {d0 * 1e12:.1f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"vc_final_v = {data['v(vc)'][-1]:.4f}")
+    print(f"slowest_cell_ps = {cell * 1e12:.1f}")
     print(f"lock_ns = {lock * 1e9:.3f}")
     print(f"static_error_ps = {abs(static) * 1e12:.3f}")
 

@@ -138,6 +138,33 @@ def pair_by_count(t_ref, t_fb, start):
     return times, t_fb[:count] - times
 
 
+def check_chain(taps, limit):
+    """Refuse a line that lost a pulse: each tap's k-th edge must follow the previous tap's
+    k-th edge by more than 0 and less than limit.
+
+    taps is a list of rising-edge arrays from tap 0 onwards. Returns the largest
+    cell delay seen.
+    """
+    if len(taps) < 2:
+        raise ValueError("need at least two taps")
+    if not limit > 0:
+        raise ValueError(f"limit must be above 0, got {limit}")
+    worst = 0.0
+    for index in range(1, len(taps)):
+        before = _increasing(_vector(taps[index - 1], f"tap {index - 1}", 2), f"tap {index - 1}")
+        after = _increasing(_vector(taps[index], f"tap {index}", 2), f"tap {index}")
+        if not 0 <= before.size - after.size <= 1:
+            raise ValueError(f"tap {index}: {after.size} edges against {before.size} "
+                             f"on tap {index - 1}")
+        delays = after - before[:after.size]
+        bad = np.flatnonzero((delays <= 0) | (delays >= limit))
+        if bad.size:
+            raise ValueError(f"tap {index}: edge {bad[0]} follows tap {index - 1} by "
+                             f"{delays[bad[0]]:g}, a pulse was lost or gained")
+        worst = max(worst, float(delays.max()))
+    return worst
+
+
 def lock_time(times, errors, tolerance, hold):
     """Time from which every |e_k| stays within tolerance.
 

@@ -2,8 +2,8 @@
 
 .PHONY: buffers-bench vc-window-bench
 
-buffers-bench: netlists
+buffers-bench: setup netlists
 	$(PYTHON) benches/buffers.py --corner $(CORNER)
 
-vc-window-bench: netlists
+vc-window-bench: setup netlists
 	$(PYTHON) benches/vc_window.py --corner $(CORNER)

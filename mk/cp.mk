@@ -2,8 +2,8 @@
 
 .PHONY: cp-bench bias-bench
 
-cp-bench: netlists
+cp-bench: setup netlists
 	$(PYTHON) benches/cp.py tt ss
 
-bias-bench: netlists
+bias-bench: setup netlists
 	$(PYTHON) benches/bias.py

@@ -1,9 +1,6 @@
-# delay line: open-loop range bench and tuning plot
+# Delay line: open-loop range bench
 
-.PHONY: line plot-tuning
+.PHONY: line
 
-line: netlists
-	$(PYTHON) benches/line.py
-
-plot-tuning: netlists
-	$(PYTHON) benches/line.py --plot doc/tuning_tt.png
+line: setup netlists
+	$(PYTHON) benches/line.py --corner $(CORNER)

@@ -1,11 +1,10 @@
 # Phase-frequency detector testbenches
 
-CORNER ?= tt
 
 .PHONY: pfd-bench en-release-bench
 
-pfd-bench: netlists
+pfd-bench: setup netlists
 	$(PYTHON) benches/pfd.py reset --corner $(CORNER)
 
-en-release-bench: netlists
+en-release-bench: setup netlists
 	$(PYTHON) benches/pfd.py release --corner $(CORNER)

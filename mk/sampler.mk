@@ -2,8 +2,8 @@
 
 .PHONY: sampler-bench div4-bench
 
-sampler-bench: netlists
+sampler-bench: setup netlists
 	$(PYTHON) benches/sampler.py --corner $(CORNER)
 
-div4-bench: netlists
+div4-bench: setup netlists
 	$(PYTHON) benches/div4.py --corner $(CORNER)

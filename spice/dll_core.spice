@@ -16,6 +16,16 @@ xline VDD VSS CK VC VBNX VBPX B0 B1 B2
 xsampler VDD VSS Q0 Q1 Q4 Q6 Q8 Q12 Q16 Q17 S4 S6 S8 S12 EARLY LATE BLKUP BLKDN tap_sampler
 xpfd VDD VSS Q0 Q16 CK PUMP_EN BLKUP BLKDN UP UPB DN DNB pfd
 
+* Dummy pins: Q0 and Q16 carry the PFD input, five flop clocks and one flop data pin each.
+* Q1 carries a capacitor for twelve clock pins, so the LATE flop's setup time puts its edge at 16T/15.
+xdq0 VSS VDD VSS Q0 dq0 DFFHQNx1_ASAP7_75t_L
+xdq16a VSS VDD Q16 VSS dq16a DFFHQNx1_ASAP7_75t_L
+xdq16b VSS VDD Q16 VSS dq16b DFFHQNx1_ASAP7_75t_L
+xdq16c VSS VDD Q16 VSS dq16c DFFHQNx1_ASAP7_75t_L
+xdq16d VSS VDD Q16 VSS dq16d DFFHQNx1_ASAP7_75t_L
+xdq16e VSS VDD Q16 VSS dq16e DFFHQNx1_ASAP7_75t_L
+cdq1 Q1 VSS {4.1f*cscale}
+
 * pump and loop filter
 xcp VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC PRESET PRESETB VMID cp
 clf VC VSS {0.5p*cscale}
@@ -50,4 +60,22 @@ cw_vbpx VBPX VSS {0.15f*cscale*wire_scale}
 cw_vmid VMID VSS {0.15f*cscale*wire_scale}
 cw_vlo VLO VSS {0.15f*cscale*wire_scale}
 cw_vhi VHI VSS {0.15f*cscale*wire_scale}
+cw_q0 Q0 VSS {0.15f*cscale*wire_scale}
+cw_q1 Q1 VSS {0.15f*cscale*wire_scale}
+cw_q2 Q2 VSS {0.15f*cscale*wire_scale}
+cw_q3 Q3 VSS {0.15f*cscale*wire_scale}
+cw_q4 Q4 VSS {0.15f*cscale*wire_scale}
+cw_q5 Q5 VSS {0.15f*cscale*wire_scale}
+cw_q6 Q6 VSS {0.15f*cscale*wire_scale}
+cw_q7 Q7 VSS {0.15f*cscale*wire_scale}
+cw_q8 Q8 VSS {0.15f*cscale*wire_scale}
+cw_q9 Q9 VSS {0.15f*cscale*wire_scale}
+cw_q10 Q10 VSS {0.15f*cscale*wire_scale}
+cw_q11 Q11 VSS {0.15f*cscale*wire_scale}
+cw_q12 Q12 VSS {0.15f*cscale*wire_scale}
+cw_q13 Q13 VSS {0.15f*cscale*wire_scale}
+cw_q14 Q14 VSS {0.15f*cscale*wire_scale}
+cw_q15 Q15 VSS {0.15f*cscale*wire_scale}
+cw_q16 Q16 VSS {0.15f*cscale*wire_scale}
+cw_q17 Q17 VSS {0.15f*cscale*wire_scale}
 .ends dll_core

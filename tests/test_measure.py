@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ishphaselock.measure import (band_overlap, crossings, lock_time, pair_by_count,
-                                  peak_error, read_wrdata, settling_time, static_error)
+from ishphaselock.measure import (band_overlap, check_chain, crossings, lock_time,
+                                  pair_by_count, peak_error, read_wrdata, settling_time,
+                                  static_error)
 
 PS = 1e-12
 NS = 1e-9
@@ -311,3 +312,58 @@ def test_band_overlap_bad_input_fails():
         band_overlap([100, 150, 230], [180, 260])
     with pytest.raises(ValueError, match="non-finite"):
         band_overlap([100, np.nan], [180, 260])
+
+
+# check_chain
+
+def chain(period=1e-9, cell=50e-12, taps=4, edges=10, first=0.1e-9):
+    return [first + index * cell + period * np.arange(edges) for index in range(taps)]
+
+
+def test_check_chain_returns_the_cell_delay():
+    assert check_chain(chain(cell=50e-12), 500e-12) == near(50e-12, 1e-15)
+
+
+def test_check_chain_picks_the_slowest_cell_in_either_order():
+    taps = chain()
+    taps[2] = taps[2] + 30e-12
+    taps[3] = taps[3] + 30e-12
+    assert check_chain(taps, 500e-12) == near(80e-12, 1e-15)
+    taps = chain()
+    taps[1] = taps[1] + 30e-12
+    for index in (2, 3):
+        taps[index] = taps[index] + 30e-12
+    assert check_chain(taps, 500e-12) == near(80e-12, 1e-15)
+
+
+def test_check_chain_allows_one_edge_in_flight():
+    taps = chain()
+    taps[3] = taps[3][:-1]
+    check_chain(taps, 500e-12)
+
+
+def test_check_chain_refuses_a_lost_first_pulse():
+    taps = chain()
+    taps[2] = taps[2][1:]
+    taps[3] = taps[3][1:]
+    with pytest.raises(ValueError, match="lost"):
+        check_chain(taps, 500e-12)
+
+
+def test_check_chain_refuses_a_lost_pulse_midway():
+    taps = chain()
+    taps[2] = np.delete(taps[2], 5)
+    taps[3] = np.delete(taps[3], 5)
+    with pytest.raises(ValueError, match="lost"):
+        check_chain(taps, 500e-12)
+
+
+def test_check_chain_refuses_garbage():
+    with pytest.raises(ValueError):
+        check_chain(chain()[:1], 500e-12)
+    with pytest.raises(ValueError):
+        check_chain(chain(), 0.0)
+    taps = chain()
+    taps[1] = taps[1][::-1]
+    with pytest.raises(ValueError):
+        check_chain(taps, 500e-12)

@@ -1,0 +1,78 @@
+# Design failures
+
+Each failure met while building the first-cut loop, with its cause and fix. Figures are from
+schematic simulation at the corner named.
+
+## Schematics and netlisting
+
+**Wire capacitors with no value.** xschem drops the closing brace of an attribute written as
+`value={0.15f*cscale*wire_scale}`, so the netlist carried capacitors with no value. The brace is
+escaped in the schematics (`\{...\}`), and `tools/netlist.sh` now fails on any R or C line
+without a value.
+
+## Delay cell and line
+
+**Cells far too fast.** With l=40n starving devices a cell took 15 ps at tt. Closing the gap
+with a fixed load capacitor widened the corner spread through `cscale`. The starving devices
+are now 36 fins at l=160n.
+
+**Band 0 and 1 stopped overlapping.** With 8-fin switching devices the stage was so degenerated
+that the gain and the band span fell. The switching devices are 16 fins.
+
+**Delay gain near 6 /V instead of 3 /V.** With binary-weighted loads each band step adds the same
+number of picoseconds, so the step from band 0 to band 1 is the largest ratio (about 1.35). The
+two only overlap over a 72 mV window if the gain exceeds about 4.2 /V. The first cut keeps the
+higher gain, and the pump current must follow it. Still open.
+
+**VCP lagged VC by several nanoseconds.** A quarter-size replica drove the 1,300 PMOS starving
+fins of the line, so VCP settled with a time constant near 3 ns, a pole close to the loop
+bandwidth. The replica is now a full copy of one starving pair and settles in about 1 ns (tt).
+
+**Operating point failed with the real flops on the phase buffers.** Gmin and source stepping
+both failed with 18 kit flops on the line. The decks now run with `gmin=1e-10` and
+`rshunt=1e9`. The 1 GOhm shunts leak about 0.35 nA from VC, which is 0.01 ps of static error.
+
+**Line bench took about an hour a corner.** Sixteen transients, each started from zero with
+`uic`, spent most of their time on bias start-up and flop settling. The bench now runs one
+transient that steps band and VC every five periods and reads the delay after three.
+
+## Charge pump and bias
+
+**Pump current 40 uA at tt.** The first bias resistor of 5 kOhm was too small. It is now
+6.3 kOhm times `rscale`, for 29.3 uA.
+
+**Clamp error 11.1 mV at ss.** The clamping follower's 4 uA tail was too weak. Doubling it gives
+7.4 mV.
+
+**PMOS replica wired backwards.** Source and drain of the bias's PMOS replica were swapped. The
+first operating point showed it.
+
+**Bias start-up transient does not converge.** ngspice stops with "timestep too small" at the EN
+edge at tt, ff and both crossings. It still fails with an ideal EN ramp, gear integration and a
+1 ps first step, and the node it names is the bias's own ENB. Still open, so start-up is shown
+only at ss (113 ns).
+
+**Icp/C_LF spreads 2.51:1 against 1.8:1.** The beta multiplier's core runs near weak inversion,
+where its current is nearly proportional to absolute temperature. Moving the core into strong
+inversion is the fix. Still open.
+
+## Detector
+
+**PFD reset too slow at ss.** The first cut reached 36.4 ps of least UP/DN width at ss, because the
+reset NAND read UP and DN, which are slow to rise under the pump's switch gates. The NAND now reads
+small inverters on the flops' internal nodes, and the reset path is upsized: 25.8 ps at ss.
+
+**LATE asserted 11 ps early.** The flop that samples Q16 on Q1 adds its setup time, so LATE rose
+at 655.9 ps instead of 16T/15 = 666.7 ps (tt). Twelve clock pins' worth of load on Q1 delay its
+clock, and LATE then rises between 666 and 670 ps.
+
+## Comparators and buffers
+
+**Comparators never flipped.** With only 40 kOhm on VC and no gate capacitor, the tail pulled the
+input gates down by over 100 mV. Matched R-C filters on every input fixed it.
+
+**Latch moved the thresholds by up to 4 mV.** The set-reset latch loaded the comparison nodes
+differently in each state. Inverters between them bring the error under 0.1 mV.
+
+**Flop decks stalled at a 1 ps step limit.** ngspice made no progress for minutes with eight kit
+flops at a 1 ps limit. At 1.5 to 2 ps they run in seconds, and delays move by under 0.1 ps.
