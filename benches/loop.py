@@ -13,7 +13,7 @@ import line  # noqa: E402
 
 PERIOD = 625e-12
 RELEASE = 4e-9          # bench raises PUMP_EN here; the PFD applies it on a later falling edge
-AFTER = 90e-9           # record after the release
+AFTER = 150e-9          # record after the release: the 100 ns limit and the 50 ns that must follow
 TOLERANCE = 10e-12
 HOLD = 50e-9
 TAPS = " ".join(f"v(xcore.xline.t{k})" for k in range(17))
@@ -121,8 +121,14 @@ def main():
     cell = measure.check_chain(taps, PERIOD / 2)
     t0, t16 = taps[0], taps[16]
     times, errors = measure.pair_by_count(t0, t16, 0.0)
-    lock = measure.lock_time(times - RELEASE, errors, TOLERANCE, HOLD)
-    static = measure.static_error(times - RELEASE, errors, lock)
+    # An unlocked loop reads as its last excursion, which the record's length puts past the limit.
+    try:
+        lock = measure.lock_time(times - RELEASE, errors, TOLERANCE, HOLD)
+    except ValueError as error:
+        print(f"# not locked: {error}")
+        lock = measure.last_excursion(times - RELEASE, errors, TOLERANCE)
+    settled = min(lock, (times[-1] - RELEASE) - HOLD / 2)
+    static = measure.static_error(times - RELEASE, errors, settled)
 
     print(f"band = {band}")
     print(f"cload_ff = {cload * 1e15:.3f}")

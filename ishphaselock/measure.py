@@ -182,6 +182,15 @@ def lock_time(times, errors, tolerance, hold):
     return locked
 
 
+def last_excursion(times, errors, tolerance):
+    """Time of the last pair with |e_k| above tolerance, or of the first pair if none is."""
+    times, errors = _record(times, errors)
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be above 0, got {tolerance}")
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    return float(times[outside[-1]]) if outside.size else float(times[0])
+
+
 def static_error(times, errors, after):
     """Mean of e_k over the pairs later than after (at least 8)."""
     times, errors = _record(times, errors)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ishphaselock.measure import (band_overlap, check_chain, crossings, lock_time,
+from ishphaselock.measure import (band_overlap, check_chain, crossings, last_excursion, lock_time,
                                   pair_by_count, peak_error, read_wrdata, settling_time,
                                   static_error)
 
@@ -367,3 +367,28 @@ def test_check_chain_refuses_garbage():
     taps[1] = taps[1][::-1]
     with pytest.raises(ValueError):
         check_chain(taps, 500e-12)
+
+
+# last_excursion
+
+def test_last_excursion_finds_the_last_pair_outside_in_either_sign():
+    times = np.arange(8) * NS
+    assert last_excursion(times, np.array([0, 20, 0, -15, 0, 0, 0, 0]) * PS, 10 * PS) == near(3 * NS)
+    assert last_excursion(times, np.array([0, -20, 0, 15, 0, 0, 0, 0]) * PS, 10 * PS) == near(3 * NS)
+
+
+def test_last_excursion_at_the_end_of_an_unlocked_record():
+    times = np.arange(8) * NS
+    assert last_excursion(times, np.array([0, 0, 0, 0, 0, 0, 0, 11]) * PS, 10 * PS) == near(7 * NS)
+
+
+def test_last_excursion_with_none_outside_is_the_first_pair():
+    times = (1 + np.arange(8)) * NS
+    assert last_excursion(times, np.full(8, 9 * PS), 10 * PS) == near(1 * NS)
+
+
+def test_last_excursion_refuses_garbage():
+    with pytest.raises(ValueError):
+        last_excursion([1.0, 2.0], [1.0], 10 * PS)
+    with pytest.raises(ValueError):
+        last_excursion([1.0, 2.0], [1.0, 2.0], 0.0)

@@ -84,4 +84,4 @@ An early version of the release bench wrote both decks' waveforms to one file na
 
 ## Open points
 
-The skew of 3.2 ps at ss comes from the pass gate being a little faster than the complement inverter, and a weaker pass gate would trade it against pulse width. The offset could be removed with two NANDs of swapped inputs. The bench's allowance for the detector buffer delay (6.5 ps) is a constant, and the lead it gives is printed.
+The skew of 3.2 ps at ss comes from the pass gate being a little faster than the complement inverter, and a weaker pass gate would trade it against pulse width. The offset could be removed with two NANDs of swapped inputs. The bench's allowance for the detector buffer delay (6.5 ps) is a constant, and the bench prints the CKB lead it gets.
