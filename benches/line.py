@@ -79,7 +79,7 @@ xline VDD VSS ck vc vbnx vbpx b0 b1 b2 {phases} {taps} line
 {loads}
 
 .options method=trap gmin=1e-10 rshunt=1e9
-.tran 1p {stop:.4e} 0 2p
+.tran 1p {stop:.4e} 0 3p
 .save {TAPS} i(vdd)
 .control
 run

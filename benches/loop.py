@@ -13,7 +13,7 @@ import line  # noqa: E402
 
 PERIOD = 625e-12
 RELEASE = 4e-9          # bench raises PUMP_EN here; the PFD applies it on a later falling edge
-AFTER = 150e-9          # record after the release: the 100 ns limit and the 50 ns that must follow
+AFTER = 110e-9          # record after the release; a lock is confirmed only with 50 ns after it
 TOLERANCE = 10e-12
 HOLD = 50e-9
 TAPS = " ".join(f"v(xcore.xline.t{k})" for k in range(17))
@@ -85,7 +85,7 @@ xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {
 
 .ic v(vc)={vc0:.5f}
 .options method=trap gmin=1e-10 rshunt=1e9
-.tran 1p {stop:.4e} 0 2p
+.tran 1p {stop:.4e} 0 3p
 .save {TAPS} v(vc)
 .control
 run
@@ -121,14 +121,15 @@ def main():
     cell = measure.check_chain(taps, PERIOD / 2)
     t0, t16 = taps[0], taps[16]
     times, errors = measure.pair_by_count(t0, t16, 0.0)
-    # An unlocked loop reads as its last excursion, which the record's length puts past the limit.
+    # A lock that the record can't confirm reads as the whole record, past the limit.
+    record = times[-1] - RELEASE
     try:
         lock = measure.lock_time(times - RELEASE, errors, TOLERANCE, HOLD)
     except ValueError as error:
         print(f"# not locked: {error}")
-        lock = measure.last_excursion(times - RELEASE, errors, TOLERANCE)
-    settled = min(lock, (times[-1] - RELEASE) - HOLD / 2)
-    static = measure.static_error(times - RELEASE, errors, settled)
+        print(f"last_excursion_ns = {measure.last_excursion(times - RELEASE, errors, TOLERANCE) * 1e9:.3f}")
+        lock = record
+    static = measure.static_error(times - RELEASE, errors, min(lock, record - HOLD / 2))
 
     print(f"band = {band}")
     print(f"cload_ff = {cload * 1e15:.3f}")
