@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import measure, spice  # noqa: E402
 
 EDGE = 20e-12
 START = 100e-12
@@ -54,12 +54,7 @@ def run_waves(corner, lines, block, name, stop, nodes, start_cold=False):
 
 
 def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
 
 
 def level_at(time, wave, when, vdd):

@@ -27,6 +27,22 @@ def window(corner):
     return 0.42 * corner.vdd + PULL_IN, 0.58 * corner.vdd - PULL_IN
 
 
+def preamble(corner, title, period, includes=()):
+    """Models, cells, supplies, and the core clock through its driver onto clk_in."""
+    files = [spice.KIT_NETLIST, spice.ROOT / "spice" / "line.spice", *includes]
+    text = f"* {title}\n{corner.header_lines()}\n.param wire_scale=1\n{corner.cell_lines()}\n"
+    text += "".join(f".include {path}\n" for path in files)
+    return text + f"""
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+
+* core clock through its driver
+vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+xdrv1 VSS VDD clk_src clk_n INVx2_ASAP7_75t_L
+xdrv2 VSS VDD clk_n clk_in INVx2_ASAP7_75t_L
+"""
+
+
 def probe_deck(corner, segments, period, cload, flops, name):
     """Bias, inbuf and line, stepping (band, VC) every SEGMENT periods."""
     span = SEGMENT * period
@@ -51,20 +67,7 @@ def probe_deck(corner, segments, period, cload, flops, name):
             loads.append(f"xf{k} VSS VDD p{k} VSS qn{k} {FLOP}")
         loads.append(f"cq{k} q{k} 0 {{0.15f*cscale*wire_scale}}")
     loads = "\n".join(loads)
-    deck = f"""* line probe {name}
-{corner.header_lines()}
-.param wire_scale=1
-{corner.cell_lines()}
-.include {spice.KIT_NETLIST}
-.include {spice.ROOT / 'spice' / 'line.spice'}
-vdd VDD 0 {{vdd}}
-vss VSS 0 0
-
-* core clock through its driver
-vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
-xdrv1 VSS VDD clk_src clk_n INVx2_ASAP7_75t_L
-xdrv2 VSS VDD clk_n clk_in INVx2_ASAP7_75t_L
-xinbuf VDD VSS clk_in ck inbuf
+    deck = preamble(corner, f"line probe {name}", period) + f"""xinbuf VDD VSS clk_in ck inbuf
 cck ck 0 {{0.15f*cscale*wire_scale}}
 
 * bias enabled, VC and band stepped

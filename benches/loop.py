@@ -53,23 +53,8 @@ def loop_deck(corner, band, vc0, cload, stop):
     level = {0: "VSS", 1: "VDD"}
     phases = " ".join(f"p{k}" for k in range(18))
     loads = "\n".join(f"cl{k} p{k} 0 {cload:.4e}" for k in range(18))
-    return f"""* ishphaselock whole loop, band {band}
-{corner.header_lines()}
-.param wire_scale=1
-{corner.cell_lines()}
-.include {spice.KIT_NETLIST}
-.include {spice.ROOT / 'spice' / 'line.spice'}
-.include {spice.ROOT / 'spice' / 'dll_core.spice'}
-
-* supply
-vdd VDD 0 {{vdd}}
-vss VSS 0 0
-
-* core clock through its driver
-vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})
-xdrv1 VSS VDD clk_src clk_n INVx2_ASAP7_75t_L
-xdrv2 VSS VDD clk_n clk_in INVx2_ASAP7_75t_L
-
+    core = spice.ROOT / "spice" / "dll_core.spice"
+    return line.preamble(corner, f"ishphaselock whole loop, band {band}", PERIOD, [core]) + f"""
 * logic outputs: pump enable raised once, divider reset released early
 ven en_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)
 xen VSS VDD en_src pump_en INVx1_ASAP7_75t_L

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import measure, spice  # noqa: E402
 
 PERIOD = 625e-12
 EDGE = 20e-12
@@ -119,13 +119,8 @@ def simulate(corner, name, text):
     return {key: data[:, i] for i, key in enumerate(columns)}
 
 
-def crossings(time, value, level, rising):
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+def crossings(time, wave, level, rising=True):
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
 
 
 def pulses(wave, pin, vdd):

@@ -25,7 +25,44 @@ not built yet (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Figures are from transistor-level simulation of the schematics (schematic). No figure here comes
+from the model, which is not built yet, or from an extracted layout, since nothing is drawn.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| range_fast | at most 625 ps | 310.0 ps | tt, 25 C | `benches/line.py --corner tt` |
+| range_slow | at least 1000 ps | 2095.2 ps | tt, 25 C | same run |
+| band_overlap | at least 10 % | 26.4 % | tt, 25 C | same run |
+| lock_tt | at most 100 ns | 13.1 ns | tt | `benches/loop.py --corner tt` |
+| static_error | at most 5 ps | 7.49 ps, unmet | tt | same run |
+
+CI_TABLE
+
+The other rows of the specification (spacing, ripple, power, random jitter, lock time, the
+temperature ramp, bandwidth, model agreement, logic and flow) have no bench yet and stand in
+`signoff/pending` with the parts that are not built.
+
+Block figures, each from the bench named (details in `doc/bench-*.md`):
+
+| Block | Figure | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PFD | least UP/DN width (ps), limit 30 at ss | 19.0 | 25.8 | 15.1 | `make pfd-bench` |
+| PFD | EN release over one period at D = 7T/8 and 9T/8, first pulses of the wrong sign | 0 of 32 | 0 of 32 | 0 of 32 | `make en-release-bench` |
+| Pump | I_up / I_dn at VMID (uA) | 29.27 / 29.30 | 30.34 / 30.22 | | `make cp-bench` |
+| Pump | I_up - I_dn at VLO / VHI (%) | 0.63 / -0.90 | 1.77 / -1.44 | | same |
+| Pump | range with mismatch within 2 % (V) | 0.215 to 0.450 | 0.275 to 0.390 | | same |
+| Pump | clamp error over VLO to VHI (mV) | 2.9 | 7.4 | | same |
+| Bias | start-up from zero current (ns) | no result | 113 | no result | `make bias-bench` |
+| Bias | Icp/C_LF spread over corners and crossings | 2.51:1 against 1.8:1 | | | same |
+| Sampler | D where EARLY falls / LATE rises (ps), 16T/17 and 16T/15 | 589.2 / 655.9 | | | `make sampler-bench` |
+| Sampler | reads at D = 2.8T, and at 2.0T to 2.2T with 45 and 55 % duty | right, 0 misses of 6 | | | same |
+| Divider | divides by 4 at 1.6 and 1.0 GHz, DET misses | 0 | 0 | 0 | `make div4-bench` |
+| Comparators | window pull-in, 3 sigma offset estimate plus kickback (mV) | 11.7 | 11.3 | 11.5 | `make vc-window-bench` |
+| Phase buffer | capacitor for 8 clock pins and 2 fF (fF) | 4.77 | 4.60 | 5.05 | `make buffers-bench` |
+
+The LATE edge above is from the sampler alone. In the core, Q1 carries a capacitor for twelve more
+clock pins, which moved LATE to between 666 and 670 ps in the same bench.
+
 
 ## Getting started
 
