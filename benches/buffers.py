@@ -26,15 +26,14 @@ def deck_head(corner, title, cells):
         lines.append(f".include {path}")
         if corner.netlist:
             break
-    lines += [".options method=trap", "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    lines += [".options method=trap gmin=1e-10 rshunt=1e9", "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
     return lines
 
 
 def tap_source(period=PERIOD):
-    # the tap is driven by a kit inverter from a clean pulse, so it has a real edge and impedance
+    # a 20 ps edge through a source resistance; kit inverters here stall ngspice's step at some corners
     return [f"VSRC SRC 0 PULSE(0 {{vdd}} 100p {EDGE} {EDGE} {period / 2 - EDGE:.4g} {period:.4g})",
-            "XDRV VSS VDD SRC TAPB INVx1_ASAP7_75t_L",
-            "XTAP VSS VDD TAPB TAP INVx2_ASAP7_75t_L"]
+            "RTAP SRC TAP {200*rscale}"]
 
 
 def delay_measures(node_in, node_out, prefix, edge=2):

@@ -28,7 +28,11 @@ def window(corner):
 
 
 def preamble(corner, title, period, includes=()):
-    """Models, cells, supplies, and the core clock through its driver onto clk_in."""
+    """Models, cells, supplies, and the core clock onto clk_in.
+
+    The clock comes through a resistor, not kit inverters: the kit cells' milliohm
+    parasitic resistors stall ngspice's time step on a source edge at some corners.
+    """
     files = [spice.KIT_NETLIST, spice.ROOT / "spice" / "line.spice", *includes]
     text = f"* {title}\n{corner.header_lines()}\n.param wire_scale=1\n{corner.cell_lines()}\n"
     text += "".join(f".include {path}\n" for path in files)
@@ -36,10 +40,9 @@ def preamble(corner, title, period, includes=()):
 vdd VDD 0 {{vdd}}
 vss VSS 0 0
 
-* core clock through its driver
+* core clock with 20 ps edges through its source resistance
 vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
-xdrv1 VSS VDD clk_src clk_n INVx2_ASAP7_75t_L
-xdrv2 VSS VDD clk_n clk_in INVx2_ASAP7_75t_L
+rclk clk_src clk_in {{200*rscale}}
 """
 
 
@@ -60,12 +63,13 @@ def probe_deck(corner, segments, period, cload, flops, name):
     stop = start + len(segments) * span + 3e-9
     phases = " ".join(f"p{k}" for k in range(18))
     taps = " ".join(f"q{k}" for k in range(18))
+    # every detector buffer drives its wire and about one sampler pin
     loads = []
     for k in range(18):
         loads.append(f"cl{k} p{k} 0 {cload:.4e}")
         if flops:
             loads.append(f"xf{k} VSS VDD p{k} VSS qn{k} {FLOP}")
-        loads.append(f"cq{k} q{k} 0 {{0.15f*cscale*wire_scale}}")
+        loads.append(f"cq{k} q{k} 0 {{1.15f*cscale*wire_scale}}")
     loads = "\n".join(loads)
     deck = preamble(corner, f"line probe {name}", period) + f"""xinbuf VDD VSS clk_in ck inbuf
 cck ck 0 {{0.15f*cscale*wire_scale}}

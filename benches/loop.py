@@ -37,7 +37,8 @@ def search_band(corner, cload, workdir):
 def preset_vc(corner, cload, band, target, workdir):
     """VC for a line delay of target in this band, interpolated in ln D."""
     import numpy as np
-    voltages = np.linspace(0.42 * corner.vdd - 0.02, 0.58 * corner.vdd + 0.02, 6)
+    # from the fast end down, in small steps, so the line never loses a pulse
+    voltages = np.linspace(0.64 * corner.vdd, 0.30 * corner.vdd, 8)
     delays, _ = line.probe(corner, [(band, v) for v in voltages], PERIOD, cload, workdir, "preset")
     delays = np.array(delays)
     order = np.argsort(delays)
@@ -56,10 +57,10 @@ def loop_deck(corner, band, vc0, cload, stop):
     core = spice.ROOT / "spice" / "dll_core.spice"
     return line.preamble(corner, f"ishphaselock whole loop, band {band}", PERIOD, [core]) + f"""
 * logic outputs: pump enable raised once, divider reset released early
-ven en_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)
-xen VSS VDD en_src pump_en INVx1_ASAP7_75t_L
-vrst rst_src 0 pwl(0 0 1n 0 1.02n {{vdd}})
-xrst VSS VDD rst_src rst INVx1_ASAP7_75t_L
+ven en_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})
+ren en_src pump_en {{1k*rscale}}
+vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
+rrst rst_src rst {{1k*rscale}}
 
 xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {level[bits[2]]} vc
 + {phases}

@@ -26,6 +26,18 @@ xdq16d VSS VDD Q16 VSS dq16d DFFHQNx1_ASAP7_75t_L
 xdq16e VSS VDD Q16 VSS dq16e DFFHQNx1_ASAP7_75t_L
 cdq1 Q1 VSS {4.1f*cscale}
 
+* Detector buffers that feed nothing still drive about one sampler pin, as the others do.
+cdq2 Q2 VSS {1f*cscale}
+cdq3 Q3 VSS {1f*cscale}
+cdq5 Q5 VSS {1f*cscale}
+cdq7 Q7 VSS {1f*cscale}
+cdq9 Q9 VSS {1f*cscale}
+cdq10 Q10 VSS {1f*cscale}
+cdq11 Q11 VSS {1f*cscale}
+cdq13 Q13 VSS {1f*cscale}
+cdq14 Q14 VSS {1f*cscale}
+cdq15 Q15 VSS {1f*cscale}
+
 * pump and loop filter
 xcp VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC PRESET PRESETB VMID cp
 clf VC VSS {0.5p*cscale}
