@@ -26,7 +26,7 @@ def deck_head(corner, title, cells):
         lines.append(f".include {path}")
         if corner.netlist:
             break
-    lines += [".options method=trap gmin=1e-10 rshunt=1e9", "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+    lines += [".options method=gear gmin=1e-10 rshunt=1e9 itl4=100", "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
     return lines
 
 

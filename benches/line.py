@@ -30,8 +30,9 @@ def window(corner):
 def preamble(corner, title, period, includes=()):
     """Models, cells, supplies, and the core clock onto clk_in.
 
-    The clock comes through a resistor, not kit inverters: the kit cells' milliohm
-    parasitic resistors stall ngspice's time step on a source edge at some corners.
+    The clock comes through a resistor onto a 3 fF wire, not through kit inverters: the kit
+    cells' milliohm parasitic resistors, or a bare gate behind the resistor, stall ngspice's
+    time step at a source corner at ff.
     """
     files = [spice.KIT_NETLIST, spice.ROOT / "spice" / "line.spice", *includes]
     text = f"* {title}\n{corner.header_lines()}\n.param wire_scale=1\n{corner.cell_lines()}\n"
@@ -43,6 +44,7 @@ vss VSS 0 0
 * core clock with 20 ps edges through its source resistance
 vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
 rclk clk_src clk_in {{200*rscale}}
+cclk clk_in 0 {{3f*cscale}}
 """
 
 
@@ -85,7 +87,7 @@ xline VDD VSS ck vc vbnx vbpx b0 b1 b2 {phases} {taps} line
 * phase buffer loads
 {loads}
 
-.options method=trap gmin=1e-10 rshunt=1e9
+.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
 .tran 1p {stop:.4e} 0 3p
 .save {TAPS} i(vdd)
 .control

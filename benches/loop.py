@@ -38,13 +38,14 @@ def preset_vc(corner, cload, band, target, workdir):
     """VC for a line delay of target in this band, interpolated in ln D."""
     import numpy as np
     # from the fast end down, in small steps, so the line never loses a pulse
-    voltages = np.linspace(0.64 * corner.vdd, 0.30 * corner.vdd, 8)
+    voltages = np.linspace(0.64 * corner.vdd, 0.22 * corner.vdd, 10)
     delays, _ = line.probe(corner, [(band, v) for v in voltages], PERIOD, cload, workdir, "preset")
     delays = np.array(delays)
     order = np.argsort(delays)
+    # a band whose floor current can't reach the target starts from its slowest point
     if not delays.min() <= target <= delays.max():
-        raise ValueError(f"band {band}: {target * 1e12:.0f} ps outside "
-                         f"{delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps")
+        print(f"# band {band} spans {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps, "
+              f"short of {target * 1e12:.0f} ps")
     vc = float(np.interp(np.log(target), np.log(delays[order]), voltages[order]))
     return vc, voltages, delays
 
@@ -59,8 +60,10 @@ def loop_deck(corner, band, vc0, cload, stop):
 * logic outputs: pump enable raised once, divider reset released early
 ven en_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 20e-12:.4e} {{vdd}})
 ren en_src pump_en {{1k*rscale}}
+cen pump_en 0 {{3f*cscale}}
 vrst rst_src 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
 rrst rst_src rst {{1k*rscale}}
+crst rst 0 {{3f*cscale}}
 
 xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {level[bits[2]]} vc
 + {phases}
@@ -70,7 +73,7 @@ xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {
 {loads}
 
 .ic v(vc)={vc0:.5f}
-.options method=trap gmin=1e-10 rshunt=1e9
+.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
 .tran 1p {stop:.4e} 0 3p
 .save {TAPS} v(vc)
 .control

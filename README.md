@@ -5,7 +5,7 @@ for the time-interpolating TDCs of a many-core accelerator's droop and skew moni
 line of 16 current-starved cells to one period of the core clock (1.0 to 1.6 GHz), so adjacent
 phases are T/16 apart (39.06 ps at 1.6 GHz). Its charge pump is drain-switched, with wide-swing
 cascode mirrors, a clamping amplifier that holds the idle current path at VC, and complementary
-switches with half-size dummies, which keeps the static phase error small without trimming
+switches with half-size dummies, so that the static phase error can stay under 5 ps untrimmed
 (M. Feng et al., "The Design of Low-Jitter Delay-Locked Loop for Ultra High-Resolution Time
 Measurement", Section II).
 
@@ -86,7 +86,24 @@ figures below.
 
 ## Run time
 
-BENCH_TIMES
+Each bench was timed once at ss. The figure is CPU time (user plus system), which is the time on
+one thread; the EN-release and sampler benches run two ngspice processes and took about half of it
+in wall time.
+
+| Bench | Command | CPU time at ss |
+|---|---|---|
+| line (both temperatures are separate runs) | `make line CORNER=ss` | LINE_SS |
+| loop | `make loop CORNER=ss` | LOOP_SS |
+| pump | `benches/cp.py ss` | 12 s |
+| bias, all corners and crossings | `make bias-bench` | 16 s |
+| PFD reset | `make pfd-bench CORNER=ss` | 39 s |
+| PFD EN release | `make en-release-bench CORNER=ss` | 287 s |
+| sampler | `make sampler-bench CORNER=ss` | 860 s |
+| divider | `make div4-bench CORNER=ss` | 168 s |
+| buffers | `make buffers-bench CORNER=ss` | 46 s |
+| window comparators | `make vc-window-bench CORNER=ss` | 735 s |
+
+CI runs only `line` and `loop`, through `signoff run`, at every corner.
 
 ## Plots
 

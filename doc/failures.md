@@ -32,6 +32,20 @@ bandwidth. The replica is now a full copy of one starving pair and settles in ab
 both failed with 18 kit flops on the line. The decks now run with `gmin=1e-10` and
 `rshunt=1e9`. The 1 GOhm shunts leak about 0.35 nA from VC, which is 0.01 ps of static error.
 
+**The line swallowed pulses.** Stepping VC by 40 mV in 10 ps made the NMOS side fast at once while
+VCP, and so the PMOS side, followed a nanosecond later. High pulses shrank and vanished inside the
+line, and the count pairing then read a whole period too much. A line started from rest at a slow
+setting also lost its first pulse. The probes now ramp VC over two periods and start with a
+segment at the fastest setting, and `check_chain` fails any run in which a tap loses or gains a
+pulse against the one before it.
+
+**Time step collapsed at ff and 0 C.** ngspice stopped with "timestep too small" on the bench
+clock's driver, a kit inverter, and then on the line's input once the driver was gone. The kit
+cells carry milliohm parasitic resistors, and the detector buffers whose outputs fed nothing
+switched a bare wire capacitor. Bench clocks and logic levels now come through a source resistor,
+and every detector buffer drives about one sampler pin (1 fF for those that feed nothing, in
+`dll_core.spice` and in the line bench).
+
 **Line bench took about an hour a corner.** Sixteen transients, each started from zero with
 `uic`, spent most of their time on bias start-up and flop settling. The bench now runs one
 transient that steps band and VC every five periods and reads the delay after three.
@@ -76,3 +90,12 @@ differently in each state. Inverters between them bring the error under 0.1 mV.
 
 **Flop decks stalled at a 1 ps step limit.** ngspice made no progress for minutes with eight kit
 flops at a 1 ps limit. At 1.5 to 2 ps they run in seconds, and delays move by under 0.1 ps.
+
+## Whole loop
+
+**Static phase error of 7.5 ps at tt.** The first loop locks in 13 ns, but settles with tap 16
+7.3 ps late. In lock the PFD's UP pulse is 27.7 ps wide and DN 19.1 ps, so the pump needs 8.6 ps
+more UP than DN to hold VC, which is about 0.25 fC a cycle of net DN charge. With the pump
+disabled VC moves by only 25 nA. Two runs at tt, started in lock for 40 ns, narrowed it down:
+a PFD reset 10 ps longer gave 8.0 ps (no gain), and the loop with the window comparators cut off VC
+gave 7.5 ps (no change). The offset is therefore in the pump's switching itself. Still open.
