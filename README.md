@@ -33,10 +33,28 @@ from the model, which is not built yet, or from an extracted layout, since nothi
 | range_fast | at most 625 ps | 310.0 ps | tt, 25 C | `benches/line.py --corner tt` |
 | range_slow | at least 1000 ps | 2095.2 ps | tt, 25 C | same run |
 | band_overlap | at least 10 % | 26.4 % | tt, 25 C | same run |
-| lock_tt | at most 100 ns | 13.1 ns | tt | `benches/loop.py --corner tt` |
-| static_error | at most 5 ps | 7.49 ps, unmet | tt | same run |
+| lock_tt | at most 100 ns | 13.1 ns | tt | `signoff run` (bench `loop`) |
+| static_error | at most 5 ps | 6.56 ps, unmet | tt | same run |
 
-CI_TABLE
+The full sign-off run in CI (`signoff run signoff/dll.toml`) gave the following at the other
+corners. The line runs marked with an asterisk were stopped by the bench's old 20-minute limit
+after their 1.6 GHz sweep, before the 1.0 GHz point, so their figures were read from that sweep's
+waveforms with the bench's own code; the slow end there is band 7 at 1.6 GHz. The limit is now 90
+minutes.
+
+| Corner | fastest_ps | band 7 slow end (ps) | overlap_pct | lock_ns | static_error_ps |
+|---|---|---|---|---|---|
+| tt, 0 C | 318.9 * | 2278.5 * | 34.9 * | | |
+| tt, 25 C | | | | 13.1 | 6.56 |
+| tt, 105 C | 298.3 * | 1656.7 * | -3.8 *, unmet | | |
+| ss, 0 C | no result, stopped during its sweep | | | | |
+| ss, 105 C | 389.6 | 2372.3 (1.0 GHz) | -55.3, unmet | no figure (line lost its first pulse) | |
+| ff, 0 C | 234.5 * | 1507.4 * | 58.3 * | no figure (time step collapsed) | |
+| ff, 105 C | 233.5 * | 1133.4 * | 29.5 * | | |
+
+The loop bench runs each corner at its own temperature (tt 25 C, ss 105 C, ff 0 C). Band overlap fails when hot. The floor current then carries most of
+each stage's current, the delay gain falls from about 6.8 /V to 3.7 /V, and the span of band 0 no
+longer covers the first load step.
 
 The other rows of the specification (spacing, ripple, power, random jitter, lock time, the
 temperature ramp, bandwidth, model agreement, logic and flow) have no bench yet and stand in
@@ -92,8 +110,8 @@ in wall time.
 
 | Bench | Command | CPU time at ss |
 |---|---|---|
-| line (both temperatures are separate runs) | `make line CORNER=ss` | LINE_SS |
-| loop | `make loop CORNER=ss` | LOOP_SS |
+| line, one temperature | `make line CORNER=ss` | 19.5 min wall at ss 105 C, in the CI run with eight runs on eight cores |
+| loop | `make loop CORNER=ss` | not measured at ss, where the run stops on a lost pulse; 31.5 min wall at tt in the same CI run |
 | pump | `benches/cp.py ss` | 12 s |
 | bias, all corners and crossings | `make bias-bench` | 16 s |
 | PFD reset | `make pfd-bench CORNER=ss` | 39 s |
@@ -109,4 +127,12 @@ CI runs only `line` and `loop`, through `signoff run`, at every corner.
 
 ![Line tuning curves per band at tt](doc/tuning_tt.png)
 
+Tuning curves at tt (schematic, `benches/line.py --plot`), with the phase buffers loaded by the
+fitted capacitor alone. They were drawn before the bench moved to gear integration with a 3 ps step
+limit, and the delays differ from the results table by a few percent.
+
 ![Lock transient at tt](doc/lock_tt.png)
+
+Lock transient at tt (schematic, `benches/loop.py --corner tt`), from the run with trap
+integration, a 2 ps step limit and a 90 ns record, which read lock_ns = 13.1 and a static error of
+7.49 ps. The CI run of the current bench reads 13.1 ns and 6.56 ps.

@@ -39,12 +39,14 @@ setting also lost its first pulse. The probes now ramp VC over two periods and s
 segment at the fastest setting, and `check_chain` fails any run in which a tap loses or gains a
 pulse against the one before it.
 
-**Time step collapsed at ff and 0 C.** ngspice stopped with "timestep too small" on the bench
+**Time step collapsed at ff and at 0 C.** ngspice stopped with "timestep too small" on the bench
 clock's driver, a kit inverter, and then on the line's input once the driver was gone. The kit
 cells carry milliohm parasitic resistors, and the detector buffers whose outputs fed nothing
-switched a bare wire capacitor. Bench clocks and logic levels now come through a source resistor,
-and every detector buffer drives about one sampler pin (1 fF for those that feed nothing, in
-`dll_core.spice` and in the line bench).
+switched a bare wire capacitor. Bench clocks and logic levels now come through a source resistor
+onto a 3 fF wire, every detector buffer drives about one sampler pin (1 fF for those that feed
+nothing, in `dll_core.spice` and in the line bench), and the line and loop decks integrate with
+gear and allow 100 Newton iterations a time point. With trap and the default ten, the whole loop
+at ff still stopped a nanosecond after the start.
 
 **Line bench took about an hour a corner.** Sixteen transients, each started from zero with
 `uic`, spent most of their time on bias start-up and flop settling. The bench now runs one
@@ -92,6 +94,10 @@ differently in each state. Inverters between them bring the error under 0.1 mV.
 flops at a 1 ps limit. At 1.5 to 2 ps they run in seconds, and delays move by under 0.1 ps.
 
 ## Whole loop
+
+**No preset for 9T/8 at ss.** At ss band 1 reads 632 ps at VMID, so the search keeps band 0, whose
+floor current bounds it at 690 ps even at VC = 0.15 V. The loop bench now starts such a band from
+its slowest point and says so, which at ss is an error of 65 ps instead of 78 ps.
 
 **Static phase error of 7.5 ps at tt.** The first loop locks in 13 ns, but settles with tap 16
 7.3 ps late. In lock the PFD's UP pulse is 27.7 ps wide and DN 19.1 ps, so the pump needs 8.6 ps
