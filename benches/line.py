@@ -48,6 +48,26 @@ cclk clk_in 0 {{3f*cscale}}
 """
 
 
+def transient(stop, vectors, name):
+    """The run and the waveform file shared by the line and loop decks.
+
+    Gear and 100 Newton steps a time point: with trap and the default ten the whole loop
+    stalls on its time step at ff.
+    """
+    return f"""
+.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
+.tran 1p {stop:.4e} 0 3p
+.save {vectors}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {vectors}
+.endc
+.end
+"""
+
+
 def probe_deck(corner, segments, period, cload, flops, name):
     """Bias, inbuf and line, stepping (band, VC) every SEGMENT periods."""
     span = SEGMENT * period
@@ -87,17 +107,7 @@ xline VDD VSS ck vc vbnx vbpx b0 b1 b2 {phases} {taps} line
 * phase buffer loads
 {loads}
 
-.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
-.tran 1p {stop:.4e} 0 3p
-.save {TAPS} i(vdd)
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {TAPS} i(vdd)
-.endc
-.end
-"""
+""" + transient(stop, f"{TAPS} i(vdd)", name)
     return deck, start, span
 
 

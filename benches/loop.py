@@ -73,17 +73,7 @@ xcore VDD VSS clk_in VDD rst VSS VDD pump_en {level[bits[0]]} {level[bits[1]]} {
 {loads}
 
 .ic v(vc)={vc0:.5f}
-.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
-.tran 1p {stop:.4e} 0 3p
-.save {TAPS} v(vc)
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt {TAPS} v(vc)
-.endc
-.end
-"""
+""" + line.transient(stop, f"{TAPS} v(vc)", "loop")
 
 
 def main():
