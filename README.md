@@ -37,20 +37,21 @@ from the model, which is not built yet, or from an extracted layout, since nothi
 | static_error | at most 5 ps | 6.56 ps, unmet | tt | same run |
 
 The full sign-off run in CI (`signoff run signoff/dll.toml`) gave the following at the other
-corners. The line runs marked with an asterisk were stopped by the bench's old 20-minute limit
+corners. Its line runs marked with an asterisk were stopped by the bench's old 20-minute limit
 after their 1.6 GHz sweep, before the 1.0 GHz point, so their figures were read from that sweep's
-waveforms with the bench's own code; the slow end there is band 7 at 1.6 GHz. The limit is now 90
-minutes.
+waveforms with the bench's own code, and the slow end there is band 7 at 1.6 GHz. The limit is now
+90 minutes. The unmarked hot line figures at tt and ff come from `signoff sim signoff/dll.toml
+line` on the final benches.
 
 | Corner | fastest_ps | band 7 slow end (ps) | overlap_pct | lock_ns | static_error_ps |
 |---|---|---|---|---|---|
 | tt, 0 C | 318.9 * | 2278.5 * | 34.9 * | | |
 | tt, 25 C | | | | 13.1 | 6.56 |
-| tt, 105 C | 298.3 * | 1656.7 * | -3.8 *, unmet | | |
+| tt, 105 C | 298.3 | 1659.9 (1.0 GHz) | -3.8, unmet | | |
 | ss, 0 C | no result, stopped during its sweep | | | | |
 | ss, 105 C | 389.6 | 2372.3 (1.0 GHz) | -55.3, unmet | no figure (line lost its first pulse) | |
 | ff, 0 C | 234.5 * | 1507.4 * | 58.3 * | no figure (time step collapsed) | |
-| ff, 105 C | 233.5 * | 1133.4 * | 29.5 * | | |
+| ff, 105 C | 233.5 | 1140.3 (1.0 GHz) | 29.5 | | |
 
 The loop bench runs each corner at its own temperature (tt 25 C, ss 105 C, ff 0 C). Band overlap fails when hot. The floor current then carries most of
 each stage's current, the delay gain falls from about 6.8 /V to 3.7 /V, and the span of band 0 no
