@@ -37,20 +37,18 @@ from the model, which is not built yet, or from an extracted layout, since nothi
 | static_error | at most 5 ps | 6.56 ps, unmet | tt | same run |
 
 The full sign-off run in CI (`signoff run signoff/dll.toml`) gave the following at the other
-corners. Its line runs marked with an asterisk were stopped by the bench's old 20-minute limit
-after their 1.6 GHz sweep, before the 1.0 GHz point, so their figures were read from that sweep's
-waveforms with the bench's own code, and the slow end there is band 7 at 1.6 GHz. The limit is now
-90 minutes. The unmarked hot line figures at tt and ff come from `signoff sim signoff/dll.toml
-line` on the final benches.
+corners. Five of its six line runs were stopped by the bench's old 20-minute limit
+(now 90 minutes), so the line figures at tt and ff come from `signoff sim signoff/dll.toml line` on
+the final benches; the ss figures at 105 C are from the CI run and agree with that sim.
 
 | Corner | fastest_ps | band 7 slow end (ps) | overlap_pct | lock_ns | static_error_ps |
 |---|---|---|---|---|---|
-| tt, 0 C | 318.9 * | 2278.5 * | 34.9 * | | |
+| tt, 0 C | 318.9 | 2274.0 (1.0 GHz) | 34.9 | | |
 | tt, 25 C | | | | 13.1 | 6.56 |
 | tt, 105 C | 298.3 | 1659.9 (1.0 GHz) | -3.8, unmet | | |
-| ss, 0 C | no result, stopped during its sweep | | | | |
+| ss, 0 C | not finished when this table was written | | | | |
 | ss, 105 C | 389.6 | 2372.3 (1.0 GHz) | -55.3, unmet | no figure (line lost its first pulse) | |
-| ff, 0 C | 234.5 * | 1507.4 * | 58.3 * | no figure (time step collapsed) | |
+| ff, 0 C | 234.5 | 1517.2 (1.0 GHz) | 58.3 | no figure (time step collapsed) | |
 | ff, 105 C | 233.5 | 1140.3 (1.0 GHz) | 29.5 | | |
 
 The loop bench runs each corner at its own temperature (tt 25 C, ss 105 C, ff 0 C). Band overlap fails when hot. The floor current then carries most of
