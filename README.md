@@ -46,7 +46,7 @@ the final benches; the ss figures at 105 C are from the CI run and agree with th
 | tt, 0 C | 318.9 | 2274.0 (1.0 GHz) | 34.9 | | |
 | tt, 25 C | | | | 13.1 | 6.56 |
 | tt, 105 C | 298.3 | 1659.9 (1.0 GHz) | -3.8, unmet | | |
-| ss, 0 C | not finished when this table was written | | | | |
+| ss, 0 C | no figure: the 1.6 GHz sweep lost a pulse in the slowest bands | | | | |
 | ss, 105 C | 389.6 | 2372.3 (1.0 GHz) | -55.3, unmet | no figure (line lost its first pulse) | |
 | ff, 0 C | 234.5 | 1517.2 (1.0 GHz) | 58.3 | no figure (time step collapsed) | |
 | ff, 105 C | 233.5 | 1140.3 (1.0 GHz) | 29.5 | | |

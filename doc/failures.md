@@ -105,3 +105,7 @@ more UP than DN to hold VC, which is about 0.25 fC a cycle of net DN charge. Wit
 disabled VC moves by only 25 nA. Two runs at tt, started in lock for 40 ns, narrowed it down:
 a PFD reset 10 ps longer gave 8.0 ps (no gain), and the loop with the window comparators cut off VC
 gave 7.5 ps (no change). The offset is therefore in the pump's switching itself. Still open.
+
+**Line bench lost a pulse at ss and 0 C.** The bench sweeps every band at 1.6 GHz, and at ss and
+0 C the slowest bands swallow a pulse of the 1.6 GHz clock, so the run is refused and gives no
+range figures there. The sweep should run bands 4 to 7 at 1.0 GHz, where they are used. Still open.
