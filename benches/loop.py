@@ -47,7 +47,8 @@ def preset_vc(corner, cload, band, target, workdir):
         print(f"# band {band} spans {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps, "
               f"short of {target * 1e12:.0f} ps")
     vc = float(np.interp(np.log(target), np.log(delays[order]), voltages[order]))
-    return vc, voltages, delays
+    reached = float(np.exp(np.interp(vc, voltages[::-1], np.log(delays[::-1]))))
+    return vc, reached
 
 
 def loop_deck(corner, band, vc0, cload, stop):
@@ -89,11 +90,10 @@ def main():
     band, delays = search_band(corner, cload, workdir)
     for index, delay in enumerate(delays):
         print(f"d_vmid_b{index}_ps = {delay * 1e12:.1f}")
-    vc0, voltages, preset = preset_vc(corner, cload, band, 9 * PERIOD / 8, workdir)
-    d0 = float(__import__("numpy").interp(vc0, voltages, preset))
+    vc0, d0 = preset_vc(corner, cload, band, 9 * PERIOD / 8, workdir)
 
     stop = RELEASE + AFTER
-    log = spice.run(loop_deck(corner, band, vc0, cload, stop), workdir, "loop")
+    spice.run(loop_deck(corner, band, vc0, cload, stop), workdir, "loop")
     data = measure.read_wrdata(workdir / "loop.txt", TAPS.split() + ["v(vc)"])
     half = corner.vdd / 2
     taps = [measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS.split()]
@@ -114,7 +114,7 @@ def main():
     print(f"cload_ff = {cload * 1e15:.3f}")
     print(f"vc_preset_v = {vc0:.4f}")
     print(f"d_preset_ps = {d0 * 1e12:.1f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"release_error_ps = {errors[times > RELEASE][0] * 1e12:.2f}")
     print(f"vc_final_v = {data['v(vc)'][-1]:.4f}")
     print(f"slowest_cell_ps = {cell * 1e12:.1f}")
     print(f"lock_ns = {lock * 1e9:.3f}")
