@@ -8,6 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import spice  # noqa: E402
 
+import crossing  # noqa: E402
+
 PERIOD = 625e-12
 EDGE = 20e-12
 FIT_STEPS = 14
@@ -151,9 +153,9 @@ def inbuf_duty(corner, load_ff=4.0):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's, else tt)")
+    parser.add_argument("--corner", default=None, help="tt, ss, ff or a crossing (default: signoff's, else tt)")
     args = parser.parse_args()
-    corner = spice.Corner.named(args.corner) if args.corner else spice.Corner.from_env()
+    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     try:
         fit7 = fit_flop_load(corner, 7)

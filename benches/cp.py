@@ -1,69 +1,63 @@
 #!/usr/bin/env python3
-"""Charge pump bench: currents, mismatch and clamp error against VC, and drift under equal pulses."""
+"""Charge pump bench: currents, clamp error, and the charge a locked cycle leaves on VC."""
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import measure, spice  # noqa: E402
 
-INV = "INVx2_ASAP7_75t_L"
+BENCHES = Path(__file__).resolve().parent
 PERIOD = 625e-12
-PULSE = 30e-12
-EDGE = 15e-12
-CYCLES = 20
-SETTLE_CYCLES = 4
+START = 0.5e-9
 LIMIT_PCT = 2.0
+LOCK_SETTLE = 6             # periods before the charge is read
+LOCK_CYCLES = 8
+LOCK_LAG = 4e-12            # tap 16 late by this much for the gain check
+EDGE_SETTLE = 6
+EDGE_CYCLES = 4
+LONG_PULSE = 150e-12        # the current settles between the edges
+KICK_BEFORE = 30e-12        # edge window around each VDD/2 crossing
+KICK_AFTER = 90e-12
+DUMMY_FINS = 8              # the cell's dummies
+EXTRA_FINS = 4              # bench dummies added for the dummy-size figure
+LOCK_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)"]
+EDGE_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)", "v(vc)"]
+FC = 1e-15
+INTEGRATOR = 100e-15       # charge per volt on qacc
 
 
-def preamble(corner):
-    return (f"* charge pump bench, {corner.name}\n{corner.header_lines()}"
-            f".param wire_scale=1\n.include {spice.KIT_NETLIST}\n{corner.cell_lines()}"
-            ".options method=trap\n"
-            "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
-            "xb vdd 0 en vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias\n")
+def run_deck(deck, corner, workdir, params):
+    """One plain deck from benches/ with the corner's header and a parameter include."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "corner.inc").write_text(
+        f"{corner.header_lines()}\n.param wire_scale=1\n.include {spice.KIT_NETLIST}\n"
+        f"{corner.cell_lines()}")
+    (workdir / "params.inc").write_text(
+        "".join(f".param {name}={value:.6g}\n" for name, value in params.items()))
+    return spice.run((BENCHES / deck).read_text(), workdir, Path(deck).stem)
 
 
-def drivers(levels):
-    """Each pump input through a kit inverter from a source named after it."""
-    lines = []
-    for net, source in levels.items():
-        lines.append(f"v{net}_in {net}_in 0 {source}\n")
-        lines.append(f"x{net}_inv 0 vdd {net}_in {net} {INV}\n")
-    return "".join(lines)
+def folder(workdir, name):
+    return Path(workdir) / name
 
 
+# DC: currents, window, clamp error
 def dc_sweep(corner, workdir):
-    vdd = corner.vdd
-    # inverter inputs: high input gives a low pump input
-    levels = {"up": vdd, "upb": 0, "dn": vdd, "dnb": 0, "preset": vdd, "presetb": 0}
-    deck = preamble(corner) + drivers(levels) + (
-        "vc vc 0 0.35\n"
-        "xp vdd 0 up upb dn dnb vc vbp vbpc vbn vbnc preset presetb vmid cp\n"
-        ".control\n"
-        "op\n"
-        "let vmid_v = v(vmid)\nlet vlo_v = v(vlo)\nlet vhi_v = v(vhi)\nprint vmid_v vlo_v vhi_v\n"
-        "dc vc 0.2 0.5 0.005\n"
-        "wrdata idle.txt v(xp.vx)\n"
-        f"alter vup_in 0\nalter vupb_in {vdd}\n"
-        "dc vc 0.2 0.5 0.005\n"
-        "wrdata up.txt i(vc)\n"
-        f"alter vup_in {vdd}\nalter vupb_in 0\nalter vdn_in 0\nalter vdnb_in {vdd}\n"
-        "dc vc 0.2 0.5 0.005\n"
-        "wrdata dn.txt i(vc)\n"
-        ".endc\n.end\n")
-    log = spice.run(deck, workdir, "dc")
-    found = spice.measures(log)
+    workdir = folder(workdir, "dc")
+    found = spice.measures(run_deck("cp_dc.sp", corner, workdir, {"up_on": 0, "dn_on": 0}))
     try:
         window = {key: found[f"{key}_v"] for key in ("vmid", "vlo", "vhi")}
     except KeyError as missing:
         raise spice.SpiceError(f"no operating point for {missing}")
-    vc, vx = np.loadtxt(workdir / "idle.txt", unpack=True)
-    _, i_up = np.loadtxt(workdir / "up.txt", unpack=True)
-    _, i_dn = np.loadtxt(workdir / "dn.txt", unpack=True)
+    vc, vx = np.loadtxt(workdir / "cp_idle.txt", unpack=True)
+    _, i_up = np.loadtxt(workdir / "cp_up.txt", unpack=True)
+    _, i_dn = np.loadtxt(workdir / "cp_dn.txt", unpack=True)
     return vc, i_up, -i_dn, vx - vc, window
 
 
@@ -80,38 +74,119 @@ def saturated_range(vc, mismatch, centre):
     return float(vc[low]), float(vc[high])
 
 
-def transient(corner, workdir):
-    """Equal UP and DN pulses on C_LF from VMID; drift of VC per cycle."""
-    vdd = corner.vdd
-    start = 2e-9
-    stop = start + (SETTLE_CYCLES + CYCLES) * PERIOD + 50e-12
-    high = (f"pulse(0 {vdd} {start} {EDGE} {EDGE} {PULSE - EDGE} {PERIOD})")
-    low = (f"pulse({vdd} 0 {start} {EDGE} {EDGE} {PULSE - EDGE} {PERIOD})")
-    levels = {"up": low, "upb": high, "dn": low, "dnb": high,
-              "preset": f"pwl(0 0 {start - 0.5e-9} 0 {start - 0.48e-9} {vdd})",
-              "presetb": f"pwl(0 {vdd} {start - 0.5e-9} {vdd} {start - 0.48e-9} 0)"}
-    first = start + SETTLE_CYCLES * PERIOD - 100e-12
-    last = first + CYCLES * PERIOD
-    deck = preamble(corner) + drivers(levels) + (
-        "xp vdd 0 up upb dn dnb vc vbp vbpc vbn vbnc preset presetb vmid cp\n"
-        "clf vc 0 {0.5p*cscale}\n"
-        f".tran 0.5p {stop:.4g} 0 1p\n"
-        f".meas tran vc_first find v(vc) at={first:.6g}\n"
-        f".meas tran vc_last find v(vc) at={last:.6g}\n"
-        f".meas tran vmid_at find v(vmid) at={first:.6g}\n"
-        f".meas tran up_width trig v(up) val={vdd / 2} rise=6 targ v(up) val={vdd / 2} fall=6\n"
-        f".meas tran dn_width trig v(dn) val={vdd / 2} rise=6 targ v(dn) val={vdd / 2} fall=6\n"
-        ".end\n")
-    log = spice.run(deck, workdir, "tran")
-    found = spice.measures(log)
-    for key in ("vc_first", "vc_last", "up_width", "dn_width"):
-        if key not in found:
-            raise spice.SpiceError(f"measure {key} failed")
-    return found
+def edges_after(time, wave, level, edge, since):
+    found = measure.crossings(time, wave, level, edge)
+    return found[found > since]
 
 
-def bench(corner):
-    workdir = spice.ROOT / "build" / "runs" / "cp" / corner.name
+def pairs(first, second):
+    """second[k] minus the nearest first edge, for every second edge."""
+    if len(first) == 0 or len(second) == 0:
+        raise spice.SpiceError("missing edges")
+    return np.array([t - first[np.argmin(np.abs(first - t))] for t in second])
+
+
+def charge_between(data, begin, end):
+    """Charge into VC between two times, from the integrator (C)."""
+    return (np.interp(end, data["time"], data["v(qacc)"])
+            - np.interp(begin, data["time"], data["v(qacc)"])) * INTEGRATOR
+
+
+def steady(per_cycle, what):
+    """Per-cycle charges must agree between the two halves of the record."""
+    half = len(per_cycle) // 2
+    early, late = np.mean(per_cycle[:half]), np.mean(per_cycle[half:])
+    if abs(early - late) > 0.005 * FC + 0.05 * abs(late):
+        raise spice.SpiceError(f"{what} not settled: {early / FC:.4f} then {late / FC:.4f} fC")
+    return float(np.mean(per_cycle))
+
+
+# Locked cycle: the PFD's own pulses from taps 0 and 16 in phase
+def lock_cycle(corner, workdir, vc_level, lag=0.0, name="lock"):
+    workdir = folder(workdir, name)
+    stop = START + (LOCK_SETTLE + LOCK_CYCLES + 1) * PERIOD
+    params = {"period": PERIOD, "start": START, "lag": lag, "edge": 25e-12, "ckb_lead": 50e-12,
+              "en_at": 0.2e-9, "vc_level": vc_level, "stop": stop}
+    run_deck("cp_lock.sp", corner, workdir, params)
+    data = measure.read_wrdata(workdir / "cp_lock.txt", LOCK_VECTORS)
+    return lock_figures(data, corner.vdd)
+
+
+def lock_figures(data, vdd):
+    """Charge per cycle, pulse widths and complement skews at the pump pins."""
+    bounds = START + PERIOD / 2 + np.arange(LOCK_SETTLE, LOCK_SETTLE + LOCK_CYCLES + 1) * PERIOD
+    per_cycle = np.array([charge_between(data, a, b) for a, b in zip(bounds[:-1], bounds[1:])])
+    figures = {"q": steady(per_cycle, "locked charge")}
+    t, half, since = data["time"], vdd / 2, bounds[0]
+    for side in ("up", "dn"):
+        true, comp = data[f"v({side})"], data[f"v({side}b)"]
+        rise = edges_after(t, true, half, "rise", since)
+        fall = edges_after(t, true, half, "fall", since)
+        if len(rise) == 0 or len(fall) == 0:
+            raise spice.SpiceError(f"{side}: no pulses in the record")
+        fall = fall[fall > rise[0]]
+        count = min(len(rise), len(fall))
+        if count < LOCK_CYCLES - 1:
+            raise spice.SpiceError(f"{side}: {count} pulses in the record")
+        figures[f"{side}_width"] = float(np.mean(fall[:count] - rise[:count]))
+        figures[f"{side}_skew_start"] = float(np.mean(
+            pairs(rise, edges_after(t, comp, half, "fall", since))))
+        figures[f"{side}_skew_end"] = float(np.mean(
+            pairs(fall, edges_after(t, comp, half, "rise", since + PERIOD / 4))))
+    return figures
+
+
+# Bench edges: UP and DN together, as in lock
+def edge_run(corner, workdir, name, vc_level, width, up_skew=(0.0, 0.0), dn_skew=(0.0, 0.0),
+             dummies=(0, 0)):
+    workdir = folder(workdir, name)
+    stop = START + (EDGE_SETTLE + EDGE_CYCLES + 1) * PERIOD
+    params = {"period": PERIOD, "start": START, "edge": 8e-12, "width": width, "dn_delay": 0.0,
+              "up_on": 1, "dn_on": 1, "up_skew_start": up_skew[0], "up_skew_end": up_skew[1],
+              "dn_skew_start": dn_skew[0], "dn_skew_end": dn_skew[1],
+              "dummy_up": dummies[0], "dummy_dn": dummies[1], "dummy_fins": EXTRA_FINS,
+              "vc_level": vc_level, "stop": stop}
+    run_deck("cp_edges.sp", corner, workdir, params)
+    data = measure.read_wrdata(workdir / "cp_edges.txt", EDGE_VECTORS)
+    return edge_figures(data, corner.vdd)
+
+
+def edge_figures(data, vdd):
+    """Charge per cycle, and the charge each pair of edges leaves beyond the net current."""
+    t, half = data["time"], vdd / 2
+    since = START + (EDGE_SETTLE - 0.25) * PERIOD
+    rise = edges_after(t, data["v(up)"], half, "rise", since)[:EDGE_CYCLES + 1]
+    fall = edges_after(t, data["v(up)"], half, "fall", rise[0] if len(rise) else since)
+    if len(rise) < EDGE_CYCLES + 1 or len(fall) < EDGE_CYCLES:
+        raise spice.SpiceError("too few pulses in the record")
+    rise, fall = rise[:EDGE_CYCLES + 1], fall[:EDGE_CYCLES]
+    bounds = rise - PERIOD / 4
+    per_cycle = [charge_between(data, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    figures = {"q": steady(np.array(per_cycle), "pulse charge"),
+               "width": float(np.mean(fall - rise[:-1]))}
+    if figures["width"] > KICK_BEFORE + KICK_AFTER:
+        net = [charge_between(data, f - 90e-12, f - 10e-12) / 80e-12 for f in fall]
+        start = [charge_between(data, r - KICK_BEFORE, r + KICK_AFTER) - i * KICK_AFTER
+                 for r, i in zip(rise, net)]
+        end = [charge_between(data, f - KICK_BEFORE, f + KICK_AFTER) - i * KICK_BEFORE
+               for f, i in zip(fall, net)]
+        figures.update(net=float(np.mean(net)), kick_start=float(np.mean(start)),
+                       kick_end=float(np.mean(end)))
+    return figures
+
+
+def pool_map(function, items, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(function, items))
+
+
+def charge_per_cycle(corner, workdir):
+    """Net charge one locked cycle leaves on VC at VMID (C, positive towards UP)."""
+    _, _, _, _, window = dc_sweep(corner, workdir)
+    return lock_cycle(corner, workdir, window["vmid"])["q"]
+
+
+def bench(corner, workdir, jobs=2):
     began = time.time()
     vc, i_up, i_dn, clamp, window = dc_sweep(corner, workdir)
     mean = 0.5 * (i_up + i_dn)
@@ -120,7 +195,7 @@ def bench(corner):
     at = lambda values, v: float(np.interp(v, vc, values))  # noqa: E731
     icp = at(mean, vmid)
     sat_lo, sat_hi = saturated_range(vc, mismatch, vmid)
-    band = (vc >= vlo - 1e-9) & (vc <= vhi + 1e-9)
+    inside = (vc >= vlo - 1e-9) & (vc <= vhi + 1e-9)
     figures = {
         "icp_up_ua": at(i_up, vmid) * 1e6,
         "icp_dn_ua": at(i_dn, vmid) * 1e6,
@@ -129,22 +204,61 @@ def bench(corner):
         "mismatch_pct_at_vhi": at(mismatch, vhi),
         "sat_lo_v": sat_lo,
         "sat_hi_v": sat_hi,
-        "clamp_error_mv_max": float(np.max(np.abs(clamp[band]))) * 1e3,
+        "clamp_error_mv_max": float(np.max(np.abs(clamp[inside]))) * 1e3,
         "vlo_v": vlo,
         "vhi_v": vhi,
         "vmid_v": vmid,
     }
-    table = workdir / "sweep.txt"
-    np.savetxt(table, np.column_stack([vc, i_up * 1e6, i_dn * 1e6, mismatch, clamp * 1e3]),
+    np.savetxt(folder(workdir, "dc") / "sweep.txt",
+               np.column_stack([vc, i_up * 1e6, i_dn * 1e6, mismatch, clamp * 1e3]),
                fmt="%.6g", header="vc_v i_up_ua i_dn_ua mismatch_pct clamp_error_mv")
 
-    found = transient(corner, workdir)
-    drift = (found["vc_last"] - found["vc_first"]) / CYCLES
-    c_lf = 0.5e-12 * corner.cscale
-    figures["drift_mv_per_cycle"] = drift * 1e3
-    figures["drift_static_error_ps"] = drift * c_lf / icp * 1e12
-    figures["up_pulse_ps"] = found["up_width"] * 1e12
-    figures["dn_pulse_ps"] = found["dn_width"] * 1e12
+    # locked cycle across the window, and the gain check
+    runs = [("lock_vmid", vmid, 0.0), ("lock_vlo", vlo, 0.0), ("lock_vhi", vhi, 0.0),
+            ("lock_lag", vmid, LOCK_LAG)]
+    locked = dict(zip([r[0] for r in runs], pool_map(
+        lambda r: lock_cycle(corner, workdir, r[1], r[2], r[0]), runs, jobs)))
+    base = locked["lock_vmid"]
+    for key in ("vmid", "vlo", "vhi"):
+        q = locked[f"lock_{key}"]["q"]
+        figures[f"lock_q_fc_at_{key}"] = q / FC
+        figures[f"lock_q_ps_at_{key}"] = q / icp * 1e12
+    gain = (locked["lock_lag"]["q"] - base["q"]) / LOCK_LAG
+    figures["lock_gain_ua"] = gain * 1e6
+    figures["lock_settles_ps"] = -base["q"] / gain * 1e12
+    for key in ("up_width", "dn_width", "up_skew_start", "up_skew_end",
+                "dn_skew_start", "dn_skew_end"):
+        figures[f"pfd_{key}_ps"] = base[key] * 1e12
+
+    # each mechanism alone, from bench edges
+    pfd_width = 0.5 * (base["up_width"] + base["dn_width"])
+    pfd_up = (base["up_skew_start"], base["up_skew_end"])
+    pfd_dn = (base["dn_skew_start"], base["dn_skew_end"])
+    runs = [("edges_long", dict(vc_level=vmid, width=LONG_PULSE)),
+            ("edges_long_dummy", dict(vc_level=vmid, width=LONG_PULSE, dummies=(1, 1))),
+            ("edges_aligned", dict(vc_level=vmid, width=pfd_width)),
+            ("edges_dummy", dict(vc_level=vmid, width=pfd_width, dummies=(1, 1))),
+            ("edges_vlo", dict(vc_level=vlo, width=pfd_width)),
+            ("edges_vhi", dict(vc_level=vhi, width=pfd_width)),
+            ("edges_up_skew", dict(vc_level=vmid, width=pfd_width, up_skew=pfd_up)),
+            ("edges_dn_skew", dict(vc_level=vmid, width=pfd_width, dn_skew=pfd_dn))]
+    edges = dict(zip([r[0] for r in runs], pool_map(
+        lambda r: edge_run(corner, workdir, r[0], **r[1]), runs, jobs)))
+    long, long_dummy = edges["edges_long"], edges["edges_long_dummy"]
+    aligned = edges["edges_aligned"]["q"]
+    figures["aligned_q_fc"] = aligned / FC
+    figures["mismatch_q_fc"] = (at(i_up, vmid) - at(i_dn, vmid)) * pfd_width / FC
+    figures["kick_start_fc"] = long["kick_start"] / FC
+    figures["kick_end_fc"] = long["kick_end"] / FC
+    per_fin = (long_dummy["kick_end"] - long["kick_end"]) / (2 * EXTRA_FINS)
+    figures["kick_end_fc_per_dummy_fin"] = per_fin / FC
+    figures["dummy_fins_for_no_end_kick"] = DUMMY_FINS - long["kick_end"] / (2 * per_fin)
+    figures["dummy_q_fc_per_fin"] = (
+        edges["edges_dummy"]["q"] - aligned) / (2 * EXTRA_FINS) / FC
+    figures["aligned_q_fc_at_vlo"] = edges["edges_vlo"]["q"] / FC
+    figures["aligned_q_fc_at_vhi"] = edges["edges_vhi"]["q"] / FC
+    figures["up_skew_q_fc"] = (edges["edges_up_skew"]["q"] - aligned) / FC
+    figures["dn_skew_q_fc"] = (edges["edges_dn_skew"]["q"] - aligned) / FC
     figures["run_s"] = time.time() - began
     if any(np.isnan(value) for value in figures.values()):
         raise spice.SpiceError(f"{corner.name}: a figure could not be made: {figures}")
@@ -153,12 +267,14 @@ def bench(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", default=["tt", "ss"])
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     failed = False
     for name in args.corners:
+        corner = spice.Corner.named(name)
         try:
-            figures = bench(spice.Corner.named(name))
+            figures = bench(corner, spice.ROOT / "build" / "runs" / "pump" / "cp" / name, args.jobs)
         except spice.SpiceError as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed = True

@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import measure, spice  # noqa: E402
 
+import crossing  # noqa: E402
+
 EDGE = 20e-12
 START = 100e-12
 FLOP = "DFFHQNx1_ASAP7_75t_L"
@@ -155,9 +157,9 @@ def div4_run(corner, frequency, tag=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's, else tt)")
+    parser.add_argument("--corner", default=None, help="tt, ss, ff or a crossing (default: signoff's, else tt)")
     args = parser.parse_args()
-    corner = spice.Corner.named(args.corner) if args.corner else spice.Corner.from_env()
+    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     failed = False
     for frequency in (1.6e9, 1.0e9):

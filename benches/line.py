@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Open line at the usable window's ends, every band: delay range, band overlap, delay gain."""
 import math
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,15 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ishphaselock import measure, spice  # noqa: E402
 import buffers  # noqa: E402
+import crossing  # noqa: E402
 
+DECK = Path(__file__).resolve().parent / "line.sp"
 FAST_PERIOD = 625e-12
 SLOW_PERIOD = 1000e-12
-SEGMENT = 6             # periods a probe holds its band and VC
-RAMP = 2                # periods VC takes to move, so VCP can follow it
-SETTLE = 4              # periods after a change before the delay is read
-PULL_IN = 0.02          # comparators' 3 sigma offset and kickback, rounded up (vc_window bench)
-FLOP = "DFFHQNx1_ASAP7_75t_L"
-TAPS = " ".join(f"v(xline.t{k})" for k in range(17))
+SLOW_BANDS = 7          # band 7 runs at 1.0 GHz, as its row asks; the others carry 1.6 GHz
+PULL_IN = 0.02          # comparators' 3 sigma offset and kickback (vc_window bench)
+MAX_STEP = 5e-12        # trap at 5 ps reads D at most 1 % long against a 1 ps run
+LONGEST = 3.5e-9        # above any line delay; the run stops at tap 16's second edge anyway
+TAPS = [f"v(xline.t{k})" for k in range(17)]
 
 
 def window(corner):
@@ -27,13 +30,114 @@ def window(corner):
     return 0.42 * corner.vdd + PULL_IN, 0.58 * corner.vdd - PULL_IN
 
 
-def preamble(corner, title, period, includes=()):
-    """Models, cells, supplies, and the core clock onto clk_in.
+def period_for(band):
+    return SLOW_PERIOD if band >= SLOW_BANDS else FAST_PERIOD
 
-    The clock comes through a resistor onto a 3 fF wire, not through kit inverters: the kit
-    cells' milliohm parasitic resistors, or a bare gate behind the resistor, stall ngspice's
-    time step at a source corner at ff.
+
+def corner_include(corner, workdir):
+    """Models, corner parameters and every netlist the deck needs, as line_corner.inc."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = (corner.header_lines() + ".param wire_scale=1\n" + f".include {spice.KIT_NETLIST}\n"
+            + corner.cell_lines() + f".include {spice.ROOT / 'spice' / 'line.spice'}\n")
+    (workdir / "line_corner.inc").write_text(text)
+
+
+def point(corner, band, vc, period, cload, workdir, name, flops=False):
+    """Line delay D (s) and supply power (W) at one band and VC, from tap 0 to tap 16.
+
+    The run starts from the operating point and stops at tap 16's second rising edge. The
+    first edge through a line at rest is slow, so D is read on a later one.
     """
+    workdir = Path(workdir)
+    corner_include(corner, workdir)
+    (workdir / "line_point.inc").write_text(
+        f".param band={band:d} vc={vc:.5f} period={period:.5e} cload={cload:.5e}\n"
+        f".param flops={int(bool(flops))} stop={2 * period + LONGEST:.5e} maxstep={MAX_STEP:.3e}\n")
+    spice.run(DECK.read_text(), workdir, name)
+    (workdir / "line.txt").replace(workdir / f"{name}.txt")
+    data = measure.read_wrdata(workdir / f"{name}.txt", TAPS + ["i(vdd)"])
+    half = corner.vdd / 2
+    taps = [measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS]
+    delay = traced_delay(taps, period / 2)
+    end = data["time"][-1]
+    inside = data["time"] >= end - period
+    current = np.trapezoid(data["i(vdd)"][inside], data["time"][inside]) / period
+    return delay, -current * corner.vdd
+
+
+def traced_delay(taps, limit):
+    """Delay of tap 16's last rising edge, traced back through every tap to tap 0.
+
+    A line started from rest can lose its first pulse, so edges are not paired by count.
+    Each step back takes the latest edge of the tap before, which must lie within limit.
+    The edge traced must not be tap 0's first, which entered a line at rest.
+    """
+    if len(taps) < 2:
+        raise ValueError("need at least two taps")
+    edge = _last_edge(taps[-1], len(taps) - 1)
+    for index in range(len(taps) - 2, -1, -1):
+        before = np.asarray(taps[index], dtype=float)
+        before = before[before < edge]
+        if before.size == 0 or not edge - before[-1] < limit:
+            raise ValueError(f"tap {index + 1}: no edge of tap {index} within {limit:g} before {edge:g}")
+        edge_before = before[-1]
+        if index == 0 and before.size < 2:
+            raise ValueError("tap 16's last edge came from tap 0's first, which entered a line at rest")
+        edge = edge_before
+    return float(_last_edge(taps[-1], len(taps) - 1) - edge)
+
+
+def _last_edge(edges, index):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"tap {index}: no rising edge")
+    return float(edges[-1])
+
+
+def probe(corner, segments, period, cload, workdir, name, flops=False):
+    """Line delay D (s) and supply power (W) for each (band, VC), each at the period given."""
+    delays, powers = [], []
+    for index, (band, vc) in enumerate(segments):
+        delay, power = point(corner, band, vc, period, cload, workdir, f"{name}_{index}", flops)
+        delays.append(delay)
+        powers.append(power)
+    return delays, powers
+
+
+def flop_load(corner, flops):
+    """Capacitor (F) standing for the phase buffer's flop pins and 2 fF beyond the real ones.
+
+    A secant on the phase buffer's delay: it is linear in the load, so two capacitor runs
+    and one correction bracket the real pins.
+    """
+    pins = 8 - flops
+    real = buffers.phase_delay(corner, buffers.flop_pins("OUT", pins) + ["CX OUT 0 {2f*cscale}"],
+                               f"fit_{pins}_flops")
+    target = (real["pb_tdr"] + real["pb_tdf"]) / 2
+
+    def delay(cap, tag):
+        trial = buffers.phase_delay(corner, [f"CFIT OUT 0 {cap:.6g}"], f"fit_{pins}_{tag}")
+        return (trial["pb_tdr"] + trial["pb_tdf"]) / 2
+
+    low, high = 2e-15, 12e-15
+    d_low, d_high = delay(low, "low"), delay(high, "high")
+    for step in range(2):
+        cap = low + (target - d_low) * (high - low) / (d_high - d_low)
+        if not 0 < cap < 40e-15:
+            raise spice.SpiceError(f"flop load fit left the range: {cap:.3g} F")
+        d_cap = delay(cap, f"step{step}")
+        if abs(d_cap - target) < 0.05e-12:
+            return cap
+        if d_cap < target:
+            low, d_low = cap, d_cap
+        else:
+            high, d_high = cap, d_cap
+    return cap
+
+
+def preamble(corner, title, period, includes=()):
+    """Models, cells, supplies and the core clock onto clk_in, for the whole-loop deck."""
     files = [spice.KIT_NETLIST, spice.ROOT / "spice" / "line.spice", *includes]
     text = f"* {title}\n{corner.header_lines()}\n.param wire_scale=1\n{corner.cell_lines()}\n"
     text += "".join(f".include {path}\n" for path in files)
@@ -49,11 +153,7 @@ cclk clk_in 0 {{3f*cscale}}
 
 
 def transient(stop, vectors, name):
-    """The run and the waveform file shared by the line and loop decks.
-
-    Gear and 100 Newton steps a time point: with trap and the default ten the whole loop
-    stalls on its time step at ff.
-    """
+    """The whole-loop deck's run and waveform file."""
     return f"""
 .options method=gear gmin=1e-10 rshunt=1e9 itl4=100
 .tran 1p {stop:.4e} 0 3p
@@ -68,100 +168,42 @@ wrdata {name}.txt {vectors}
 """
 
 
-def probe_deck(corner, segments, period, cload, flops, name):
-    """Bias, inbuf and line, stepping (band, VC) every SEGMENT periods."""
-    span = SEGMENT * period
-    start = 1e-9
-    ramp = RAMP * period
-
-    def pwl(values):
-        points = [f"0 {values[0]:.4f}"]
-        for index in range(1, len(values)):
-            edge = start + index * span
-            points += [f"{edge:.4e} {values[index - 1]:.4f}", f"{edge + ramp:.4e} {values[index]:.4f}"]
-        return "pwl(" + " ".join(points) + ")"
-
-    bits = [[corner.vdd * ((band >> bit) & 1) for band, _ in segments] for bit in range(3)]
-    stop = start + len(segments) * span + 3e-9
-    phases = " ".join(f"p{k}" for k in range(18))
-    taps = " ".join(f"q{k}" for k in range(18))
-    # every detector buffer drives its wire and about one sampler pin
-    loads = []
-    for k in range(18):
-        loads.append(f"cl{k} p{k} 0 {cload:.4e}")
-        if flops:
-            loads.append(f"xf{k} VSS VDD p{k} VSS qn{k} {FLOP}")
-        loads.append(f"cq{k} q{k} 0 {{1.15f*cscale*wire_scale}}")
-    loads = "\n".join(loads)
-    deck = preamble(corner, f"line probe {name}", period) + f"""xinbuf VDD VSS clk_in ck inbuf
-cck ck 0 {{0.15f*cscale*wire_scale}}
-
-* bias enabled, VC and band stepped
-xbias VDD VSS VDD vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias
-vc vc 0 {pwl([vc for _, vc in segments])}
-vb0 b0 0 {pwl(bits[0])}
-vb1 b1 0 {pwl(bits[1])}
-vb2 b2 0 {pwl(bits[2])}
-xline VDD VSS ck vc vbnx vbpx b0 b1 b2 {phases} {taps} line
-
-* phase buffer loads
-{loads}
-
-""" + transient(stop, f"{TAPS} i(vdd)", name)
-    return deck, start, span
-
-
-def probe(corner, segments, period, cload, workdir, name, flops=False):
-    """Line delay D (s) and supply power (W) in each (band, VC) segment, once settled.
-
-    A first segment in the fastest setting lets the line start from rest without
-    losing its first pulse; it is not reported.
-    """
-    segments = [(0, 0.58 * corner.vdd)] + list(segments)
-    deck, start, span = probe_deck(corner, segments, period, cload, flops, name)
-    spice.run(deck, workdir, name)
-    names = TAPS.split() + ["i(vdd)"]
-    data = measure.read_wrdata(Path(workdir) / f"{name}.txt", names)
-    half = corner.vdd / 2
-    taps = [measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS.split()]
-    measure.check_chain(taps, period / 2)
-    t0, t16 = taps[0], taps[16]
-    times, errors = measure.pair_by_count(t0, t16, 0.0)
-    delays, powers = [], []
-    for index in range(len(segments)):
-        begin = start + index * span + SETTLE * period
-        end = start + (index + 1) * span
-        chosen = errors[(times > begin) & (times < end)]
-        if len(chosen) < 2:
-            raise ValueError(f"{name}: no settled edges in segment {index}")
-        delays.append(float(chosen.mean()) + period)
-        inside = (data["time"] > begin) & (data["time"] < end)
-        current = np.trapezoid(data["i(vdd)"][inside], data["time"][inside]) / (end - begin)
-        powers.append(-current * corner.vdd)
-    return delays[1:], powers[1:]
-
-
 def workdir(corner):
     if corner.netlist:
         return Path(corner.workdir)
     return spice.ROOT / "build" / "runs" / "line" / f"{corner.name}_{corner.temp:g}"
 
 
-def tuning_plot(path, steps=5):
+def measure_bands(corner, cload, here, flops):
+    """Every band at both window ends, each band at a period its delay can carry."""
+    slow_vc, fast_vc = window(corner)
+    fast, slow, power = [], [], None
+    for band in range(8):
+        period = period_for(band)
+        (d_fast, d_slow), powers = probe(corner, [(band, fast_vc), (band, slow_vc)], period,
+                                         cload, here, f"band{band}", flops)
+        fast.append(d_fast)
+        slow.append(d_slow)
+        if band == 0:
+            power = powers[0]
+    return np.array(fast), np.array(slow), power
+
+
+def tuning_plot(path, steps=4):
     """Delay against VC for every band at tt, across VLO..VHI."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     corner = spice.Corner.named("tt")
-    cload = buffers.fit_flop_load(corner, flops=8, extra_ff=2.0)
+    here = workdir(corner) / "tuning"
+    cload = flop_load(corner, 0)
     voltages = np.linspace(0.42 * corner.vdd, 0.58 * corner.vdd, steps)
-    segments = [(band, vc) for band in range(8) for vc in voltages]
-    delays, _ = probe(corner, segments, FAST_PERIOD, cload, workdir(corner), "tuning")
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     for band in range(8):
-        axes.plot(voltages, np.array(delays[band * steps:(band + 1) * steps]) * 1e12, "o-", ms=3,
-                  label=f"band {band}")
+        delays, _ = probe(corner, [(band, vc) for vc in voltages], period_for(band), cload, here,
+                          f"tuning{band}")
+        axes.plot(voltages, np.array(delays) * 1e12, "o-", ms=3, label=f"band {band}")
     for level in (625, 1000):
         axes.axhline(level, color="grey", lw=0.6, ls=":")
     axes.set_xlabel("VC (V)")
@@ -175,31 +217,33 @@ def tuning_plot(path, steps=5):
 def main():
     import argparse
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="tt, ss, ff or a crossing, outside signoff")
+    parser.add_argument("--temp", type=float, help="junction temperature outside signoff (C)")
+    parser.add_argument("--flops", action="store_true",
+                        help="one real kit flop on every phase buffer, the fitted capacitor for the rest")
     parser.add_argument("--plot", help="draw the tuning curves at tt to this PNG instead")
     args = parser.parse_args()
     if args.plot:
         tuning_plot(args.plot)
         return
-    corner = spice.Corner.from_env(args.corner)
+    began = time.time()
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = spice.Corner.from_env()
+    else:
+        corner = crossing.corner(args.corner)
+        if args.temp is not None:
+            corner.temp = args.temp
     here = workdir(corner)
     slow_vc, fast_vc = window(corner)
-
-    # one real flop and a capacitor for seven more pins and 2 fF on every phase buffer
-    cload = buffers.fit_flop_load(corner, flops=7, extra_ff=2.0)
-    segments = [(band, vc) for band in range(8) for vc in (fast_vc, slow_vc)]
-    delays, powers = probe(corner, segments, FAST_PERIOD, cload, here, "bands", flops=True)
-    slowest, _ = probe(corner, [(7, slow_vc)], SLOW_PERIOD, cload, here, "slowest", flops=True)
-
-    fast = np.array(delays[0::2])
-    slow = np.array(delays[1::2])
+    cload = flop_load(corner, 1 if args.flops else 0)
+    fast, slow, power = measure_bands(corner, cload, here, args.flops)
     overlap, pair = measure.band_overlap(fast, slow)
 
     print(f"flop_load_ff = {cload * 1e15:.3f}")
     print(f"vc_fast_v = {fast_vc:.4f}")
     print(f"vc_slow_v = {slow_vc:.4f}")
     print(f"fastest_ps = {fast[0] * 1e12:.2f}")
-    print(f"slowest_ps = {slowest[0] * 1e12:.2f}")
+    print(f"slowest_ps = {slow[7] * 1e12:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"overlap_band = {pair}")
     for band in range(8):
@@ -208,7 +252,8 @@ def main():
     for band in range(8):
         print(f"d_fast_b{band}_ps = {fast[band] * 1e12:.2f}")
         print(f"d_slow_b{band}_ps = {slow[band] * 1e12:.2f}")
-    print(f"power_b0_fast_uw = {powers[0] * 1e6:.1f}")
+    print(f"power_b0_fast_uw = {power * 1e6:.1f}")
+    print(f"run_s = {time.time() - began:.0f}")
 
 
 if __name__ == "__main__":

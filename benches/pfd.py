@@ -10,6 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import measure, spice  # noqa: E402
 
+import crossing  # noqa: E402
+
 PERIOD = 625e-12
 EDGE = 20e-12
 START = 200e-12
@@ -278,7 +280,8 @@ def main():
     parser.add_argument("--ckb-lead-ps", type=float, default=55.0,
                         help="CKB ahead of REF at the PFD pins")
     args = parser.parse_args()
-    corner = spice.Corner.from_env(args.corner)
+    corner = crossing.corner(args.corner) if args.corner in crossing.CROSSINGS \
+        else spice.Corner.from_env(args.corner)
     if not have_detector_buffer():
         print("# detector_buffer missing: kit inverter pairs in its place")
     if not have_pump():

@@ -1,191 +1,288 @@
 #!/usr/bin/env python3
-"""Testbench for the VC window comparators: thresholds, kickback and an offset estimate."""
+"""Testbench for the VC window comparators: trip points over mismatch seeds, kickback and power."""
 import argparse
 import math
 import re
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import spice  # noqa: E402
 
-PERIOD = 2.5e-9
-EDGE = 20e-12
-CYCLES = 16
-SEARCH_MV = 30.0
-SEARCH_STEPS = 10
-SIGMA_ONE_FIN_MV = 15.0
-NUDGE_MV = 10.0
-C_LF = "0.5p"
+import crossing  # noqa: E402
 
-# matched pairs of the low comparator, as netlisted, whose mismatch is estimated by sensitivity
-SENSED = {"input_pair": ("NM2", "NM3"), "latch_n": ("NM4", "NM5"), "latch_p": ("NM6", "NM7"), "reset": ("NM8", "NM9")}
+HERE = Path(__file__).resolve().parent
+TRIP_DECK = HERE / "vc_window.sp"
+KICK_DECK = HERE / "vc_window_kick.sp"
+STEADY_DECK = HERE / "vc_window_steady.sp"
+SEEDS = tuple(range(1, 11))
+SIGMA_ONE_FIN = 15e-3
+SIDES = ("lo", "hi")
+NUDGE = 10e-3
+# one device of each matched pair, low and high comparator, as netlisted
+PAIRS = {"input": ("nm3", "nm28"), "latch_n": ("nm5", "nm30"), "latch_p": ("nm7", "nm32"),
+         "precharge_out": ("nm9", "nm34"), "precharge_x": ("nm11", "nm36")}
+KICK_AT = ("lo", "mid", "hi")
+DEVICE = re.compile(r"^(N\w+)\s.*\b[np]mos_lvt\b.*\bnfin=(\d+)", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def mismatch_cell(netlist):
+    """The vc_window subcircuit with delvtrand={dv_NAME} on every transistor, and (name, fins) of each."""
+    block = re.search(r"^\.subckt vc_window\b.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    if not block:
+        raise spice.SpiceError("no subcircuit vc_window in the netlist")
+    lines, devices = [], []
+    for line in block.group(0).splitlines():
+        found = DEVICE.match(line)
+        if found:
+            if "delvtrand" in line.lower():
+                raise spice.SpiceError(f"{found.group(1)} already carries delvtrand")
+            name = found.group(1).lower()
+            devices.append((name, int(found.group(2))))
+            line += f" delvtrand={{dv_{name}}}"
+        lines.append(line)
+    if not devices:
+        raise spice.SpiceError("no transistors in vc_window")
+    return "\n".join(lines) + "\n", devices
+
+
+def draw(seed, devices):
+    """delvtrand (V) of each device for one seed, sigma 15 mV / sqrt(nfin); seed None gives zeros."""
+    if seed is None:
+        return {name: 0.0 for name, _ in devices}
+    normal = np.random.default_rng(seed).standard_normal(len(devices))
+    return {name: SIGMA_ONE_FIN / math.sqrt(fins) * value
+            for (name, fins), value in zip(devices, normal)}
+
+
+def param_lines(values):
+    return "".join(f".param dv_{name}={value:.6e}\n" for name, value in values.items())
+
+
+def read_values(log, names):
+    """The last `name = number` of each name in an ngspice log; a missing or garbled one fails."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^{name} = (.*)$", log, re.M)
+        if not hits:
+            raise spice.SpiceError(f"no {name} in the log")
+        words = hits[-1].split()
+        if not words or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise spice.SpiceError(f"{name} is not a number: {hits[-1]!r}")
+        found[name] = [float(word) for word in words]
+    return found
+
+
+def trip_points(log):
+    """Trip point and reference (V) of the low and the high comparator from one bisection log."""
+    names = ["vlo", "vhi"] + [f"{key}_{side}" for side in SIDES
+                              for key in ("trip", "bracketed", "undecided")]
+    values = read_values(log, names)
+    points = {}
+    for side in SIDES:
+        if values[f"bracketed_{side}"] != [1.0, 1.0]:
+            raise spice.SpiceError(f"{side} comparator trips outside the search span")
+        if values[f"undecided_{side}"] != [0.0]:
+            raise spice.SpiceError(f"{side} comparator left undecided at the read time")
+        points[side] = (values[f"trip_{side}"][0], values[f"v{side}"][0])
+    return points
+
+
+def offsets(points):
+    return {side: trip - reference for side, (trip, reference) in points.items()}
+
+
+def trip_offsets(log):
+    """Trip point minus reference (V) of the low and the high comparator from one bisection log."""
+    return offsets(trip_points(log))
+
+
+def steady_shifts(log):
+    """Shift (V) of each comparator's steady-state trip point from its static one.
+
+    The log gives, for each delta of VC from the static trip point, the share of decisions
+    that read VC low (low comparator) or VC high (high comparator); the shift is the delta
+    at which half the decisions read VC above the trip point, interpolated linearly.
+    """
+    shifts = {}
+    for side in SIDES:
+        rows = re.findall(rf"^steady_{side}_at = (.*)$", log, re.M)
+        points = []
+        for row in rows:
+            words = row.split()
+            if len(words) != 2 or not all(re.fullmatch(NUMBER, word) for word in words):
+                raise spice.SpiceError(f"steady_{side}_at is not two numbers: {row!r}")
+            delta, share = (float(word) for word in words)
+            points.append((delta, share if side == "hi" else 1.0 - share))
+        if len(points) < 2:
+            raise spice.SpiceError(f"{len(points)} steady-state points for the {side} comparator")
+        points.sort()
+        for (first, below), (second, above) in zip(points, points[1:]):
+            if below < 0.5 <= above:
+                shifts[side] = first + (0.5 - below) / (above - below) * (second - first)
+                break
+        else:
+            raise spice.SpiceError(f"{side} comparator's steady-state trip lies outside "
+                                   f"{points[0][0] * 1e3:+.2f} to {points[-1][0] * 1e3:+.2f} mV")
+    return shifts
+
+
+def kick_figures(log):
+    """Largest kick on VC and at the VC gate (V) over VLO, VMID and VHI, and the power (W) at VMID."""
+    names = [f"{key}_{at}" for at in KICK_AT for key in ("kick", "gate_kick", "power")]
+    values = {name: value[0] for name, value in read_values(log, names).items()}
+    for name, value in values.items():
+        if value < 0:
+            raise spice.SpiceError(f"{name} is negative ({value:g})")
+    return {"kick": max(values[f"kick_{at}"] for at in KICK_AT),
+            "gate_kick": max(values[f"gate_kick_{at}"] for at in KICK_AT),
+            "power": values["power_mid"]}
+
+
+def summarize(nominal, seeded, kick, shift=None):
+    """Figures in mV from values in V: static nominal offsets {side: v}, seeded offsets
+    [{side: v}, ...], the kick, and the steady-state shifts {side: v} if they were run.
+
+    Each comparator's pull-in is its nominal offset (static, plus the steady-state shift)
+    plus three times the spread of the seeds about their mean, plus the kick; pull_in_mv
+    is the worse comparator.
+    """
+    if len(seeded) < 2:
+        raise ValueError(f"{len(seeded)} seeds, need at least 2")
+    figures = {}
+    pulls = []
+    for side in SIDES:
+        offsets = np.array([entry[side] for entry in seeded]) * 1e3
+        sigma = float(np.std(offsets, ddof=1))
+        if shift is not None:
+            figures[f"offset_{side}_static_mv"] = nominal[side] * 1e3
+            figures[f"offset_{side}_steady_shift_mv"] = shift[side] * 1e3
+            nominal = dict(nominal, **{side: nominal[side] + shift[side]})
+        figures[f"offset_{side}_nominal_mv"] = nominal[side] * 1e3
+        figures[f"offset_{side}_mean_mv"] = float(np.mean(offsets))
+        figures[f"offset_{side}_sigma_mv"] = sigma
+        figures[f"offset_{side}_worst_mv"] = float(offsets[np.argmax(np.abs(offsets))])
+        pulls.append(abs(nominal[side]) * 1e3 + 3 * sigma + kick * 1e3)
+        figures[f"pull_in_{side}_mv"] = pulls[-1]
+    figures["kickback_mv"] = kick * 1e3
+    figures["pull_in_mv"] = max(pulls)
+    return figures
 
 
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, runs=None):
         self.corner = corner
-        self.vlo = 0.42 * corner.vdd
-        self.vhi = 0.58 * corner.vdd
         if corner.netlist:
-            self.workdir = corner.workdir / "vc_window"
+            self.workdir = Path(corner.workdir) / "vc_window"
+            source = Path(corner.netlist)
         else:
-            self.workdir = spice.ROOT / "build" / "runs" / "vc_window" / corner.name
-        source = Path(corner.netlist) if corner.netlist else spice.ROOT / "build" / "netlist" / "vc_window.spice"
+            self.workdir = Path(runs or spice.ROOT / "build" / "runs" / "vc_window").resolve() / corner.name
+            source = spice.ROOT / "build" / "netlist" / "vc_window.spice"
         if not source.exists():
             raise spice.SpiceError(f"missing netlist {source}: run make netlists")
-        self.netlist = source.read_text()
-        block = re.search(r"^\.subckt vc_window .*?^\.ends", self.netlist, re.M | re.S | re.I)
-        if not block:
-            raise spice.SpiceError(f"no subcircuit vc_window in {source}")
-        self.span = block.span()
-        self.cell = block.group(0)
-        self.runs = 0
-
-    def cell_text(self, nudge=None):
-        """The netlist, with one device's threshold moved by NUDGE_MV when nudge names it."""
-        if nudge is None:
-            return self.netlist
-        cell, count = re.subn(rf"^({nudge} .*)$", rf"\1 delvtrand={NUDGE_MV * 1e-3:g}",
-                              self.cell, count=1, flags=re.M)
-        if count != 1:
-            raise spice.SpiceError(f"no device {nudge} in the vc_window netlist")
-        return self.netlist[:self.span[0]] + cell + self.netlist[self.span[1]:]
-
-    def deck(self, vc, stop, nudge=None, hold=False):
-        name = f"cell_{nudge or 'nominal'}.spice"
+        self.cell, self.devices = mismatch_cell(source.read_text())
         self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / name).write_text(self.cell_text(nudge))
-        lines = ["* vc window comparators", self.corner.header_lines().rstrip(),
-                 ".param wire_scale=1", f".include {spice.KIT_NETLIST}", f".include {name}",
-                 ".options method=trap", "VDD VDD 0 {vdd}", "VSS VSS 0 0",
-                 # divide-by-four clock through kit inverters
-                 f"VSRC SRC 0 PULSE(0 {{vdd}} 200p {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})",
-                 "XCK1 VSS VDD SRC CKB INVx1_ASAP7_75t_L",
-                 "XCK2 VSS VDD CKB CLK INVx2_ASAP7_75t_L",
-                 "CWC CLK 0 {0.15f*cscale*wire_scale}",
-                 # the bias block's reference divider, about 100k in all
-                 "RD1 VDD VHI {42k*rscale}", "RD2 VHI VMID {8k*rscale}",
-                 "RD3 VMID VLO {8k*rscale}", "RD4 VLO 0 {42k*rscale}",
-                 "CWL VLO 0 {0.15f*cscale*wire_scale}", "CWH VHI 0 {0.15f*cscale*wire_scale}",
-                 f"CLF VC 0 {{{C_LF}*cscale}}",
-                 "XW VDD VSS CLK VC VLO VHI VC_LOW VC_HIGH vc_window",
-                 "CLL VC_LOW 0 {1f*cscale}", "CLH VC_HIGH 0 {1f*cscale}"]
-        if hold:
-            # C_LF starts at the operating point and is then held only by a very large resistor,
-            # so each kick stays on it as in the loop
-            lines += [f"VSET SET 0 {vc:.6f}", "RSET SET VC 1g"]
-        else:
-            lines += [f"VSET SET 0 {vc:.6f}", "RSET SET VC 1k"]
-        return lines
+        (self.workdir / "cell_mismatch.spice").write_text(self.cell)
 
-    def decide(self, vc, nudge=None):
-        """Both outputs after the last evaluation, as 0 or 1."""
-        stop = 200e-12 + CYCLES * PERIOD
-        sample = stop - PERIOD / 4
-        lines = self.deck(vc, stop, nudge)
-        lines += [f".meas tran low find v(VC_LOW) at={sample:.4g}",
-                  f".meas tran high find v(VC_HIGH) at={sample:.4g}",
-                  f".tran 1p {stop:.4g} 0 2p", ".end", ""]
-        self.runs += 1
-        log = spice.run("\n".join(lines), self.workdir, "decide")
-        found = spice.measures(log)
-        if "low" not in found or "high" not in found:
-            raise spice.SpiceError("decide: no output level")
-        half = self.corner.vdd / 2
-        for value in (found["low"], found["high"]):
-            if abs(value - half) < 0.3 * self.corner.vdd:
-                raise spice.SpiceError(f"decide: output not a logic level ({value:.3f} V)")
-        return found["low"] > half, found["high"] > half
+    def run(self, deck, name, values, extra=""):
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.inc").write_text(self.corner.header_lines())
+        (folder / "cells.inc").write_text(f".include {spice.KIT_NETLIST}\n"
+                                          f".include {self.workdir / 'cell_mismatch.spice'}\n")
+        (folder / "seed.inc").write_text(param_lines(values))
+        (folder / "trips.inc").write_text(extra)
+        return spice.run(deck.read_text(), folder, deck.stem)
 
-    def threshold(self, which, nudge=None):
-        """VC (V) at which VC_LOW or VC_HIGH flips, by bisection around its reference."""
-        center = self.vlo if which == "low" else self.vhi
-        below, above = center - SEARCH_MV * 1e-3, center + SEARCH_MV * 1e-3
-        index = 0 if which == "low" else 1
-        want_below, want_above = (True, False) if which == "low" else (False, True)
-        if self.decide(below, nudge)[index] != want_below or self.decide(above, nudge)[index] != want_above:
-            raise spice.SpiceError(f"{which} comparator does not flip within +-{SEARCH_MV} mV")
-        for step in range(SEARCH_STEPS):
-            middle = (below + above) / 2
-            if self.decide(middle, nudge)[index] == want_below:
-                below = middle
-            else:
-                above = middle
-        return (below + above) / 2
+    def trips(self, seed):
+        name = "nominal" if seed is None else f"seed_{seed:02d}"
+        return trip_points(self.run(TRIP_DECK, name, draw(seed, self.devices)))
 
-    def kickback(self, vc):
-        """Peak excursion of VC (V) about its value before a clock, on C_LF alone."""
-        stop = 200e-12 + CYCLES * PERIOD
-        start = stop - PERIOD
-        lines = self.deck(vc, stop, hold=True)
-        lines += [f".meas tran vstart find v(VC) at={start:.4g}",
-                  f".meas tran vmax max v(VC) from={start:.4g} to={stop:.4g}",
-                  f".meas tran vmin min v(VC) from={start:.4g} to={stop:.4g}",
-                  f".meas tran imax max v(XW.VCI_LO) from={start:.4g} to={stop:.4g}",
-                  f".meas tran imin min v(XW.VCI_LO) from={start:.4g} to={stop:.4g}",
-                  f".tran 1p {stop:.4g} 0 2p", ".end", ""]
-        self.runs += 1
-        log = spice.run("\n".join(lines), self.workdir, "kickback")
-        found = spice.measures(log)
-        for key in ("vstart", "vmax", "vmin", "imax", "imin"):
-            if key not in found:
-                raise spice.SpiceError(f"kickback: no {key}")
-        peak = max(found["vmax"] - found["vstart"], found["vstart"] - found["vmin"])
-        return peak, found["imax"] - found["imin"]
+    def kick(self):
+        return kick_figures(self.run(KICK_DECK, "kick", draw(None, self.devices)))
+
+    def steady(self, points):
+        trips = "".join(f".param trip_{side}={points[side][0]:.6f}\n" for side in SIDES)
+        return steady_shifts(self.run(STEADY_DECK, "steady", draw(None, self.devices), trips))
 
 
-def pair_sigma_mv(nfin):
-    return math.sqrt(2) * SIGMA_ONE_FIN_MV / math.sqrt(nfin)
+def expected_sigma(gains, fins):
+    """Offset sigma (V) of one comparator from the trip shift per volt of each pair's device
+    {pair: gain} and its fins {pair: n}: both devices of a pair draw independently."""
+    return math.sqrt(sum(2 * (gains[pair] * SIGMA_ONE_FIN) ** 2 / fins[pair] for pair in gains))
 
 
-def fins(netlist, device):
-    match = re.search(rf"^{device} .*nfin=(\d+)", netlist, re.M)
-    if not match:
-        raise spice.SpiceError(f"no fin count for {device}")
-    return int(match.group(1))
+def sensitivity(bench, points):
+    """Trip shift per volt of threshold for one device of each pair, and the sigma they give."""
+    fins = dict(bench.devices)
+    gains = {side: {} for side in SIDES}
+    for pair, devices in PAIRS.items():
+        values = draw(None, bench.devices)
+        for device in devices:
+            if device not in values:
+                raise spice.SpiceError(f"no device {device} in vc_window")
+            values[device] = NUDGE
+        moved = trip_points(bench.run(TRIP_DECK, f"nudge_{pair}", values))
+        for side in SIDES:
+            gains[side][pair] = (moved[side][0] - points[side][0]) / NUDGE
+    figures = {}
+    for index, side in enumerate(SIDES):
+        for pair, gain in gains[side].items():
+            figures[f"gain_{side}_{pair}"] = gain
+        pair_fins = {pair: fins[devices[index]] for pair, devices in PAIRS.items()}
+        figures[f"sigma_{side}_expected_mv"] = expected_sigma(gains[side], pair_fins) * 1e3
+    return figures
+
+
+def measure(corner, seeds=SEEDS, runs=None, steady=False, gains=False):
+    bench = Bench(corner, runs)
+    start = time.time()
+    points = bench.trips(None)
+    seeded = [offsets(bench.trips(seed)) for seed in seeds]
+    kick = bench.kick()
+    seconds = time.time() - start
+    shift = bench.steady(points) if steady else None
+    figures = summarize(offsets(points), seeded, kick["kick"], shift)
+    figures["gate_kick_mv"] = kick["gate_kick"] * 1e3
+    figures["power_uw"] = kick["power"] * 1e6
+    figures["seconds"] = seconds
+    if steady:
+        figures["steady_seconds"] = time.time() - start - seconds
+    if gains:
+        figures.update(sensitivity(bench, points))
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's, else tt)")
-    parser.add_argument("--quick", action="store_true", help="skip the latch sensitivity runs")
+    parser.add_argument("--corner", nargs="*", default=None,
+                        help="tt, ss, ff or a crossing (default: signoff's, else tt); several give the worst too")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the fixed seeds")
+    parser.add_argument("--runs", default=None, help="run folder (default build/runs/vc_window)")
+    parser.add_argument("--steady", action="store_true",
+                        help="also find the nominal trip points in steady state (about 4 more minutes)")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="also move one device of each pair by 10 mV (5 more runs)")
     args = parser.parse_args()
-    corner = spice.Corner.named(args.corner) if args.corner else spice.Corner.from_env()
-    bench = Bench(corner)
+    corners = [crossing.corner(name) for name in args.corner] if args.corner else [spice.Corner.from_env()]
 
-    try:
-        thr_lo = bench.threshold("low")
-        thr_hi = bench.threshold("high")
-        kicks = [bench.kickback(vc) for vc in (bench.vlo, 0.5 * corner.vdd, bench.vhi)]
-
-        # offset: each pair's fin sigma, referred to the input by its simulated sensitivity
-        parts = {"input_pair": pair_sigma_mv(fins(bench.cell, "NM2"))}
-        if not args.quick:
-            for group, (first, second) in SENSED.items():
-                moved = bench.threshold("low", nudge=first)
-                gain = abs(moved - thr_lo) * 1e3 / NUDGE_MV
-                parts[group] = gain * pair_sigma_mv(fins(bench.cell, first))
-    except spice.SpiceError as error:
-        print(f"vc_window: {error}", file=sys.stderr)
-        return 1
-
-    sigma = math.sqrt(sum(value ** 2 for value in parts.values()))
-    kick = max(peak for peak, _ in kicks)
-    offset3 = 3 * sigma
-    figures = {
-        "thr_lo_mv_error": (thr_lo - bench.vlo) * 1e3,
-        "thr_hi_mv_error": (thr_hi - bench.vhi) * 1e3,
-        "kickback_uv": kick * 1e6,
-        "kickback_internal_mv": max(internal for _, internal in kicks) * 1e3,
-    }
-    for group, value in parts.items():
-        figures[f"sigma_{group}_mv"] = value
-    figures["offset_3sigma_mv"] = offset3
-    figures["pull_in_mv"] = offset3 + kick * 1e3
-    figures["runs"] = bench.runs
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    worst = []
+    for corner in corners:
+        try:
+            figures = measure(corner, SEEDS[:args.seeds], args.runs, args.steady, args.sensitivity)
+        except (spice.SpiceError, ValueError) as error:
+            print(f"vc_window {corner.name}: {error}", file=sys.stderr)
+            return 1
+        suffix = f"_{corner.name}" if len(corners) > 1 else ""
+        for name, value in figures.items():
+            print(f"{name}{suffix} = {value:.4g}")
+        worst.append(figures["pull_in_mv"])
+    if len(corners) > 1:
+        print(f"pull_in_mv = {max(worst):.4g}")
     return 0
 
 

@@ -115,13 +115,13 @@ T {half-size dummy} 2060 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 200 400 0 0 {name=M17 model=nmos_lvt nfin=16 l=40n}
 C {lab_pin.sym} 220 370 0 0 {name=l65 lab=OA}
 C {lab_pin.sym} 220 430 0 0 {name=l66 lab=TAIL}
-C {lab_pin.sym} 180 400 0 0 {name=l67 lab=VC}
+C {lab_pin.sym} 180 400 0 0 {name=l67 lab=VX}
 C {lab_pin.sym} 220 400 0 0 {name=l68 lab=VSS}
 T {16 fins: offset, weak inversion} 240 440 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 460 400 0 0 {name=M18 model=nmos_lvt nfin=16 l=40n}
-C {lab_pin.sym} 480 370 0 0 {name=l69 lab=VX}
+C {lab_pin.sym} 480 370 0 0 {name=l69 lab=OB}
 C {lab_pin.sym} 480 430 0 0 {name=l70 lab=TAIL}
-C {lab_pin.sym} 440 400 0 0 {name=l71 lab=VX}
+C {lab_pin.sym} 440 400 0 0 {name=l71 lab=VC}
 C {lab_pin.sym} 480 400 0 0 {name=l72 lab=VSS}
 T {16 fins: offset, weak inversion} 500 440 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 720 400 0 0 {name=M19 model=pmos_lvt nfin=4 l=80n}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 740 400 0 0 {name=l76 lab=VDD}
 T {load} 760 440 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 980 400 0 0 {name=M20 model=pmos_lvt nfin=4 l=80n}
 C {lab_pin.sym} 1000 370 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1000 430 0 0 {name=l78 lab=VX}
+C {lab_pin.sym} 1000 430 0 0 {name=l78 lab=OB}
 C {lab_pin.sym} 960 400 0 0 {name=l79 lab=OA}
 C {lab_pin.sym} 1000 400 0 0 {name=l80 lab=VDD}
 T {load} 1020 440 0 0 0.15 0.15 {}
@@ -179,3 +179,26 @@ C {lab_pin.sym} 600 -270 0 0 {name=l106 lab=VSS}
 C {sym/cap.sym} 680 -300 0 0 {name=C8 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 680 -330 0 0 {name=l107 lab=TAIL}
 C {lab_pin.sym} 680 -270 0 0 {name=l108 lab=VSS}
+C {sym/cap.sym} 760 -300 0 0 {name=C9 value=\{50f*cscale\}}
+C {lab_pin.sym} 760 -330 0 0 {name=l109 lab=PD}
+C {lab_pin.sym} 760 -270 0 0 {name=l110 lab=VSS}
+T {50f: holds PD through UP/UPB skew} 780 -260 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1000 -300 0 0 {name=C10 value=\{50f*cscale\}}
+C {lab_pin.sym} 1000 -330 0 0 {name=l111 lab=ND}
+C {lab_pin.sym} 1000 -270 0 0 {name=l112 lab=VSS}
+T {50f: holds ND through DN/DNB skew} 1020 -260 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 200 600 0 0 {name=M24 model=nmos_lvt nfin=1 l=60n}
+C {lab_pin.sym} 220 570 0 0 {name=l113 lab=VX}
+C {lab_pin.sym} 220 630 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 180 600 0 0 {name=l115 lab=OB}
+C {lab_pin.sym} 220 600 0 0 {name=l116 lab=VSS}
+T {output inverter, 1 fin 60n} 240 640 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 460 600 0 0 {name=M25 model=pmos_lvt nfin=4 l=60n}
+C {lab_pin.sym} 480 570 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 480 630 0 0 {name=l118 lab=VX}
+C {lab_pin.sym} 440 600 0 0 {name=l119 lab=OB}
+C {lab_pin.sym} 480 600 0 0 {name=l120 lab=VDD}
+T {4 fins: trip point puts OB at OA, no offset} 500 640 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1240 -300 0 0 {name=C11 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1240 -330 0 0 {name=l121 lab=OB}
+C {lab_pin.sym} 1240 -270 0 0 {name=l122 lab=VSS}

@@ -16,8 +16,8 @@ C {sym/res.sym} 100 100 0 0 {name=R1 value=\{400k*rscale\}}
 T {400k: kickback, same on both inputs} 140 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=VC}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=VCI_LO}
-C {sym/cap.sym} 360 100 0 0 {name=C1 value=\{25f*cscale\}}
-T {25f: holds the tail kick down} 400 40 0 0 0.15 0.15 {}
+C {sym/cap.sym} 360 100 0 0 {name=C1 value=\{100f*cscale\}}
+T {100f: holds the tail kick near 40 mV} 400 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 70 0 0 {name=l3 lab=VCI_LO}
 C {lab_pin.sym} 360 130 0 0 {name=l4 lab=VSS}
 C {sym/cap.sym} 620 100 0 0 {name=C2 value=\{0.15f*cscale*wire_scale\}}
@@ -27,8 +27,8 @@ C {sym/res.sym} 880 100 0 0 {name=R2 value=\{400k*rscale\}}
 T {400k: kickback, same on both inputs} 920 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 880 70 0 0 {name=l7 lab=VC}
 C {lab_pin.sym} 880 130 0 0 {name=l8 lab=VCI_HI}
-C {sym/cap.sym} 1140 100 0 0 {name=C3 value=\{25f*cscale\}}
-T {25f: holds the tail kick down} 1180 40 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1140 100 0 0 {name=C3 value=\{100f*cscale\}}
+T {100f: holds the tail kick near 40 mV} 1180 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1140 70 0 0 {name=l9 lab=VCI_HI}
 C {lab_pin.sym} 1140 130 0 0 {name=l10 lab=VSS}
 C {sym/cap.sym} 1400 100 0 0 {name=C4 value=\{0.15f*cscale*wire_scale\}}
@@ -38,8 +38,8 @@ C {sym/res.sym} 1660 100 0 0 {name=R3 value=\{400k*rscale\}}
 T {400k: kickback, same on both inputs} 1700 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1660 70 0 0 {name=l13 lab=VLO}
 C {lab_pin.sym} 1660 130 0 0 {name=l14 lab=VRI_LO}
-C {sym/cap.sym} 1920 100 0 0 {name=C5 value=\{25f*cscale\}}
-T {25f: holds the tail kick down} 1960 40 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1920 100 0 0 {name=C5 value=\{100f*cscale\}}
+T {100f: holds the tail kick near 40 mV} 1960 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1920 70 0 0 {name=l15 lab=VRI_LO}
 C {lab_pin.sym} 1920 130 0 0 {name=l16 lab=VSS}
 C {sym/cap.sym} 100 300 0 0 {name=C6 value=\{0.15f*cscale*wire_scale\}}
@@ -49,8 +49,8 @@ C {sym/res.sym} 360 300 0 0 {name=R4 value=\{400k*rscale\}}
 T {400k: kickback, same on both inputs} 400 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 360 270 0 0 {name=l19 lab=VHI}
 C {lab_pin.sym} 360 330 0 0 {name=l20 lab=VRI_HI}
-C {sym/cap.sym} 620 300 0 0 {name=C7 value=\{25f*cscale\}}
-T {25f: holds the tail kick down} 660 240 0 0 0.15 0.15 {}
+C {sym/cap.sym} 620 300 0 0 {name=C7 value=\{100f*cscale\}}
+T {100f: holds the tail kick near 40 mV} 660 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 270 0 0 {name=l21 lab=VRI_HI}
 C {lab_pin.sym} 620 330 0 0 {name=l22 lab=VSS}
 C {sym/cap.sym} 880 300 0 0 {name=C8 value=\{0.15f*cscale*wire_scale\}}
@@ -62,38 +62,38 @@ C {lab_pin.sym} 1160 270 0 0 {name=l25 lab=TAIL_LO}
 C {lab_pin.sym} 1160 330 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 1120 300 0 0 {name=l27 lab=CLK}
 C {lab_pin.sym} 1160 300 0 0 {name=l28 lab=VSS}
-C {sym/nfet.sym} 1400 300 0 0 {name=M2 model=nmos_lvt nfin=32 l=20n}
-T {32 fins: offset} 1440 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1400 300 0 0 {name=M2 model=nmos_lvt nfin=256 l=20n}
+T {256 fins: offset, 1.3 mV pair sigma} 1440 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 270 0 0 {name=l29 lab=X1_LO}
 C {lab_pin.sym} 1420 330 0 0 {name=l30 lab=TAIL_LO}
 C {lab_pin.sym} 1380 300 0 0 {name=l31 lab=VRI_LO}
 C {lab_pin.sym} 1420 300 0 0 {name=l32 lab=VSS}
-C {sym/nfet.sym} 1660 300 0 0 {name=M3 model=nmos_lvt nfin=32 l=20n}
-T {32 fins: offset} 1700 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1660 300 0 0 {name=M3 model=nmos_lvt nfin=256 l=20n}
+T {256 fins: offset, 1.3 mV pair sigma} 1700 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 270 0 0 {name=l33 lab=X2_LO}
 C {lab_pin.sym} 1680 330 0 0 {name=l34 lab=TAIL_LO}
 C {lab_pin.sym} 1640 300 0 0 {name=l35 lab=VCI_LO}
 C {lab_pin.sym} 1680 300 0 0 {name=l36 lab=VSS}
-C {sym/nfet.sym} 1920 300 0 0 {name=M4 model=nmos_lvt nfin=8 l=20n}
-T {8 fins: latch offset} 1960 240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1920 300 0 0 {name=M4 model=nmos_lvt nfin=32 l=20n}
+T {32 fins: latch offset, 0.9 mV at the input} 1960 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1940 270 0 0 {name=l37 lab=O1_LO}
 C {lab_pin.sym} 1940 330 0 0 {name=l38 lab=X1_LO}
 C {lab_pin.sym} 1900 300 0 0 {name=l39 lab=O2_LO}
 C {lab_pin.sym} 1940 300 0 0 {name=l40 lab=VSS}
-C {sym/nfet.sym} 100 500 0 0 {name=M5 model=nmos_lvt nfin=8 l=20n}
-T {8 fins: latch offset} 140 440 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 100 500 0 0 {name=M5 model=nmos_lvt nfin=32 l=20n}
+T {32 fins: latch offset, 0.9 mV at the input} 140 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 470 0 0 {name=l41 lab=O2_LO}
 C {lab_pin.sym} 120 530 0 0 {name=l42 lab=X2_LO}
 C {lab_pin.sym} 80 500 0 0 {name=l43 lab=O1_LO}
 C {lab_pin.sym} 120 500 0 0 {name=l44 lab=VSS}
-C {sym/pfet.sym} 360 500 0 0 {name=M6 model=pmos_lvt nfin=4 l=20n}
-T {4 fins: latch} 400 440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 360 500 0 0 {name=M6 model=pmos_lvt nfin=8 l=20n}
+T {8 fins: latch offset, 0.7 mV at the input} 400 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 470 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 380 530 0 0 {name=l46 lab=O1_LO}
 C {lab_pin.sym} 340 500 0 0 {name=l47 lab=O2_LO}
 C {lab_pin.sym} 380 500 0 0 {name=l48 lab=VDD}
-C {sym/pfet.sym} 620 500 0 0 {name=M7 model=pmos_lvt nfin=4 l=20n}
-T {4 fins: latch} 660 440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 620 500 0 0 {name=M7 model=pmos_lvt nfin=8 l=20n}
+T {8 fins: latch offset, 0.7 mV at the input} 660 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 470 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 640 530 0 0 {name=l50 lab=O2_LO}
 C {lab_pin.sym} 600 500 0 0 {name=l51 lab=O1_LO}
@@ -245,38 +245,38 @@ C {lab_pin.sym} 120 1270 0 0 {name=l147 lab=TAIL_HI}
 C {lab_pin.sym} 120 1330 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 80 1300 0 0 {name=l149 lab=CLK}
 C {lab_pin.sym} 120 1300 0 0 {name=l150 lab=VSS}
-C {sym/nfet.sym} 360 1300 0 0 {name=M27 model=nmos_lvt nfin=32 l=20n}
-T {32 fins: offset} 400 1240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 360 1300 0 0 {name=M27 model=nmos_lvt nfin=256 l=20n}
+T {256 fins: offset, 1.3 mV pair sigma} 400 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 1270 0 0 {name=l151 lab=X1_HI}
 C {lab_pin.sym} 380 1330 0 0 {name=l152 lab=TAIL_HI}
 C {lab_pin.sym} 340 1300 0 0 {name=l153 lab=VCI_HI}
 C {lab_pin.sym} 380 1300 0 0 {name=l154 lab=VSS}
-C {sym/nfet.sym} 620 1300 0 0 {name=M28 model=nmos_lvt nfin=32 l=20n}
-T {32 fins: offset} 660 1240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 620 1300 0 0 {name=M28 model=nmos_lvt nfin=256 l=20n}
+T {256 fins: offset, 1.3 mV pair sigma} 660 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 1270 0 0 {name=l155 lab=X2_HI}
 C {lab_pin.sym} 640 1330 0 0 {name=l156 lab=TAIL_HI}
 C {lab_pin.sym} 600 1300 0 0 {name=l157 lab=VRI_HI}
 C {lab_pin.sym} 640 1300 0 0 {name=l158 lab=VSS}
-C {sym/nfet.sym} 880 1300 0 0 {name=M29 model=nmos_lvt nfin=8 l=20n}
-T {8 fins: latch offset} 920 1240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 880 1300 0 0 {name=M29 model=nmos_lvt nfin=32 l=20n}
+T {32 fins: latch offset, 0.9 mV at the input} 920 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 1270 0 0 {name=l159 lab=O1_HI}
 C {lab_pin.sym} 900 1330 0 0 {name=l160 lab=X1_HI}
 C {lab_pin.sym} 860 1300 0 0 {name=l161 lab=O2_HI}
 C {lab_pin.sym} 900 1300 0 0 {name=l162 lab=VSS}
-C {sym/nfet.sym} 1140 1300 0 0 {name=M30 model=nmos_lvt nfin=8 l=20n}
-T {8 fins: latch offset} 1180 1240 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 1140 1300 0 0 {name=M30 model=nmos_lvt nfin=32 l=20n}
+T {32 fins: latch offset, 0.9 mV at the input} 1180 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 1270 0 0 {name=l163 lab=O2_HI}
 C {lab_pin.sym} 1160 1330 0 0 {name=l164 lab=X2_HI}
 C {lab_pin.sym} 1120 1300 0 0 {name=l165 lab=O1_HI}
 C {lab_pin.sym} 1160 1300 0 0 {name=l166 lab=VSS}
-C {sym/pfet.sym} 1400 1300 0 0 {name=M31 model=pmos_lvt nfin=4 l=20n}
-T {4 fins: latch} 1440 1240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1400 1300 0 0 {name=M31 model=pmos_lvt nfin=8 l=20n}
+T {8 fins: latch offset, 0.7 mV at the input} 1440 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 1270 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 1420 1330 0 0 {name=l168 lab=O1_HI}
 C {lab_pin.sym} 1380 1300 0 0 {name=l169 lab=O2_HI}
 C {lab_pin.sym} 1420 1300 0 0 {name=l170 lab=VDD}
-C {sym/pfet.sym} 1660 1300 0 0 {name=M32 model=pmos_lvt nfin=4 l=20n}
-T {4 fins: latch} 1700 1240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1660 1300 0 0 {name=M32 model=pmos_lvt nfin=8 l=20n}
+T {8 fins: latch offset, 0.7 mV at the input} 1700 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 1270 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 1680 1330 0 0 {name=l172 lab=O2_HI}
 C {lab_pin.sym} 1640 1300 0 0 {name=l173 lab=O1_HI}

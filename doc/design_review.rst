@@ -120,3 +120,105 @@ row says so, and the part stands in ``signoff/pending``.
      - A start-up bench from the zero-current state at every corner and crossing; the model
        will take the settling time and fail past the logic's wait.
      - ``make bias-bench`` (start-up). Feeding it to the model comes with the model.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed from its netlists, decks, waveforms and recorded
+results, and the revised plan was then worked through once more by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Bands 0 and 1 leave a gap when hot (-55.3 % at ss and 105 C). Binary loads make the
+       first step the largest ratio while a band spans only about 1.28 hot.
+     - high
+     - Smallest load step at most a fifth of the cell's load, a band span of at least 1.3 at
+       ss and 105 C, a floor that does not grow hot.
+     - Rows ``range_fast``, ``range_slow``, ``band_overlap`` at 0 and 105 C (bench ``line``).
+   * - L2
+     - Static error 6.56 ps at tt: the pump leaves about 0.25 fC of net DN charge a cycle
+       with equal pulses.
+     - high
+     - Charge per locked cycle measured with the PFD's own pulses, and each switch mechanism
+       alone; fixed in the pump.
+     - ``make cp-bench``; row ``static_error`` (bench ``loop``).
+   * - L3
+     - No loop figure at ss or ff: the searched band can't reach 9T/8 at ss, and the time
+       step collapses at ff.
+     - high
+     - L1's ladder, a start in the band that holds T inside its window, L5's deck repair.
+     - Rows ``lock`` and ``static_error`` at every corner.
+   * - L4
+     - The bias start-up transient stops on its time step at tt, ff and both crossings.
+     - high
+     - Cause found and mended in the cell; start-up shown from zero current at every corner
+       and crossing, and fed to the logic's wait and the model.
+     - ``make bias-bench``; bench ``model`` (start-up against the logic's wait).
+   * - L5
+     - 31.5 minutes a corner for the loop and 81 minutes of CI, half of it a fault that reruns
+       the whole loop.
+     - high
+     - Cause of the step collapse mended, kit cells at deck level capacitance-only, the
+       sampler of our own transistors, faults aimed at short benches.
+     - README run-time table; CI wall time.
+   * - L6
+     - Icp/C_LF spreads 2.51:1 and s 1.84:1, against the 3.4:1 that 15 to 60 MHz allows.
+     - high
+     - Pump current of the form V/R and a floor that keeps s from falling hot.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` (bench ``model``).
+   * - L7
+     - The line bench gives no figure at ss and 0 C, because the slow bands swallow a pulse
+       at 1.6 GHz.
+     - medium
+     - Each band runs at a period its delay can carry.
+     - Rows ``range_fast``, ``range_slow`` at ss and 0 C.
+   * - L8
+     - The comparators' 20 mV pull-in a side is an estimate and takes 40 mV of a 107 mV window.
+     - medium
+     - Input pairs sized for 8 mV or less, shown over 10 fixed seeds.
+     - ``make vc-window-bench`` (seeded run); the line bench's pull-in.
+   * - L9
+     - Benches build their decks as Python strings, and the tuning plot predates its bench.
+     - low
+     - Plain decks that take parameters; plots redrawn by ``make plots``.
+     - ``benches/*.sp``; ``make plots``.
+   * - L10
+     - The 9T/8 start lies outside the searched band at ss, 41 mV below the pulled-in VLO.
+     - high
+     - Start in the band that holds T inside its window, at 9T/8 or 7T/8, whichever keeps the
+       preset inside it.
+     - Rows ``lock`` and ``static_error`` at every corner.
+   * - L11
+     - The bandwidth budget did not close: Icp s / (2 pi C_LF) must lie in 14.6 to 49.5 MHz,
+       which leaves 1.86:1 for s and V together.
+     - high
+     - Budget corrected; the floor, pump legs or the current reference hold it.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` at every corner.
+   * - L12
+     - With drift_en clear a search that misses T runs VC to a rail and can set LOCK with
+       36 ps of error at ff, and SEARCH_FAIL never sets.
+     - high
+     - LOCK needs VC_LOW and VC_HIGH low; until the first LOCK, 8 samples at a rail move the
+       band or set SEARCH_FAIL, whatever drift_en is.
+     - Bench ``logic``: reference just below the slowest band at ff, drift_en set and clear.
+   * - L13
+     - Track after an in-range clock change never restarts the search, so the loop walks the
+       bands by drift moves, each flagged as BAND_MOVE.
+     - medium
+     - Track always reruns the band search before releasing the pump.
+     - Bench ``logic``: hold, clock change, track, with no BAND_MOVE.
+   * - L14
+     - The run-time budget failed at the measured rate, and the two-run fallback was allowed
+       below the specification's 30 minutes.
+     - medium
+     - Budgets from the measured rate, corners side by side, fallback only above 30 minutes
+       a corner.
+     - README run-time table; CI wall time.

@@ -3,7 +3,7 @@
 .PHONY: cp-bench bias-bench
 
 cp-bench: setup netlists
-	$(PYTHON) benches/cp.py tt ss
+	$(PYTHON) benches/cp.py tt ss ff
 
 bias-bench: setup netlists
 	$(PYTHON) benches/bias.py

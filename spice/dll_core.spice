@@ -16,15 +16,8 @@ xline VDD VSS CK VC VBNX VBPX B0 B1 B2
 xsampler VDD VSS Q0 Q1 Q4 Q6 Q8 Q12 Q16 Q17 S4 S6 S8 S12 EARLY LATE BLKUP BLKDN tap_sampler
 xpfd VDD VSS Q0 Q16 CK PUMP_EN BLKUP BLKDN UP UPB DN DNB pfd
 
-* Dummy pins: Q0 and Q16 carry the PFD input, five flop clocks and one flop data pin each.
-* Q1 carries a capacitor for twelve clock pins, so the LATE flop's setup time puts its edge at 16T/15.
-xdq0 VSS VDD VSS Q0 dq0 DFFHQNx1_ASAP7_75t_L
-xdq16a VSS VDD Q16 VSS dq16a DFFHQNx1_ASAP7_75t_L
-xdq16b VSS VDD Q16 VSS dq16b DFFHQNx1_ASAP7_75t_L
-xdq16c VSS VDD Q16 VSS dq16c DFFHQNx1_ASAP7_75t_L
-xdq16d VSS VDD Q16 VSS dq16d DFFHQNx1_ASAP7_75t_L
-xdq16e VSS VDD Q16 VSS dq16e DFFHQNx1_ASAP7_75t_L
-cdq1 Q1 VSS {4.1f*cscale}
+* The sampler loads Q0 and Q16 alike. Q1 carries a trim that puts LATE's edge at 16T/15.
+cdq1 Q1 VSS {3f*cscale}
 
 * Detector buffers that feed nothing still drive about one sampler pin, as the others do.
 cdq2 Q2 VSS {1f*cscale}

@@ -1,0 +1,42 @@
+"""Running the plain bench decks: corner and parameter includes, one ngspice run, checked log."""
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ishphaselock import spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+
+
+def prepare(corner, workdir, params, includes=()):
+    """Write corner.inc (models, corner, cells, levels above) and params.inc beside the run."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        f"set ngbehavior=hsa\nset num_threads=1\nosdi {spice.OSDI}\n")
+    (workdir / "corner.inc").write_text(
+        f"{corner.header_lines()}\n.param wire_scale=1\n.include {spice.KIT_NETLIST}\n"
+        f"{corner.cell_lines()}" + "".join(f".include {path}\n" for path in includes))
+    lines = [f".param {name}={value:.6g}" if isinstance(value, float) else f".param {name}={value}"
+             for name, value in params.items()]
+    (workdir / "params.inc").write_text("\n".join(lines) + "\n")
+    return workdir
+
+
+def run(deck, workdir, name, timeout=None, may_fail=()):
+    """Run benches/<deck> in workdir, logging to <name>.log; raise on any failure."""
+    workdir = Path(workdir)
+    log = workdir / f"{name}.log"
+    proc = subprocess.run(["ngspice", "-b", str(BENCHES / deck), "-o", log.name], cwd=workdir,
+                          capture_output=True, text=True, timeout=timeout)
+    text = (log.read_text() if log.exists() else "") + proc.stdout + proc.stderr
+    allowed = {item.lower() for item in may_fail}
+    bad = [line for line in text.splitlines() if spice.FATAL.search(line)
+           and "warning" not in line.lower()
+           and not (line.lower().split("measure")[-1].split() or [""])[0] in allowed]
+    if proc.returncode != 0 or bad:
+        detail = bad[:5] or text.strip().splitlines()[-5:]
+        raise spice.SpiceError(f"{deck} in {workdir}: ngspice failed (exit {proc.returncode}): "
+                               + "; ".join(detail))
+    return text

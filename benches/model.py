@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+"""Model bench: block measurements at a corner, the sampled loop's rows, and its agreement with the transistor loop."""
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+from ishphaselock import measure, spice  # noqa: E402
+from ishphaselock.model import BANDS, Loop, Params, bandwidth  # noqa: E402
+
+TEMPS = (0, 50, 105)
+VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
+FLOP_TRIALS = (4e-15, 7e-15, 10e-15, 13e-15)
+LOCK_PERIOD = 625e-12
+FREQUENCIES = np.linspace(1.0e9, 1.6e9, 13)
+FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
+STEP_FRACTION = 0.125               # eighth-period start of the agreement run
+SETTLE_FRACTION = 0.1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# decks and their parameters
+
+def workdir_for(corner):
+    if corner.netlist:
+        return Path(corner.workdir)
+    return spice.ROOT / "build" / "runs" / "model" / corner.name
+
+
+def write_corner(corner, workdir):
+    """The corner's header, our cells and the kit cells, for every deck to include."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = corner.header_lines() + ".param wire_scale=1\n" + corner.cell_lines()
+    text += f".include {spice.KIT_NETLIST}\n"
+    (workdir / "corner.inc").write_text(text)
+
+
+def run_deck(name, workdir, params=None, control=None, may_fail=()):
+    """Run benches/NAME.sp with .param (and .csparam for its control block) values."""
+    lines = [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
+    lines += [f".csparam {key}={value}" for key, value in (control or {}).items()]
+    (workdir / f"{name}.par").write_text("\n".join(lines) + "\n")
+    deck = (HERE / f"{name}.sp").read_text()
+    return spice.run(deck, workdir, name, may_fail=may_fail)
+
+
+def require(found, names, deck):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+# block measurements
+
+def flop_load(workdir):
+    """Capacitor with the phase buffer delay of eight flop clock pins, 2 fF and a wire."""
+    params = {"period": LOCK_PERIOD}
+    params.update({f"trial{k + 1}": value for k, value in enumerate(FLOP_TRIALS)})
+    found = spice.measures(run_deck("model_flop", workdir, params))
+    names = ["real_r", "real_f"] + [f"t{k + 1}_{edge}" for k in range(4) for edge in "rf"]
+    values = require(found, names, "model_flop")
+    real = (values[0] + values[1]) / 2
+    trials = [(values[2 + 2 * k] + values[3 + 2 * k]) / 2 for k in range(4)]
+    if not trials[0] <= real <= trials[-1]:
+        raise BenchError(f"flop load outside the trial capacitors ({real:g} s against "
+                         f"{trials[0]:g} to {trials[-1]:g} s)")
+    return float(np.interp(real, trials, FLOP_TRIALS))
+
+
+def vc_grid(corner):
+    first, last, count = VC_GRID
+    return np.linspace(first * corner.vdd, last * corner.vdd, count)
+
+
+def line_delays(corner, workdir, cload):
+    """Line delay [temperature][band][VC] from the short line section, scaled to 16 cells."""
+    grid = vc_grid(corner)
+    control = {"vc_first": f"{grid[0]:.6g}", "vc_step": f"{grid[1] - grid[0]:.6g}",
+               "vc_count": len(grid), "period_c": "0.5n", "vdd_c": "{vdd}"}
+    log = run_deck("model_line", workdir, {"cload": cload, "period": 0.5e-9}, control)
+    delay = np.full((len(TEMPS), BANDS, len(grid)), np.nan)
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) != 5 or words[0] != "delay":
+            continue
+        try:
+            temp, band, vc, value = float(words[1]), int(words[2]), float(words[3]), float(words[4])
+        except ValueError:
+            raise BenchError(f"model_line: unparsed line {line!r}") from None
+        column = int(np.argmin(np.abs(grid - vc)))
+        if temp not in TEMPS or abs(grid[column] - vc) > 1e-4:
+            raise BenchError(f"model_line: unexpected point {line!r}")
+        delay[TEMPS.index(temp), band, column] = value
+    if np.any(~np.isfinite(delay)) or np.any(delay <= 0):
+        raise BenchError(f"model_line: {int(np.sum(~(delay > 0)))} points missing")
+    return grid, delay
+
+
+def pump_currents(corner, workdir):
+    grid = vc_grid(corner)
+    step = grid[1] - grid[0]
+    control = {"vc_low": f"{grid[0]:.6g}", "vc_high": f"{grid[-1] + step / 2:.6g}",
+               "vc_step": f"{step:.6g}", "vdd_c": "{vdd}"}
+    found = spice.measures(run_deck("model_cp", workdir, {}, control))
+    vmid, vlo, vhi = require(found, ["vmid_v", "vlo_v", "vhi_v"], "model_cp")
+    currents = []
+    for name in ("model_cp_up.txt", "model_cp_dn.txt"):
+        data = np.loadtxt(workdir / name)
+        if data.ndim != 2 or data.shape[0] != len(grid) or not np.allclose(data[:, 0], grid, atol=1e-6):
+            raise BenchError(f"{name}: sweep does not match the VC grid")
+        currents.append(np.abs(data[:, 1]))
+    return {"vmid": vmid, "vlo": vlo, "vhi": vhi, "i_up": currents[0], "i_dn": currents[1]}
+
+
+def pfd_least_pulse(workdir):
+    found = spice.measures(run_deck("model_pfd", workdir, {"period": LOCK_PERIOD}))
+    up, down = require(found, ["up_width", "dn_width"], "model_pfd")
+    if not (0 < up < LOCK_PERIOD / 2 and 0 < down < LOCK_PERIOD / 2):
+        raise BenchError(f"model_pfd: widths {up:g}, {down:g} s out of range")
+    return up, down
+
+
+def sampler_ratios(workdir):
+    """D/T at which EARLY falls and LATE rises, from the flops' skew thresholds."""
+    start, first, step, cycles = 100e-12, -20e-12, 1e-12, 32
+    params = {"period": LOCK_PERIOD, "start": start, "skew_first": first, "skew_step": step,
+              "cycles": cycles}
+    found = spice.measures(run_deck("model_sampler", workdir, params))
+    flips = require(found, ["early_flip", "late_flip"], "model_sampler")
+    skews = []
+    for flip in flips:
+        cycle = math.floor((flip - start) / LOCK_PERIOD)
+        if not 1 < cycle < cycles:
+            raise BenchError(f"model_sampler: threshold outside the sweep (cycle {cycle})")
+        skews.append(first + (cycle - 0.5) * step)
+    early, late = skews
+    # tap 17 trails the next tap 0 edge by 17D/16 - T, tap 16 the next tap 1 edge by 15D/16 - T
+    return 16 * (LOCK_PERIOD + early) / (17 * LOCK_PERIOD), 16 * (LOCK_PERIOD + late) / (15 * LOCK_PERIOD)
+
+
+def bias_startup(corner, workdir):
+    """Start-up time from the bias bench's own transient; missing is a failure."""
+    try:
+        import bias
+        reference = bias.operating_point(corner, workdir / "bias")
+        seconds, last, final = bias.startup(corner, workdir / "bias")[:3]
+    except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
+        raise BenchError(f"bias start-up missing: {error}") from None
+    if abs(final["vbnx"] - reference["vbnx_v"]) > 0.02 or abs(final["vbp"] - reference["vbp_v"]) > 0.02:
+        raise BenchError("bias start-up missing: the bias did not reach its operating point")
+    if not seconds > 0:
+        raise BenchError(f"bias start-up missing: no settling time ({last})")
+    return seconds
+
+
+def cycle_charge_locked(corner, workdir):
+    """Net charge of a locked cycle with the PFD's own pulses, from the pump bench."""
+    try:
+        import cp
+        return float(cp.charge_per_cycle(corner, workdir / "cp"))
+    except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
+        raise BenchError(f"locked-cycle charge missing: {error}") from None
+
+
+def measure_blocks(corner, command):
+    """Every figure the model takes, as the parameter set's dictionary."""
+    workdir = workdir_for(corner)
+    write_corner(corner, workdir)
+    cload = flop_load(workdir)
+    grid, delay = line_delays(corner, workdir, cload)
+    pump = pump_currents(corner, workdir)
+    up_width, down_width = pfd_least_pulse(workdir)
+    q_cycle = cycle_charge_locked(corner, workdir)
+    early, late = sampler_ratios(workdir)
+    try:
+        startup = bias_startup(corner, workdir)
+    except BenchError as error:
+        print(f"# {error}", file=sys.stderr)
+        startup = None
+    return {
+        "generated": f"{command}, corner {corner.name} ({corner.process}, {corner.vdd:g} V, "
+                     f"{corner.temp:g} C, rscale {corner.rscale:g}, cscale {corner.cscale:g})",
+        "corner": corner.name, "run": command,
+        "vdd": corner.vdd, "vlo": pump["vlo"], "vhi": pump["vhi"], "vmid": pump["vmid"],
+        "temp": corner.temp, "c_lf": 0.5e-12 * corner.cscale,
+        "vc": [round(float(v), 6) for v in grid], "temps": list(TEMPS),
+        "delay": delay.tolist(),
+        "i_up": pump["i_up"].tolist(), "i_dn": pump["i_dn"].tolist(),
+        "q_cycle": q_cycle, "pfd_min_pulse": min(up_width, down_width),
+        "early_ratio": early, "late_ratio": late, "bias_startup": startup,
+        "flop_load": cload, "pfd_up_width": up_width, "pfd_dn_width": down_width,
+    }
+
+
+# model rows
+
+def lock_points(params, temp):
+    """(band, period, VC) wherever a band holds T inside VLO..VHI, 1.0 to 1.6 GHz."""
+    window = np.linspace(params.vlo, params.vhi, 41)
+    points = []
+    for band in range(BANDS):
+        delays = np.array([params.line_delay(band, vc, temp) for vc in window])
+        for frequency in FREQUENCIES:
+            period = 1 / frequency
+            if not delays.min() <= period <= delays.max():
+                continue
+            order = np.argsort(delays)
+            vc = float(np.interp(math.log(period), np.log(delays[order]), window[order]))
+            points.append((band, period, vc))
+    return points
+
+
+def bandwidths(params, temp):
+    """Sampled closed-loop bandwidth at every lock point."""
+    rows = []
+    for band, period, vc in lock_points(params, temp):
+        a = params.loop_gain(band, vc, temp, period)
+        rows.append((band, period, vc, a, bandwidth(a, period)))
+    if not rows:
+        raise BenchError("no band holds any period from 1.0 to 1.6 GHz inside the window")
+    return rows
+
+
+def logic_runner():
+    sys.path.insert(0, str(spice.ROOT / "tb"))
+    try:
+        import runner
+    except ImportError as error:
+        raise BenchError(f"logic runner missing: {error}") from None
+    for name in ("lock_time", "ramp", "bias_wait"):
+        if not hasattr(runner, name):
+            raise BenchError(f"logic runner has no {name}()")
+    return runner
+
+
+def logic_rows(case_path, workdir):
+    """Lock time and the temperature ramp, closed around the RTL."""
+    runner = logic_runner()
+    try:
+        return (runner.lock_time(case_path, workdir / "lock"),
+                runner.ramp(case_path, workdir / "ramp"))
+    except Exception as error:
+        raise BenchError(f"logic run failed: {error}") from None
+
+
+# agreement with the transistor loop
+
+def model_step(params, band, vc, count):
+    """Model errors e_k from a preset VC, counted from the release of PUMP_EN."""
+    loop = Loop(params, LOCK_PERIOD, vc=vc)
+    loop.band = band
+    loop.pump_en = True
+    times = LOCK_PERIOD * np.arange(count)
+    return times, np.array(loop.run_periods(count))
+
+
+def agreement(params, corner):
+    """The transistor loop's step and the model's from the same band, VC and pairing."""
+    try:
+        import loop as transistor_loop
+        run_loop = transistor_loop.run_step
+        tolerance, hold = transistor_loop.TOLERANCE, transistor_loop.HOLD
+    except (ImportError, AttributeError) as error:
+        raise BenchError(f"transistor loop runner missing: {error}") from None
+    step = run_loop(corner, workdir_for(corner) / "loop")
+    times, errors = np.asarray(step["times"]), np.asarray(step["errors"])
+
+    # the loop bench's own rows: a lock the record can't confirm reads as the whole record
+    try:
+        lock = measure.lock_time(times, errors, tolerance, hold)
+    except ValueError:
+        lock = times[-1]
+    static = measure.static_error(times, errors, min(lock, times[-1] - hold / 2))
+
+    # both records start at the first pair after the release, before the PFD applies it
+    model_times, model_errors = model_step(params, step["band"], step["vc"], len(errors))
+    model_times = model_times + times[0]
+    settle = measure.settling_time(times, errors, SETTLE_FRACTION) - times[0]
+    model_settle = measure.settling_time(model_times, model_errors, SETTLE_FRACTION) - times[0]
+    _, peak = measure.peak_error(times, errors)
+    _, model_peak = measure.peak_error(model_times, model_errors)
+    return {"loop_band": step["band"], "loop_vc_v": step["vc"],
+            "lock_ns": lock * 1e9, "static_error_ps": abs(static) * 1e12,
+            "settling_ns_transistors": settle * 1e9, "settling_ns_model": model_settle * 1e9,
+            "peak_ps_transistors": peak * 1e12, "peak_ps_model": model_peak * 1e12,
+            "settling_error_pct": abs(model_settle - settle) / settle * 100,
+            "peak_error_pct": abs(model_peak - peak) / abs(peak) * 100}
+
+
+def check_line(corner, workdir, case, band=2):
+    """A parameter set's section delay against the whole line bench at one grid point, 50 C."""
+    import line
+    data = json.loads(Path(case).read_text())
+    params = Params(data)
+    if params.corner != corner.name:
+        raise BenchError(f"{case} is for corner {params.corner}, not {corner.name}")
+    hot = spice.Corner(corner.name, corner.process, corner.vdd, 50, corner.rscale, corner.cscale,
+                       corner.header, corner.netlist, workdir / "line_check")
+    row = params.delay[list(params.temps).index(50), band]
+    column = int(np.argmin(np.abs(row - LOCK_PERIOD)))
+    section = float(row[column])
+    whole, _ = line.point(hot, band, float(params.vc[column]), section, data["flop_load"],
+                          workdir / "line_check", "check")
+    return band, float(params.vc[column]), section, whole
+
+
+# report
+
+def block_figures(data, params):
+    vmid = params.vmid
+    up, down = params.pump(vmid)
+    figures = {"flop_load_ff": data["flop_load"] * 1e15,
+               "icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6,
+               "vlo_v": params.vlo, "vmid_v": vmid, "vhi_v": params.vhi,
+               "pfd_up_ps": data["pfd_up_width"] * 1e12, "pfd_dn_ps": data["pfd_dn_width"] * 1e12,
+               "q_cycle_fc": params.q_cycle * 1e15,
+               "static_error_model_ps": -params.q_cycle / ((up + down) / 2) * 1e12,
+               "early_ratio": params.early_ratio, "late_ratio": params.late_ratio,
+               }
+    if params.bias_startup is not None:
+        figures["bias_startup_ns"] = params.bias_startup * 1e9
+    for band in range(BANDS):
+        figures[f"gain_band{band}_per_v"] = params.gain(band, vmid, params.temp)
+        figures[f"delay_band{band}_vmid_ps"] = params.line_delay(band, vmid, params.temp) * 1e12
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--write-case", metavar="JSON", help="write the parameter set here")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="measure the blocks and the bandwidth rows, without the logic runs")
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the transistor loop instead of the logic runs")
+    parser.add_argument("--check-line", metavar="JSON",
+                        help="compare this parameter set's section delay with the whole line")
+    args = parser.parse_args()
+    corner = spice.Corner.from_env(args.corner)
+    workdir = workdir_for(corner)
+    began = time.time()
+    command = " ".join(["benches/model.py"] + sys.argv[1:])
+    if not corner.netlist:
+        command += f" --corner {corner.name}" if "--corner" not in sys.argv else ""
+
+    try:
+        if args.check_line:
+            band, vc, section, whole = check_line(corner, workdir, args.check_line)
+            print(f"# band {band}, VC {vc:.3f} V, 50 C")
+            print(f"section_delay_ps = {section * 1e12:.2f}")
+            print(f"line_delay_ps = {whole * 1e12:.2f}")
+            print(f"section_error_pct = {(section - whole) / whole * 100:.3f}")
+            return 0
+        data = measure_blocks(corner, command)
+        params = Params(data)
+        if args.write_case:
+            Path(args.write_case).write_text(json.dumps(data, indent=1) + "\n")
+        for name, value in block_figures(data, params).items():
+            print(f"{name} = {value:.4g}")
+
+        rows = bandwidths(params, params.temp)
+        low = min(rows, key=lambda row: row[4])
+        high = max(rows, key=lambda row: row[4])
+        for tag, row in (("min", low), ("max", high)):
+            band, period, vc, a, frequency = row
+            print(f"# bandwidth {tag}: band {band}, {1e-9 / period:.2f} GHz, VC {vc:.3f} V, a = {a:.3f}")
+        print(f"bandwidth_min_mhz = {low[4] * 1e-6:.4g}")
+        print(f"bandwidth_max_mhz = {high[4] * 1e-6:.4g}")
+
+        # a missing or late bias fails the bench once the other rows are out
+        failures = []
+        wait = logic_runner().bias_wait(FASTEST_CLOCK)
+        print(f"bias_wait_ns = {wait * 1e9:.4g}")
+        if params.bias_startup is None:
+            failures.append("bias start-up time missing: the bias bench gave none")
+        elif params.bias_startup >= wait:
+            failures.append(f"bias start-up {params.bias_startup * 1e9:.1f} ns exceeds the "
+                            f"logic's wait of {wait * 1e9:.0f} ns")
+        if not (args.blocks_only or args.loop):
+            case = workdir / f"params_{corner.name}.json"
+            case.write_text(json.dumps(data, indent=1) + "\n")
+            lock, ramp = logic_rows(case, workdir)
+            print(f"lock_time_us = {lock * 1e6:.4g}")
+            print(f"ramp_lock_drops = {ramp['drops']}")
+            print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
+            print(f"ramp_band_moves = {ramp['moves']}")
+        print(f"model_run_s = {time.time() - began:.1f}")
+
+        if args.loop:
+            for name, value in agreement(params, corner).items():
+                print(f"{name} = {value:.4g}")
+        if failures:
+            raise BenchError("; ".join(failures))
+    except (BenchError, spice.SpiceError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+* model: delay of a line section against VC, every band, at 0, 50 and 105 C
+.include corner.inc
+.include model_line.par
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* core clock with 20 ps edges through its source resistance
+vclk clk_src 0 pulse(0 {vdd} 20p 20p 20p {period/2-20p} {period})
+rclk clk_src clk_in {200*rscale}
+cclk clk_in 0 {3f*cscale}
+xinbuf VDD VSS clk_in ck inbuf
+cck ck 0 {0.15f*cscale*wire_scale}
+
+* bias, replica, VC and band
+xbias VDD VSS VDD vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias
+vc vc 0 {vdd/2}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+xg VDD VSS vc vcp vcp_gen
+cvcp vcp 0 {0.15f*cscale*wire_scale}
+
+* dummy, three cells and the next cell
+xd VDD VSS ck t0 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+x1 VDD VSS t0 t1 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+x2 VDD VSS t1 t2 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+x3 VDD VSS t2 t3 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+xl VDD VSS t3 t4 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+
+* every tap drives a phase buffer and a detector buffer
+xp0 VDD VSS t0 p0 phase_buffer
+xp1 VDD VSS t1 p1 phase_buffer
+xp2 VDD VSS t2 p2 phase_buffer
+xp3 VDD VSS t3 p3 phase_buffer
+xq0 VDD VSS t0 q0 detector_buffer
+xq1 VDD VSS t1 q1 detector_buffer
+xq2 VDD VSS t2 q2 detector_buffer
+xq3 VDD VSS t3 q3 detector_buffer
+ct0 t0 0 {0.15f*cscale*wire_scale}
+ct1 t1 0 {0.15f*cscale*wire_scale}
+ct2 t2 0 {0.15f*cscale*wire_scale}
+ct3 t3 0 {0.15f*cscale*wire_scale}
+ct4 t4 0 {0.15f*cscale*wire_scale}
+
+* eight flop pins and 2 fF as the fitted capacitor
+cp0 p0 0 {cload}
+cp1 p1 0 {cload}
+cp2 p2 0 {cload}
+cp3 p3 0 {cload}
+
+* detector buffers drive a wire and about one sampler pin
+cq0 q0 0 {1.15f*cscale*wire_scale}
+cq1 q1 0 {1.15f*cscale*wire_scale}
+cq2 q2 0 {1.15f*cscale*wire_scale}
+cq3 q3 0 {1.15f*cscale*wire_scale}
+
+.options method=trap
+
+* VC is stepped from the fast end. The clock runs near the line delay, as in lock, with
+* the guess taken from the band's first point at the last temperature and extrapolated
+* from the last two points within a band. The second rising edge is timed, because the
+* band switches' floating nodes hold a DC state that slows the first edge by a third.
+* The step limit and the clock's edges scale with the period. The step stays at 3 ps or
+* less: 4 ps moves D by 0.4 % against 1 ps, and 10 ps stalls the run at the clock input.
+.control
+set temps = ( 0 50 105 )
+let half = vdd_c / 2
+let firsts = vector(8)
+let firsts = period_c * (1.25 ^ firsts)
+foreach temperature $temps
+  option temp=$temperature
+  let band = 0
+  while band < 8
+    alter vb0 dc = vdd_c * (band % 2)
+    alter vb1 dc = vdd_c * (floor(band / 2) % 2)
+    alter vb2 dc = vdd_c * floor(band / 4)
+    let period = firsts[band]
+    let ratio = 1
+    let index = 0
+    while index < vc_count
+      let vcv = vc_first + (vc_count - 1 - index) * vc_step
+      alter vc dc = vcv
+      let period = period * ratio
+      let pass = 0
+      while pass < 2
+        let edge = period / 30
+        let width = period / 2 - edge
+        alter @vclk[pulse] = [ 0 $&vdd_c $&edge $&edge $&edge $&width $&period ]
+        let tstop = edge + 1.4 * period + 50p
+        let tmax = period / 200
+        if tmax > 3p
+          let tmax = 3p
+        end
+        tran $&tmax $&tstop
+        meas tran cells trig v(t1) val=$&half rise=2 targ v(t3) val=$&half rise=2
+        set cellsv = $&cells
+        destroy all
+        let dline = $cellsv * 8
+        let miss = abs(dline - period) / dline
+        let pass = pass + 1
+        if miss < 0.2
+          let pass = 2
+        end
+        if index > 0
+          let ratio = dline / last
+        end
+        let period = dline
+      end
+      if index = 0
+        let firsts[band] = dline
+        if band < 7
+          let firsts[band + 1] = dline * 1.25
+        end
+      end
+      let last = dline
+      echo "delay $temperature $&band $&vcv $&dline"
+      let index = index + 1
+    end
+    let band = band + 1
+  end
+end
+.endc
+.end

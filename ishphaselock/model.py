@@ -1,0 +1,282 @@
+"""Sampled model of the locked line, built from one corner's block measurements."""
+import cmath
+import json
+import math
+from collections import namedtuple
+from pathlib import Path
+
+import control
+import numpy as np
+from scipy import interpolate, optimize
+
+BANDS = 8
+TAPS = 16
+ENABLE_DELAY = 3        # periods from PUMP_EN to the PFD's first pair
+FINE_STEP = 0.5e-3      # V, tabulation step of the smooth curves
+
+Sample = namedtuple("Sample", "s4 s6 s8 s12 early late vc_low vc_high error")
+
+SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "q_cycle", "pfd_min_pulse",
+           "early_ratio", "late_ratio")
+
+
+def _number(data, name):
+    if name not in data:
+        raise ValueError(f"{name}: missing")
+    value = data[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name}: not a number ({value!r})")
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: not finite ({value!r})")
+    return float(value)
+
+
+def _array(data, name, shape):
+    if name not in data:
+        raise ValueError(f"{name}: missing")
+    try:
+        array = np.array(data[name], dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not an array of numbers") from None
+    if array.shape != shape:
+        raise ValueError(f"{name}: shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: non-finite value")
+    return array
+
+
+def _text(data, name):
+    value = data.get(name)
+    if not isinstance(value, str) or not value.strip():
+        raise ValueError(f"{name}: missing or not a string")
+    return value
+
+
+class Params:
+    """One corner's block measurements, as benches/model.py writes them."""
+
+    def __init__(self, data):
+        self.generated = _text(data, "generated")
+        self.corner = _text(data, "corner")
+        self.run = _text(data, "run")
+        for name in SCALARS:
+            setattr(self, name, _number(data, name))
+
+        # null while the bias bench has no start-up time, which the model bench reports as a failure
+        if "bias_startup" not in data:
+            raise ValueError("bias_startup: missing")
+        self.bias_startup = None if data["bias_startup"] is None else _number(data, "bias_startup")
+
+        vc = data.get("vc")
+        if not isinstance(vc, list) or len(vc) < 2:
+            raise ValueError("vc: missing or fewer than two points")
+        self.vc = _array(data, "vc", (len(vc),))
+        if np.any(np.diff(self.vc) <= 0):
+            raise ValueError("vc: not ascending")
+        temps = data.get("temps")
+        if not isinstance(temps, list) or len(temps) < 1:
+            raise ValueError("temps: missing or empty")
+        self.temps = _array(data, "temps", (len(temps),))
+        if np.any(np.diff(self.temps) <= 0):
+            raise ValueError("temps: not ascending")
+        self.delay = _array(data, "delay", (len(self.temps), BANDS, len(self.vc)))
+        self.i_up = _array(data, "i_up", self.vc.shape)
+        self.i_dn = _array(data, "i_dn", self.vc.shape)
+
+        # physical sense
+        if np.any(self.delay <= 0):
+            raise ValueError("delay: values must be positive")
+        if np.any(self.i_up < 0) or np.any(self.i_dn < 0):
+            raise ValueError("i_up, i_dn: currents are given as positive magnitudes")
+        for name in ("vdd", "c_lf", "early_ratio", "late_ratio"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name}: must be positive")
+        if self.bias_startup is not None and self.bias_startup <= 0:
+            raise ValueError("bias_startup: must be positive")
+        if self.pfd_min_pulse < 0:
+            raise ValueError("pfd_min_pulse: negative")
+        if not 0 < self.vlo < self.vmid < self.vhi < self.vdd:
+            raise ValueError("vlo, vmid, vhi: need 0 < vlo < vmid < vhi < vdd")
+        if not self.early_ratio < 1 < self.late_ratio:
+            raise ValueError("early_ratio, late_ratio: need early_ratio < 1 < late_ratio")
+        if not self.temps[0] <= self.temp <= self.temps[-1]:
+            raise ValueError(f"temp: {self.temp} outside the measured {self.temps[0]} to "
+                             f"{self.temps[-1]}")
+
+        # smooth curves, tabulated finely so that a logic cycle costs microseconds
+        self._log_delay = [[_Curve(self.vc, np.log(self.delay[index, band]))
+                            for band in range(BANDS)] for index in range(len(self.temps))]
+        self._i_up = _Curve(self.vc, self.i_up)
+        self._i_dn = _Curve(self.vc, self.i_dn)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError(f"{path}: {error}") from None
+        if not isinstance(data, dict):
+            raise ValueError(f"{path}: not a JSON object")
+        try:
+            return cls(data)
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+
+    def line_delay(self, band, vc, temp):
+        """D at a band, VC and temperature: ln D smooth in VC, D linear in temperature."""
+        if not 0 <= band < BANDS or int(band) != band:
+            raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+        temps = self.temps
+        if not temps[0] <= temp <= temps[-1]:
+            raise ValueError(f"temperature {temp} outside {temps[0]} to {temps[-1]}")
+        band = int(band)
+        upper = 1
+        while upper < len(temps) - 1 and temps[upper] < temp:
+            upper += 1
+        if len(temps) == 1:
+            return math.exp(self._log_delay[0][band](vc))
+        weight = (temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
+        low = math.exp(self._log_delay[upper - 1][band](vc))
+        high = math.exp(self._log_delay[upper][band](vc))
+        return low + weight * (high - low)
+
+    def gain(self, band, vc, temp, step=1e-3):
+        """Delay gain s = |d ln D / dVC| (1/V)."""
+        low = math.log(self.line_delay(band, vc - step, temp))
+        high = math.log(self.line_delay(band, vc + step, temp))
+        return abs(high - low) / (2 * step)
+
+    def pump(self, vc):
+        """(I_up, I_dn) at VC."""
+        return self._i_up(vc), self._i_dn(vc)
+
+    def loop_gain(self, band, vc, temp, period):
+        """a = Icp T s / C_LF, with Icp the mean of the two currents."""
+        up, down = self.pump(vc)
+        return (up + down) / 2 * period * self.gain(band, vc, temp) / self.c_lf
+
+
+class _Curve:
+    """Monotone cubic through the measured points, tabulated, linear beyond its ends."""
+
+    def __init__(self, x, y):
+        spline = interpolate.PchipInterpolator(x, y)
+        self.first = float(x[0])
+        count = int(round((x[-1] - x[0]) / FINE_STEP)) + 1
+        self.step = (float(x[-1]) - self.first) / (count - 1)
+        self.values = spline(np.linspace(x[0], x[-1], count)).tolist()
+        self.slopes = float(spline(x[0], 1)), float(spline(x[-1], 1))
+        self.last = float(x[-1])
+
+    def __call__(self, x):
+        if x <= self.first:
+            return self.values[0] + self.slopes[0] * (x - self.first)
+        if x >= self.last:
+            return self.values[-1] + self.slopes[1] * (x - self.last)
+        position = (x - self.first) / self.step
+        index = min(int(position), len(self.values) - 2)
+        fraction = position - index
+        return self.values[index] + fraction * (self.values[index + 1] - self.values[index])
+
+
+def tap_high(position, delay, period, duty):
+    """Tap at `position` cells, sampled on tap 0's rising edge: (k D/16 mod T) > (1 - duty) T."""
+    return int(math.fmod(position * delay / TAPS, period) > (1 - duty) * period)
+
+
+def sampler(delay, period, duty, early_ratio, late_ratio):
+    """(S4, S6, S8, S12, EARLY, LATE) from the tap times.
+
+    EARLY is tap 17 sampled on tap 0 and LATE the inverse of tap 16 sampled on tap 1. Each
+    is taken at the tap position that puts its edge at the measured ratio (17 and 15 cells
+    when ideal), so the flops' own offsets carry over.
+    """
+    codes = [tap_high(k, delay, period, duty) for k in (4, 6, 8, 12)]
+    early = tap_high(TAPS / early_ratio, delay, period, duty)
+    late = 1 - tap_high(TAPS / late_ratio, delay, period, duty)
+    return (*codes, early, late)
+
+
+def bandwidth(a, period):
+    """-3 dB frequency (Hz) of the sampled closed loop a/(z - 1 + a), below Nyquist."""
+    if not 0 < a < 2:
+        raise ValueError(f"loop gain a = {a} outside 0 < a < 2")
+    closed = control.tf([a], [1, a - 1], period)
+
+    def excess(frequency):
+        return abs(closed(cmath.exp(2j * math.pi * frequency * period))) - 1 / math.sqrt(2)
+
+    nyquist = 0.5 / period
+    if excess(nyquist) >= 0:
+        return nyquist
+    return optimize.brentq(excess, 1e-9 * nyquist, nyquist, xtol=1e-9 * nyquist)
+
+
+class Loop:
+    """The line, PFD, pump and capacitor, one reference period at a time."""
+
+    def __init__(self, params, period, duty=0.5, temp=None, vc=None):
+        self.params = params
+        self.period = float(period)
+        self.duty = float(duty)
+        self.temp = params.temp if temp is None else float(temp)
+        self.vc = params.vmid if vc is None else float(vc)
+        self.band = 0
+        self.pump_en = False
+        self.preset = False
+        self.time = 0.0
+        self._wait = None
+
+    def delay(self):
+        return self.params.line_delay(self.band, self.vc, self.temp)
+
+    def error(self):
+        return self.delay() - self.period
+
+    def blocks(self, delay=None):
+        """(BLKUP, BLKDN) from the range code."""
+        delay = self.delay() if delay is None else delay
+        s4, s6, s8, s12, _, _ = sampler(delay, self.period, self.duty,
+                                        self.params.early_ratio, self.params.late_ratio)
+        far = s4 | s6
+        return int(not far and not s8 and not s12), int(far or (s8 and not s12))
+
+    def charge(self, error):
+        """Charge one pair of edges puts on VC (C, positive towards UP)."""
+        up, down = self.params.pump(self.vc)
+        block_up, block_down = self.blocks(error + self.period)
+        pulse = min(abs(error), self.period)
+        if error > 0:
+            return (0 if block_up else up * pulse) + self.params.q_cycle
+        return (0 if block_down else -down * pulse) + self.params.q_cycle
+
+    def run_period(self):
+        """Advance one reference period; return the pair's error e_k."""
+        error = self.error()
+        if self.preset:
+            self.vc = self.params.vmid
+        elif self.pump_en:
+            if self._wait is None:
+                self._wait = ENABLE_DELAY
+            if self._wait > 0:
+                self._wait -= 1
+            else:
+                self.vc += self.charge(error) / self.params.c_lf
+                self.vc = min(max(self.vc, 0.0), self.params.vdd)
+        if not self.pump_en or self.preset:
+            self._wait = None
+        self.time += self.period
+        return error
+
+    def run_periods(self, count):
+        return [self.run_period() for _ in range(count)]
+
+    def run_logic_cycle(self):
+        """Four reference periods, then what the retimed sampler and comparators show."""
+        self.run_periods(4)
+        delay = self.delay()
+        codes = sampler(delay, self.period, self.duty, self.params.early_ratio,
+                        self.params.late_ratio)
+        return Sample(*codes, int(self.vc < self.params.vlo), int(self.vc > self.params.vhi),
+                      delay - self.period)

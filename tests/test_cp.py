@@ -1,0 +1,136 @@
+"""Tests of the charge pump bench's measurements on signals with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import cp  # noqa: E402
+from ishphaselock import spice  # noqa: E402
+
+PS = 1e-12
+FC = 1e-15
+VDD = 0.7
+STEP = 0.25 * PS
+
+
+def trapezoids(time, starts, widths, edge=8 * PS, invert=False):
+    """Pulses of the given widths at VDD/2, with linear edges."""
+    points_t, points_v = [0.0], [0.0]
+    for start, width in zip(starts, widths):
+        points_t += [start - edge / 2, start + edge / 2,
+                     start + width - edge / 2, start + width + edge / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(time[-1] + 1e-9)
+    points_v.append(0.0)
+    wave = np.interp(time, points_t, points_v)
+    return VDD - wave if invert else wave
+
+
+def steps(time, at, sizes):
+    """The integrator's volts for a staircase of sizes[k] fC, each added over 2 ps from at[k]."""
+    wave = np.zeros_like(time)
+    for when, size in zip(at, sizes):
+        wave += size * FC / cp.INTEGRATOR * np.clip((time - when) / (2 * PS), 0.0, 1.0)
+    return wave
+
+
+def lock_record(q_cycle=-0.2, up_width=22 * PS, dn_width=15 * PS,
+                up_skew=(2 * PS, 1 * PS), dn_skew=(-1 * PS, 3 * PS), cycles=17):
+    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
+    rises = cp.START + 40 * PS + np.arange(cycles) * cp.PERIOD
+    data = {"time": time}
+    for side, width, skew in (("up", up_width, up_skew), ("dn", dn_width, dn_skew)):
+        data[f"v({side})"] = trapezoids(time, rises, [width] * cycles)
+        data[f"v({side}b)"] = trapezoids(time, rises + skew[0],
+                                         [width + skew[1] - skew[0]] * cycles, invert=True)
+    data["v(qacc)"] = steps(time, rises, [q_cycle] * cycles)
+    return data
+
+
+def edge_record(net_ua=0.5, kick_start=0.05, kick_end=-0.03, width=150 * PS, cycles=12):
+    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
+    rises = cp.START + np.arange(cycles) * cp.PERIOD
+    data = {"time": time}
+    for side in ("up", "dn"):
+        data[f"v({side})"] = trapezoids(time, rises, [width] * cycles)
+        data[f"v({side}b)"] = trapezoids(time, rises, [width] * cycles, invert=True)
+    ramp = np.zeros_like(time)
+    for rise in rises:
+        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / cp.INTEGRATOR
+    data["v(qacc)"] = (ramp + steps(time, rises + 5 * PS, [kick_start] * cycles)
+                       + steps(time, rises + width + 5 * PS, [kick_end] * cycles))
+    data["v(vc)"] = np.full_like(time, 0.35)
+    return data
+
+
+def test_lock_charge_widths_and_skews():
+    figures = cp.lock_figures(lock_record(), VDD)
+    assert figures["q"] == pytest.approx(-0.2 * FC, rel=1e-3)
+    assert figures["up_width"] == pytest.approx(22 * PS, abs=0.05 * PS)
+    assert figures["dn_width"] == pytest.approx(15 * PS, abs=0.05 * PS)
+    assert figures["up_skew_start"] == pytest.approx(2 * PS, abs=0.05 * PS)
+    assert figures["up_skew_end"] == pytest.approx(1 * PS, abs=0.05 * PS)
+    assert figures["dn_skew_start"] == pytest.approx(-1 * PS, abs=0.05 * PS)
+    assert figures["dn_skew_end"] == pytest.approx(3 * PS, abs=0.05 * PS)
+
+
+def test_lock_charge_sign_follows_the_record():
+    assert cp.lock_figures(lock_record(q_cycle=0.05), VDD)["q"] == pytest.approx(
+        0.05 * FC, rel=1e-3)
+
+
+def test_lock_refuses_an_unsettled_record():
+    data = lock_record()
+    data["v(qacc)"] += steps(data["time"], [cp.START + 11.2 * cp.PERIOD], [0.5])
+    with pytest.raises(spice.SpiceError, match="not settled"):
+        cp.lock_figures(data, VDD)
+
+
+def test_lock_refuses_missing_pulses():
+    data = lock_record()
+    data["v(dn)"] = np.zeros_like(data["time"])
+    with pytest.raises(spice.SpiceError):
+        cp.lock_figures(data, VDD)
+
+
+def test_edges_split_current_and_kicks():
+    figures = cp.edge_figures(edge_record(), VDD)
+    assert figures["net"] == pytest.approx(0.5e-6, rel=1e-3)
+    assert figures["kick_start"] == pytest.approx(0.05 * FC, abs=1e-4 * FC)
+    assert figures["kick_end"] == pytest.approx(-0.03 * FC, abs=1e-4 * FC)
+    assert figures["q"] == pytest.approx((0.075 + 0.05 - 0.03) * FC, abs=1e-4 * FC)
+    assert figures["width"] == pytest.approx(150 * PS, abs=0.05 * PS)
+
+
+def test_edges_kicks_in_the_other_order():
+    figures = cp.edge_figures(edge_record(net_ua=-0.2, kick_start=-0.04, kick_end=0.06), VDD)
+    assert figures["kick_start"] == pytest.approx(-0.04 * FC, abs=1e-4 * FC)
+    assert figures["kick_end"] == pytest.approx(0.06 * FC, abs=1e-4 * FC)
+
+
+def test_edges_short_pulses_give_no_kicks():
+    figures = cp.edge_figures(edge_record(width=20 * PS), VDD)
+    assert "kick_start" not in figures
+    assert figures["q"] == pytest.approx((0.01 + 0.05 - 0.03) * FC, abs=1e-4 * FC)
+
+
+def test_edges_refuse_an_empty_record():
+    data = edge_record()
+    data["v(up)"] = np.zeros_like(data["time"])
+    with pytest.raises(spice.SpiceError):
+        cp.edge_figures(data, VDD)
+
+
+def test_saturated_range_both_ends():
+    vc = np.arange(0.20, 0.50, 0.01)
+    mismatch = np.where(vc < 0.275, 5.0, np.where(vc > 0.405, -3.0, 0.5))
+    low, high = cp.saturated_range(vc, mismatch, 0.35)
+    assert low == pytest.approx(0.28) and high == pytest.approx(0.40)
+    assert np.isnan(cp.saturated_range(vc, np.full_like(vc, 3.0), 0.35)[0])
+
+
+def test_pairs_refuse_missing_edges():
+    with pytest.raises(spice.SpiceError):
+        cp.pairs(np.array([]), np.array([1.0]))

@@ -1,0 +1,444 @@
+"""Tests of the sampled loop model on parameter sets with known answers."""
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, sampler,
+                                tap_high)
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+T = 625e-12
+VDD = 0.7
+GAIN = 5.0              # 1/V
+ICP = 30e-6
+C_LF = 0.5e-12
+
+
+def ideal_data(gain=GAIN, i_up=ICP, i_dn=ICP, q_cycle=0.0):
+    """A line with ln D exactly linear in VC, D = T at VMID in band 3, equal pump currents."""
+    vc = np.linspace(0.2, 0.5, 13)
+    delay = [[[T * 1.2 ** (band - 3) * math.exp(-gain * (v - 0.35)) for v in vc]
+              for band in range(BANDS)] for _ in range(3)]
+    return {"generated": "tests/test_model.py", "corner": "tt", "run": "ideal", "vdd": VDD,
+            "vlo": 0.294, "vhi": 0.406, "vmid": 0.35, "temp": 25.0, "c_lf": C_LF,
+            "vc": vc.tolist(), "temps": [0, 50, 105], "delay": delay,
+            "i_up": [i_up] * len(vc), "i_dn": [i_dn] * len(vc), "q_cycle": q_cycle,
+            "pfd_min_pulse": 20e-12, "early_ratio": 16 / 17, "late_ratio": 16 / 15,
+            "bias_startup": 300e-9}
+
+
+def step_errors(params, start_error, count):
+    """e_k after an eighth-period style step in band 3, pump already applied."""
+    vc = 0.35 - math.log(1 + start_error / T) / GAIN
+    loop = Loop(params, T, vc=vc)
+    loop.band = 3
+    loop.pump_en = True
+    loop.run_periods(ENABLE_DELAY)
+    return np.array(loop.run_periods(count))
+
+
+# step response
+
+def test_step_follows_first_order_recursion():
+    params = Params(ideal_data())
+    errors = step_errors(params, 0.02 * T, 12)
+    a = ICP * T * GAIN / C_LF
+    expected = 0.02 * T * (1 - a) ** np.arange(12)
+    # small step, so the exponential line and the linear recursion agree to second order
+    assert errors == pytest.approx(expected, rel=0.03, abs=0.02e-12)
+    assert errors[0] == pytest.approx(0.02 * T, rel=1e-6)
+
+
+def test_step_signs_both_ways():
+    params = Params(ideal_data())
+    late = step_errors(params, 10e-12, 30)
+    early = step_errors(params, -10e-12, 30)
+    assert late[0] > 0 and early[0] < 0
+    assert abs(late[-1]) < 0.1e-12 and abs(early[-1]) < 0.1e-12
+    assert np.all(np.diff(np.abs(late)) < 0) and np.all(np.diff(np.abs(early)) < 0)
+
+
+def test_swapped_sign_is_caught():
+    """A pump that pushes the wrong way runs the error up, not down."""
+    params = Params(ideal_data())
+    loop = Loop(params, T, vc=0.34)
+    loop.band = 3
+    loop.pump_en = True
+    original = loop.charge
+    loop.charge = lambda error: -original(error)
+    loop.run_periods(ENABLE_DELAY)
+    errors = loop.run_periods(10)
+    assert abs(errors[-1]) > abs(errors[0])
+    assert not np.allclose(errors, step_errors(params, errors[0], 10), rtol=0.1, atol=0)
+
+
+def test_doubled_gain_is_caught():
+    single = step_errors(Params(ideal_data()), 0.02 * T, 6)
+    double = step_errors(Params(ideal_data(i_up=2 * ICP, i_dn=2 * ICP)), 0.02 * T, 6)
+    a = ICP * T * GAIN / C_LF
+    assert single[1] / single[0] == pytest.approx(1 - a, rel=0.02)
+    assert double[1] / double[0] == pytest.approx(1 - 2 * a, rel=0.05)
+    assert abs(double[1] / double[0] - (1 - a)) > 0.1
+
+
+def test_offset_charge_sets_static_error():
+    q_cycle = 0.06e-15
+    errors = step_errors(Params(ideal_data(q_cycle=q_cycle)), 5e-12, 200)
+    # positive charge raises VC and speeds the line, so the loop settles early
+    assert errors[-1] == pytest.approx(-q_cycle / ICP, rel=0.02)
+
+
+def test_pump_waits_for_the_pfd_and_preset_and_hold():
+    params = Params(ideal_data())
+    loop = Loop(params, T, vc=0.33)
+    loop.band = 3
+    loop.pump_en = True
+    before = loop.vc
+    loop.run_periods(ENABLE_DELAY)
+    assert loop.vc == before
+    loop.run_period()
+    assert loop.vc > before
+
+    loop.pump_en = False
+    held = loop.vc
+    loop.run_logic_cycle()
+    assert loop.vc == held
+
+    loop.preset = True
+    loop.run_logic_cycle()
+    assert loop.vc == params.vmid
+    assert loop.time == pytest.approx((ENABLE_DELAY + 1 + 8) * T)
+
+
+def test_vc_clips_to_rails():
+    params = Params(ideal_data(i_up=1e-3, i_dn=1e-3))
+    loop = Loop(params, 2e-9, vc=0.2)
+    loop.band = 0
+    loop.pump_en = True
+    loop.run_periods(40)
+    assert 0 <= loop.vc <= VDD
+
+
+# bandwidth
+
+@pytest.mark.parametrize("a", [0.05, 0.2, 0.311, 0.377, 0.8])
+def test_bandwidth_matches_closed_form(a):
+    b = 1 - a
+    theta = math.acos((1 + b * b - 2 * a * a) / (2 * b))
+    assert bandwidth(a, 1e-9) == pytest.approx(theta / (2 * math.pi * 1e-9), rel=1e-6)
+
+
+def test_bandwidth_known_points():
+    # the plan's figures: a = 0.377 at 1.0 GHz is 77 MHz, 60 MHz needs a = 0.311
+    assert bandwidth(0.377, 1e-9) == pytest.approx(76.7e6, rel=0.01)
+    assert bandwidth(0.311, 1e-9) == pytest.approx(60e6, rel=0.01)
+    assert bandwidth(0.1, 1e-9) < bandwidth(0.2, 1e-9) < bandwidth(0.2, 0.5e-9)
+    with pytest.raises(ValueError):
+        bandwidth(0.0, 1e-9)
+
+
+def test_loop_gain_and_doubled_current():
+    params = Params(ideal_data())
+    a = params.loop_gain(3, 0.35, 25, T)
+    assert a == pytest.approx(ICP * T * GAIN / C_LF, rel=1e-3)
+    doubled = Params(ideal_data(i_up=2 * ICP, i_dn=2 * ICP)).loop_gain(3, 0.35, 25, T)
+    assert doubled == pytest.approx(2 * a, rel=1e-3)
+
+
+# sampler
+
+@pytest.mark.parametrize("ratio, s4, s6, s8, s12", [
+    (0.6, 0, 0, 0, 0),
+    (0.9, 0, 0, 0, 1),
+    (1.1, 0, 0, 1, 1),
+    (1.5, 0, 1, 1, 0),
+    (2.1, 1, 1, 0, 1),
+    (2.7, 1, 0, 0, 0),
+    (3.5, 1, 0, 1, 1),
+])
+def test_sampler_code_at_half_duty(ratio, s4, s6, s8, s12):
+    codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15)
+    assert codes[:4] == (s4, s6, s8, s12)
+
+
+def test_sampler_s4_late_at_45_percent_duty():
+    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 0
+    assert sampler(2.15 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 0
+    assert sampler(2.25 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 1
+    # S6 still reads too slow there
+    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15)[1] == 1
+
+
+def test_early_and_late_thresholds():
+    for ratio, early, late in [(0.93, 1, 0), (0.95, 0, 0), (1.0, 0, 0), (1.06, 0, 0),
+                               (1.075, 0, 1)]:
+        codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15)
+        assert codes[4:] == (early, late), ratio
+    # measured ratios move the edges
+    assert sampler(0.95 * T, T, 0.5, 0.96, 1.05)[4:] == (1, 0)
+    assert sampler(1.055 * T, T, 0.5, 0.96, 1.05)[4:] == (0, 1)
+
+
+def test_tap_high_formula():
+    assert tap_high(8, 1.2 * T, T, 0.5) == 1      # 0.6 T past the edge
+    assert tap_high(8, 0.8 * T, T, 0.5) == 0      # 0.4 T
+    assert tap_high(8, 0.8 * T, T, 0.55) == 0
+    assert tap_high(8, 0.8 * T, T, 0.65) == 1
+
+
+def test_blocks_from_range_code():
+    params = Params(ideal_data())
+    loop = Loop(params, T)
+    loop.band = 0                                 # D = T / 1.2^3, below 2T/3
+    assert loop.blocks() == (1, 0)
+    loop.band = 3
+    assert loop.blocks() == (0, 0)
+    loop.band = 6                                 # D = 1.73 T
+    assert loop.blocks() == (0, 1)
+
+
+def test_logic_cycle_sample():
+    params = Params(ideal_data())
+    loop = Loop(params, T)
+    loop.band = 3
+    sample = loop.run_logic_cycle()
+    assert sample.error == pytest.approx(0, abs=1e-15)
+    assert (sample.s8 in (0, 1)) and sample.s12 == 1 and sample.s4 == 0
+    assert (sample.early, sample.late, sample.vc_low, sample.vc_high) == (0, 0, 0, 0)
+    loop.vc = 0.25
+    assert loop.run_logic_cycle().vc_low == 1
+    loop.vc = 0.45
+    assert loop.run_logic_cycle().vc_high == 1
+
+
+# interpolation
+
+def test_temperature_and_vc_interpolation():
+    data = ideal_data()
+    data["delay"][2] = (np.array(data["delay"][0]) * 1.2).tolist()
+    data["delay"][1] = (np.array(data["delay"][0]) * 1.1).tolist()
+    params = Params(data)
+    cold = params.line_delay(3, 0.35, 0)
+    assert params.line_delay(3, 0.35, 105) == pytest.approx(1.2 * cold)
+    assert params.line_delay(3, 0.35, 77.5) == pytest.approx(1.15 * cold)
+    # midway between grid points ln D is interpolated, so D is the geometric mean
+    vc = params.vc
+    middle = params.line_delay(3, (vc[4] + vc[5]) / 2, 0)
+    assert middle == pytest.approx(math.sqrt(params.delay[0, 3, 4] * params.delay[0, 3, 5]))
+    assert params.gain(3, 0.35, 25) == pytest.approx(GAIN, rel=1e-6)
+    with pytest.raises(ValueError, match="temperature"):
+        params.line_delay(3, 0.35, 120)
+    with pytest.raises(ValueError, match="band"):
+        params.line_delay(8, 0.35, 25)
+
+
+# parameter files
+
+def write(tmp_path, data):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_load_round_trip(tmp_path):
+    params = Params.load(write(tmp_path, ideal_data()))
+    assert params.corner == "tt" and params.delay.shape == (3, BANDS, 13)
+
+
+@pytest.mark.parametrize("field", ["generated", "vdd", "vlo", "c_lf", "vc", "temps", "delay",
+                                   "i_up", "i_dn", "q_cycle", "pfd_min_pulse", "early_ratio",
+                                   "late_ratio", "bias_startup", "temp"])
+def test_missing_field_fails(tmp_path, field):
+    data = ideal_data()
+    del data[field]
+    with pytest.raises(ValueError, match=field):
+        Params.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("vdd", "0.7"), ("c_lf", float("nan")), ("q_cycle", None), ("bias_startup", True),
+    ("bias_startup", -1e-9), ("bias_startup", "300n"),
+    ("i_up", [30e-6] * 12), ("delay", [[[1e-9]]]), ("vc", [0.3, 0.2] + [0.4] * 11),
+    ("early_ratio", 1.02), ("vlo", 0.5), ("c_lf", -1e-12), ("temp", 125.0),
+])
+def test_garbled_field_fails(tmp_path, field, value):
+    data = ideal_data()
+    data[field] = value
+    with pytest.raises(ValueError, match=field.split("_")[0]):
+        Params.load(write(tmp_path, data))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{not json")
+    with pytest.raises(ValueError):
+        Params.load(path)
+    with pytest.raises(ValueError, match="no such|No such"):
+        Params.load(tmp_path / "absent.json")
+
+
+def test_negative_delay_fails(tmp_path):
+    data = copy.deepcopy(ideal_data())
+    data["delay"][1][2][3] = -1e-12
+    with pytest.raises(ValueError, match="delay"):
+        Params.load(write(tmp_path, data))
+
+
+# bench measurements
+
+def test_lock_points_and_bandwidth_rows():
+    import model as bench
+    params = Params(ideal_data())
+    points = bench.lock_points(params, 25)
+    assert points
+    for band, period, vc in points:
+        assert params.vlo <= vc <= params.vhi
+        assert params.line_delay(band, vc, 25) == pytest.approx(period, rel=1e-3)
+    rows = bench.bandwidths(params, 25)
+    for band, period, vc, a, frequency in rows:
+        assert a == pytest.approx(ICP * period * GAIN / C_LF, rel=1e-3)
+        assert frequency == pytest.approx(bandwidth(a, period))
+
+
+def test_settling_agreement_from_model_step():
+    import model as bench
+    params = Params(ideal_data())
+    vc = 0.35 - math.log(1.125) / GAIN
+    times, errors = bench.model_step(params, 3, vc, 120)
+    assert errors[0] == pytest.approx(T / 8, rel=1e-3)
+    assert times[1] - times[0] == pytest.approx(T)
+    assert abs(errors[-1]) < 0.5e-12
+
+
+def test_unmeasured_bias_startup_loads_as_none(tmp_path):
+    data = ideal_data()
+    data["bias_startup"] = None
+    assert Params.load(write(tmp_path, data)).bias_startup is None
+
+
+# bench parsing and conversions, on synthetic ngspice output
+
+def line_log(grid, skip=None, garble=None):
+    import model as bench
+    lines = []
+    for temp in bench.TEMPS:
+        for band in range(BANDS):
+            for vc in grid[::-1]:
+                if (temp, band, round(vc, 6)) == skip:
+                    continue
+                value = 1e-9 * (1 + band / 4) * (1 + temp / 500) * math.exp(-5 * (vc - 0.35))
+                lines.append(f"delay {temp} {band} {vc:.6g} {value:.6e}")
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e-", "x-")
+    return "\n".join(lines)
+
+
+def test_line_delays_parse(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice
+    corner = spice.Corner.named("tt")
+    grid = bench.vc_grid(corner)
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: line_log(grid))
+    found, delay = bench.line_delays(corner, tmp_path, 5e-15)
+    assert found == pytest.approx(grid)
+    assert delay.shape == (3, BANDS, len(grid))
+    # band 4 at 105 C against band 0 at 0 C, same VC
+    assert delay[2, 4, 0] / delay[0, 0, 0] == pytest.approx(2 * 1.21, rel=1e-5)
+    assert delay[0, 0, 0] > delay[0, 0, -1]
+
+
+@pytest.mark.parametrize("case", ["skip", "garble"])
+def test_line_delays_missing_or_garbled_fails(monkeypatch, tmp_path, case):
+    import model as bench
+    from ishphaselock import spice
+    corner = spice.Corner.named("tt")
+    grid = bench.vc_grid(corner)
+    text = (line_log(grid, skip=(50, 3, round(grid[2], 6))) if case == "skip"
+            else line_log(grid, garble=17))
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
+    with pytest.raises(bench.BenchError):
+        bench.line_delays(corner, tmp_path, 5e-15)
+
+
+def test_flop_load_interpolates(monkeypatch, tmp_path):
+    import model as bench
+    # delay 2 ps + 1 ps per fF on every trial, 8.5 ps on the real load
+    values = {"real_r": 8.4e-12, "real_f": 8.6e-12}
+    for k, cap in enumerate(bench.FLOP_TRIALS):
+        values[f"t{k + 1}_r"] = values[f"t{k + 1}_f"] = 2e-12 + cap * 1e3
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
+    assert bench.flop_load(tmp_path) == pytest.approx(6.5e-15, rel=1e-6)
+
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("8.4", "30.4"))
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.flop_load(tmp_path)
+    monkeypatch.setattr(bench, "run_deck",
+                        lambda *args, **kwargs: text.replace("real_f", "other"))
+    with pytest.raises(bench.BenchError, match="real_f"):
+        bench.flop_load(tmp_path)
+
+
+def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
+    import model as bench
+    period = bench.LOCK_PERIOD
+    # EARLY falls after the sample of cycle 20, LATE rises after cycle 10
+    text = (f"early_flip = {100e-12 + 20 * period + 30e-12:.6e}\n"
+            f"late_flip = {100e-12 + 10 * period + 30e-12:.6e}\n")
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
+    early, late = bench.sampler_ratios(tmp_path)
+    early_skew = -20e-12 + 19.5e-12
+    late_skew = -20e-12 + 9.5e-12
+    assert early == pytest.approx(16 * (period + early_skew) / (17 * period))
+    assert late == pytest.approx(16 * (period + late_skew) / (15 * period))
+    assert early < 16 / 17 + 0.01 and late < 16 / 15
+
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("late_flip", "x"))
+    with pytest.raises(bench.BenchError, match="late_flip"):
+        bench.sampler_ratios(tmp_path)
+    outside = f"early_flip = {100e-12 + 40 * period:.6e}\nlate_flip = 1e-9\n"
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: outside)
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.sampler_ratios(tmp_path)
+
+
+def fake_loop(monkeypatch, params, gain_scale):
+    """A transistor loop stand-in: the model itself, with its pump scaled."""
+    import types
+    import model as bench
+    data = ideal_data(i_up=ICP * gain_scale, i_dn=ICP * gain_scale)
+    other = Params(data)
+    vc = 0.35 - math.log(1.125) / GAIN
+
+    def run_step(corner, workdir):
+        times, errors = bench.model_step(other, 3, vc, 160)
+        return {"band": 3, "vc": vc, "times": times + 2e-9, "errors": errors}
+
+    module = types.SimpleNamespace(run_step=run_step, TOLERANCE=10e-12, HOLD=50e-9)
+    monkeypatch.setitem(sys.modules, "loop", module)
+
+
+def test_agreement_of_the_model_with_itself(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    params = Params(ideal_data())
+    fake_loop(monkeypatch, params, 1.0)
+    result = bench.agreement(params, spice.Corner.named("tt"))
+    assert result["settling_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["peak_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["peak_ps_model"] == pytest.approx(T / 8 * 1e12, rel=1e-3)
+
+
+def test_agreement_catches_doubled_gain(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    params = Params(ideal_data())
+    fake_loop(monkeypatch, params, 2.0)
+    result = bench.agreement(params, spice.Corner.named("tt"))
+    assert result["settling_error_pct"] > 40

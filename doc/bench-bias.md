@@ -1,37 +1,107 @@
 # Bias
 
-The reference is a beta multiplier: a 4-fin nmos diode (VBNX) and a 16-fin nmos with a source resistor R1 (6.3 kΩ × rscale), closed through a 4-fin pmos mirror whose diode is VBPX. Every core device is l=40n and carries 10 µA, so VBNX and VBPX are exactly the floor-pair bias of the delay cells. EN=0 pulls VBNX, VBN low and VBPX, VBP high and opens the divider, and an internal inverter makes ENB. The start-up device pulls VBPX down while VBNX is low, through a weak pull-up that the running core overrides.
+The pump current is VLO across a resistor. A replica of the pump source and its cascode (64 fins,
+320 nm and 80 nm) feeds R1 (11.0 kΩ × `rscale`), and an amplifier holds the top of R1 at VLO by
+driving VBP, so Icp = VLO / R1 = 0.42·VDD / (11.0 kΩ·`rscale`), 26.8 µA at tt. The amplifier is a
+PMOS pair (16 fins, 40 nm) on an NMOS mirror, with its tail (16 fins, 320 nm) taken from VBP itself.
+VBP carries 100 fF to VDD for the loop's phase margin. A copy of the pump source through a cascode
+replica sets VBN on a replica of the pump sink, and quarter-current branches (16 fins) with
+14 kΩ × `rscale` set the cascode gates VBPC and VBNC about 0.09 V below their diodes. The divider
+(58.8, 11.2, 11.2 and 58.8 kΩ × `rscale`, about 5 µA) gives VHI, VMID and VLO.
 
-Copies of the core set a 30 µA PMOS reference (replica of the pump source, VBP) and, through a replica of the pump source, a 30 µA NMOS reference (VBN). The cascode gates VBPC and VBNC come from 7.5 µA branches, each a quarter-density diode plus a 12 kΩ × rscale resistor, which puts about 0.1 V on the bottom devices. The divider (58.8, 11.2, 11.2 and 58.8 kΩ × rscale, about 5 µA) gives VHI, VMID and VLO, and is switched at both ends.
+VBNX and VBPX are the floor gates of the delay cells. While EN is high they sit at VDD and VSS, so
+the floor devices run in strong inversion and track the VC path over temperature (see the line
+bench). They are driven by two 4-fin inverters.
+
+With EN low the bias draws no current: VBP and VBPC are pulled to VDD, VBN and VBNC to VSS, the
+amplifier's tail and mirror are cut, and both ends of the divider are open with VLO pulled to VSS,
+so VMID and C_LF start from zero. When EN rises, a sensor PMOS on VBP finds no current, a weak
+pull-down (four 2-fin 320 nm devices in series) takes node SU low, and a kick device drives the
+mirror's diode, which pulls VBP down until the sensor lifts SU again.
+
+## Loop bandwidth
+
+With V/R for the pump current, Icp/C_LF follows VDD/(`rscale`·`cscale`) and nothing else, 2.04:1
+over the corners and crossings (the passives alone give 1.83:1). The delay gain s spreads 1.59:1
+over the same points and every band (5.1 /V at ff and 105 C to 8.2 /V at ss and 0 C), so
+Icp·s/(2π·C_LF) spreads about 2.0:1, inside the 3.4:1 that 14.6 to 49.5 MHz allows. The corners
+partly cancel: ss carries the highest gain and the lowest current.
+
+At the plan's 0.5 pF, though, the whole range sits too high (41 to 83 MHz), because the gain is
+about twice the 3 /V the plan assumed. Icp/C_LF must halve: C_LF of 1.0 pF × `cscale` with the
+present 26.8 µA, or R1 of 22 kΩ for 13 µA on 0.5 pF. The table assumes 1.0 pF, and s is each
+band's mean gain over the window from the line bench.
+
+The gain also changes along the window. At tt it falls from 8.4 /V at the slow end to 5.1 /V at the
+fast end in band 0 (7.3 to 5.9 /V in band 7), read from the tuning curves, because the VC path
+leaves moderate inversion as VC rises. Scaled the same way at every point, the figure spans about
+14.7 to 48.5 MHz, 3.3:1, inside the limits at both ends but with little to spare: the slow end at
+ff and 0 C and the fast end at ss and 105 C set them. The model's bandwidth rows, from the measured
+curves, decide.
+
+| Point | VDD (V) | Temp (C) | rscale, cscale | Icp (µA) | Icp/C_LF (V/µs, 1 pF) | s (/V) | Icp·s/(2π·C_LF) (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7 | 0 | 1.0 | 26.8 | 26.8 | 7.20 to 7.34 | 30.7 to 31.3 |
+| tt | 0.7 | 25 | 1.0 | 26.8 | 26.8 | 7.00 to 7.13 | 29.9 to 30.4 |
+| tt | 0.7 | 105 | 1.0 | 26.8 | 26.8 | 6.08 to 6.16 | 25.9 to 26.3 |
+| ss | 0.665 | 0 | 1.15 | 22.1 | 19.2 | 7.61 to 8.16 | 23.3 to 25.0 |
+| ss | 0.665 | 105 | 1.15 | 22.1 | 19.2 | 6.66 to 7.00 | 20.4 to 21.4 |
+| ff | 0.735 | 0 | 0.85 | 33.2 | 39.1 | 6.11 to 6.66 | 38.0 to 41.4 |
+| ff | 0.735 | 105 | 0.85 | 33.2 | 39.1 | 5.12 to 5.59 | 31.8 to 34.7 |
+| ff, low supply | 0.665 | 105 | 0.85 | 30.2 | 35.5 | 6.41 to 6.51 | 36.2 to 36.8 |
+| ff, slow passives | 0.735 | 0 | 1.15 | 25.9 | 22.5 | 6.11 to 6.66 | 21.9 to 23.9 |
+| ss, fast passives | 0.665 | 105 | 0.85 | 29.6 | 34.8 | 6.66 to 7.00 | 36.9 to 38.8 |
+
+The ss crossing at 0 C is the ss row at 0 C (same supply and passives). The passive crossings take
+the gain of their transistor corner, since the band loads are MOS capacitors and only the wires
+scale with `cscale`.
 
 ## Operating point (schematic)
 
-Command: `make bias-bench` (runs `.venv/bin/python benches/bias.py`). The pump is the load, with UP on into VC held at VDD/2. Icp is the current into VC.
+Command: `.venv/bin/python benches/bias.py` (deck `benches/bias_op.sp`). The pump is the load, with
+UP on into VC held at VDD/2. Icp is the current into VC.
 
-| Figure | tt | ss | ff | ss, 0.665 V, 0 °C | ff, 0.665 V, 105 °C |
-|---|---|---|---|---|---|
-| core current (µA) | 9.77 | 10.72 | 10.54 | 7.82 | 14.15 |
-| Icp (µA) | 29.27 | 30.34 | 32.54 | 22.59 | 41.88 |
-| VBNX (V) | 0.323 | 0.333 | 0.315 | 0.334 | 0.310 |
-| VBPX (V) | 0.350 | 0.310 | 0.389 | 0.307 | 0.330 |
-| VMID (V) | 0.349 | 0.332 | 0.367 | 0.332 | 0.332 |
-| VLO (V) | 0.294 | 0.279 | 0.309 | 0.279 | 0.279 |
-| VHI (V) | 0.405 | 0.384 | 0.425 | 0.384 | 0.385 |
-| supply current, bias and pump (µA) | 147.5 | 150.0 | 167.5 | 112.9 | 208.4 |
-| supply current with EN=0 (nA) | 9.9 | 136 | 4.7 | 1.9 | 271 |
-| Icp/C_LF (V/µs) | 58.5 | 52.8 | 76.6 | 39.3 | 98.5 |
+| Figure | tt | ss | ff | ss, 0 C | ff, 0.665 V, 105 C | ff, passives 1.15 | ss, passives 0.85 |
+|---|---|---|---|---|---|---|---|
+| Icp (µA) | 26.79 | 22.10 | 33.20 | 22.00 | 30.17 | 25.92 | 29.56 |
+| reference (µA) | 26.86 | 22.22 | 33.25 | 22.07 | 30.29 | 25.94 | 29.82 |
+| VBP (V) | 0.327 | 0.302 | 0.362 | 0.282 | 0.322 | 0.380 | 0.264 |
+| VBPC (V) | 0.296 | 0.293 | 0.318 | 0.257 | 0.302 | 0.325 | 0.272 |
+| VBN (V) | 0.333 | 0.327 | 0.329 | 0.346 | 0.305 | 0.317 | 0.349 |
+| VBNC (V) | 0.387 | 0.373 | 0.391 | 0.398 | 0.351 | 0.385 | 0.391 |
+| VMID (V) | 0.349 | 0.332 | 0.367 | 0.332 | 0.332 | 0.367 | 0.331 |
+| VLO (V) | 0.294 | 0.279 | 0.309 | 0.279 | 0.279 | 0.309 | 0.279 |
+| VHI (V) | 0.405 | 0.384 | 0.425 | 0.384 | 0.384 | 0.426 | 0.384 |
+| supply, bias and pump (µA) | 146.1 | 120.5 | 182.4 | 118.7 | 165.5 | 145.6 | 159.3 |
+| supply with EN low (nA) | 10.0 | 125.6 | 4.7 | 1.9 | 259.4 | 4.7 | 125.7 |
 
-The Icp/C_LF spread over these five points is 2.51:1, which fails the 1.8:1 allowed by the plan (section Control window and loop bandwidth). The cause is temperature: the core runs near weak inversion, where a beta multiplier's current is close to proportional to absolute temperature, and the two crossings take the extremes (39 and 99 V/µs). Across the three corners alone the spread is 1.45:1. Moving the core further into strong inversion (smaller multiplier devices or a larger R1) lets the mobility's fall with temperature cancel that slope, and is the next step.
+The corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C), with passives at 1.0,
+1.15 and 0.85. `icp_over_clf_spread` is 2.041.
 
 ## Start-up (schematic)
 
-The supply ramps from 0 V in 1 ns with EN low, then EN rises at 20 ns through `INVx2_ASAP7_75t_L` from a 20 ps edge. The pump hangs on the outputs with PRESET asserted, so C_LF (0.5 pF × cscale) loads VMID. The start-up time is the last time after EN that any output is more than 1 % from its value at 5 µs.
+Command: `.venv/bin/python benches/bias.py` and `.venv/bin/python benches/bias.py --c-lf 1e-12`
+(deck `benches/bias_startup.sp`). The bias starts from its off state with the supply up, then EN
+rises at 2 ns with a 20 ps edge through 1 kΩ onto 3 fF. It carries its real loads: the pump with
+PRESET asserted, so VC and C_LF hang on VMID, the floor gates of the eighteen delay cells on VBNX
+and VBPX (245 fF a side), and the comparators' input filters on VLO and VHI. The start-up time is
+the last time after EN that any output is more than 1 % from its value at 2 µs.
 
-| Corner | startup_ns | Slowest output |
+| Point | startup_ns, C_LF 0.5 pF | startup_ns, C_LF 1.0 pF |
 |---|---|---|
-| ss (0.665 V, 105 °C) | 113.4 | VMID |
-| tt, ff, ss at 0 °C, ff at 0.665 V and 105 °C | no result | |
+| tt | 94.9 | 177.4 |
+| ss | 126.4 | 236.9 |
+| ff | 68.3 | 127.6 |
+| ss, 0 C | 126.2 | 236.3 |
+| ff, 0.665 V, 105 C | 68.9 | 128.7 |
+| ff, passives 1.15 | 123.8 | 230.8 |
+| ss, passives 0.85 | 70.4 | 132.0 |
 
-Only ss completed. At the other four points ngspice stops with "Timestep too small" at the EN edge (20.05 ns) or during the supply ramp (0.26 ns), blaming the kit inverter's internal node or the bias's own ENB node. The same happens with EN driven by an ideal ramp, with `method=gear`, with `rshunt` and with a 1 ps first step, so the stall is in the bias as it wakes, not in the driver. The bench exits non-zero until it is found. At ss the 113 ns is set by VMID charging C_LF through the divider's 35 kΩ, which sits well inside the 0.64 µs that the logic waits.
+VLO is the last output everywhere. It follows VMID, which charges C_LF through the divider (35 kΩ ×
+`rscale` seen from VMID), so the slowest point is the one with the largest `rscale`·`cscale`. The
+slowest is 126 ns on 0.5 pF and 237 ns on 1.0 pF, both inside the 0.64 µs that the logic waits.
 
-Run time: about 17 s for all five points including the failed transients (one thread).
+The deck sets `chgtol=1e-17`. With ngspice's default (10 fC) the step control can't see an edge on
+our lightest nodes, which swing a fraction of a femtocoulomb, so a step crosses a whole edge, Newton
+fails, and every retry restarts from the failed iterate. That was the "timestep too small" after
+EN's edge, and no step limit is needed once the tolerance fits the nodes.

@@ -2,66 +2,109 @@
 
 The line is a dummy cell, sixteen delay cells and a load cell, all the same `delay_cell`, with one
 `vcp_gen` replica for the PMOS starving gates. Each cell is two current-starved inverters. The
-starving devices (36 fins, l = 160 nm) take VC on the NMOS side and VCP on the PMOS side, and a
-floor device of 20 fins (l = 40 nm) on each side mirrors the bias outputs VBNX and VBPX, so every
-stage keeps 50 uA at tt whatever VC does. The floor lowers the delay gain and bounds the slow
-end. Three binary-weighted load capacitors (1.5, 3 and 6 fF, times `cscale`) hang on each stage
-output through NMOS switches driven by B0 to B2.
+starving devices take VC on the NMOS side and VCP on the PMOS side. Beside each of them sits a floor
+device whose gate the bias holds at the rail (VBNX at VDD, VBPX at VSS) while EN is high, so every
+stage keeps a strong-inversion current whatever VC does. The floor bounds the slow end and sets the
+delay gain. Each stage output carries a fixed MOS load and three band loads, NMOS capacitors whose
+channel is switched to VSS by B0 to B2.
 
 | Device | Fins | l | Reason |
 |---|---|---|---|
-| starving NMOS and PMOS | 36 | 160 nm | spacing mismatch; the long channel sets 39 ps a cell without a fixed load |
-| floor NMOS and PMOS | 20 | 40 nm | 50 uA floor, about half the stage current at mid-window |
-| switching NMOS and PMOS | 16 | 20 nm | mismatch, and little degeneration so each band keeps a 30 % span |
-| load switches | 2, 4, 8 | 20 nm | on-resistance well below the load's reactance |
-| replica (`vcp_gen`) | 36 | 160 nm | a full copy of one starving pair, so VCP settles in about 1 ns |
+| starving NMOS and PMOS | 36 | 200 nm | spacing mismatch; the length sets the delay |
+| floor NMOS and PMOS | 8 | 400 nm | about half the stage current at the fast end, gates at the rails |
+| switching NMOS and PMOS | 12 | 20 nm | mismatch, and a light load on the stage before |
+| fixed load (NMOS capacitor) | 12 | 20 nm | puts band 0 near 550 ps at ss and 105 C |
+| band loads (NMOS capacitors) | 13, 26, 52 | 20 nm | smallest step under a fifth of the stage's own load |
+| load switches | 6, 6, 8 | 20 nm | on-resistance well under the load's reactance |
+| replica (`vcp_gen`) | 36 | 200 nm | a full copy of one starving pair |
 
-We started with 40 nm starving devices. At 36 fins they were fast enough (15 ps a cell) that band 0
-needed a fixed capacitor, which scales with `cscale` and widened the corner spread of the fast end.
-The long channel gives the delay from the devices themselves.
+## Why the ladder looks like this
+
+The range rows ask for band 0 at most 625 ps at the fast end and band 7 at least 1000 ps at the slow
+end, at 0 and 105 C at every corner. We aimed at 568 ps at ss and 105 C and 1100 ps at ff, 10 % to
+spare each way. With a fixed window the corner spread of the delay at one band is about 2.2:1 (ss
+against ff), so band 7 must be about 2.7 times band 0 at ff. Binary-weighted loads give equal steps,
+so the first step is the largest ratio, and it has to stay under the band's span or the bands leave
+a gap. The first cut, with 1.5, 3 and 6 fF capacitors, had a first step near 1.4 and a gap of 55 %
+between bands 0 and 1 at ss and 105 C.
+
+Two changes made the ladder close. The band loads are MOS capacitors instead of capacitors scaled by
+`cscale`, so ss no longer carries 15 % more load and ff 15 % less. A MOS capacitor is also worth
+more at ff, where the lower threshold inverts more of the swing, which widens the ladder exactly
+where the slow end needs it. And the floor no longer comes from a beta multiplier, whose current
+grows with absolute temperature. A floor device with its gate at the rail runs in strong inversion,
+where the mobility falls hot as it does in the VC path, so the delay gain holds up hot (5.2 /V at ff
+and 105 C against 3.7 /V in the first cut at ss and 105 C).
+
+The first step, band 0 to band 1, is 1.19 at tt and 1.22 at ff (delay ratio at the fast end), a
+step of about a fifth of the stage's own load. A band spans 1.50 to 1.72 over the window, so the
+least overlap stays above 55 %.
 
 ## How the bench works
 
-`benches/line.py` (`make line CORNER=tt`, and signoff's bench `line` at 0 and 105 C) first fits
-the phase-buffer load: one phase buffer driving eight real `DFFHQNx1_ASAP7_75t_L` clock pins and
-2 fF against one driving a capacitor (`benches/buffers.py`). It then runs the line with the real
-`bias` (EN = 1) and `inbuf`, driven by a 20 ps pulse through two kit `INVx2_ASAP7_75t_L`, with
-one real flop and the fitted capacitor for seven more pins and 2 fF on every phase buffer. One
-transient steps band and VC every six periods, ramping VC over two periods so VCP can follow it,
-and reads D from tap 0 to tap 16 over the last two periods. Edges are paired by count from the
-start, and `check_chain` refuses the run if any tap lost or gained a pulse. A first segment at the
-fastest setting lets the line start from rest. Band 7's slow end is run again at 1.0 GHz.
+`benches/line.sp` is a plain deck. It includes `line_corner.inc` (models, corner parameters, the kit
+cells and our netlists) and `line_point.inc` (band, VC, period, the phase-buffer load capacitor and
+whether real flops hang on the phase buffers), which `benches/line.py` writes. The deck runs the
+line with the real `bias` (EN high) and `inbuf`, driven by a 20 ps clock edge through 200 Ω onto
+3 fF, with every detector buffer driving about one sampler pin (1.15 fF). Each run starts from the
+operating point and stops at tap 16's second rising edge. The first edge through a line at rest is
+slow (by a quarter at ss), so the delay is read on the later edge, traced back tap by tap to the tap 0
+edge that caused it. A line started from rest at a slow setting can lose its first pulse, and the
+trace doesn't count edges, so the result stays right.
 
-The window ends are VLO + 20 mV and VHI - 20 mV. The 20 mV pull-in covers the comparators'
-estimated 3 sigma offset and kickback (11.7 mV at tt, `make vc-window-bench`).
+`benches/line.py` fits the phase-buffer load first: one phase buffer driving eight capacitance-only
+`DFFHQNx1_ASAP7_75t_L` clock pins and 2 fF against one driving a capacitor, by a secant in three
+runs. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
+seven. It then runs every band at both window ends, bands 0 to 6 at 1.6 GHz and band 7 at 1.0 GHz.
+The deck integrates with trap and a 5 ps limit, which reads the delay at most 1.1 % long against a
+1 ps run (0.2 % at the slow end, where the edges are slower). With `chgtol=1e-17` the step control
+sees every edge and the delay comes within 0.1 % whatever the limit, but each point takes three
+times as long, so the line bench keeps the step limit.
+It prints `fastest_ps`, `slowest_ps`, `overlap_pct` and the delay gain of each band over the window.
+
+The window ends are VLO + 20 mV and VHI - 20 mV (the constant `PULL_IN` in the bench). The 20 mV
+covers the comparators' present 3σ offset and kickback (11.7 mV at tt). Their input pairs are being
+sized for 8 mV or less, and `PULL_IN` takes that figure once it is measured, which widens every band.
+
+The bench used to take about 20 minutes a corner. Sixteen points now cost one operating point each
+(about 2.5 s, the bias and 700 devices straight into gmin stepping) and T + D of simulated time, instead of
+one long transient of stepped segments with ramps and settling time. The flops on the phase buffers
+are capacitance-only copies of the kit cells.
 
 ## Results
 
-Schematic, tt, 25 C, `.venv/bin/python benches/line.py --corner tt`, 1458 s on one thread.
+Schematic. tt comes from `signoff sim signoff/dll.toml line --corner tt` (both temperatures side by
+side, 5 min 10 s, about 4 min of one thread each), the others from `.venv/bin/python
+benches/line.py --corner C --temp T`. Times are wall clock on one thread of a fully loaded machine
+(every core busy with other benches), so they overstate the bench on a quiet one.
 
-| Figure | Value |
-|---|---|
-| flop_load_ff (7 pins + 2 fF) | 4.42 fF |
-| fastest_ps (band 0, VC 0.386 V, 1.6 GHz) | 310.0 ps |
-| slowest_ps (band 7, VC 0.314 V, 1.0 GHz) | 2095.2 ps |
-| overlap_pct (least, bands 0 and 1) | 26.4 % |
-| deck supply power, band 0 at the fast end | 390 uW (line, buffers, 18 flops, bias, inbuf) |
+| Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct | gain (/V) | run (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 347.4 | 1499.7 | 71.4 | 7.20 to 7.34 | about 240 |
+| tt | 105 | 376.3 | 1457.9 | 65.7 | 6.08 to 6.16 | about 240 |
+| ss | 0 | 537.4 | 2106.4 | 74.5 | 7.61 to 8.16 | 368 |
+| ss | 105 | 547.3 | 1972.6 | 70.3 | 6.66 to 7.00 | 433 |
+| ff | 0 | 239.8 | 1114.9 | 63.6 | 6.11 to 6.66 | 355 |
+| ff | 105 | 270.2 | 1127.3 | 55.8 | 5.12 to 5.59 | 287 |
+| ff, 0.665 V | 105 | 324.6 | 1362.0 | 58.6 | 6.41 to 6.51 | 244 |
 
-| Band | D at VC 0.386 V (ps) | D at VC 0.314 V (ps) | gain (/V) |
+Every row is met: band 0 reaches 1.6 GHz with 14 % to spare at ss and 105 C, band 7 reaches 1.0 GHz
+with 11 % to spare at ff and 0 C, and the least overlap is 56 %. With VC at VSS, outside the window,
+band 7 at ss and 0 C takes 2949 ps. The low-supply ff row ran with a 4 ps limit.
+
+Delays per band at tt and 25 C (ps), from an earlier run with a 3 ps limit:
+
+| Band | D at VC 0.386 V | D at VC 0.314 V | gain (/V) |
 |---|---|---|---|
-| 0 | 310.0 | 480.0 | 6.07 |
-| 1 | 435.1 | 681.1 | 6.22 |
-| 2 | 590.0 | 915.2 | 6.10 |
-| 3 | 733.1 | 1121.5 | 5.90 |
-| 4 | 912.5 | 1380.6 | 5.75 |
-| 5 | 1064.0 | 1600.2 | 5.67 |
-| 6 | 1237.6 | 1804.1 | 5.23 |
-| 7 | 1397.2 | 2068.6 | 5.45 |
+| 0 | 352.2 | 588.3 | 7.13 |
+| 1 | 420.6 | 701.3 | 7.10 |
+| 2 | 504.4 | 841.0 | 7.10 |
+| 3 | 574.0 | 953.7 | 7.05 |
+| 4 | 676.3 | 1130.2 | 7.13 |
+| 5 | 747.0 | 1243.4 | 7.08 |
+| 6 | 833.4 | 1383.5 | 7.04 |
+| 7 | 904.1 | 1496.0 | 7.00 |
 
-The delay gain is about twice the plan's 3 /V. With binary-weighted loads each band step adds the
-same number of picoseconds, so the step from band 0 to band 1 is the largest ratio (about 1.4).
-A band must span more than that step for the two to overlap, which over a 72 mV window needs a gain
-above about 4.2 /V. We kept the higher gain, and the loop's bandwidth follows it.
-
-ss and ff, at 0 and 105 C, are run by signoff's `line` bench in CI; their figures are in the
-README's results table once recorded.
+The gain varies by less than 2 % across bands at tt and by 9 % at ff, where band 0's own load is
+lightest. Supply power at tt, band 0 at the fast end, is 373 µW for the deck (line, buffers, bias
+and inbuf).

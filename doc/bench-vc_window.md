@@ -13,55 +13,75 @@
 
 ## Design
 
-Each comparator is a StrongARM stage followed by two inverters and a NOR set-reset latch, then an output inverter. The StrongARM's outputs are precharged high while CLK is low, and the side whose input is higher pulls its output low when CLK rises. The inverters keep the latch off the race nodes. In the first version the StrongARM drove a NAND latch directly, and the latch's state changed the load on the race nodes enough to shift both thresholds by 2 to 4 mV towards the previous decision. With the inverters the shift is gone (see the results).
+Each comparator is a StrongARM stage followed by two inverters and a NOR set-reset latch, then an output inverter. The StrongARM's outputs are precharged high while CLK is low, and the side whose input is higher pulls its output low when CLK rises. The inverters keep the latch off the race nodes, because a latch on those nodes shifts the thresholds towards the previous decision (see the earlier results).
+
+The usable control window is VLO to VHI pulled in on each side by the comparators' offset and kickback, and every millivolt of pull-in is lost from every band, so the comparators are sized for a pull-in of 8 mV or less. The offset is set almost entirely by the input pair and the cross-coupled devices. At ss, moving one device's threshold by 10 mV moves the trip point by 10 mV for an input device, by 1.5 to 2.3 mV for a cross-coupled NMOS, by 0.8 to 0.9 mV for a cross-coupled PMOS and by less than 0.1 mV for a precharge device (`--sensitivity`, run below).
 
 | Devices | Fins | Reason |
 |---|---|---|
-| input pair | 32 each | offset, 3.75 mV sigma for the pair |
+| input pair | 256 each | offset, 1.33 mV sigma for the pair |
 | tail | 8 | |
-| cross-coupled NMOS / PMOS | 8 / 4 | their mismatch is divided by the pair's gain |
+| cross-coupled NMOS | 32 each | up to 0.87 mV sigma at the input |
+| cross-coupled PMOS | 8 each | up to 0.70 mV sigma at the input |
 | precharge PMOS | 2 | |
 | inverters, latch, output | 2 to 4 | logic |
 
-Every comparator input goes through a 400 kOhm resistor (times `rscale`) to a 25 fF capacitor (times `cscale`) at the gate. When the tail switches, the input pair's gate capacitance pulls charge from its inputs. Without the filter the gates moved by more than 100 mV, and the difference between the impedance of VC (the loop capacitor) and of the reference divider turned that into an offset of tens of millivolts. The 25 fF holds the kick at the gate to about 20 mV, and the 10 ns time constant lets very little of the charge reach the loop capacitor before the opposite kick at the end of evaluation returns it. The reference inputs get the same resistor and capacitor as the VC inputs, so the two sides of each comparator see the same kick.
+Together these give 1.57 mV sigma for the low comparator and 1.74 mV for the high one at ss (`sigma_lo_expected_mv`, `sigma_hi_expected_mv` from `.venv/bin/python benches/vc_window.py --corner ss --seeds 2 --sensitivity`), or 4.7 and 5.2 mV at 3 sigma.
+
+Every comparator input goes through a 400 kOhm resistor (times `rscale`) to a 100 fF capacitor (times `cscale`) at the gate, and the reference inputs get the same filter as the VC inputs, so both sides of a comparator see the same kick. When the tail switches, the input pair's gate capacitance pulls charge from its inputs. The 100 fF holds that kick at the gate to 30 to 55 mV with the 256-fin pair, and the filter keeps VC's own kick to a few tenths of a millivolt. The filter's time constant is about 45 ns at tt and 60 ns at ss, so VC_LOW and VC_HIGH follow a step of VC with that lag, and they settle about 0.2 us after a preset of VC at ss.
+
+Both comparators together draw about 5 uW at tt, within the 10 uW that the power budget gives them.
 
 ## Testbench
 
-`benches/vc_window.py` clocks the cell at 400 MHz from a pulse with 20 ps edges through `INVx1` and `INVx2`. VLO and VHI come from a resistor divider of about 100 kOhm in all, standing in for the bias block's divider, and VC is the 0.5 pF loop capacitor (times `cscale`). Each output carries 1 fF. Every run covers 16 clock cycles, so the 10 ns input filters settle, and reads the outputs a quarter period before the last edge.
+The decks are `benches/vc_window.sp` (trip points), `benches/vc_window_kick.sp` (kickback and power) and `benches/vc_window_steady.sp` (trip points in steady state). Each includes three small files that `benches/vc_window.py` writes into its run folder: the corner's header, the cell netlist with `delvtrand={dv_NAME}` on every transistor, and one value for each of those parameters. The script then runs the decks and measures.
 
-- Thresholds: VC is set through 1 kOhm and bisected, 10 steps over VLO or VHI plus or minus 30 mV (60 uV resolution).
-- Kickback: VC starts at its operating point and is then held only through 1 GOhm, so every kick stays on the loop capacitor. The figure is the largest excursion of VC in the last clock period from its value at the start of that period, taken at VC = VLO, VMID and VHI.
-- Offset: this is an estimate, not a mismatch run. Each matched pair contributes sqrt(2) x 15 mV / sqrt(nfin), referred to the input by its simulated sensitivity. For that, the threshold of the low comparator is found again with one device of the pair moved by 10 mV (`delvtrand`), for the input pair, the cross-coupled NMOS, the cross-coupled PMOS and the output precharge devices. The contributions add in root-sum-square. The input pair's sensitivity also checks the method, because it must come out near 1.
-- `pull_in_mv` is the 3 sigma offset plus the kickback. The usable window is VLO + `pull_in_mv` to VHI - `pull_in_mv`.
+In every deck, CLK is a 400 MHz pulse with 20 ps edges through 200 Ohm (times `rscale`), standing in for the divider's output. VLO and VHI come from a resistor divider of about 100 kOhm in all, standing in for the bias block's divider, VC sits on the 0.5 pF loop capacitor (times `cscale`), and each output carries 1 fF. The transient runs with trap and a 2 ps step limit, because with 5 ps the step collapsed at the clock edges at tt.
+
+- Trip points: VC is set through 1 kOhm and bisected, 9 steps over VLO or VHI plus or minus 16 mV (62.5 uV). Each step starts from the operating point at its VC and reads the first decision, so the trip point carries no history of earlier decisions. A step whose output is not a logic level at the read time, or a trip point at an end of the span, fails the run.
+- Mismatch: every one of the 50 transistors gets `delvtrand`, drawn as `numpy.random.default_rng(seed).standard_normal` in netlist order and scaled by 15 mV / sqrt(nfin). Seeds 1 to 10 are run, and a nominal run has every value at zero. The offset of a comparator is its trip point less its reference, and its sigma is the sample standard deviation over the 10 seeds.
+- Kickback and power: VC starts at VLO, VMID or VHI and is then held only by the loop capacitor through 10 MOhm, so every kick stays on it as in the loop. Each run covers 16 clock periods, and the kick is the largest excursion of VC in the last period from its value at the start of that period. The power is the comparators' own supply over the last four periods at VMID, without the clock source and the reference divider.
+- Steady state (`--steady`): Each decision leaves the two gates of a pair with slightly different charge, so a comparator that runs for many periods near its trip point does not trip exactly where a first decision does. Two cells run for 80 periods (about four filter time constants at ss) with VC at the nominal static trip points plus -0.75, -0.25, +0.25 and +0.75 mV. The share of decisions over the last 20 periods that read VC beyond the reference gives, by interpolation, the shift at which half of them do.
+
+`pull_in_mv` of a comparator is its nominal offset (the static trip point less the reference, plus the steady-state shift when it was run), plus 3 sigma, plus the kickback. The bench prints the worse of the two comparators, and with several corners the worst corner as well. The usable window is VLO + `pull_in_mv` to VHI - `pull_in_mv`.
 
 ```
-make vc-window-bench CORNER=tt      # or: .venv/bin/python benches/vc_window.py --corner tt
-.venv/bin/python benches/vc_window.py --corner ss --quick   # skips the sensitivity runs
+make vc-window-bench CORNER=tt      # one corner: .venv/bin/python benches/vc_window.py --corner tt
+.venv/bin/python benches/vc_window.py --corner tt ss ff --steady
 ```
 
 ## Results (schematic)
 
+Run: `.venv/bin/python benches/vc_window.py --corner tt ss ff --steady`. Offsets are in VC terms, the trip point less its reference.
+
 | Figure | tt (0.70 V, 25 C) | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) |
 |---|---|---|---|
-| `thr_lo_mv_error` (mV) | -0.03 | -0.09 | +0.03 |
-| `thr_hi_mv_error` (mV) | -0.03 | -0.09 | +0.03 |
-| `kickback_uv` (uV) | 123 | 75 | 234 |
-| kick at the comparator gate (mV) | 20.6 | 16.1 | 28.9 |
-| input pair sigma (mV) | 3.74 | 3.75 (fins only) | 3.75 (fins only) |
-| cross-coupled NMOS sigma (mV) | 0.75 | | |
-| cross-coupled PMOS sigma (mV) | 0.50 | | |
-| precharge sigma (mV) | below 0.06 | | |
-| `offset_3sigma_mv` (mV) | 11.52 | 11.25 | 11.25 |
-| `pull_in_mv` (mV) | 11.65 | 11.32 | 11.48 |
+| static offset, low / high (mV) | -0.03 / -0.03 | -0.03 / +0.03 | -0.03 / +0.03 |
+| steady-state shift, low / high (mV) | -0.21 / -0.30 | -0.50 / -0.50 | 0.00 / 0.00 |
+| offset mean over seeds, low / high (mV) | -0.13 / -0.26 | -0.21 / -0.18 | -0.11 / -0.28 |
+| offset sigma over seeds, low / high (mV) | 1.98 / 2.06 | 2.08 / 2.25 | 1.96 / 2.01 |
+| worst seed, low / high (mV) | +3.53 / -3.09 | -3.59 / +3.41 | +3.59 / -3.09 |
+| `kickback_mv` | 0.30 | 0.20 | 0.51 |
+| kick at the VC gate (mV) | 38.1 | 30.5 | 51.5 |
+| `pull_in_lo_mv` / `pull_in_hi_mv` | 6.47 / 6.81 | 6.97 / 7.42 | 6.44 / 6.57 |
+| `power_uw` (both comparators, VC at VMID) | 5.40 | 4.87 | 6.48 |
 
-The threshold errors are within two bisection steps (0.06 mV each) at every corner. The offset is dominated by the input pair, whose simulated sensitivity came out at 1.00, which confirms the method. The cross-coupled devices add less than 1 mV sigma each. The precharge devices moved the threshold by less than one bisection step, so their share is below 0.06 mV. The pull-in of 11.7 mV at tt is inside the 20 mV first-cut pull-in that the line testbench uses, so the range rows measured at VLO + 20 mV and VHI - 20 mV stay inside the usable window. The kickback is largest at ff (234 uV), where the tail swings furthest, and still adds only 0.23 mV to the pull-in. With a delay gain near 3 /V, 234 uV on VC moves the line delay by about 0.07 %, or 0.4 ps at 625 ps, which is close to the 0.5 ps that the static-error budget gives leakage and kickback together.
+pull_in_mv = 7.42 (high comparator at ss, run above)
 
-The ss and ff columns were run with `--quick`, so their offset is the input pair's fin estimate alone. The kickback figure is the largest of the three VC values. In the first version it grew with VC (95, 107 and 123 uV at VLO, VMID and VHI at tt), because the tail node sits higher before each evaluation and so swings further.
+The usable window is therefore VLO + 7.42 mV to VHI - 7.42 mV, and the range rows should be measured there. The crossings, run without `--steady`, reach 7.51 mV at ff, 105 C and 0.665 V (see the crossings page).
+
+The seeded sigma is 2.0 to 2.3 mV, above the 1.6 mV that the fin counts and sensitivities give. The draws themselves explain it. Over seeds 1 to 10, the difference of the two input devices' standard normals has a sample spread of 2.00 (low comparator) and 1.81 (high comparator) where 1.41 is expected, so these ten seeds read the offset about 1.3 to 1.4 times high. We kept the fixed seeds and sized for them.
+
+The steady-state steps are 0.5 mV apart, and at ss every decision had already turned at the first step inside the static trip point, so the shift there is known only to lie between -0.75 and -0.25 mV, and the bench reports the middle. In an earlier check with steps of plus and minus 0.5 mV at ss, 55 % of the high comparator's decisions read VC high at 0.5 mV below its static trip point, which puts the shift close to -0.5 mV. At ff all decisions followed the static trip point at plus and minus 0.25 mV. The shift therefore adds at most about 0.5 mV, and it is in the figure above.
+
+The kickback is largest at ff (0.51 mV), where the tail swings furthest and the filter is fastest. Its charge returns within the period, so it moves the locked delay by well under the 0.5 ps that the static-error budget gives leakage and kickback. The input pairs' gate leakage draws about 0.6 nA from VC at ff in steady state, which is 0.01 ps of static error at 30 uA.
 
 ## Run time
 
-The full run is 75 simulations and took 14 minutes on one thread at tt on a shared machine, and a `--quick` run is 27 simulations. The `--quick` runs took 5.3 minutes at ss and 4.6 minutes at ff.
+On one thread the bench without `--steady` takes 2.5 to 3.6 minutes of CPU time a corner (16 ngspice runs: the nominal and 10 seeded bisections and the kick run), within the 5-minute budget. `--steady` adds 4 to 8 minutes a corner on a shared machine, and the three corners with it took 32 minutes of CPU time. `--sensitivity` adds five bisections.
 
 ## Earlier results
 
-The first version, with the NAND latch on the race nodes, gave `thr_lo_mv_error` = -1.85 mV and `thr_hi_mv_error` = +4.13 mV at tt. A version with only a 40 kOhm resistor on VC and no gate capacitors never flipped within 30 mV of VLO or VHI, because the tail kick pulled both gates down by more than 100 mV and recovered at different rates on the two sides.
+The first version, with 32-fin input pairs, 8-fin cross-coupled NMOS, 4-fin cross-coupled PMOS and a 25 fF filter capacitor, was never run with mismatch. Its pull-in was estimated from fin counts and simulated sensitivities at 11.3 to 11.7 mV.
+
+A version with the NAND latch directly on the race nodes gave `thr_lo_mv_error` = -1.85 mV and `thr_hi_mv_error` = +4.13 mV at tt. A version with only a 40 kOhm resistor on VC and no gate capacitors never flipped within 30 mV of VLO or VHI, because the tail kick pulled both gates down by more than 100 mV and recovered at different rates on the two sides.
