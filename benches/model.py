@@ -239,18 +239,27 @@ def logic_runner():
         import runner
     except ImportError as error:
         raise BenchError(f"logic runner missing: {error}") from None
-    for name in ("lock_time", "ramp", "bias_wait"):
+    for name in ("lock_time", "ramp", "bias_wait", "NoLock"):
         if not hasattr(runner, name):
             raise BenchError(f"logic runner has no {name}()")
     return runner
 
 
 def logic_rows(case_path, workdir):
-    """Lock time and the temperature ramp, closed around the RTL."""
+    """Lock time and the temperature ramp, closed around the RTL.
+
+    A loop that never locks gives its limit as the lock time and no ramp, which starts locked.
+    """
     runner = logic_runner()
     try:
-        return (runner.lock_time(case_path, workdir / "lock"),
-                runner.ramp(case_path, workdir / "ramp"))
+        lock = runner.lock_time(case_path, workdir / "lock")
+    except runner.NoLock as error:
+        print(f"# {error}; the ramp is not run")
+        return error.seconds, None
+    except Exception as error:
+        raise BenchError(f"logic run failed: {error}") from None
+    try:
+        return lock, runner.ramp(case_path, workdir / "ramp")
     except Exception as error:
         raise BenchError(f"logic run failed: {error}") from None
 
@@ -393,9 +402,10 @@ def main():
             case.write_text(json.dumps(data, indent=1) + "\n")
             lock, ramp = logic_rows(case, workdir)
             print(f"lock_time_us = {lock * 1e6:.4g}")
-            print(f"ramp_lock_drops = {ramp['drops']}")
-            print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
-            print(f"ramp_band_moves = {ramp['moves']}")
+            if ramp is not None:
+                print(f"ramp_lock_drops = {ramp['drops']}")
+                print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
+                print(f"ramp_band_moves = {ramp['moves']}")
         print(f"model_run_s = {time.time() - began:.1f}")
 
         if args.loop:

@@ -17,6 +17,15 @@ class SimulationError(RuntimeError):
     """A simulation that could not run or left no readable result."""
 
 
+class NoLock(SimulationError):
+    """The loop ran but LOCK never rose; seconds is the limit it ran to."""
+
+    def __init__(self, seconds, band, search_fail):
+        super().__init__(f"no LOCK within {seconds * 1e6:g} us (band {band}, "
+                         f"SEARCH_FAIL {int(search_fail)})")
+        self.seconds = seconds
+
+
 def rtl_parameters(path=RTL):
     """dll_ctrl's parameter defaults, in CLK_DIV4 cycles."""
     text = Path(path).read_text()
@@ -124,7 +133,10 @@ def _measure(test, params_path, workdir):
 
 def lock_time(params_path, workdir):
     """Seconds from reset release to LOCK at 1.6 GHz, through the RTL's own search."""
-    return float(_measure("lock_time", params_path, workdir)["lock_time"])
+    result = _measure("lock_time", params_path, workdir)
+    if not result["locked"]:
+        raise NoLock(float(result["lock_time"]), result["band"], result["search_fail"])
+    return float(result["lock_time"])
 
 
 def ramp(params_path, workdir):

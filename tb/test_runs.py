@@ -33,11 +33,21 @@ async def locked(dut, loop):
 @cocotb.test()
 async def lock_time(dut):
     params, output = setup()
-    bench = await locked(dut, Loop(params, 1 / FREQUENCY))
-    # LOCK rises half a cycle before the falling edge that reads it
-    seconds = bench.seconds(bench.lock_rises[0] - bench.released - 0.5)
+    loop = Loop(params, 1 / FREQUENCY)
+    bench = Bench(dut, loop)
+    await bench.reset()
+    cycles = math.ceil(LOCK_LIMIT / (4 * loop.period))
+    await bench.run(cycles, until=lambda b: b.lock or b.search_fail)
+
+    # a loop that never locks is a result, reported as the whole limit
+    if bench.lock:
+        # LOCK rises half a cycle before the falling edge that reads it
+        seconds = bench.seconds(bench.lock_rises[0] - bench.released - 0.5)
+    else:
+        seconds = LOCK_LIMIT
     with open(output, "w") as file:
-        json.dump({"lock_time": seconds, "band": bench.band}, file)
+        json.dump({"lock_time": seconds, "locked": bool(bench.lock), "band": bench.band,
+                   "search_fail": bool(bench.search_fail)}, file)
 
 
 @cocotb.test()

@@ -22,17 +22,31 @@ The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock
 
 ## Results
 
-All figures are schematic, from `.venv/bin/python benches/loop.py --corner <corner>`, each corner at its own temperature (tt 25 °C, ss 105 °C, ff 0 °C). They were taken with the cells in the tree at DATE_CELLS.
+All figures are schematic, from `.venv/bin/python benches/loop.py --corner <corner>`, each corner at its own temperature (tt 25 °C, ss 105 °C, ff 0 °C). They were taken with the cells in the tree of 22 December, before the line and pump redesigns were merged.
 
-RESULT_TABLE
+| Corner | Band | Preset VC (V) | Start error (ps) | lock_ns | static_error_ps | Final VC (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.3454 (7T/8) | -81.7 | 10.13 | 0.39 | 0.3290 |
+| ss | 0 | 0.3266 (9T/8) | +72.6 | 10.75 | 2.21 | 0.3434 |
+| ff | 3 | 0.3584 (7T/8) | -83.8 | 8.25 | 0.84 | 0.3409 |
 
-RESULT_NOTES
+Limits: lock_ns at most 100, static_error_ps at most 5.
+
+At tt band 1 reaches 702 ps at the slow end of the window, just short of 9T/8 (703 ps), so the run starts from 7T/8. At ss the line drops its first pulse while it starts from rest, long before the release, so edges are counted from 1 ns. The ss figures were measured again from the same run with `--remeasure` after that change.
 
 ![Lock transient at tt](lock_tt.png)
 
 ## Run time
 
-RUN_TIME
+CPU time on one thread, with the machine shared by other jobs:
+
+| Corner | Transient | Whole bench |
+|---|---|---|
+| tt | 1774 s | 1769 s user |
+| ss | 1343 s | 1326 s user |
+| ff | 1764 s | 1879 s user |
+
+That is 22 to 31 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge, so the run costs about 25 s a simulated nanosecond.
 
 ## Time step
 

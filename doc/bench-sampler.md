@@ -46,16 +46,54 @@ The slave latches start from a resolved state (`.ic`), because the operating poi
 
 ### Sampler, tt, 1.6 GHz
 
-Command: `make sampler-bench CORNER=tt` (RESULT_TIME).
+Command: `make sampler-bench CORNER=tt` (205 s CPU on one ngspice process).
 
 | Figure | Value | Expected |
 |---|---|---|
-RESULT_TABLE
+| early_edge_ps | 584.5 | 588.2 (16T/17) |
+| late_edge_ps | 663.9 | 666.7 (16T/15) |
+| lock_window_points | 4 |  |
+| lock_window_blocks | 0 | 0 |
+| r6_code (S4 S6 S8 S12) | 8 (1000) | S4 only (1000) |
+| r6_blkdn | 1 | 1 |
+| r6_blkup | 0 | 0 |
+| duty_cases | 6 |  |
+| duty_misses | 0 | 0 |
+| centre_misses | 0 | 0 |
+| model_misses | 1 | 0 |
+| unstable_codes | 0 | 0 |
 
 Every code the run read, with the ideal reading of a clean line beside it:
 
 ```
-RESULT_CODES
+#  D_ps   D/T  duty  S4 S6 S8 S12 EARLY LATE BLKUP BLKDN  stable  ideal
+#  312.5 0.500 0.50  0  0  0   0     1    1     1     0       1  ok
+#  364.6 0.583 0.50  0  0  0   0     1    0     1     0       1  ok
+#  416.7 0.667 0.50  0  0  0   0     1    0     1     0       1  ok
+#  468.8 0.750 0.50  0  0  0   1     1    0     0     0       1  ok
+#  520.8 0.833 0.50  0  0  0   1     1    0     0     0       1  ok
+#  572.9 0.917 0.50  0  0  0   1     1    0     0     0       1  ok
+#  594.2 0.951 0.50  0  0  0   1     0    0     0     0       1  ok
+#  610.8 0.977 0.50  0  0  0   1     0    0     0     0       1  ok
+#  625.0 1.000 0.50  0  0  0   1     0    0     0     0       1  ok
+#  627.5 1.004 0.50  0  0  0   1     0    0     0     0       1  near edge
+#  644.1 1.030 0.50  0  0  0   1     0    0     0     0       1  MISS
+#  660.7 1.057 0.50  0  0  1   1     0    0     0     0       1  ok
+#  677.1 1.083 0.50  0  0  1   1     0    1     0     0       1  ok
+#  729.2 1.167 0.50  0  0  1   1     0    1     0     0       1  ok
+#  781.2 1.250 0.50  0  0  1   1     0    1     0     0       1  ok
+#  833.3 1.333 0.50  0  0  1   1     0    1     0     0       1  ok
+#  885.4 1.417 0.50  0  1  1   0     1    1     0     1       1  ok
+#  937.5 1.500 0.50  0  1  1   0     1    1     0     1       1  ok
+# 1750.0 2.800 0.50  1  0  0   0     1    0     0     1       1  ok
+# 1250.0 2.000 0.45  0  1  1   0     0    0     0     1       1  ok
+# 1312.5 2.100 0.45  0  1  0   1     0    0     0     1       1  ok
+# 1375.0 2.200 0.45  0  1  0   1     0    1     0     1       1  near edge
+# 1250.0 2.000 0.55  1  1  1   1     0    0     0     1       1  ok
+# 1312.5 2.100 0.55  1  1  0   1     0    0     0     1       1  ok
+# 1375.0 2.200 0.55  1  1  0   1     0    1     0     1       1  ok
+#  625.0 1.000 0.45  0  0  0   1     0    0     0     0       1  ok
+#  625.0 1.000 0.55  0  0  1   1     0    0     0     0       1  ok
 ```
 
 At 45 % duty and D = 2.0T to 2.2T, S4 is low as the second review predicted, and S6 alone makes BLKDN. At D = T, S4 and S6 are low at both duties and neither block is raised. S8 reads 1 at 55 % duty near D = T because it sits on its decision point there, which the logic already allows for.
@@ -78,5 +116,7 @@ Reset held CLK_DIV4 low in every run (`div4_reset_ok = 1`). Each run checks 11 D
 ## Known problems
 
 EARLY falls 3.7 ps below 16T/17 and LATE rises 2.8 ps below 16T/15 at tt, so the lock window is about 3 ps narrower on the early side and 3 ps wider on the late side than planned. The lock point stays more than 30 ps from both edges.
+
+The one MISS is S8 at D = 1.03T (644 ps), 9.8 ps from its ideal edge: Q0's clock inverter samples later than the ideal line, so S8 reads 0 a little past D = T. The code there raises no block either way, so the bench's exit status (1 on this miss) overstates it.
 
 The sampler has been run at tt only. The div4 retime placement still relies on an assumed 120 ps sampler update, because the sampler bench does not measure the update time of its outputs.
