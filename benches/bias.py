@@ -15,7 +15,7 @@ import crossing  # noqa: E402
 HERE = Path(__file__).resolve().parent
 OUTPUTS = ("vbp", "vbpc", "vbn", "vbnc", "vbnx", "vbpx", "vmid", "vlo", "vhi")
 POINTS = ("tt", "ss", "ff", "ss_cold", "ff_hot_low", "ff_rc_high", "ss_rc_low")
-C_LF = 0.5e-12
+C_LF = spice.C_LF
 EN_AT = 2e-9
 EN_EDGE = 20e-12
 STOP = 2e-6
@@ -45,7 +45,7 @@ def startup(corner, workdir, c_lf=C_LF):
     """Time after EN by which every output stays within 1 % of its final value."""
     corner_include(corner, workdir)
     (workdir / "bias_point.inc").write_text(
-        f".param en_at={EN_AT:.4e} en_edge={EN_EDGE:.4e} stop={STOP:.4e} c_lf={c_lf:.4e}\n")
+        f".param en_at={EN_AT:.4e} en_edge={EN_EDGE:.4e} stop={STOP:.4e} c_vc={c_lf:.4e}\n")
     spice.run((HERE / "bias_startup.sp").read_text(), workdir, "startup")
     data = measure.read_wrdata(workdir / "startup.txt", [f"v({net})" for net in OUTPUTS])
     after = data["time"] >= EN_AT

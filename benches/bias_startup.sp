@@ -1,5 +1,5 @@
 * ishphaselock bias: start-up from zero current, VMID loaded by C_LF through the pump's preset
-* bias_corner.inc: models, corner parameters and cells; bias_point.inc: en_at, en_edge, stop, c_lf
+* bias_corner.inc: models, corner parameters and cells; bias_point.inc: en_at, en_edge, stop, c_vc
 .include bias_corner.inc
 .include bias_point.inc
 
@@ -24,7 +24,7 @@ cdnb dn_b 0 {3f*cscale}
 cpre preset 0 {3f*cscale}
 cpreb preset_b 0 {3f*cscale}
 xp vdd 0 up up_b dn dn_b vc vbp vbpc vbn vbnc preset preset_b vmid cp
-clf vc 0 {c_lf*cscale}
+clf vc 0 {c_vc*cscale}
 
 * the floor gates of eighteen delay cells, 36 devices of 6.8 fF a side
 cfn vbnx 0 {245f*cscale}

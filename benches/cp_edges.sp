@@ -37,7 +37,7 @@ nxdp vc xdp vc vdd pmos_lvt l=20n nfin={dummy_fins}
 * C_LF held at vc_level through a slow resistor; the pump current is integrated on qacc
 * (10 mV per fC)
 vvc vc vcf 0
-clf vcf 0 {0.5p*cscale}
+clf vcf 0 {c_lf*cscale}
 rhold vcf vset {10k*rscale}
 vset vset 0 {vc_level}
 fq 0 qacc vvc 1

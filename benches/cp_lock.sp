@@ -36,7 +36,7 @@ xbias vdd vss vdd vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias
 * C_LF held where the loop locks through a slow resistor; the pump current is integrated on
 * qacc (10 mV per fC)
 vvc vc vcf 0
-clf vcf 0 {0.5p*cscale}
+clf vcf 0 {c_lf*cscale}
 rhold vcf vset {10k*rscale}
 vset vset 0 {vc_level}
 fq 0 qacc vvc 1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop at 1.6 GHz: the band holding T, VC preset an eighth period off, released as in R5."""
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -79,24 +80,33 @@ def preset(corner, band, probes):
     return vc, target
 
 
-def run_step(corner, workdir=None):
-    """The whole loop from its preset; phase errors e_k after the release.
-
-    Returns band, vc (preset), target (preset delay), start_error (first e_k after the
-    release), times (s after the release) and errors (s), with the waveform data.
-    """
+def setup_step(corner, workdir=None):
+    """Band, preset VC and its delay, and the fitted phase-buffer load, from open-line probes."""
     workdir = Path(workdir or workdir_for(corner))
     cload = line.flop_load(corner, 0)
     band, probes = choose_band(corner, cload, workdir / "probe")
     vc0, target = preset(corner, band, probes)
+    return {"band": band, "vc": vc0, "target": target, "cload": cload, "probes": probes}
 
-    deckrun.prepare(corner, workdir, {"band": band, "vc0": vc0, "period": PERIOD, "release": RELEASE,
-                                      "stop": RELEASE + AFTER, "cload": cload}, LEVELS)
+
+def run_step(corner, workdir=None, after=AFTER, setup=None):
+    """The whole loop from its preset; phase errors e_k after the release.
+
+    Returns band, vc (preset), target (preset delay), start_error (first e_k after the
+    release), times (s after the release) and errors (s), with the waveform data. The record
+    runs `after` past the release.
+    """
+    workdir = Path(workdir or workdir_for(corner))
+    setup = setup or setup_step(corner, workdir)
+    stop = RELEASE + after
+    deckrun.prepare(corner, workdir, {"band": setup["band"], "vc0": setup["vc"], "period": PERIOD,
+                                      "release": RELEASE, "stop": stop, "cload": setup["cload"]},
+                    LEVELS)
     begin = time.process_time()
     log = deckrun.run("loop.sp", workdir, "loop")
-    step = analyse(corner, workdir)
-    step.update({"band": band, "vc": vc0, "target": target, "cload": cload, "probes": probes,
-                 "spice_seconds": spice_seconds(log), "python_seconds": time.process_time() - begin})
+    step = analyse(corner, workdir, stop)
+    step.update(setup)
+    step.update({"spice_seconds": spice_seconds(log), "python_seconds": time.process_time() - begin})
     return step
 
 
@@ -116,11 +126,11 @@ def follow(taps, start):
     return kept
 
 
-def analyse(corner, workdir):
-    """Phase errors after the release from the run's waveform file."""
+def analyse(corner, workdir, stop):
+    """Phase errors after the release from the run's waveform file, which must reach stop."""
     names = TAPS + ["v(vc)"]
     data = measure.read_wrdata(Path(workdir) / "loop.txt", names)
-    if data["time"][-1] < 0.999 * (RELEASE + AFTER):
+    if data["time"][-1] < 0.999 * stop:
         raise spice.SpiceError(f"loop: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
     half = corner.vdd / 2
     taps = follow([measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS], SETTLED)
@@ -141,7 +151,7 @@ def remeasure(corner):
     for text in (workdir / "params.inc").read_text().splitlines():
         name, _, value = text.removeprefix(".param ").partition("=")
         params[name.strip()] = float(value)
-    step = analyse(corner, workdir)
+    step = analyse(corner, workdir, params["stop"])
     log = (workdir / "loop.log").read_text()
     step.update({"band": int(params["band"]), "vc": params["vc0"], "target": float("nan"),
                  "cload": params["cload"], "probes": {}, "spice_seconds": spice_seconds(log)})
@@ -167,7 +177,11 @@ def main():
                         help="measure the corner's last run again instead of simulating")
     args = parser.parse_args()
 
-    corner = spice.Corner.from_env(args.corner)
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = spice.Corner.from_env()
+    else:
+        import crossing
+        corner = crossing.corner(args.corner)
     step = remeasure(corner) if args.remeasure else run_step(corner)
     times, errors = step["times"], step["errors"]
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block measurements at a corner, the sampled loop's rows, and its agreement with the transistor loop."""
 import argparse
+import os
 import json
 import math
 import sys
@@ -14,7 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from ishphaselock import measure, spice  # noqa: E402
-from ishphaselock.model import BANDS, Loop, Params, bandwidth  # noqa: E402
+from ishphaselock.model import BANDS, ENABLE_DELAY, Loop, Params, bandwidth  # noqa: E402
 
 TEMPS = (0, 50, 105)
 VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
@@ -24,6 +25,7 @@ FREQUENCIES = np.linspace(1.0e9, 1.6e9, 13)
 FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
 STEP_FRACTION = 0.125               # eighth-period start of the agreement run
 SETTLE_FRACTION = 0.1
+RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
 
 
 class BenchError(RuntimeError):
@@ -84,13 +86,18 @@ def vc_grid(corner):
     return np.linspace(first * corner.vdd, last * corner.vdd, count)
 
 
-def line_delays(corner, workdir, cload):
+def line_delays(corner, workdir, cload, temps=TEMPS):
     """Line delay [temperature][band][VC] from the short line section, scaled to 16 cells."""
     grid = vc_grid(corner)
+    if not 1 <= len(temps) <= 3:
+        raise BenchError(f"model_line takes one to three temperatures, not {len(temps)}")
     control = {"vc_first": f"{grid[0]:.6g}", "vc_step": f"{grid[1] - grid[0]:.6g}",
-               "vc_count": len(grid), "period_c": "0.5n", "vdd_c": "{vdd}"}
+               "vc_count": len(grid), "period_c": "0.5n", "vdd_c": "{vdd}",
+               "temp_count": len(temps)}
+    padded = list(temps) + [temps[-1]] * (3 - len(temps))
+    control.update({f"temp_{index}": f"{value:g}" for index, value in enumerate(padded)})
     log = run_deck("model_line", workdir, {"cload": cload, "period": 0.5e-9}, control)
-    delay = np.full((len(TEMPS), BANDS, len(grid)), np.nan)
+    delay = np.full((len(temps), BANDS, len(grid)), np.nan)
     for line in log.splitlines():
         words = line.split()
         if len(words) != 5 or words[0] != "delay":
@@ -100,9 +107,9 @@ def line_delays(corner, workdir, cload):
         except ValueError:
             raise BenchError(f"model_line: unparsed line {line!r}") from None
         column = int(np.argmin(np.abs(grid - vc)))
-        if temp not in TEMPS or abs(grid[column] - vc) > 1e-4:
+        if temp not in temps or abs(grid[column] - vc) > 1e-4:
             raise BenchError(f"model_line: unexpected point {line!r}")
-        delay[TEMPS.index(temp), band, column] = value
+        delay[list(temps).index(temp), band, column] = value
     if np.any(~np.isfinite(delay)) or np.any(delay <= 0):
         raise BenchError(f"model_line: {int(np.sum(~(delay > 0)))} points missing")
     return grid, delay
@@ -174,28 +181,29 @@ def cycle_charge_locked(corner, workdir):
         raise BenchError(f"locked-cycle charge missing: {error}") from None
 
 
-def measure_blocks(corner, command):
+def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
     """Every figure the model takes, as the parameter set's dictionary."""
     workdir = workdir_for(corner)
     write_corner(corner, workdir)
     cload = flop_load(workdir)
-    grid, delay = line_delays(corner, workdir, cload)
+    grid, delay = line_delays(corner, workdir, cload, temps)
     pump = pump_currents(corner, workdir)
     up_width, down_width = pfd_least_pulse(workdir)
     q_cycle = cycle_charge_locked(corner, workdir)
     early, late = sampler_ratios(workdir)
-    try:
-        startup = bias_startup(corner, workdir)
-    except BenchError as error:
-        print(f"# {error}", file=sys.stderr)
-        startup = None
+    startup = None
+    if with_startup:
+        try:
+            startup = bias_startup(corner, workdir)
+        except BenchError as error:
+            print(f"# {error}", file=sys.stderr)
     return {
         "generated": f"{command}, corner {corner.name} ({corner.process}, {corner.vdd:g} V, "
                      f"{corner.temp:g} C, rscale {corner.rscale:g}, cscale {corner.cscale:g})",
         "corner": corner.name, "run": command,
         "vdd": corner.vdd, "vlo": pump["vlo"], "vhi": pump["vhi"], "vmid": pump["vmid"],
-        "temp": corner.temp, "c_lf": 0.5e-12 * corner.cscale,
-        "vc": [round(float(v), 6) for v in grid], "temps": list(TEMPS),
+        "temp": corner.temp, "c_lf": spice.C_LF * corner.cscale,
+        "vc": [round(float(v), 6) for v in grid], "temps": [float(t) for t in temps],
         "delay": delay.tolist(),
         "i_up": pump["i_up"].tolist(), "i_dn": pump["i_dn"].tolist(),
         "q_cycle": q_cycle, "pfd_min_pulse": min(up_width, down_width),
@@ -279,11 +287,23 @@ def agreement(params, corner):
     """The transistor loop's step and the model's from the same band, VC and pairing."""
     try:
         import loop as transistor_loop
-        run_loop = transistor_loop.run_step
+        setup_loop, run_loop = transistor_loop.setup_step, transistor_loop.run_step
         tolerance, hold = transistor_loop.TOLERANCE, transistor_loop.HOLD
+        shortest = transistor_loop.AFTER
     except (ImportError, AttributeError) as error:
         raise BenchError(f"transistor loop runner missing: {error}") from None
-    step = run_loop(corner, workdir_for(corner) / "loop")
+    workdir = workdir_for(corner) / "loop"
+    setup = setup_loop(corner, workdir)
+
+    # The record is stretched where the model locks late, so that a transistor loop up to
+    # RECORD_MARGIN times slower still shows its hold time.
+    model_times, model_errors = model_step(params, setup["band"], setup["vc"], 400)
+    try:
+        model_lock = measure.lock_time(model_times, model_errors, tolerance, hold)
+    except ValueError:
+        raise BenchError("the model does not lock from the loop's preset") from None
+    after = max(shortest, RECORD_MARGIN * model_lock + hold + ENABLE_DELAY * LOCK_PERIOD)
+    step = run_loop(corner, workdir, after, setup)
     times, errors = np.asarray(step["times"]), np.asarray(step["errors"])
 
     # the loop bench's own rows: a lock the record can't confirm reads as the whole record
@@ -300,7 +320,7 @@ def agreement(params, corner):
     model_settle = measure.settling_time(model_times, model_errors, SETTLE_FRACTION) - times[0]
     _, peak = measure.peak_error(times, errors)
     _, model_peak = measure.peak_error(model_times, model_errors)
-    return {"loop_band": step["band"], "loop_vc_v": step["vc"],
+    return {"loop_band": step["band"], "loop_vc_v": step["vc"], "loop_record_ns": after * 1e9,
             "lock_ns": lock * 1e9, "static_error_ps": abs(static) * 1e12,
             "settling_ns_transistors": settle * 1e9, "settling_ns_model": model_settle * 1e9,
             "peak_ps_transistors": peak * 1e12, "peak_ps_model": model_peak * 1e12,
@@ -353,11 +373,15 @@ def main():
     parser.add_argument("--blocks-only", action="store_true",
                         help="measure the blocks and the bandwidth rows, without the logic runs")
     parser.add_argument("--loop", action="store_true",
-                        help="go on to the transistor loop instead of the logic runs")
+                        help="the blocks at the corner's temperature, then the transistor loop against the model")
     parser.add_argument("--check-line", metavar="JSON",
                         help="compare this parameter set's section delay with the whole line")
     args = parser.parse_args()
-    corner = spice.Corner.from_env(args.corner)
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = spice.Corner.from_env()
+    else:
+        import crossing
+        corner = crossing.corner(args.corner)
     workdir = workdir_for(corner)
     began = time.time()
     command = " ".join(["benches/model.py"] + sys.argv[1:])
@@ -372,12 +396,22 @@ def main():
             print(f"line_delay_ps = {whole * 1e12:.2f}")
             print(f"section_error_pct = {(section - whole) / whole * 100:.3f}")
             return 0
-        data = measure_blocks(corner, command)
+        # the loop's comparison needs the blocks at the corner's own temperature alone
+        if args.loop:
+            data = measure_blocks(corner, command, temps=(corner.temp,), with_startup=False)
+        else:
+            data = measure_blocks(corner, command)
         params = Params(data)
         if args.write_case:
             Path(args.write_case).write_text(json.dumps(data, indent=1) + "\n")
         for name, value in block_figures(data, params).items():
             print(f"{name} = {value:.4g}")
+        print(f"blocks_run_s = {time.time() - began:.1f}")
+        if args.loop:
+            for name, value in agreement(params, corner).items():
+                print(f"{name} = {value:.4g}")
+            print(f"loop_run_s = {time.time() - began:.1f}")
+            return 0
 
         rows = bandwidths(params, params.temp)
         low = min(rows, key=lambda row: row[4])
@@ -397,7 +431,7 @@ def main():
         elif params.bias_startup >= wait:
             failures.append(f"bias start-up {params.bias_startup * 1e9:.1f} ns exceeds the "
                             f"logic's wait of {wait * 1e9:.0f} ns")
-        if not (args.blocks_only or args.loop):
+        if not args.blocks_only:
             case = workdir / f"params_{corner.name}.json"
             case.write_text(json.dumps(data, indent=1) + "\n")
             lock, ramp = logic_rows(case, workdir)
@@ -407,10 +441,6 @@ def main():
                 print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
                 print(f"ramp_band_moves = {ramp['moves']}")
         print(f"model_run_s = {time.time() - began:.1f}")
-
-        if args.loop:
-            for name, value in agreement(params, corner).items():
-                print(f"{name} = {value:.4g}")
         if failures:
             raise BenchError("; ".join(failures))
     except (BenchError, spice.SpiceError, ValueError) as error:

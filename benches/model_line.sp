@@ -1,4 +1,4 @@
-* model: delay of a line section against VC, every band, at 0, 50 and 105 C
+* model: delay of a line section against VC, every band, at up to three temperatures
 .include corner.inc
 .include model_line.par
 
@@ -64,12 +64,17 @@ cq3 q3 0 {1.15f*cscale*wire_scale}
 * The step limit and the clock's edges scale with the period. The step stays at 3 ps or
 * less: 4 ps moves D by 0.4 % against 1 ps, and 10 ps stalls the run at the clock input.
 .control
-set temps = ( 0 50 105 )
+let temps = vector(3)
+let temps[0] = temp_0
+let temps[1] = temp_1
+let temps[2] = temp_2
 let half = vdd_c / 2
 let firsts = vector(8)
 let firsts = period_c * (1.25 ^ firsts)
-foreach temperature $temps
-  option temp=$temperature
+let tindex = 0
+while tindex < temp_count
+  let temperature = temps[tindex]
+  option temp=$&temperature
   let band = 0
   while band < 8
     alter vb0 dc = vdd_c * (band % 2)
@@ -114,11 +119,12 @@ foreach temperature $temps
         end
       end
       let last = dline
-      echo "delay $temperature $&band $&vcv $&dline"
+      echo "delay $&temperature $&band $&vcv $&dline"
       let index = index + 1
     end
     let band = band + 1
   end
+  let tindex = tindex + 1
 end
 .endc
 .end

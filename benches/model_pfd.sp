@@ -23,7 +23,7 @@ xpfd VDD VSS ref fb ckb en lo lo up upb dn dnb pfd
 * the pump, held at VMID by its preset
 xb VDD VSS hi vbp vbpc vbn vbnc vbnx vbpx vmid vlo vhi bias
 xcp VDD VSS up upb dn dnb vc vbp vbpc vbn vbnc hi lo vmid cp
-clf vc VSS {0.5p*cscale}
+clf vc VSS {c_lf*cscale}
 cwr ref VSS {0.15f*cscale*wire_scale}
 cwf fb VSS {0.15f*cscale*wire_scale}
 cwc ckb VSS {0.15f*cscale*wire_scale}

@@ -99,7 +99,7 @@ def deck(corner, name, title, ref, fb, ckb, en, blkup, blkdn, stop):
         text += ("XTH VSS VDD HI TIEHIx1_ASAP7_75t_L\nXTL VSS VDD LO TIELOx1_ASAP7_75t_L\n"
                  "XBIAS VDD VSS HI VBP VBPC VBN VBNC VBNX VBPX VMID VLO VHI bias\n"
                  "XCP VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC HI LO VMID cp\n"
-                 "CLF VC VSS {0.5p*cscale}\n")
+                 "CLF VC VSS {c_lf*cscale}\n")
     else:
         for pin in OUTPUTS:
             text += f"XL{pin} VSS VDD {pin} {pin}_L INVx1_ASAP7_75t_L\n"

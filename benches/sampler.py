@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ishphaselock import spice  # noqa: E402
+import crossing  # noqa: E402
 import deckrun  # noqa: E402
 
 PERIOD = 625e-12
@@ -83,7 +84,7 @@ def main():
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's, else tt)")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    corner = spice.Corner.named(args.corner) if args.corner else spice.Corner.from_env()
+    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     sweep = [(PERIOD / 2 + step * PERIOD / 12, 0.5) for step in range(13)]
     low, high = 16 * PERIOD / 17 + MARGIN, 16 * PERIOD / 15 - MARGIN

@@ -78,7 +78,9 @@ cwp4 dnb 0 {0.15f*cscale*wire_scale}
 
 * slave latches start resolved, and the charge tolerance is at these nodes' scale (see the loop deck)
 .ic v(xs.f4s)={vdd} v(xs.f6s)={vdd} v(xs.f8s)={vdd} v(xs.f12s)={vdd} v(xs.f16s)={vdd} v(xs.f17s)={vdd}
-.options method=trap chgtol=1e-17
+
+* Gear, because trap's step collapses at tap 0's source with ss transistors and low passives
+.options method=gear chgtol=1e-17
 .tran 1p {start + 2.9*period} 0 12.5p
 
 * every output read 0.6 periods after the second and third tap 0 edges

@@ -27,7 +27,7 @@ CWL VLO 0 {0.15f*cscale*wire_scale}
 CWH VHI 0 {0.15f*cscale*wire_scale}
 
 * VC on the loop capacitor, set through 1k
-CLF VC 0 {0.5p*cscale}
+CLF VC 0 {c_lf*cscale}
 VSET SET 0 0.35
 RSET SET VC 1k
 

@@ -28,7 +28,7 @@ CWH VHI 0 {0.15f*cscale*wire_scale}
 * VC starts at the set value and is then held by the loop capacitor, so every
 * kick stays on it as in the loop. 10 Meg (5 us with C_LF) rather than more,
 * because the input pairs' gate leakage would move VC off the set value.
-CLF VC 0 {0.5p*cscale}
+CLF VC 0 {c_lf*cscale}
 VSET SET 0 0.35
 RSET SET VC 10meg
 

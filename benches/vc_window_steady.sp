@@ -29,11 +29,11 @@ CWL VLO 0 {0.15f*cscale*wire_scale}
 CWH VHI 0 {0.15f*cscale*wire_scale}
 
 * one cell with VC at the low trip point plus delta, one at the high
-CLFL VCL 0 {0.5p*cscale}
+CLFL VCL 0 {c_lf*cscale}
 VSETL SETL 0 {trip_lo+delta}
 RSETL SETL VCL 1k
 XL VDD VSS CLK VCL VLO VHI OUT_LL OUT_LH vc_window
-CLFH VCH 0 {0.5p*cscale}
+CLFH VCH 0 {c_lf*cscale}
 VSETH SETH 0 {trip_hi+delta}
 RSETH SETH VCH 1k
 XH VDD VSS CLK VCH VLO VHI OUT_HL OUT_HH vc_window

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_NETLIST = ROOT / "build" / "kit" / "asap7_L.spice"
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
 MODELS = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice"))
+DESIGN = ROOT / "spice" / "design.spice"
 
 # ngspice can stop a transient on a too-small step and still exit 0
 FATAL = re.compile(r"(timestep too small|singular matrix|no convergence|"
@@ -17,6 +18,20 @@ FATAL = re.compile(r"(timestep too small|singular matrix|no convergence|"
 
 class SpiceError(RuntimeError):
     pass
+
+
+def design_param(name, path=DESIGN):
+    """A .param of spice/design.spice, in SI units."""
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)(meg|[fpnumk])?\s*$", line.strip(),
+                         re.IGNORECASE)
+        if match:
+            return float(match.group(1)) * suffixes.get((match.group(2) or "").lower(), 1.0)
+    raise SpiceError(f"{path}: no .param {name}")
+
+
+C_LF = design_param("c_lf")
 
 
 class Corner:
@@ -51,15 +66,15 @@ class Corner:
         return cls(name, process, vdd, t if temp is None else temp, rscale, cscale)
 
     def header_lines(self):
-        """Models, temperature and corner parameters, as signoff's header gives them."""
+        """Models, temperature and corner parameters, as signoff's header gives them, and ours."""
         if self.header:
             text = Path(self.header).read_text()
             text = re.sub(r"^\.temp .*$", f".temp {self.temp:g}", text, flags=re.M)
-            return text
+            return text.rstrip("\n") + f"\n.include {DESIGN}\n"
         model = MODELS / f"7nm_{self.process.upper()}.pm"
         return (f"* {self.name}\n.include {model}\n.temp {self.temp:g}\n"
                 f".param vdd={self.vdd}\n.param rscale={self.rscale}\n"
-                f".param cscale={self.cscale}\n")
+                f".param cscale={self.cscale}\n.include {DESIGN}\n")
 
     def cell_lines(self):
         """Our leaf cells: signoff's netlist when it runs us, else the Makefile's."""

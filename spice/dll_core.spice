@@ -33,7 +33,7 @@ cdq15 Q15 VSS {1f*cscale}
 
 * pump and loop filter
 xcp VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC PRESET PRESETB VMID cp
-clf VC VSS {0.5p*cscale}
+clf VC VSS {c_lf*cscale}
 
 * bias
 xbias VDD VSS EN_BIAS VBP VBPC VBN VBNC VBNX VBPX VMID VLO VHI bias

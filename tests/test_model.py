@@ -416,11 +416,15 @@ def fake_loop(monkeypatch, params, gain_scale):
     other = Params(data)
     vc = 0.35 - math.log(1.125) / GAIN
 
-    def run_step(corner, workdir):
-        times, errors = bench.model_step(other, 3, vc, 160)
+    def setup_step(corner, workdir):
+        return {"band": 3, "vc": vc}
+
+    def run_step(corner, workdir, after, setup):
+        times, errors = bench.model_step(other, setup["band"], setup["vc"], 160)
         return {"band": 3, "vc": vc, "times": times + 2e-9, "errors": errors}
 
-    module = types.SimpleNamespace(run_step=run_step, TOLERANCE=10e-12, HOLD=50e-9)
+    module = types.SimpleNamespace(setup_step=setup_step, run_step=run_step, TOLERANCE=10e-12,
+                                   HOLD=50e-9, AFTER=68e-9)
     monkeypatch.setitem(sys.modules, "loop", module)
 
 

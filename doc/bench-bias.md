@@ -29,7 +29,8 @@ partly cancel: ss carries the highest gain and the lowest current.
 
 At the plan's 0.5 pF, though, the whole range sits too high (41 to 83 MHz), because the gain is
 about twice the 3 /V the plan assumed. Icp/C_LF must halve: C_LF of 1.0 pF × `cscale` with the
-present 26.8 µA, or R1 of 22 kΩ for 13 µA on 0.5 pF. The table assumes 1.0 pF, and s is each
+present 26.8 µA, or R1 of 22 kΩ for 13 µA on 0.5 pF. C_LF is now 0.975 pF × `cscale`, which the
+model's bandwidth rows settled (Loop model, Results). The table assumes 1.0 pF, and s is each
 band's mean gain over the window from the line bench.
 
 The gain also changes along the window. At tt it falls from 8.4 /V at the slow end to 5.1 /V at the

@@ -28,7 +28,7 @@ The pump current comes from the bias cell as it now stands (V/R reference): 26.1
 The bench is `benches/cp.py` with three plain decks. Each includes the corner's header and the cell netlists (`corner.inc`) and takes its settings from `params.inc`, which the script writes.
 
 - `cp_dc.sp` feeds the pump from the bias cell, drives its switch inputs from DC levels through `INVx2_ASAP7_75t_L`, and sweeps VC from 0.2 to 0.5 V in 5 mV steps with the pump idle, UP on and DN on. It gives the currents, their mismatch, the saturated range (mismatch within 2 %) and the clamp error (VX − VC, idle).
-- `cp_lock.sp` is the locked cycle. Two sources with 25 ps edges stand in for taps 0 and 16, in phase, each through 200 Ω × rscale onto 3 fF and a real detector buffer, whose outputs carry 2.2 fF for the sampler pins as in the core. The core clock leads tap 0 by 50 ps into CKB, and EN rises at 0.2 ns and is retimed by the PFD itself. The real PFD drives the real pump, whose VC sits on C_LF = 0.5 pF × cscale, held at the chosen level through 10 kΩ. The pump current is integrated by a current-controlled source onto 100 fF, so the integrator reads 10 mV per fC. The bench reads the mean charge over 8 periods after 6 at 1.6 GHz and refuses the run if the two halves differ by more than 0.005 fC plus 5 %. Both transient decks run with `gmin=1e-10` and 1 GΩ shunts on every node, as the line decks do, because the operating point fails at ff without them. The shunt on the integrator then leaks under 0.1 aC a cycle.
+- `cp_lock.sp` is the locked cycle. Two sources with 25 ps edges stand in for taps 0 and 16, in phase, each through 200 Ω × rscale onto 3 fF and a real detector buffer, whose outputs carry 2.2 fF for the sampler pins as in the core. The core clock leads tap 0 by 50 ps into CKB, and EN rises at 0.2 ns and is retimed by the PFD itself. The real PFD drives the real pump, whose VC sits on C_LF × cscale (0.5 pF when the figures below were taken, 0.975 pF now), held at the chosen level through 10 kΩ. The pump current is integrated by a current-controlled source onto 100 fF, so the integrator reads 10 mV per fC. The bench reads the mean charge over 8 periods after 6 at 1.6 GHz and refuses the run if the two halves differ by more than 0.005 fC plus 5 %. Both transient decks run with `gmin=1e-10` and 1 GΩ shunts on every node, as the line decks do, because the operating point fails at ff without them. The shunt on the integrator then leaks under 0.1 aC a cycle.
 - `cp_edges.sp` drives the pump's four switch inputs from the bench, each through 200 Ω × rscale with 8 ps edges like the PFD's, with UP and DN together as in lock. Each complement may lead or lag its true edge separately at the start and at the end of the pulse, and four extra dummies on VC (4 fins each, half the cell's dummy again) can be switched with the pulses.
 
 The mechanisms are taken one at a time at VMID unless noted:

@@ -38,7 +38,7 @@ All devices are LVT with l = 20n.
 
 ## Testbench
 
-REF and FB come from PWL sources with 20 ps edges, each through an `INVx2_ASAP7_75t_L` and a real `detector_buffer`. CKB comes through an `INVx2_ASAP7_75t_L`, and EN, BLKUP and BLKDN through `INVx1_ASAP7_75t_L`. The outputs drive the real `cp` fed by the real `bias`, with VC on C_LF = 0.5 pF × cscale and held at VMID by the pump's preset, which changes no switch load and keeps VC in place over long runs. Every port net carries 0.15 fF. The clock period is 625 ps (1.6 GHz), and times are read at VDD/2 on the PFD's pins.
+REF and FB come from PWL sources with 20 ps edges, each through an `INVx2_ASAP7_75t_L` and a real `detector_buffer`. CKB comes through an `INVx2_ASAP7_75t_L`, and EN, BLKUP and BLKDN through `INVx1_ASAP7_75t_L`. The outputs drive the real `cp` fed by the real `bias`, with VC on C_LF × cscale (0.5 pF when the figures below were taken, 0.975 pF now) and held at VMID by the pump's preset, which changes no switch load and keeps VC in place over long runs. Every port net carries 0.15 fF. The clock period is 625 ps (1.6 GHz), and times are read at VDD/2 on the PFD's pins.
 
 The reset bench (`pfd-bench`) runs 38 periods in one transient. It takes the least pulse width and the reset time from a period with coincident edges, and fits the UP minus DN width against the FB lag over eight periods (lags from −12 to +12 ps). The offset is the lag t(FB) − t(REF) at which the widths are equal. It then holds BLKUP high for five periods with FB 20 ps late, BLKDN high for five periods with FB 20 ps early, and finally drops EN, and it counts the pulses that start in each of these windows.
 

@@ -36,7 +36,7 @@ Both comparators together draw about 5 uW at tt, within the 10 uW that the power
 
 The decks are `benches/vc_window.sp` (trip points), `benches/vc_window_kick.sp` (kickback and power) and `benches/vc_window_steady.sp` (trip points in steady state). Each includes three small files that `benches/vc_window.py` writes into its run folder: the corner's header, the cell netlist with `delvtrand={dv_NAME}` on every transistor, and one value for each of those parameters. The script then runs the decks and measures.
 
-In every deck, CLK is a 400 MHz pulse with 20 ps edges through 200 Ohm (times `rscale`), standing in for the divider's output. VLO and VHI come from a resistor divider of about 100 kOhm in all, standing in for the bias block's divider, VC sits on the 0.5 pF loop capacitor (times `cscale`), and each output carries 1 fF. The transient runs with trap and a 2 ps step limit, because with 5 ps the step collapsed at the clock edges at tt.
+In every deck, CLK is a 400 MHz pulse with 20 ps edges through 200 Ohm (times `rscale`), standing in for the divider's output. VLO and VHI come from a resistor divider of about 100 kOhm in all, standing in for the bias block's divider, VC sits on the loop capacitor (times `cscale`, 0.5 pF when the figures below were taken, 0.975 pF now), and each output carries 1 fF. The transient runs with trap and a 2 ps step limit, because with 5 ps the step collapsed at the clock edges at tt.
 
 - Trip points: VC is set through 1 kOhm and bisected, 9 steps over VLO or VHI plus or minus 16 mV (62.5 uV). Each step starts from the operating point at its VC and reads the first decision, so the trip point carries no history of earlier decisions. A step whose output is not a logic level at the read time, or a trip point at an end of the span, fails the run.
 - Mismatch: every one of the 50 transistors gets `delvtrand`, drawn as `numpy.random.default_rng(seed).standard_normal` in netlist order and scaled by 15 mV / sqrt(nfin). Seeds 1 to 10 are run, and a nominal run has every value at zero. The offset of a comparator is its trip point less its reference, and its sigma is the sample standard deviation over the 10 seeds.

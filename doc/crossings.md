@@ -1,6 +1,6 @@
 # Crossings
 
-Each corner pairs a process with its own supply, temperature and passive spread: ss runs at 0.665 V and 105 C with passives at 1.15, ff at 0.735 V and 0 C with passives at 0.85. The specification's ranges also allow mixed cases, so before the corners count as closed each block's shortest bench is run once at the crossings below, outside CI. This page covers the blocks that are not being reworked: the PFD, the divider, the buffers and the window comparators. The delay cell, bias, pump, sampler and loop get their crossing runs after their rework.
+Each corner pairs a process with its own supply, temperature and passive spread: ss runs at 0.665 V and 105 C with passives at 1.15, ff at 0.735 V and 0 C with passives at 0.85. The specification's ranges also allow mixed cases, so before the corners count as closed each block's shortest bench is run once at the crossings below, outside CI. This page records the PFD, the divider, the buffers, the window comparators, the pump, the line, the sampler and the loop model's bandwidth rows there. The bias is recorded at the crossings in the bias page (Bias, Operating point (schematic)), and the whole-loop bench was not run at the crossings.
 
 | Crossing | Process | VDD (V) | Temperature (C) | rscale, cscale |
 |---|---|---|---|---|
@@ -9,9 +9,11 @@ Each corner pairs a process with its own supply, temperature and passive spread:
 | `ff_rc_high` | ff | 0.735 | 0 | 1.15 |
 | `ss_rc_low` | ss | 0.665 | 105 | 0.85 |
 
-Every one of these benches takes a crossing by name in place of a corner, and measures exactly what it measures at a corner. `make block-crossings` runs all sixteen cases and fails if any run fails.
+The PFD, divider, buffer and window-comparator benches take a crossing by name in place of a corner, and measure exactly what they measure at a corner. `make block-crossings` runs those sixteen cases and fails if any run fails. The line, sampler and model benches also take a crossing by name, but the pump bench does not (Charge pump, below). CPU time is the user and system time of the whole run, ngspice included, from `/usr/bin/time`.
 
-Every block works at every crossing. No run failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (25.8 ps).
+The PFD, the divider, the buffers and the window comparators work at every crossing. None of their runs failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (25.8 ps).
+
+Two of the later runs failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. Neither printed any figure, so the sampler at ss_rc_low and the loop bandwidth at ff_rc_high are not verified. Every line range row holds at the three crossings where it ran, and every bandwidth the model gave lies inside 15 to 60 MHz.
 
 ## PFD reset bench
 
@@ -76,3 +78,129 @@ Command: `.venv/bin/python benches/vc_window.py --corner CROSSING` (without the 
 | CPU time (s) | 185 | 202 | 214 | 193 |
 
 The worst crossing is ff at 105 C and 0.665 V, where the pair runs with the least overdrive. Its 7.51 mV leaves 0.49 mV for the steady-state shift, which was at most about 0.5 mV at the corners, so the 8 mV aim is met there only just.
+
+## Charge pump
+
+`.venv/bin/python benches/cp.py ss_cold` stops at once with `SpiceError: unknown corner ss_cold`, because the pump bench looks its arguments up in the plain corner table (tt, ss, ff) and not among the crossings. The figures below come from the bench's own `bench(corner, workdir, jobs)` in `benches/cp.py`, called with `crossing.corner(CROSSING)`, the work directory `build/runs/pump/cp/CROSSING` and one ngspice run at a time, and printed as the command line prints them. The decks and measurements are the bench's, with C_LF at 0.975 pF × cscale. The corner columns under Results (schematic) in the charge pump page were taken with 0.5 pF.
+
+| Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| I_up / I_dn at VMID (µA) | 22.00 / 21.99 | 30.17 / 30.27 | 25.92 / 25.96 | 29.57 / 29.52 |
+| VLO / VMID / VHI from the bias (V) | 0.2793 / 0.3318 / 0.3844 | 0.2792 / 0.3318 / 0.3844 | 0.3088 / 0.3672 / 0.4255 | 0.2790 / 0.3312 / 0.3835 |
+| mismatch at VMID / VLO / VHI (%) | 0.07 / 0.49 / −0.47 | −0.34 / 0.35 / −1.24 | −0.17 / 0.03 / −0.39 | 0.18 / 1.37 / −1.61 |
+| saturated range, mismatch within 2 % (V) | 0.200 to 0.445 | 0.205 to 0.410 | 0.200 to 0.500 | 0.255 to 0.390 |
+| clamp error over VLO to VHI, worst (mV) | 0.46 | 0.34 | 0.45 | 0.91 |
+| lock charge at VMID / VLO / VHI (fC) | 0.0067 / −0.0107 / 0.0271 | −0.0233 / −0.0362 / −0.0203 | −0.0237 / −0.0345 / −0.0219 | 0.0129 / −0.0041 / 0.0284 |
+| the same as static error (ps) | 0.31 / −0.49 / 1.23 | −0.77 / −1.20 / −0.67 | −0.91 / −1.33 / −0.84 | 0.44 / −0.14 / 0.96 |
+| lock gain (µA) | 28.87 | 33.21 | 24.07 | 39.27 |
+| lag at which the charge is zero (ps) | −0.23 | 0.70 | 0.98 | −0.33 |
+| PFD pulse width UP / DN at the pump (ps) | 24.31 / 24.44 | 18.14 / 18.26 | 16.20 / 16.27 | 24.19 / 24.38 |
+| PFD complement lag, UP start / end (ps) | 2.471 / 2.286 | 1.616 / 2.031 | 1.708 / 1.719 | 2.180 / 2.722 |
+| PFD complement lag, DN start / end (ps) | 2.589 / 2.167 | 1.711 / 1.926 | 1.765 / 1.657 | 2.335 / 2.550 |
+| aligned edges at VMID / VLO / VHI (fC) | 0.0100 / −0.0009 / 0.0172 | −0.0134 / −0.0204 / −0.0163 | −0.0161 / −0.0244 / −0.0165 | 0.0259 / 0.0177 / 0.0233 |
+| UP / DN switch skew (fC) | −0.0039 / 0.0088 | 0.0013 / −0.0019 | −0.0034 / 0.0027 | 0.0045 / 0.0019 |
+| current mismatch × pulse width (fC) | 0.0004 | −0.0019 | −0.0007 | 0.0013 |
+| kick into VC at the start / end of a 150 ps pulse (fC) | 0.0218 / −0.0032 | −0.0102 / −0.0005 | −0.0308 / 0.0002 | 0.0594 / −0.0053 |
+| turn-off kick per dummy fin (fC) | −0.00057 | −0.00158 | −0.00035 | −0.00147 |
+| dummy fins for no turn-off kick | 5.2 | 7.8 | 8.3 | 6.2 |
+| cycle charge per dummy fin (fC) | −0.00002 | −0.00007 | −0.00001 | −0.00008 |
+| CPU time (s) | 101 | 102 | 94 | 95 |
+
+The pump current follows the passives through the bias's V/R reference, so ff_rc_high runs at 25.9 µA against 32.3 µA at ff, and ss_rc_low at 29.6 µA against 21.5 µA at ss. At ss_rc_low the larger current narrows the saturated range to 0.255 to 0.390 V (0.220 to 0.400 V at ss), which still covers the window with about 6 mV to spare above VHI, and the clamp error reaches 0.91 mV. At the corners it stayed at or under 0.26 mV. The largest lock charge is at VLO at the two ff crossings (−0.036 fC or −1.20 ps at ff_hot_low, −0.034 fC or −1.33 ps at ff_rc_high), a little beyond the ±0.03 fC that the pump's page gives for the corners, whose worst static error was −0.95 ps at tt. At the ss crossings the charge at VMID turns positive (towards UP), where ss gave −0.0047 fC, and the zero of the turn-off kick moves to 5.2 and 6.2 dummy fins, against 7.8 at ss.
+
+## Delay line
+
+Command: `.venv/bin/python benches/line.py --corner CROSSING`, at the crossing's own temperature. ss_cold was not run, because it is the ss corner at 0 C (same supply and passives), which the sign-off line bench already runs. The bench as it stands pulls the window in by 7.5 mV at each end and runs bands 0 to 3 at 1.6 GHz and bands 4 to 7 at 1.0 GHz.
+
+| Figure | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|
+| `flop_load_ff` (fF) | 4.752 | 5.410 | 4.310 |
+| `vc_slow_v` / `vc_fast_v` (V) | 0.2868 / 0.3782 | 0.3162 / 0.4188 | 0.2868 / 0.3782 |
+| `fastest_ps` | 309.71 | 239.46 | 488.61 |
+| `slowest_ps` | 1488.83 | 1225.13 | 2142.54 |
+| `overlap_pct` (`overlap_band`) | 72.62 (0) | 76.86 (0) | 79.00 (1) |
+| delay gain over the bands (/V) | 6.34 to 6.46 | 6.08 to 6.56 | 6.63 to 6.91 |
+| `power_b0_fast_uw` | 401.6 | 500.6 | 320.9 |
+| CPU time (s) | 190 | 206 | 221 |
+
+Delay of each band at the fast and slow ends of the window (ps):
+
+| Band | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|
+| 0 | 309.71 / 552.88 | 239.46 / 447.00 | 488.61 / 918.99 |
+| 1 | 376.29 / 676.53 | 287.47 / 545.49 | 573.90 / 1072.25 |
+| 2 | 455.17 / 820.98 | 344.60 / 664.36 | 678.58 / 1262.60 |
+| 3 | 522.81 / 935.69 | 395.35 / 762.84 | 763.32 / 1413.80 |
+| 4 | 614.53 / 1109.18 | 463.72 / 909.11 | 892.25 / 1652.60 |
+| 5 | 683.60 / 1228.77 | 515.14 / 1008.06 | 978.31 / 1803.94 |
+| 6 | 764.57 / 1370.06 | 577.07 / 1126.96 | 1083.83 / 1992.97 |
+| 7 | 833.31 / 1488.83 | 628.47 / 1225.13 | 1169.19 / 2142.54 |
+
+Every range row holds at the three crossings. Band 0 reaches 1.6 GHz with the least room at ss_rc_low (488.6 ps, 22 % under 625 ps), and band 7 reaches 1.0 GHz with the least room at ff_rc_high (1225.1 ps, 23 % over 1000 ps). The corner rows in the line's page (Delay line bench, Results) were taken with a 20 mV pull-in, so they are not a like-for-like comparison. ff_hot_low has the process, supply and temperature of that page's low-supply ff row, which gave 324.6 and 1362.0 ps. The window, 12.5 mV wider at each end, moves both ends outwards. The passives hardly move the delay gain: 6.63 to 6.91 /V at ss_rc_low against 6.66 to 7.00 /V at ss and 105 C.
+
+## Tap sampler
+
+Command: `.venv/bin/python benches/sampler.py --corner CROSSING --jobs 1`
+
+| Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| early_edge_ps (16T/17 = 588.2) | 582.0 | 585.5 | 585.5 | failed |
+| late_edge_ps (16T/15 = 666.7) | 664.4 | 663.4 | 664.4 | failed |
+| lock_window_points | 4 | 4 | 4 | failed |
+| lock_window_blocks | 0 | 0 | 0 | failed |
+| r6_code (S4 S6 S8 S12) | 8 (1000) | 8 (1000) | 8 (1000) | failed |
+| r6_blkdn / r6_blkup | 1 / 0 | 1 / 0 | 1 / 0 | failed |
+| duty_cases | 6 | 6 | 6 | failed |
+| duty_misses | 0 | 0 | 0 | failed |
+| centre_misses | 0 | 0 | 0 | failed |
+| model_misses | 1 | 1 | 0 | failed |
+| unstable_codes | 0 | 0 | 0 | failed |
+| exit status | 1 | 1 | 0 | 1 |
+| CPU time (s) | 286 | 216 | 328 | 100 |
+
+At ss_cold and ff_hot_low every code the bench read is the same as in the tt listing of the sampler's page (Tap sampler and divide-by-4, Results), including its one MISS (S8 reads 0 at D = 1.03T, 644 ps), which sets the exit status to 1 as at tt. At ff_rc_high S8 already reads 1 there, so no code misses and the bench passes. EARLY falls 2.7 to 6.2 ps before 16T/17 (3.7 ps at tt), the most at ss_cold, and LATE rises 2.3 to 3.3 ps before 16T/15 (2.8 ps at tt). The sampler has no ss or ff corner run to compare with.
+
+The run at ss_rc_low failed at its fourth case (D = 468.8 ps, 50 % duty) with:
+
+```
+sampler: sampler.sp in build/runs/loop/sampler/ss_rc_low/case3: ngspice failed (exit 1):
+doAnalyses: TRAN:  Timestep too small; time = 1.12618e-09, timestep = 1.5625e-23:
+trouble with node "t0"; run simulation(s) aborted
+```
+
+Node t0 is tap 0's input, a 200 Ω × rscale source resistance onto 0.15 fF × cscale and Q0's detector buffer. The EARLY and LATE bisections had finished, but the bench prints nothing until every case has run, so the sampler is not verified at ss_rc_low.
+
+## Loop model bandwidth
+
+Command: `.venv/bin/python benches/model.py --corner CROSSING --blocks-only`. C_LF is 0.975 pF × cscale (`spice/design.spice`), which is 1.121 pF at ss_cold and ff_rc_high and 0.829 pF at ff_hot_low and ss_rc_low. The bandwidth rows are taken at the crossing's own temperature.
+
+| Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| phase buffer load, fitted (fF) | 5.039 | 4.880 | failed | 4.425 |
+| I_up / I_dn at VMID (µA) | 22.00 / 21.99 | 30.17 / 30.27 | failed | 29.57 / 29.52 |
+| VLO / VMID / VHI (V) | 0.2793 / 0.3318 / 0.3844 | 0.2792 / 0.3318 / 0.3844 | failed | 0.2790 / 0.3312 / 0.3835 |
+| PFD least UP / DN width (ps) | 23.42 / 28.43 | 17.30 / 21.74 | failed | 23.15 / 28.76 |
+| q_cycle (fC) | 0.0067 | −0.0233 | failed | 0.0129 |
+| `static_error_model_ps` | −0.31 | 0.77 | failed | −0.44 |
+| early_ratio / late_ratio | 0.934 / 1.047 | 0.939 / 1.056 | failed | 0.937 / 1.049 |
+| bias start-up (ns) | 230.9 | 125.7 | failed | 128.7 |
+| delay gain at VMID over the bands (1/V) | 8.19 to 8.77 | 6.61 to 6.83 | failed | 7.12 to 7.36 |
+| D at VMID, band 0 / band 7 (ps) | 697 / 1648 | 386 / 1084 | failed | 643 / 1563 |
+| `bandwidth_min_mhz` | 20.38 | 27.42 | failed | 28.67 |
+| where (band, clock, VC, a) | 2, 1.50 GHz, 0.380 V, 0.082 | 5, 1.50 GHz, 0.382 V, 0.108 | failed | 2, 1.50 GHz, 0.381 V, 0.113 |
+| `bandwidth_max_mhz` | 29.31 | 52.13 | failed | 55.37 |
+| where (band, clock, VC, a) | 0, 1.40 GHz, 0.329 V, 0.123 | 4, 1.00 GHz, 0.300 V, 0.277 | failed | 0, 1.20 GHz, 0.298 V, 0.250 |
+| `bias_wait_ns` | 800 | 800 | failed | 800 |
+| CPU time (s) | 360 | 280 | 239 | 338 |
+
+The three crossings that ran stay inside the specification's 15 to 60 MHz. ss_rc_low comes closest to the ceiling (55.37 MHz, band 0 at 1.2 GHz). Its passives at 0.85 raise the pump current to 29.6 µA (22.1 µA at ss) and lower C_LF to 0.829 pF, which puts it near ff's 58.71 MHz. ss_cold's least bandwidth, 20.38 MHz, lies above the 15.67 MHz of ss, because the delay gain is higher cold (8.19 to 8.77 /V against 7.11 to 7.34 /V at ss). The corner figures are those of the model's page (Loop model, Results).
+
+The run at ff_rc_high failed in the sampler-threshold deck with:
+
+```
+model bench failed: build/runs/model/ff_rc_high/model_sampler.sp: ngspice failed (exit 1):
+doAnalyses: TRAN:  Timestep too small; time = 1.44063e-10, timestep = 2.5e-24:
+trouble with node "d0"; run simulation(s) aborted
+```
+
+Node d0 is tap 0's input in that deck, built like t0 in the sampler bench. The bench prints its block figures only after every block deck has run, so ff_rc_high has no figure and its bandwidth rows are not verified.

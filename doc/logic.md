@@ -127,20 +127,20 @@ Both raise `runner.SimulationError` when the simulation can't run or the loop do
 
 All figures are from the RTL in Icarus 13 around the sampled model, with the parameters in `tests/cases/params_<corner>.json` as the model bench wrote them.
 
-`make logic` (18 s wall on one thread) gives failures = 0, cases = 25 and unknown_outputs = 0. The cold starts lock in these bands:
+`make logic` (18 s wall on one thread) gives failures = 0, cases = 25 and unknown_outputs = 0, with the parameter sets for C_LF = 0.975 pF. The cold starts lock in these bands:
 
 | Corner | 1.6 GHz | 1.0 GHz |
 |---|---|---|
-| tt (25 °C) | band 1, 1.250 µs | band 5, 1.992 µs |
-| ss (105 °C) | band 0, 1.250 µs | band 2, 1.992 µs |
+| tt (25 °C) | band 1, 1.253 µs | band 5, 1.992 µs |
+| ss (105 °C) | band 0, 1.253 µs | band 2, 1.992 µs |
 | ff (0 °C) | band 4, 1.248 µs | band 7, 2.000 µs |
 
-Just below the range at ff (T 3 % above band 7's delay at VLO), 9 samples were in the window but for VC_LOW before SEARCH_FAIL, so VC_LOW alone kept LOCK low there. In drift_move the first move, from band 1 to 2, came at T = 817.8 ps.
+Just below the range at ff (T 3 % above band 7's delay at VLO), VC at VLO walks the band up to 7 before the first LOCK and then sets SEARCH_FAIL, with drift_en set and clear. In drift_move the first move, from band 1 to 2, came at T = 817.8 ps.
 
 | Corner | lock_time (µs) | Ramp drops | Ramp moves | Ramp error (ps) |
 |---|---|---|---|---|
-| tt | 1.249 | 0 | 0 | 0.06 |
-| ss | 1.249 | 0 | 0 | 0.22 |
-| ff | 1.246 | 0 | 0 | 0.67 |
+| tt | 1.251 | 0 | 0 | 0.40 |
+| ss | 1.251 | 0 | 0 | 0.18 |
+| ff | 1.246 | 0 | 0 | 0.72 |
 
-The ramp rows come from `make logic-lock CORNER=<corner>` and `make logic-ramp CORNER=<corner>`. Note that with these parameters no corner moves a band between 0 and 105 °C at 1.6 GHz, so the ramp never pulses BAND_MOVE, and drift_move is the case that covers a move.
+The lock-time and ramp rows come from the model bench (`signoff sim signoff/dll.toml model --corner <corner>`), which calls the same two functions. Note that with these parameters no corner moves a band between 0 and 105 °C at 1.6 GHz, so the ramp never pulses BAND_MOVE, and drift_move is the case that covers a move.

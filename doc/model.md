@@ -56,7 +56,7 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | q_cycle | net charge a locked cycle leaves on VC (C, positive towards UP) | pump bench, with the PFD's own pulses |
 | pfd_min_pulse | least UP or DN width with coincident edges (s) | `model_pfd.sp` |
 | early_ratio, late_ratio | D/T where EARLY falls and LATE rises at 1.6 GHz | `model_sampler.sp` |
-| c_lf | 0.5 pF × cscale | corner |
+| c_lf | C_LF (0.975 pF, `spice/design.spice`) × cscale | corner |
 | bias_startup | time for every bias output to come within 1 % after EN, from zero current (s), or null while the bias bench gives none | bias bench |
 | temp, vdd | the corner's own | corner |
 
@@ -64,33 +64,35 @@ The line delay is read from a short section of the line: the dummy cell, three c
 
 ## Results
 
-All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them.
+All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them. Every column comes from `signoff sim signoff/dll.toml model --corner C` on the tree with C_LF at 0.975 pF, one thread a corner, three corners side by side.
 
 | Figure | tt | ss | ff | Kind |
 |---|---|---|---|---|
 | phase buffer load, fitted (fF) | 4.97 | 5.11 | 4.94 | schematic |
-| I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 21.53 / 21.56 | 33.20 / 33.25 | schematic |
+| I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 22.10 / 22.13 | 33.20 / 33.25 | schematic |
 | VLO / VMID / VHI (V) | 0.294 / 0.349 / 0.405 | 0.279 / 0.332 / 0.384 | 0.309 / 0.367 / 0.425 | schematic |
 | PFD least UP / DN width (ps) | 18.5 / 23.0 | 25.2 / 30.7 | 14.6 / 18.5 | schematic |
-| q_cycle (fC) | −0.0098 | −0.0047 | −0.0223 | schematic |
-| static error, −q_cycle/Icp (ps) | 0.36 | 0.22 | 0.67 | model |
+| q_cycle (fC) | −0.0108 | −0.0039 | −0.0238 | schematic |
+| static error, −q_cycle/Icp (ps) | 0.40 | 0.18 | 0.72 | model |
 | early_ratio / late_ratio | 0.937 / 1.052 | 0.934 / 1.045 | 0.940 / 1.057 | schematic |
-| bias start-up (ns) | 94.9 | 126.4 | 68.4 | schematic |
+| bias start-up (ns) | 173.2 | 231.2 | 124.5 | schematic |
 | delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic |
 | D at VMID, band 0 / band 7 (ps) | 439 / 1147 | 676 / 1570 | 284 / 840 | schematic |
-| bandwidth_min_mhz | 47.2 | 30.8 | 66.2 | model |
-| bandwidth_max_mhz | 89.7 | 58.3 | 155.3 | model |
-| lock_time_us | 1.249 | 1.249 | 1.246 | model |
+| bandwidth_min_mhz (limit at least 15) | 23.07 | 15.67 | 31.66 | model |
+| bandwidth_max_mhz (limit at most 60) | 39.75 | 28.19 | 58.71 | model |
+| lock_time_us | 1.251 | 1.251 | 1.246 | model |
 | ramp_lock_drops | 0 | 0 | 0 | model |
-| ramp_error_ps | 0.36 | 0.22 | 0.67 | model |
-| bench run time, one thread | 7 min 34 s | 7 min 0 s (blocks) | 5 min 56 s (blocks) | |
+| ramp_error_ps | 0.40 | 0.18 | 0.72 | model |
+| bench run time, one thread | 5 min 26 s | 6 min 26 s | 5 min 10 s | |
 
-The tt column comes from `benches/model.py --corner tt --write-case tests/cases/params_tt.json` (`make model CORNER=tt`). The ss and ff block figures come from `benches/model.py --corner ss --blocks-only --write-case tests/cases/params_ss.json` (and the same for ff, `make model-case`), and their lock-time and ramp rows from `tb/runner.py`'s `lock_time()` and `ramp()` on those parameter sets, which is what the bench calls next.
+The parameter sets in `tests/cases/` come from `make model-cases`, which runs `benches/model.py --corner C --blocks-only --write-case tests/cases/params_C.json` for each corner. The logic testbench reads them.
 
-The bandwidth limit of 60 MHz is missed at tt and ff. The largest loop gain is at the slow end of the window at 1.0 GHz, where a = 0.41 at tt (band 3, VC = 0.314 V) and 0.60 at ff (band 6, VC = 0.331 V). The cells' delay gain of 7 to 7.5 /V, twice what the plan assumed, sets it, together with a pump current that grows from ss to ff (21.5 to 33.2 µA). At ss the loop stays inside 15 to 60 MHz.
+The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.380 V, a = 0.066), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.306). Both rows hold, with 4 % to spare at the low end and 2 % at the high end. The product Icp·s/(2π·C_LF) spreads 3.27:1 over the corners, bands and window, against the 3.4:1 that 15 to 60 MHz allows, so C_LF has one value that holds both. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
 
 The short section agrees with the whole line bench to 0.6 %: band 2 at VC = 0.370 V and 50 °C reads 560.1 ps against 563.5 ps from `benches/line.py`'s single point (`make model-check-line CORNER=tt`), whose 5 ps step reads up to 1 % long.
 
+With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 144, and no bias start-up), which is all the comparison with the transistor loop needs.
+
 ## Limits
 
-The model carries no random jitter. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs longer than its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step.
+The model carries no random jitter. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step.
