@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ishphaselock import measure, spice  # noqa: E402
+import crossing  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 PERIOD = 625e-12
@@ -267,13 +269,13 @@ def bench(corner, workdir, jobs=2):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"], help="corners or crossings")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     failed = False
     for name in args.corners:
-        corner = spice.Corner.named(name)
         try:
+            corner = crossing.corner(name)
             figures = bench(corner, spice.ROOT / "build" / "runs" / "pump" / "cp" / name, args.jobs)
         except spice.SpiceError as error:
             print(f"{name}: {error}", file=sys.stderr)

@@ -159,26 +159,31 @@ results, and the revised plan was then worked through once more by reading and a
    * - L4
      - The bias start-up transient stops on its time step at tt, ff and both crossings.
      - high
-     - Cause found and mended in the cell; start-up shown from zero current at every corner
-       and crossing, and fed to the logic's wait and the model.
+     - Cause found in the deck's charge tolerance, and three faults of the cell's off state
+       mended; start-up shown from zero current at every corner and crossing, and fed to the
+       logic's wait and the model.
      - ``make bias-bench``; bench ``model`` (start-up against the logic's wait).
    * - L5
      - 31.5 minutes a corner for the loop and 81 minutes of CI, half of it a fault that reruns
        the whole loop.
      - high
-     - Cause of the step collapse mended, kit cells at deck level capacitance-only, the
-       sampler of our own transistors, faults aimed at short benches.
+     - Cause of the step collapse mended (charge tolerance), kit cells at deck level
+       capacitance-only, the sampler of our own transistors, faults aimed at the model bench.
+       The loop still takes 25 to 32 minutes a corner against 12, and stays open.
      - README run-time table; CI wall time.
    * - L6
      - Icp/C_LF spreads 2.51:1 and s 1.84:1, against the 3.4:1 that 15 to 60 MHz allows.
      - high
-     - Pump current of the form V/R and a floor that keeps s from falling hot.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` (bench ``model``).
+     - Pump current of the form V/R, a floor that keeps s from falling hot, and C_LF of
+       0.975 pF, which the measured delay gain (about 7 /V) calls for.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` (bench ``model``): 15.67 MHz at ss and
+       58.71 MHz at ff.
    * - L7
      - The line bench gives no figure at ss and 0 C, because the slow bands swallow a pulse
        at 1.6 GHz.
      - medium
-     - Each band runs at a period its delay can carry.
+     - Each band runs at a period its delay can carry: bands 0 to 3 at 1.6 GHz, bands 4 to 7
+       at 1.0 GHz.
      - Rows ``range_fast``, ``range_slow`` at ss and 0 C.
    * - L8
      - The comparators' 20 mV pull-in a side is an estimate and takes 40 mV of a 107 mV window.
@@ -200,8 +205,10 @@ results, and the revised plan was then worked through once more by reading and a
      - The bandwidth budget did not close: Icp s / (2 pi C_LF) must lie in 14.6 to 49.5 MHz,
        which leaves 1.86:1 for s and V together.
      - high
-     - Budget corrected; the floor, pump legs or the current reference hold it.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` at every corner.
+     - Budget corrected. The measured spread of Icp s / (2 pi C_LF) is 3.27:1, so one C_LF
+       (0.975 pF) holds both limits, with 4 % and 2 % to spare.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` at every corner; the model bench at the
+       crossings (``doc/crossings.md``).
    * - L12
      - With drift_en clear a search that misses T runs VC to a rail and can set LOCK with
        36 ps of error at ff, and SEARCH_FAIL never sets.

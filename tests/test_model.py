@@ -353,6 +353,29 @@ def test_line_delays_parse(monkeypatch, tmp_path):
     assert delay[0, 0, 0] > delay[0, 0, -1]
 
 
+def test_line_delays_one_temperature(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice
+    corner = spice.Corner.named("tt")
+    grid = bench.vc_grid(corner)
+    text = "\n".join(line for line in line_log(grid).splitlines() if line.split()[1] == "50")
+    controls = {}
+
+    def run_deck(name, workdir, params=None, control=None, may_fail=()):
+        controls.update(control)
+        return text
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    found, delay = bench.line_delays(corner, tmp_path, 5e-15, temps=(50,))
+    assert delay.shape == (1, BANDS, len(grid))
+    assert controls["temp_count"] == 1 and controls["temp_0"] == "50"
+    assert delay[0, 4, 0] / delay[0, 0, 0] == pytest.approx(2, rel=1e-5)
+
+    # a temperature the deck was not asked for is refused
+    with pytest.raises(bench.BenchError):
+        bench.line_delays(corner, tmp_path, 5e-15, temps=(25,))
+
+
 @pytest.mark.parametrize("case", ["skip", "garble"])
 def test_line_delays_missing_or_garbled_fails(monkeypatch, tmp_path, case):
     import model as bench

@@ -19,119 +19,104 @@ Measurement", Section II).
 ```
 
 The design is pre-layout. Leaf cells are xschem schematics in `cells/`, the levels above them
-are SPICE in `spice/` (`line.spice`, `dll_core.spice`), benches are in `benches/`, and the
-measurement code with its tests is in `ishphaselock/` and `tests/`. The logic and the model are
-not built yet (see `signoff/pending`).
+are SPICE in `spice/` (`line.spice`, `dll_core.spice`, and `design.spice` for C_LF), benches are
+plain ngspice decks in `benches/` with the Python that sweeps and measures them, the control logic
+is `rtl/dll_ctrl.sv` with its cocotb testbench in `tb/`, and the sampled loop model is
+`ishphaselock/model.py`. Each block has a page in `doc/`, and `doc/failures.md` keeps every design
+failure with its cause and fix.
 
 ## Results
 
-Figures are from transistor-level simulation of the schematics (schematic). No figure here comes
-from the model, which is not built yet, or from an extracted layout, since nothing is drawn.
+Every figure is marked schematic (transistor-level simulation of the schematics) or model (the
+sampled loop, with parameters from schematic block benches at the same corner). Nothing is drawn,
+so no figure comes from an extracted layout. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C,
+passives 1.15) and ff (0.735 V, 0 C, passives 0.85). The range rows run at 0 and 105 C at each
+corner, and the table gives the worse of the two.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| range_fast | at most 625 ps | 310.0 ps | tt, 25 C | `benches/line.py --corner tt` |
-| range_slow | at least 1000 ps | 2095.2 ps | tt, 25 C | same run |
-| band_overlap | at least 10 % | 26.4 % | tt, 25 C | same run |
-| lock_tt | at most 100 ns | 13.1 ns | tt | `signoff run` (bench `loop`) |
-| static_error | at most 5 ps | 6.56 ps, unmet | tt | same run |
+| Row | Limit | tt | ss | ff | Kind | Run |
+|---|---|---|---|---|---|---|
+| range_fast | at most 625 ps | 358.7 | 514.3 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
+| range_slow | at least 1000 ps | 1590.4 | 2155.3 | 1220.0 | schematic | same |
+| band_overlap | at least 10 % | 76.7 | 79.9 | 70.1 | schematic | same |
+| lock_tt, lock | at most 100 ns | 12.00 | 16.38 | 10.13 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
+| static_error | at most 5 ps | 0.30 | 2.36 | 0.58 | schematic | same |
+| agreement_settling | at most 20 % | 9.5 | 0.02 | 22.2, unmet | model against schematic | same |
+| agreement_peak | at most 20 % | 2.6 | 0.21 | 1.0 | model against schematic | same |
+| bandwidth_low | at least 15 MHz | 23.07 | 15.67 | 31.66 | model | `signoff sim signoff/dll.toml model --corner C` |
+| bandwidth_high | at most 60 MHz | 39.75 | 28.19 | 58.71 | model | same |
+| lock_time | at most 3 µs | 1.251 | 1.251 | 1.246 | model | same |
+| ramp_lock | 0 drops | 0 | 0 | 0 | model | same |
+| ramp_error | at most 10 ps | 0.40 | 0.18 | 0.72 | model | same |
+| logic_failures, logic_cases, logic_unknown_outputs | 0, at least 6, 0 | 0, 25, 0 | | | RTL in Icarus | `make logic` |
 
-The full sign-off run in CI (`signoff run signoff/dll.toml`) gave the following at the other
-corners. Five of its six line runs were stopped by the bench's old 20-minute limit
-(now 90 minutes), so the line figures at tt and ff come from `signoff sim signoff/dll.toml line` on
-the final benches; the ss figures at 105 C are from the CI run and agree with that sim.
+The spacing, ripple, power, random-jitter and flow rows have no bench yet. They stand in
+`signoff/pending` with every other open item, and CI prints that list after the sign-off.
 
-| Corner | fastest_ps | band 7 slow end (ps) | overlap_pct | lock_ns | static_error_ps |
-|---|---|---|---|---|---|
-| tt, 0 C | 318.9 | 2274.0 (1.0 GHz) | 34.9 | | |
-| tt, 25 C | | | | 13.1 | 6.56 |
-| tt, 105 C | 298.3 | 1659.9 (1.0 GHz) | -3.8, unmet | | |
-| ss, 0 C | no figure: the 1.6 GHz sweep lost a pulse in the slowest bands | | | | |
-| ss, 105 C | 389.6 | 2372.3 (1.0 GHz) | -55.3, unmet | no figure (line lost its first pulse) | |
-| ff, 0 C | 234.5 | 1517.2 (1.0 GHz) | 58.3 | no figure (time step collapsed) | |
-| ff, 105 C | 233.5 | 1140.3 (1.0 GHz) | 29.5 | | |
+agreement_settling misses at ff. The transistor loop settles in 11.25 ns and the model in 8.75 ns.
+Late in the step the two decay at the same rate per cycle (within 3 %), so the difference lies in
+the first ten cycles after the release, where the transistor loop corrects at a third to two thirds of
+the model's rate. The loop bench's page has the details.
 
-The loop bench runs each corner at its own temperature (tt 25 C, ss 105 C, ff 0 C). Band overlap fails when hot. The floor current then carries most of
-each stage's current, the delay gain falls from about 6.8 /V to 3.7 /V, and the span of band 0 no
-longer covers the first load step.
+Block figures, each from the bench named (details in `doc/`):
 
-The other rows of the specification (spacing, ripple, power, random jitter, lock time, the
-temperature ramp, bandwidth, model agreement, logic and flow) have no bench yet and stand in
-`signoff/pending` with the parts that are not built.
+| Block | Figure | tt | ss | ff | Kind | Run |
+|---|---|---|---|---|---|---|
+| Pump and bias | I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 22.10 / 22.13 | 33.20 / 33.25 | schematic | model bench |
+| Pump | locked-cycle charge (fC), as static error (ps) | −0.0108, 0.40 | −0.0039, 0.18 | −0.0238, 0.72 | schematic, model | model bench |
+| Bias | start-up from zero current, VMID on C_LF (ns) | 173.2 | 231.2 | 124.5 | schematic | model bench |
+| PFD | least UP / DN width (ps) | 18.5 / 23.0 | 25.2 / 30.7 | 14.6 / 18.5 | schematic | model bench |
+| Sampler | D/T where EARLY falls / LATE rises | 0.937 / 1.052 | 0.934 / 1.045 | 0.940 / 1.057 | schematic | model bench |
+| Line | delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic | model bench |
+| Comparators | window pull-in over 10 seeds (mV) | | 7.42 (worst corner) | | schematic | `make vc-window-bench` |
+| Phase buffer | capacitor for 8 clock pins and 2 fF (fF) | 4.97 | 5.11 | 4.94 | schematic | model bench |
 
-Block figures, each from the bench named (details in `doc/bench-*.md`):
-
-| Block | Figure | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| PFD | least UP/DN width (ps), limit 30 at ss | 19.0 | 25.8 | 15.1 | `make pfd-bench` |
-| PFD | EN release over one period at D = 7T/8 and 9T/8, first pulses of the wrong sign | 0 of 32 | 0 of 32 | 0 of 32 | `make en-release-bench` |
-| Pump | I_up / I_dn at VMID (uA) | 29.27 / 29.30 | 30.34 / 30.22 | | `make cp-bench` |
-| Pump | I_up - I_dn at VLO / VHI (%) | 0.63 / -0.90 | 1.77 / -1.44 | | same |
-| Pump | range with mismatch within 2 % (V) | 0.215 to 0.450 | 0.275 to 0.390 | | same |
-| Pump | clamp error over VLO to VHI (mV) | 2.9 | 7.4 | | same |
-| Bias | start-up from zero current (ns) | no result | 113 | no result | `make bias-bench` |
-| Bias | Icp/C_LF spread over corners and crossings | 2.51:1 against 1.8:1 | | | same |
-| Sampler | D where EARLY falls / LATE rises (ps), 16T/17 and 16T/15 | 589.2 / 655.9 | | | `make sampler-bench` |
-| Sampler | reads at D = 2.8T, and at 2.0T to 2.2T with 45 and 55 % duty | right, 0 misses of 6 | | | same |
-| Divider | divides by 4 at 1.6 and 1.0 GHz, DET misses | 0 | 0 | 0 | `make div4-bench` |
-| Comparators | window pull-in, 3 sigma offset estimate plus kickback (mV) | 11.7 | 11.3 | 11.5 | `make vc-window-bench` |
-| Phase buffer | capacitor for 8 clock pins and 2 fF (fF) | 4.77 | 4.60 | 5.05 | `make buffers-bench` |
-
-The LATE edge above is from the sampler alone. In the core, Q1 carries a capacitor for twelve more
-clock pins, which moved LATE to between 666 and 670 ps in the same bench.
-
+The crossings (ss at 0 C, ff at 105 C and 0.665 V, and the passives against the transistors) are
+recorded in `doc/crossings.md`.
 
 ## Getting started
 
-The machine needs ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the project's sign-off tool. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. CI (`.ci/run`) installs the Python packages into `.venv`, runs the
-tests and then `signoff run signoff/dll.toml` whole.
+The machine needs ngspice 45, xschem, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3.11
+and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF PASS
+is signed off. CI (`.ci/run`) installs what it uses, runs the tests with `make test` and then
+`signoff run signoff/dll.toml` whole, and prints `signoff/pending`.
 
-Run the whole transistor loop at the typical corner (netlists, Python packages and all):
+    make test                      # the tests
+    signoff run signoff/dll.toml   # every row at every corner, then the faults
+    signoff sim signoff/dll.toml loop --corner tt   # one bench at one corner
 
-    make loop
-
-Run the tests:
-
-    make test
-
-Block benches are make targets (`line`, `cp-bench`, `bias-bench`, `pfd-bench`,
-`en-release-bench`, `sampler-bench`, `div4-bench`, `buffers-bench`, `vc-window-bench`), most with
-`CORNER=tt|ss|ff`. Their results are recorded in `doc/bench-*.md`. `make plots` redraws the two
+Block benches are make targets (`line`, `cp-bench`, `bias-bench`, `pfd-bench`, `en-release-bench`,
+`sampler-bench`, `div4-bench`, `buffers-bench`, `vc-window-bench`, `model`, `model-cases`,
+`model-loop`, `logic`, `logic-synth`), most with `CORNER=tt|ss|ff`. `make plots` redraws the two
 figures below.
 
 ## Run time
 
-Each bench was timed once at ss. The figure is CPU time (user plus system), which is the time on
-one thread; the EN-release and sampler benches run two ngspice processes and took about half of it
-in wall time.
+Wall time on one thread, measured while five to eight other runs shared the machine's eight cores.
+The budgets are 12 minutes a corner for the loop, 5 minutes a corner and temperature for the line,
+and 5 minutes for every other bench.
 
-| Bench | Command | CPU time at ss |
-|---|---|---|
-| line, one temperature | `make line CORNER=ss` | 19.5 min wall at ss 105 C, in the CI run with eight runs on eight cores |
-| loop | `make loop CORNER=ss` | not measured at ss, where the run stops on a lost pulse; 31.5 min wall at tt in the same CI run |
-| pump | `benches/cp.py ss` | 12 s |
-| bias, all corners and crossings | `make bias-bench` | 16 s |
-| PFD reset | `make pfd-bench CORNER=ss` | 39 s |
-| PFD EN release | `make en-release-bench CORNER=ss` | 287 s |
-| sampler | `make sampler-bench CORNER=ss` | 860 s |
-| divider | `make div4-bench CORNER=ss` | 168 s |
-| buffers | `make buffers-bench CORNER=ss` | 46 s |
-| window comparators | `make vc-window-bench CORNER=ss` | 735 s |
+| Bench | Command | tt | ss | ff |
+|---|---|---|---|---|
+| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 368, 358 s | 208, 242 s | 230, 202 s |
+| model | `signoff sim signoff/dll.toml model --corner C` | 326 s | 386 s | 310 s |
+| loop (blocks 126 to 143 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1767 s | 1479 s | 1907 s |
+| logic | `make logic` | 18 s | | |
 
-CI runs only `line` and `loop`, through `signoff run`, at every corner.
+The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
+step (see the loop bench's page), and at that tolerance every edge is resolved, about 25 s a
+simulated nanosecond for a record of 68 to 77 ns. It stays under the 30 minutes a corner above
+which the specification allows two shorter runs in place of the whole loop, so the whole loop is
+run. CI runs the rows with the corners side by side and then the three faults (the logic bench and
+two model benches at each corner), so its critical path is the loop bench plus one model bench.
 
 ## Plots
 
 ![Line tuning curves per band at tt](doc/tuning_tt.png)
 
-Tuning curves at tt (schematic, `benches/line.py --plot`), with the phase buffers loaded by the
-fitted capacitor alone. They were drawn before the bench moved to gear integration with a 3 ps step
-limit, and the delays differ from the results table by a few percent.
+Tuning curves at tt and 25 C (schematic, `benches/line.py --plot`), every band over the control
+window, with the phase buffers loaded by the fitted capacitor.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Lock transient at tt (schematic, `benches/loop.py --corner tt`), from the run with trap
-integration, a 2 ps step limit and a 90 ns record, which read lock_ns = 13.1 and a static error of
-7.49 ps. The CI run of the current bench reads 13.1 ns and 6.56 ps.
+Lock transient at tt (schematic), from the loop bench's run at tt above (`benches/loop.py --corner tt
+--remeasure --plot`), which read lock_ns = 12.00 and a static error of 0.30 ps.

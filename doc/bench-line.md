@@ -55,16 +55,17 @@ trace doesn't count edges, so the result stays right.
 `benches/line.py` fits the phase-buffer load first: one phase buffer driving eight capacitance-only
 `DFFHQNx1_ASAP7_75t_L` clock pins and 2 fF against one driving a capacitor, by a secant in three
 runs. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
-seven. It then runs every band at both window ends, bands 0 to 6 at 1.6 GHz and band 7 at 1.0 GHz.
+seven. It then runs every band at both window ends, bands 0 to 3 at 1.6 GHz and bands 4 to 7 at
+1.0 GHz. At ss and 0 C band 6 reaches about 2.1 ns at the window's slow end, more than three periods
+of 1.6 GHz, and its narrow pulses die inside the line.
 The deck integrates with trap and a 5 ps limit, which reads the delay at most 1.1 % long against a
 1 ps run (0.2 % at the slow end, where the edges are slower). With `chgtol=1e-17` the step control
 sees every edge and the delay comes within 0.1 % whatever the limit, but each point takes three
 times as long, so the line bench keeps the step limit.
 It prints `fastest_ps`, `slowest_ps`, `overlap_pct` and the delay gain of each band over the window.
 
-The window ends are VLO + 20 mV and VHI - 20 mV (the constant `PULL_IN` in the bench). The 20 mV
-covers the comparators' present 3σ offset and kickback (11.7 mV at tt). Their input pairs are being
-sized for 8 mV or less, and `PULL_IN` takes that figure once it is measured, which widens every band.
+The window ends are VLO + 7.5 mV and VHI - 7.5 mV (the constant `PULL_IN` in the bench), from the
+comparators' seeded mismatch run (7.42 mV at ss, the worst corner, in the window comparator bench).
 
 The bench used to take about 20 minutes a corner. Sixteen points now cost one operating point each
 (about 2.5 s, the bias and 700 devices straight into gmin stepping) and T + D of simulated time, instead of
@@ -73,38 +74,35 @@ are capacitance-only copies of the kit cells.
 
 ## Results
 
-Schematic. tt comes from `signoff sim signoff/dll.toml line --corner tt` (both temperatures side by
-side, 5 min 10 s, about 4 min of one thread each), the others from `.venv/bin/python
-benches/line.py --corner C --temp T`. Times are wall clock on one thread of a fully loaded machine
-(every core busy with other benches), so they overstate the bench on a quiet one.
+Schematic, from `signoff sim signoff/dll.toml line --corner C` (both temperatures side by side, one
+thread each). Run times are wall clock on one thread, with five to eight other runs on the machine.
 
 | Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct | gain (/V) | run (s) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 347.4 | 1499.7 | 71.4 | 7.20 to 7.34 | about 240 |
-| tt | 105 | 376.3 | 1457.9 | 65.7 | 6.08 to 6.16 | about 240 |
-| ss | 0 | 537.4 | 2106.4 | 74.5 | 7.61 to 8.16 | 368 |
-| ss | 105 | 547.3 | 1972.6 | 70.3 | 6.66 to 7.00 | 433 |
-| ff | 0 | 239.8 | 1114.9 | 63.6 | 6.11 to 6.66 | 355 |
-| ff | 105 | 270.2 | 1127.3 | 55.8 | 5.12 to 5.59 | 287 |
-| ff, 0.665 V | 105 | 324.6 | 1362.0 | 58.6 | 6.41 to 6.51 | 244 |
+| tt | 0 | 326.84 | 1639.64 | 80.55 | 7.04 to 7.19 | 368 |
+| tt | 105 | 358.74 | 1590.38 | 76.74 | 6.06 to 6.15 | 358 |
+| ss | 0 | 495.03 | 2283.84 | 82.32 | 7.40 to 7.86 | 208 |
+| ss | 105 | 514.34 | 2155.30 | 79.93 | 6.62 to 6.86 | 242 |
+| ff | 0 | 230.04 | 1219.98 | 74.84 | 6.00 to 6.58 | 230 |
+| ff | 105 | 260.56 | 1226.33 | 70.05 | 5.16 to 5.58 | 202 |
 
-Every row is met: band 0 reaches 1.6 GHz with 14 % to spare at ss and 105 C, band 7 reaches 1.0 GHz
-with 11 % to spare at ff and 0 C, and the least overlap is 56 %. With VC at VSS, outside the window,
-band 7 at ss and 0 C takes 2949 ps. The low-supply ff row ran with a 4 ps limit.
+Limits: fastest_ps at most 625, slowest_ps at least 1000, overlap_pct at least 10. Every row is met
+at both temperatures: band 0 reaches 1.6 GHz with 18 % to spare at ss and 105 C, band 7 reaches
+1.0 GHz with 22 % to spare at ff and 0 C, and the least overlap is 70 % (ff, 105 C). The crossings
+are in the crossings page.
 
-Delays per band at tt and 25 C (ps), from an earlier run with a 3 ps limit:
+Per band at ss and 105 C (ps), the corner that sets the fast end:
 
-| Band | D at VC 0.386 V | D at VC 0.314 V | gain (/V) |
+| Band | D at the fast end (VC 0.378 V) | D at the slow end (VC 0.287 V) | gain (/V) |
 |---|---|---|---|
-| 0 | 352.2 | 588.3 | 7.13 |
-| 1 | 420.6 | 701.3 | 7.10 |
-| 2 | 504.4 | 841.0 | 7.10 |
-| 3 | 574.0 | 953.7 | 7.05 |
-| 4 | 676.3 | 1130.2 | 7.13 |
-| 5 | 747.0 | 1243.4 | 7.08 |
-| 6 | 833.4 | 1383.5 | 7.04 |
-| 7 | 904.1 | 1496.0 | 7.00 |
+| 0 | 514.3 | 963.0 | 6.86 |
+| 1 | 594.8 | 1108.4 | 6.81 |
+| 2 | 697.9 | 1295.4 | 6.77 |
+| 3 | 778.4 | 1438.7 | 6.72 |
+| 4 | 910.4 | 1683.3 | 6.73 |
+| 5 | 991.8 | 1827.0 | 6.68 |
+| 6 | 1095.7 | 2013.2 | 6.66 |
+| 7 | 1176.7 | 2155.3 | 6.62 |
 
-The gain varies by less than 2 % across bands at tt and by 9 % at ff, where band 0's own load is
-lightest. Supply power at tt, band 0 at the fast end, is 373 µW for the deck (line, buffers, bias
-and inbuf).
+Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 378 µW at tt
+and 0 C and 408 µW at 105 C.

@@ -15,38 +15,38 @@ The loop bench runs the whole transistor loop (`dll_core`: input buffer, line, s
 | vc0 | preset VC (`.ic` on the loop filter) |
 | period | reference period |
 | release | PUMP_EN rising edge |
-| stop | end of the record, 68 ns after the release |
+| stop | end of the record, at least 68 ns after the release |
 | cload | fitted phase-buffer load |
 
-The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock_ns` is the last time |e_k| exceeds 10 ps after the release, and at least 50 ns must follow it, so a lock later than 18 ns reads as the whole record. `static_error_ps` is the mean error after the lock. `benches/loop.py` also gives `run_step(corner, workdir)`, which returns the band, the preset VC, the first error after the release and the paired (times, errors) arrays, so the model bench can run its model from the same start.
+The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock_ns` is the last time |e_k| exceeds 10 ps after the release, and at least 50 ns must follow it. A lock the record can't confirm reads as the whole record. When the model bench runs the loop (bench `loop`), it first runs the model from the same band and preset, and stretches the record to 1.6 times the model's lock time plus 50 ns and the enable delay, if that is longer than 68 ns, so that a transistor loop up to 1.6 times slower than the model still shows its hold time. `static_error_ps` is the mean error after the lock. `benches/loop.py` also gives `run_step(corner, workdir)`, which returns the band, the preset VC, the first error after the release and the paired (times, errors) arrays, so the model bench can run its model from the same start.
 
 ## Results
 
-All figures are schematic, from `.venv/bin/python benches/loop.py --corner <corner>`, each corner at its own temperature (tt 25 °C, ss 105 °C, ff 0 °C). They were taken with the cells in the tree of 22 December, before the line and pump redesigns were merged.
+All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (the model bench with `--loop`, which runs `run_step`), each corner at its own temperature, with C_LF at 0.975 pF. The model columns come from the same command.
 
-| Corner | Band | Preset VC (V) | Start error (ps) | lock_ns | static_error_ps | Final VC (V) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 0.3454 (7T/8) | -81.7 | 10.13 | 0.39 | 0.3290 |
-| ss | 0 | 0.3266 (9T/8) | +72.6 | 10.75 | 2.21 | 0.3434 |
-| ff | 3 | 0.3584 (7T/8) | -83.8 | 8.25 | 0.84 | 0.3409 |
+| Corner | Band | Preset VC (V) | Start error (ps) | Record (ns) | lock_ns | static_error_ps | Final VC (V) | Settling, transistors / model (ns) | Peak, transistors / model (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.3223 (7T/8) | −78.3 | 68.9 | 12.00 | 0.30 | 0.3073 | 13.13 / 11.88 | −78.3 / −80.3 |
+| ss | 0 | 0.3266 (9T/8) | +74.5 | 76.9 | 16.38 | 2.36 | 0.3434 | 17.50 / 17.50 | 76.2 / 76.0 |
+| ff | 2 | 0.3374 (7T/8) | −79.2 | 68.0 | 10.13 | 0.58 | 0.3215 | 11.25 / 8.75 | −79.2 / −80.1 |
 
-Limits: lock_ns at most 100, static_error_ps at most 5.
+Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 9.5 % at tt, 0.02 % at ss and 22.2 % at ff, which misses. The peak agrees within 2.6 % everywhere.
 
-At tt band 1 reaches 702 ps at the slow end of the window, just short of 9T/8 (703 ps), so the run starts from 7T/8. At ss the line drops its first pulse while it starts from rest, long before the release, so edges are counted from 1 ns. The ss figures were measured again from the same run with `--remeasure` after that change.
+The ratio e_(k+1)/e_k shows where ff parts from the model. The model runs at 0.82 from the first corrected pair, and the transistors start at 0.93 and reach about 0.80 only after ten cycles. From there on both decay at the same rate within 3 %, and likewise at ss (0.91). The transistor loop therefore corrects at a third to two thirds of the model's rate for the first ten cycles. Two things that the model leaves out can act over that time: the VCP replica, which follows VC with a lag, and the gate capacitance of the line's 36 starving NMOS devices on VC, which is largest at ff, where they are most strongly inverted. Neither is measured by the model bench yet.
 
 ![Lock transient at tt](lock_tt.png)
 
 ## Run time
 
-CPU time on one thread, with the machine shared by other jobs:
+CPU time of the transient on one thread (ngspice's own figure), and the whole bench's wall time, with five to eight other runs on the machine:
 
-| Corner | Transient | Whole bench |
-|---|---|---|
-| tt | 1774 s | 1769 s user |
-| ss | 1343 s | 1326 s user |
-| ff | 1764 s | 1879 s user |
+| Corner | Record (ns) | Transient | CPU s per simulated ns | Whole bench |
+|---|---|---|---|---|
+| tt | 68.9 | 1581 s | 22.9 | 1767 s |
+| ss | 76.9 | 1305 s | 17.0 | 1479 s |
+| ff | 68.0 | 1718 s | 25.3 | 1907 s |
 
-That is 22 to 31 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge, so the run costs about 25 s a simulated nanosecond.
+That is 25 to 32 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge.
 
 ## Time step
 

@@ -42,16 +42,16 @@ While RST is high CLK_DIV4 stays low. Note that the release is not synchronised:
 
 All figures are from transistor-level simulation of the schematics (schematic). The bench is a plain deck (`benches/sampler.sp`) run once per line delay and duty. The taps are 20 ps pulses behind 200 Ω, tap k started k·D/16 after tap 0, each through a real `detector_buffer`. Q0 and Q16 drive a real PFD, Q1 carries the core's trim, and every sampler output carries 0.3 fF for a retime pin and its wire. Each code is read after the second and third tap 0 edges, and both reads must agree (`unstable_codes`). EARLY's and LATE's edges are bisected to 0.5 ps.
 
-The slave latches start from a resolved state (`.ic`), because the operating point leaves a holding latch at its balance point, and its regeneration stalls ngspice's time step. The charge tolerance is the loop deck's (see the loop bench).
+The slave latches start from a resolved state (`.ic`), because the operating point leaves a holding latch at its balance point, and its regeneration stalls ngspice's time step. The charge tolerance is the loop deck's (see the loop bench). The deck integrates with gear, because with trap the step collapsed at tap 0's source at the ss_rc_low crossing. At tt the two methods read the same codes, and LATE's edge moved from 663.9 ps (trap) to 664.4 ps (gear).
 
 ### Sampler, tt, 1.6 GHz
 
-Command: `make sampler-bench CORNER=tt` (205 s CPU on one ngspice process).
+Command: `make sampler-bench CORNER=tt`.
 
 | Figure | Value | Expected |
 |---|---|---|
 | early_edge_ps | 584.5 | 588.2 (16T/17) |
-| late_edge_ps | 663.9 | 666.7 (16T/15) |
+| late_edge_ps | 664.4 | 666.7 (16T/15) |
 | lock_window_points | 4 |  |
 | lock_window_blocks | 0 | 0 |
 | r6_code (S4 S6 S8 S12) | 8 (1000) | S4 only (1000) |

@@ -9,11 +9,11 @@ Each corner pairs a process with its own supply, temperature and passive spread:
 | `ff_rc_high` | ff | 0.735 | 0 | 1.15 |
 | `ss_rc_low` | ss | 0.665 | 105 | 0.85 |
 
-The PFD, divider, buffer and window-comparator benches take a crossing by name in place of a corner, and measure exactly what they measure at a corner. `make block-crossings` runs those sixteen cases and fails if any run fails. The line, sampler and model benches also take a crossing by name, but the pump bench does not (Charge pump, below). CPU time is the user and system time of the whole run, ngspice included, from `/usr/bin/time`.
+The PFD, divider, buffer and window-comparator benches take a crossing by name in place of a corner, and measure exactly what they measure at a corner. `make block-crossings` runs those sixteen cases and fails if any run fails. The pump, line, sampler and model benches take a crossing by name too. CPU time is the user and system time of the whole run, ngspice included, from `/usr/bin/time`.
 
 The PFD, the divider, the buffers and the window comparators work at every crossing. None of their runs failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (25.8 ps).
 
-Two of the later runs failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. Neither printed any figure, so the sampler at ss_rc_low and the loop bandwidth at ff_rc_high are not verified. Every line range row holds at the three crossings where it ran, and every bandwidth the model gave lies inside 15 to 60 MHz.
+Two of the later runs first failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. The model's sampler deck now sets the loop deck's charge tolerance (0.01 fC), and the sampler deck, which already had it, integrates with gear, because trap still collapsed there. Both then ran, and their figures are below. At the corners the sampler-threshold deck gives the same ratios as before to four digits. Every line range row holds at the three crossings where it ran, and every bandwidth lies inside 15 to 60 MHz.
 
 ## PFD reset bench
 
@@ -81,7 +81,7 @@ The worst crossing is ff at 105 C and 0.665 V, where the pair runs with the leas
 
 ## Charge pump
 
-`.venv/bin/python benches/cp.py ss_cold` stops at once with `SpiceError: unknown corner ss_cold`, because the pump bench looks its arguments up in the plain corner table (tt, ss, ff) and not among the crossings. The figures below come from the bench's own `bench(corner, workdir, jobs)` in `benches/cp.py`, called with `crossing.corner(CROSSING)`, the work directory `build/runs/pump/cp/CROSSING` and one ngspice run at a time, and printed as the command line prints them. The decks and measurements are the bench's, with C_LF at 0.975 pF × cscale. The corner columns under Results (schematic) in the charge pump page were taken with 0.5 pF.
+Command: `.venv/bin/python benches/cp.py CROSSING --jobs 1`, with C_LF at 0.975 pF × cscale. The corner columns under Results (schematic) in the charge pump page were taken with 0.5 pF.
 
 | Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
@@ -144,31 +144,23 @@ Command: `.venv/bin/python benches/sampler.py --corner CROSSING --jobs 1`
 
 | Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
-| early_edge_ps (16T/17 = 588.2) | 582.0 | 585.5 | 585.5 | failed |
-| late_edge_ps (16T/15 = 666.7) | 664.4 | 663.4 | 664.4 | failed |
-| lock_window_points | 4 | 4 | 4 | failed |
-| lock_window_blocks | 0 | 0 | 0 | failed |
-| r6_code (S4 S6 S8 S12) | 8 (1000) | 8 (1000) | 8 (1000) | failed |
-| r6_blkdn / r6_blkup | 1 / 0 | 1 / 0 | 1 / 0 | failed |
-| duty_cases | 6 | 6 | 6 | failed |
-| duty_misses | 0 | 0 | 0 | failed |
-| centre_misses | 0 | 0 | 0 | failed |
-| model_misses | 1 | 1 | 0 | failed |
-| unstable_codes | 0 | 0 | 0 | failed |
+| early_edge_ps (16T/17 = 588.2) | 582.0 | 585.5 | 585.5 | 583.0 |
+| late_edge_ps (16T/15 = 666.7) | 664.4 | 663.4 | 664.4 | 663.4 |
+| lock_window_points | 4 | 4 | 4 | 4 |
+| lock_window_blocks | 0 | 0 | 0 | 0 |
+| r6_code (S4 S6 S8 S12) | 8 (1000) | 8 (1000) | 8 (1000) | 8 (1000) |
+| r6_blkdn / r6_blkup | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| duty_cases | 6 | 6 | 6 | 6 |
+| duty_misses | 0 | 0 | 0 | 0 |
+| centre_misses | 0 | 0 | 0 | 0 |
+| model_misses | 1 | 1 | 0 | 1 |
+| unstable_codes | 0 | 0 | 0 | 0 |
 | exit status | 1 | 1 | 0 | 1 |
-| CPU time (s) | 286 | 216 | 328 | 100 |
+| CPU time (s) | 286 | 216 | 328 | |
 
 At ss_cold and ff_hot_low every code the bench read is the same as in the tt listing of the sampler's page (Tap sampler and divide-by-4, Results), including its one MISS (S8 reads 0 at D = 1.03T, 644 ps), which sets the exit status to 1 as at tt. At ff_rc_high S8 already reads 1 there, so no code misses and the bench passes. EARLY falls 2.7 to 6.2 ps before 16T/17 (3.7 ps at tt), the most at ss_cold, and LATE rises 2.3 to 3.3 ps before 16T/15 (2.8 ps at tt). The sampler has no ss or ff corner run to compare with.
 
-The run at ss_rc_low failed at its fourth case (D = 468.8 ps, 50 % duty) with:
-
-```
-sampler: sampler.sp in build/runs/loop/sampler/ss_rc_low/case3: ngspice failed (exit 1):
-doAnalyses: TRAN:  Timestep too small; time = 1.12618e-09, timestep = 1.5625e-23:
-trouble with node "t0"; run simulation(s) aborted
-```
-
-Node t0 is tap 0's input, a 200 Ω × rscale source resistance onto 0.15 fF × cscale and Q0's detector buffer. The EARLY and LATE bisections had finished, but the bench prints nothing until every case has run, so the sampler is not verified at ss_rc_low.
+At ss_rc_low, run again with gear, every code is the same as at tt, including the S8 MISS at 1.03T, and EARLY and LATE fall 5.2 and 3.3 ps before their ideal edges. The ss_cold, ff_hot_low and ff_rc_high columns were run with trap. At tt gear moves LATE's edge by 0.5 ps against trap and reads the same codes.
 
 ## Loop model bandwidth
 
@@ -176,31 +168,23 @@ Command: `.venv/bin/python benches/model.py --corner CROSSING --blocks-only`. C_
 
 | Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
-| phase buffer load, fitted (fF) | 5.039 | 4.880 | failed | 4.425 |
-| I_up / I_dn at VMID (µA) | 22.00 / 21.99 | 30.17 / 30.27 | failed | 29.57 / 29.52 |
-| VLO / VMID / VHI (V) | 0.2793 / 0.3318 / 0.3844 | 0.2792 / 0.3318 / 0.3844 | failed | 0.2790 / 0.3312 / 0.3835 |
-| PFD least UP / DN width (ps) | 23.42 / 28.43 | 17.30 / 21.74 | failed | 23.15 / 28.76 |
-| q_cycle (fC) | 0.0067 | −0.0233 | failed | 0.0129 |
-| `static_error_model_ps` | −0.31 | 0.77 | failed | −0.44 |
-| early_ratio / late_ratio | 0.934 / 1.047 | 0.939 / 1.056 | failed | 0.937 / 1.049 |
-| bias start-up (ns) | 230.9 | 125.7 | failed | 128.7 |
-| delay gain at VMID over the bands (1/V) | 8.19 to 8.77 | 6.61 to 6.83 | failed | 7.12 to 7.36 |
-| D at VMID, band 0 / band 7 (ps) | 697 / 1648 | 386 / 1084 | failed | 643 / 1563 |
-| `bandwidth_min_mhz` | 20.38 | 27.42 | failed | 28.67 |
-| where (band, clock, VC, a) | 2, 1.50 GHz, 0.380 V, 0.082 | 5, 1.50 GHz, 0.382 V, 0.108 | failed | 2, 1.50 GHz, 0.381 V, 0.113 |
-| `bandwidth_max_mhz` | 29.31 | 52.13 | failed | 55.37 |
-| where (band, clock, VC, a) | 0, 1.40 GHz, 0.329 V, 0.123 | 4, 1.00 GHz, 0.300 V, 0.277 | failed | 0, 1.20 GHz, 0.298 V, 0.250 |
-| `bias_wait_ns` | 800 | 800 | failed | 800 |
-| CPU time (s) | 360 | 280 | 239 | 338 |
+| phase buffer load, fitted (fF) | 5.039 | 4.880 | 5.609 | 4.425 |
+| I_up / I_dn at VMID (µA) | 22.00 / 21.99 | 30.17 / 30.27 | 25.92 / 25.96 | 29.57 / 29.52 |
+| VLO / VMID / VHI (V) | 0.2793 / 0.3318 / 0.3844 | 0.2792 / 0.3318 / 0.3844 | 0.3088 / 0.3672 / 0.4255 | 0.2790 / 0.3312 / 0.3835 |
+| PFD least UP / DN width (ps) | 23.42 / 28.43 | 17.30 / 21.74 | 15.61 / 19.46 | 23.15 / 28.76 |
+| q_cycle (fC) | 0.0067 | −0.0233 | −0.0237 | 0.0129 |
+| `static_error_model_ps` | −0.31 | 0.77 | 0.91 | −0.44 |
+| early_ratio / late_ratio | 0.934 / 1.047 | 0.939 / 1.056 | 0.939 / 1.056 | 0.937 / 1.049 |
+| bias start-up (ns) | 230.9 | 125.7 | 225.5 | 128.7 |
+| delay gain at VMID over the bands (1/V) | 8.19 to 8.77 | 6.61 to 6.83 | 6.45 to 7.04 | 7.12 to 7.36 |
+| D at VMID, band 0 / band 7 (ps) | 697 / 1648 | 386 / 1084 | 299 / 844 | 643 / 1563 |
+| `bandwidth_min_mhz` | 20.38 | 27.42 | 17.59 | 28.67 |
+| where (band, clock, VC, a) | 2, 1.50 GHz, 0.380 V, 0.082 | 5, 1.50 GHz, 0.382 V, 0.108 | 7, 1.60 GHz, 0.419 V, 0.067 | 2, 1.50 GHz, 0.381 V, 0.113 |
+| `bandwidth_max_mhz` | 29.31 | 52.13 | 31.17 | 55.37 |
+| where (band, clock, VC, a) | 0, 1.40 GHz, 0.329 V, 0.123 | 4, 1.00 GHz, 0.300 V, 0.277 | 4, 1.25 GHz, 0.332 V, 0.145 | 0, 1.20 GHz, 0.298 V, 0.250 |
+| `bias_wait_ns` | 800 | 800 | 800 | 800 |
+| CPU time (s) | 360 | 280 | 305 (wall) | 338 |
 
-The three crossings that ran stay inside the specification's 15 to 60 MHz. ss_rc_low comes closest to the ceiling (55.37 MHz, band 0 at 1.2 GHz). Its passives at 0.85 raise the pump current to 29.6 µA (22.1 µA at ss) and lower C_LF to 0.829 pF, which puts it near ff's 58.71 MHz. ss_cold's least bandwidth, 20.38 MHz, lies above the 15.67 MHz of ss, because the delay gain is higher cold (8.19 to 8.77 /V against 7.11 to 7.34 /V at ss). The corner figures are those of the model's page (Loop model, Results).
+Every crossing stays inside the specification's 15 to 60 MHz. ss_rc_low comes closest to the ceiling (55.37 MHz, band 0 at 1.2 GHz). Its passives at 0.85 raise the pump current to 29.6 µA (22.1 µA at ss) and lower C_LF to 0.829 pF, which puts it near ff's 58.71 MHz. ss_cold's least bandwidth, 20.38 MHz, lies above the 15.67 MHz of ss, because the delay gain is higher cold (8.19 to 8.77 /V against 7.11 to 7.34 /V at ss). The corner figures are those of the model's page (Loop model, Results).
 
-The run at ff_rc_high failed in the sampler-threshold deck with:
-
-```
-model bench failed: build/runs/model/ff_rc_high/model_sampler.sp: ngspice failed (exit 1):
-doAnalyses: TRAN:  Timestep too small; time = 1.44063e-10, timestep = 2.5e-24:
-trouble with node "d0"; run simulation(s) aborted
-```
-
-Node d0 is tap 0's input in that deck, built like t0 in the sampler bench. The bench prints its block figures only after every block deck has run, so ff_rc_high has no figure and its bandwidth rows are not verified.
+The ff_rc_high column comes from the run after the charge-tolerance change. Its slow passives lower the pump current to 25.9 µA and raise C_LF to 1.121 pF, so its bandwidth (17.59 to 31.17 MHz) sits well inside the limits.
