@@ -32,7 +32,7 @@ All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (
 
 Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 9.5 % at tt, 0.02 % at ss and 22.2 % at ff, which misses. The peak agrees within 2.6 % everywhere.
 
-The ratio e_(k+1)/e_k shows where ff parts from the model. The model runs at 0.82 from the first corrected pair, and the transistors start at 0.93 and reach about 0.80 only after ten cycles. From there on both decay at the same rate within 3 %, and likewise at ss (0.91). The transistor loop therefore corrects at a third to two thirds of the model's rate for the first ten cycles. Two things that the model leaves out can act over that time: the VCP replica, which follows VC with a lag, and the gate capacitance of the line's 36 starving NMOS devices on VC, which is largest at ff, where they are most strongly inverted. Neither is measured by the model bench yet.
+The ratio e_(k+1)/e_k shows where ff parts from the model. The model runs at 0.82 from the first corrected pair, and the transistors start at 0.93 and reach about 0.80 only after ten cycles. From there on both decay at the same rate within 3 %, and likewise at ss (0.91). The transistor loop therefore corrects at a third to two thirds of the model's rate for the first ten cycles. The ff record shows two mechanisms that the model leaves out. First, VC moves by only 0.57 to 0.67 of the model's step (charge over C_LF) in each of the first ten cycles, which points at capacitance on VC beside C_LF, most likely the gates of the line's 36 starving NMOS devices, which are most strongly inverted at ff. Second, the line's delay change per millivolt of VC starts at 2.7 ps/mV and rises to 5.5 to 6.5 ps/mV, while the open line's static slope there is 4.5 ps/mV (three line probes at ff, band 2, 0.3215 to 0.3385 V, which agree with the model's delay within 1 %). The delay therefore follows VC with a lag, as it would if VCP trailed VC through the replica. Late in the step the two effects cancel in the ratio, which is why the small-signal decay, and with it the bandwidth rows, agrees with the model. The model can take both once block benches measure them at each corner (the capacitance on VC, and the share and time constant of the lagging part of the delay gain).
 
 ![Lock transient at tt](lock_tt.png)
 
