@@ -48,6 +48,19 @@ CPU time of the transient on one thread (ngspice's own figure), and the whole be
 
 That is 25 to 32 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge.
 
+Where the time goes was read from runs of this deck at tt with `.options acct`, over the same 70 ns record on one thread. Device evaluation takes 82 % of the run (1078 of 1314 s), about 4.4 ms per Newton iteration of the 1,100 BSIM-CMG devices. Each simulated nanosecond costs about 870 time points at 3.4 iterations each, and 27 % of the points are rejected, every one on the truncation error, none on Newton. The settings tried against it all failed or saved little:
+
+| Setting | Effect at tt |
+|---|---|
+| `.options klu` | same points and iterations, 12 % less CPU (matrix and operating point), e_k within 0.04 ps |
+| chgtol 2e-17 | 16 % fewer points, more iterations a point, stops at 11.3 ns |
+| chgtol 5e-17, or reltol 2e-3 | stops before 0.5 ns |
+| gear | 60 % more points |
+| `xmu=0.4` | moves e_k by 2 ps |
+| vntol 1e-5 or 1e-4 | 3 to 6 % fewer iterations, moves e_k by 0.07 to 0.17 ps |
+
+The 12-minute budget would need about a third fewer device evaluations, which takes a simulator built with its predictor (for step control on node voltages), device models with voltage limiting, or fewer devices. We keep the default solver, since KLU alone does not bring the bench within its budget.
+
 ## Time step
 
 The deck needs two settings that earlier loop decks lacked, and with them it runs with trap integration and no step limit below 12.5 ps.
