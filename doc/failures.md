@@ -178,3 +178,14 @@ because the band switches' floating nodes hold a DC state. The bench reads the s
 locks, and the bias start-up run then found no settling time and the bench exited non-zero, which
 signoff counts as a crash. A loop that never locks now prints the lock-time limit, and the fault
 was replaced by faults that keep the bench running (pump mirror fins, bias resistor).
+
+**Model settled faster than the transistors.** With C_LF at 0.5 pF the model settled in 6.25 ns
+against 10.62 ns on transistors at tt (41.2 %, limit 20 %) and 38.5 % off at ff. Attempt 1 was the
+larger C_LF of the bandwidth entry, which slows both loops and leaves less weight on the first
+cycles: tt 9.5 %, ss 0.02 %, ff 22.2 % (still open at ff). The ff record shows the cause. In the
+first ten cycles VC moves only 0.57 to 0.67 of the model's step, so VC carries capacitance beside
+C_LF (most likely the gates of the 36 starving NMOS devices), and the delay follows VC with a lag,
+as it would if VCP trailed VC through the replica. Late in the step the two cancel, so the
+small-signal decay agrees. The next attempt measures both at each corner (the capacitance on VC
+from a VC ramp on the open line, the lagging share of the delay gain and its time constant from a
+VC step) and gives them to the model.
