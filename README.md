@@ -107,7 +107,9 @@ step (see the loop bench's page), and at that tolerance every edge is resolved, 
 simulated nanosecond for a record of 68 to 77 ns. It stays under the 30 minutes a corner above
 which the specification allows two shorter runs in place of the whole loop, so the whole loop is
 run. CI runs the rows with the corners side by side and then the three faults (the logic bench and
-two model benches at each corner), so its critical path is the loop bench plus one model bench.
+two model benches at each corner). On a clean clone with eight cores it took 43 minutes: 31 for the
+rows, where the loop bench at ff (28 minutes) is the critical path, and 11 for the faults. That is
+over the 30 minutes CI aims at, because of the loop bench.
 
 ## Plots
 
