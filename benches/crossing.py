@@ -1,4 +1,6 @@
 """The corners and the specification's crossings by name, for block benches run by hand."""
+import os
+
 from ishphaselock import spice
 
 # process, supply (V), temperature (C), rscale, cscale
@@ -15,3 +17,10 @@ def corner(name):
     if name in CROSSINGS:
         return spice.Corner(name, *CROSSINGS[name])
     return spice.Corner.named(name)
+
+
+def resolve(name):
+    """signoff's corner when it runs the bench, else tt, ss, ff or a crossing by name."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return spice.Corner.from_env()
+    return corner(name)

@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ishphaselock import measure, spice  # noqa: E402
-import buffers  # noqa: E402
 import crossing  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "line.sp"
@@ -106,66 +105,18 @@ def probe(corner, segments, period, cload, workdir, name, flops=False):
 
 
 def flop_load(corner, flops):
-    """Capacitor (F) standing for the phase buffer's flop pins and 2 fF beyond the real ones.
+    """Capacitor (F) standing for the phase buffer's flop pins, 2 fF and its wire.
 
-    A secant on the phase buffer's delay: it is linear in the load, so two capacitor runs
-    and one correction bracket the real pins.
+    The model bench's fit, so that the line, the loop and the model carry the same load. With
+    one real flop on every phase buffer it stands for the other seven pins.
     """
-    pins = 8 - flops
-    real = buffers.phase_delay(corner, buffers.flop_pins("OUT", pins) + ["CX OUT 0 {2f*cscale}"],
-                               f"fit_{pins}_flops")
-    target = (real["pb_tdr"] + real["pb_tdf"]) / 2
-
-    def delay(cap, tag):
-        trial = buffers.phase_delay(corner, [f"CFIT OUT 0 {cap:.6g}"], f"fit_{pins}_{tag}")
-        return (trial["pb_tdr"] + trial["pb_tdf"]) / 2
-
-    low, high = 2e-15, 12e-15
-    d_low, d_high = delay(low, "low"), delay(high, "high")
-    for step in range(2):
-        cap = low + (target - d_low) * (high - low) / (d_high - d_low)
-        if not 0 < cap < 40e-15:
-            raise spice.SpiceError(f"flop load fit left the range: {cap:.3g} F")
-        d_cap = delay(cap, f"step{step}")
-        if abs(d_cap - target) < 0.05e-12:
-            return cap
-        if d_cap < target:
-            low, d_low = cap, d_cap
-        else:
-            high, d_high = cap, d_cap
-    return cap
-
-
-def preamble(corner, title, period, includes=()):
-    """Models, cells, supplies and the core clock onto clk_in, for the whole-loop deck."""
-    files = [spice.KIT_NETLIST, spice.ROOT / "spice" / "line.spice", *includes]
-    text = f"* {title}\n{corner.header_lines()}\n.param wire_scale=1\n{corner.cell_lines()}\n"
-    text += "".join(f".include {path}\n" for path in files)
-    return text + f"""
-vdd VDD 0 {{vdd}}
-vss VSS 0 0
-
-* core clock with 20 ps edges through its source resistance
-vclk clk_src 0 pulse(0 {{vdd}} 0.2n 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
-rclk clk_src clk_in {{200*rscale}}
-cclk clk_in 0 {{3f*cscale}}
-"""
-
-
-def transient(stop, vectors, name):
-    """The whole-loop deck's run and waveform file."""
-    return f"""
-.options method=gear gmin=1e-10 rshunt=1e9 itl4=100
-.tran 1p {stop:.4e} 0 3p
-.save {vectors}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {vectors}
-.endc
-.end
-"""
+    import model
+    here = workdir(corner) / "phase_load"
+    model.write_corner(corner, here)
+    try:
+        return model.flop_load(here, 8 - flops)
+    except model.BenchError as error:
+        raise spice.SpiceError(str(error)) from None
 
 
 def workdir(corner):

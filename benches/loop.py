@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole transistor loop at 1.6 GHz: the band holding T, VC preset an eighth period off, released as in R5."""
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ishphaselock import measure, spice  # noqa: E402
+import crossing  # noqa: E402
 import deckrun  # noqa: E402
 import line  # noqa: E402
 
@@ -80,10 +80,10 @@ def preset(corner, band, probes):
     return vc, target
 
 
-def setup_step(corner, workdir=None):
+def setup_step(corner, workdir=None, cload=None):
     """Band, preset VC and its delay, and the fitted phase-buffer load, from open-line probes."""
     workdir = Path(workdir or workdir_for(corner))
-    cload = line.flop_load(corner, 0)
+    cload = line.flop_load(corner, 0) if cload is None else cload
     band, probes = choose_band(corner, cload, workdir / "probe")
     vc0, target = preset(corner, band, probes)
     return {"band": band, "vc": vc0, "target": target, "cload": cload, "probes": probes}
@@ -177,11 +177,7 @@ def main():
                         help="measure the corner's last run again instead of simulating")
     args = parser.parse_args()
 
-    if "SIGNOFF_CORNER" in os.environ:
-        corner = spice.Corner.from_env()
-    else:
-        import crossing
-        corner = crossing.corner(args.corner)
+    corner = crossing.resolve(args.corner)
     step = remeasure(corner) if args.remeasure else run_step(corner)
     times, errors = step["times"], step["errors"]
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block measurements at a corner, the sampled loop's rows, and its agreement with the transistor loop."""
 import argparse
-import os
 import json
 import math
 import sys
@@ -15,6 +14,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from ishphaselock import measure, spice  # noqa: E402
+import crossing  # noqa: E402
 from ishphaselock.model import BANDS, ENABLE_DELAY, Loop, Params, bandwidth  # noqa: E402
 
 TEMPS = (0, 50, 105)
@@ -66,9 +66,11 @@ def require(found, names, deck):
 
 # block measurements
 
-def flop_load(workdir):
-    """Capacitor with the phase buffer delay of eight flop clock pins, 2 fF and a wire."""
-    params = {"period": LOCK_PERIOD}
+def flop_load(workdir, pins=8):
+    """Capacitor with the phase buffer delay of eight (or seven) flop clock pins, 2 fF and a wire."""
+    if pins not in (7, 8):
+        raise BenchError(f"model_flop takes seven or eight pins, not {pins}")
+    params = {"period": LOCK_PERIOD, "pins": pins}
     params.update({f"trial{k + 1}": value for k, value in enumerate(FLOP_TRIALS)})
     found = spice.measures(run_deck("model_flop", workdir, params))
     names = ["real_r", "real_f"] + [f"t{k + 1}_{edge}" for k in range(4) for edge in "rf"]
@@ -283,7 +285,7 @@ def model_step(params, band, vc, count):
     return times, np.array(loop.run_periods(count))
 
 
-def agreement(params, corner):
+def agreement(params, corner, cload):
     """The transistor loop's step and the model's from the same band, VC and pairing."""
     try:
         import loop as transistor_loop
@@ -293,7 +295,7 @@ def agreement(params, corner):
     except (ImportError, AttributeError) as error:
         raise BenchError(f"transistor loop runner missing: {error}") from None
     workdir = workdir_for(corner) / "loop"
-    setup = setup_loop(corner, workdir)
+    setup = setup_loop(corner, workdir, cload)
 
     # The record is stretched where the model locks late, so that a transistor loop up to
     # RECORD_MARGIN times slower still shows its hold time.
@@ -377,11 +379,7 @@ def main():
     parser.add_argument("--check-line", metavar="JSON",
                         help="compare this parameter set's section delay with the whole line")
     args = parser.parse_args()
-    if "SIGNOFF_CORNER" in os.environ:
-        corner = spice.Corner.from_env()
-    else:
-        import crossing
-        corner = crossing.corner(args.corner)
+    corner = crossing.resolve(args.corner)
     workdir = workdir_for(corner)
     began = time.time()
     command = " ".join(["benches/model.py"] + sys.argv[1:])
@@ -408,7 +406,7 @@ def main():
             print(f"{name} = {value:.4g}")
         print(f"blocks_run_s = {time.time() - began:.1f}")
         if args.loop:
-            for name, value in agreement(params, corner).items():
+            for name, value in agreement(params, corner, data["flop_load"]).items():
                 print(f"{name} = {value:.4g}")
             print(f"loop_run_s = {time.time() - began:.1f}")
             return 0

@@ -1,4 +1,4 @@
-* model: phase buffer load, eight flop clock pins and 2 fF against one capacitor
+* phase buffer load: eight (or seven) flop clock pins and 2 fF against one capacitor
 .include corner.inc
 .include model_flop.par
 
@@ -17,7 +17,9 @@ xf3 VSS VDD real VSS qn3 DFFHQNx1_ASAP7_75t_L
 xf4 VSS VDD real VSS qn4 DFFHQNx1_ASAP7_75t_L
 xf5 VSS VDD real VSS qn5 DFFHQNx1_ASAP7_75t_L
 xf6 VSS VDD real VSS qn6 DFFHQNx1_ASAP7_75t_L
+.if (pins == 8)
 xf7 VSS VDD real VSS qn7 DFFHQNx1_ASAP7_75t_L
+.endif
 cwire real 0 {2f*cscale+0.15f*cscale*wire_scale}
 
 * trial capacitors

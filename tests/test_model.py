@@ -396,8 +396,18 @@ def test_flop_load_interpolates(monkeypatch, tmp_path):
     for k, cap in enumerate(bench.FLOP_TRIALS):
         values[f"t{k + 1}_r"] = values[f"t{k + 1}_f"] = 2e-12 + cap * 1e3
     text = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
-    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
+    asked = []
+
+    def run_deck(name, workdir, params=None, control=None, may_fail=()):
+        asked.append(params["pins"])
+        return text
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
     assert bench.flop_load(tmp_path) == pytest.approx(6.5e-15, rel=1e-6)
+    assert bench.flop_load(tmp_path, 7) == pytest.approx(6.5e-15, rel=1e-6)
+    assert asked == [8, 7]
+    with pytest.raises(bench.BenchError, match="pins"):
+        bench.flop_load(tmp_path, 6)
 
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("8.4", "30.4"))
     with pytest.raises(bench.BenchError, match="outside"):
@@ -439,7 +449,7 @@ def fake_loop(monkeypatch, params, gain_scale):
     other = Params(data)
     vc = 0.35 - math.log(1.125) / GAIN
 
-    def setup_step(corner, workdir):
+    def setup_step(corner, workdir, cload):
         return {"band": 3, "vc": vc}
 
     def run_step(corner, workdir, after, setup):
@@ -456,7 +466,7 @@ def test_agreement_of_the_model_with_itself(monkeypatch):
     from ishphaselock import spice
     params = Params(ideal_data())
     fake_loop(monkeypatch, params, 1.0)
-    result = bench.agreement(params, spice.Corner.named("tt"))
+    result = bench.agreement(params, spice.Corner.named("tt"), 5e-15)
     assert result["settling_error_pct"] == pytest.approx(0, abs=1e-9)
     assert result["peak_error_pct"] == pytest.approx(0, abs=1e-9)
     assert result["peak_ps_model"] == pytest.approx(T / 8 * 1e12, rel=1e-3)
@@ -467,5 +477,5 @@ def test_agreement_catches_doubled_gain(monkeypatch):
     from ishphaselock import spice
     params = Params(ideal_data())
     fake_loop(monkeypatch, params, 2.0)
-    result = bench.agreement(params, spice.Corner.named("tt"))
+    result = bench.agreement(params, spice.Corner.named("tt"), 5e-15)
     assert result["settling_error_pct"] > 40
