@@ -35,13 +35,13 @@ corner, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| range_fast | at most 625 ps | 358.7 | 514.3 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
+| range_fast | at most 625 ps | 358.7 | 514.4 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
 | range_slow | at least 1000 ps | 1590.4 | 2155.3 | 1220.0 | schematic | same |
 | band_overlap | at least 10 % | 76.7 | 79.9 | 70.1 | schematic | same |
 | lock_tt, lock | at most 100 ns | 12.00 | 16.38 | 10.13 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
 | static_error | at most 5 ps | 0.30 | 2.36 | 0.58 | schematic | same |
 | agreement_settling | at most 20 % | 9.5 | 0.02 | 22.2, unmet | model against schematic | same |
-| agreement_peak | at most 20 % | 2.6 | 0.21 | 1.0 | model against schematic | same |
+| agreement_peak | at most 20 % | 2.6 | 0.24 | 0.97 | model against schematic | same |
 | bandwidth_low | at least 15 MHz | 23.07 | 15.67 | 31.66 | model | `signoff sim signoff/dll.toml model --corner C` |
 | bandwidth_high | at most 60 MHz | 39.75 | 28.19 | 58.71 | model | same |
 | lock_time | at most 3 µs | 1.251 | 1.251 | 1.246 | model | same |
@@ -97,16 +97,16 @@ and 5 minutes for every other bench.
 
 | Bench | Command | tt | ss | ff |
 |---|---|---|---|---|
-| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 368, 358 s | 208, 242 s | 230, 202 s |
+| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s | 260, 291 s | 209, 196 s |
 | model | `signoff sim signoff/dll.toml model --corner C` | 326 s | 386 s | 310 s |
-| loop (blocks 126 to 143 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1767 s | 1479 s | 1907 s |
+| loop (blocks 146 to 169 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1638 s | 1389 s | 1917 s |
 | logic | `make logic` | 18 s | | |
 
 The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
-step (see the loop bench's page), and at that tolerance every edge is resolved, about 25 s a
-simulated nanosecond for a record of 68 to 77 ns. It stays under the 30 minutes a corner above
-which the specification allows two shorter runs in place of the whole loop, so the whole loop is
-run. CI runs the rows with the corners side by side and then the three faults (the logic bench and
+step (see the loop bench's page), and at that tolerance every edge is resolved, 15 to 25 s a
+simulated nanosecond for a record of 68 to 77 ns. The transient stays under the 30 minutes a
+corner (28 minutes of CPU at ff) above which the specification allows two shorter runs in place of
+the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then the three faults (the logic bench and
 two model benches at each corner). On a clean clone with eight cores it took 43 minutes: 31 for the
 rows, where the loop bench at ff (28 minutes) is the critical path, and 11 for the faults. That is
 over the 30 minutes CI aims at, because of the loop bench.

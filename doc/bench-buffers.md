@@ -14,7 +14,7 @@ The phase buffer's first inverter has 8 fins in all because its threshold mismat
 
 `benches/buffers.py` drives each buffer from a pulse with 20 ps edges through kit inverters (`INVx1` then `INVx2` for a tap, two `INVx2` for the core clock), at 1.6 GHz. The phase buffer's tap also carries a detector buffer, as in the line. Loads are real kit flops with D tied low, except for the input buffer, whose load is a 4 fF capacitor (times `cscale`) standing in for the dummy cell, the divider and the PFD until the level above is measured. Delays are taken between 50 % crossings on the second edge, edges between 10 % and 90 %.
 
-`fit_flop_load(corner, flops=7, extra_ff=0.0)` can be imported by other testbenches. It runs a phase buffer driving `flops` real clock pins (plus `extra_ff` femtofarads) once, then bisects a plain capacitor on a second phase buffer, 14 steps from 0 to 40 fF, until the mean of the rising and falling 50 % delays matches. It returns farads. The value already belongs to the corner it was fitted at, so it must be used as is and not multiplied by `cscale` again. The line testbench uses 7 flops, the whole loop 8 flops and 2 fF.
+`fit_flop_load(corner, flops=7, extra_ff=0.0)` can be imported by other testbenches. It runs a phase buffer driving `flops` real clock pins (plus `extra_ff` femtofarads) once, then bisects a plain capacitor on a second phase buffer, 14 steps from 0 to 40 fF, until the mean of the rising and falling 50 % delays matches. It returns farads. The value already belongs to the corner it was fitted at, so it must be used as is and not multiplied by `cscale` again. The line, loop and model benches no longer use it. They take the model bench's plain-deck fit (`benches/model_flop.sp`), so the buffers bench's figure is a cross-check.
 
 ```
 make buffers-bench CORNER=tt      # or: .venv/bin/python benches/buffers.py --corner tt

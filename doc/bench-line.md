@@ -52,9 +52,10 @@ slow (by a quarter at ss), so the delay is read on the later edge, traced back t
 edge that caused it. A line started from rest at a slow setting can lose its first pulse, and the
 trace doesn't count edges, so the result stays right.
 
-`benches/line.py` fits the phase-buffer load first: one phase buffer driving eight capacitance-only
-`DFFHQNx1_ASAP7_75t_L` clock pins and 2 fF against one driving a capacitor, by a secant in three
-runs. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
+`benches/line.py` fits the phase-buffer load first, with the model bench's deck
+(`benches/model_flop.sp`): one phase buffer driving eight capacitance-only `DFFHQNx1_ASAP7_75t_L`
+clock pins, 2 fF and a wire, against four phase buffers on trial capacitors, interpolated. The line,
+the loop and the model therefore carry the same load. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
 seven. It then runs every band at both window ends, bands 0 to 3 at 1.6 GHz and bands 4 to 7 at
 1.0 GHz. At ss and 0 C band 6 reaches about 2.1 ns at the window's slow end, more than three periods
 of 1.6 GHz, and its narrow pulses die inside the line.
@@ -79,12 +80,12 @@ thread each). Run times are wall clock on one thread, with five to eight other r
 
 | Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct | gain (/V) | run (s) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 326.84 | 1639.64 | 80.55 | 7.04 to 7.19 | 368 |
-| tt | 105 | 358.74 | 1590.38 | 76.74 | 6.06 to 6.15 | 358 |
-| ss | 0 | 495.03 | 2283.84 | 82.32 | 7.40 to 7.86 | 208 |
-| ss | 105 | 514.34 | 2155.30 | 79.93 | 6.62 to 6.86 | 242 |
-| ff | 0 | 230.04 | 1219.98 | 74.84 | 6.00 to 6.58 | 230 |
-| ff | 105 | 260.56 | 1226.33 | 70.05 | 5.16 to 5.58 | 202 |
+| tt | 0 | 326.85 | 1639.64 | 80.55 | 7.04 to 7.19 | 291 |
+| tt | 105 | 358.74 | 1590.39 | 76.74 | 6.06 to 6.15 | 275 |
+| ss | 0 | 495.04 | 2283.85 | 82.33 | 7.40 to 7.86 | 260 |
+| ss | 105 | 514.35 | 2155.30 | 79.93 | 6.62 to 6.86 | 291 |
+| ff | 0 | 230.04 | 1219.98 | 74.84 | 6.00 to 6.58 | 209 |
+| ff | 105 | 260.56 | 1226.33 | 70.05 | 5.16 to 5.58 | 196 |
 
 Limits: fastest_ps at most 625, slowest_ps at least 1000, overlap_pct at least 10. Every row is met
 at both temperatures: band 0 reaches 1.6 GHz with 18 % to spare at ss and 105 C, band 7 reaches
@@ -95,7 +96,7 @@ Per band at ss and 105 C (ps), the corner that sets the fast end:
 
 | Band | D at the fast end (VC 0.378 V) | D at the slow end (VC 0.287 V) | gain (/V) |
 |---|---|---|---|
-| 0 | 514.3 | 963.0 | 6.86 |
+| 0 | 514.4 | 963.0 | 6.86 |
 | 1 | 594.8 | 1108.4 | 6.81 |
 | 2 | 697.9 | 1295.4 | 6.77 |
 | 3 | 778.4 | 1438.7 | 6.72 |
@@ -104,5 +105,5 @@ Per band at ss and 105 C (ps), the corner that sets the fast end:
 | 6 | 1095.7 | 2013.2 | 6.66 |
 | 7 | 1176.7 | 2155.3 | 6.62 |
 
-Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 378 µW at tt
-and 0 C and 408 µW at 105 C.
+Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 381 µW at tt
+and 0 C and 410 µW at 105 C.

@@ -4,7 +4,7 @@ The loop bench runs the whole transistor loop (`dll_core`: input buffer, line, s
 
 ## How a run is set up
 
-1. The phase buffers' load is fitted once (`line.flop_load`): one capacitor with the delay of eight flop clock pins and 2 fF.
+1. The phase buffers' load is the model bench's fit (`benches/model_flop.sp`), made once for the blocks: one capacitor with the delay of eight flop clock pins, 2 fF and a wire.
 2. The band is the fastest one that reaches T (625 ps) at the slow end of the usable window. It is found by probing the open line (`line.probe`) at that end from band 0 up, which is the band the logic's search would settle in when T lies inside the window.
 3. That band is probed at the window's fast end and middle too. ln D is fitted as a quadratic in VC, and VC is preset for D = 9T/8, or for D = 7T/8 where 9T/8 lies beyond the slow end. Either way the preset stays inside the window, as the plan requires (L10).
 4. The deck `benches/loop.sp` runs with these settings as parameters.
@@ -27,10 +27,10 @@ All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (
 | Corner | Band | Preset VC (V) | Start error (ps) | Record (ns) | lock_ns | static_error_ps | Final VC (V) | Settling, transistors / model (ns) | Peak, transistors / model (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 0.3223 (7T/8) | −78.3 | 68.9 | 12.00 | 0.30 | 0.3073 | 13.13 / 11.88 | −78.3 / −80.3 |
-| ss | 0 | 0.3266 (9T/8) | +74.5 | 76.9 | 16.38 | 2.36 | 0.3434 | 17.50 / 17.50 | 76.2 / 76.0 |
-| ff | 2 | 0.3374 (7T/8) | −79.2 | 68.0 | 10.13 | 0.58 | 0.3215 | 11.25 / 8.75 | −79.2 / −80.1 |
+| ss | 0 | 0.3266 (9T/8) | +74.6 | 76.9 | 16.38 | 2.36 | 0.3434 | 17.50 / 17.50 | 76.2 / 76.0 |
+| ff | 2 | 0.3374 (7T/8) | −79.3 | 68.0 | 10.13 | 0.58 | 0.3215 | 11.25 / 8.75 | −79.3 / −80.1 |
 
-Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 9.5 % at tt, 0.02 % at ss and 22.2 % at ff, which misses. The peak agrees within 2.6 % everywhere.
+Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 9.5 % at tt, 0.02 % at ss and 22.2 % at ff, which misses. The peak agrees within 2.7 % everywhere.
 
 The ratio e_(k+1)/e_k shows where ff parts from the model. The model runs at 0.82 from the first corrected pair, and the transistors start at 0.93 and reach about 0.80 only after ten cycles. From there on both decay at the same rate within 3 %, and likewise at ss (0.91). The transistor loop therefore corrects at a third to two thirds of the model's rate for the first ten cycles. The ff record shows two mechanisms that the model leaves out. First, VC moves by only 0.57 to 0.67 of the model's step (charge over C_LF) in each of the first ten cycles, which points at capacitance on VC beside C_LF, most likely the gates of the line's 36 starving NMOS devices, which are most strongly inverted at ff. Second, the line's delay change per millivolt of VC starts at 2.7 ps/mV and rises to 5.5 to 6.5 ps/mV, while the open line's static slope there is 4.5 ps/mV (three line probes at ff, band 2, 0.3215 to 0.3385 V, which agree with the model's delay within 1 %). The delay therefore follows VC with a lag, as it would if VCP trailed VC through the replica. Late in the step the two effects cancel in the ratio, which is why the small-signal decay, and with it the bandwidth rows, agrees with the model. The model can take both once block benches measure them at each corner (the capacitance on VC, and the share and time constant of the lagging part of the delay gain).
 
@@ -42,11 +42,11 @@ CPU time of the transient on one thread (ngspice's own figure), and the whole be
 
 | Corner | Record (ns) | Transient | CPU s per simulated ns | Whole bench |
 |---|---|---|---|---|
-| tt | 68.9 | 1581 s | 22.9 | 1767 s |
-| ss | 76.9 | 1305 s | 17.0 | 1479 s |
-| ff | 68.0 | 1718 s | 25.3 | 1907 s |
+| tt | 68.9 | 1413 s | 20.5 | 1638 s |
+| ss | 76.9 | 1186 s | 15.4 | 1389 s |
+| ff | 68.0 | 1702 s | 25.0 | 1917 s |
 
-That is 25 to 32 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge.
+That is 23 to 32 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge.
 
 Where the time goes was read from runs of this deck at tt with `.options acct`, over the same 70 ns record on one thread. Device evaluation takes 82 % of the run (1078 of 1314 s), about 4.4 ms per Newton iteration of the 1,100 BSIM-CMG devices. Each simulated nanosecond costs about 870 time points at 3.4 iterations each, and 27 % of the points are rejected, every one on the truncation error, none on Newton. The settings tried against it all failed or saved little:
 

@@ -110,7 +110,7 @@ The pump current follows the passives through the bias's V/R reference, so ff_rc
 
 ## Delay line
 
-Command: `.venv/bin/python benches/line.py --corner CROSSING`, at the crossing's own temperature. ss_cold was not run, because it is the ss corner at 0 C (same supply and passives), which the sign-off line bench already runs. The bench as it stands pulls the window in by 7.5 mV at each end and runs bands 0 to 3 at 1.6 GHz and bands 4 to 7 at 1.0 GHz.
+Command: `.venv/bin/python benches/line.py --corner CROSSING`, at the crossing's own temperature. ss_cold was not run, because it is the ss corner at 0 C (same supply and passives), which the sign-off line bench already runs. The bench as it stands pulls the window in by 7.5 mV at each end and runs bands 0 to 3 at 1.6 GHz and bands 4 to 7 at 1.0 GHz. These runs fitted the phase-buffer load with the line bench's earlier fit (`flop_load_ff` below). The bench now takes the model's fit, which at the ss and ff corners moved the range figures by 0.01 ps at most.
 
 | Figure | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|
