@@ -26,7 +26,7 @@ SETTLE = 0.01
 def corner_include(corner, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "bias_corner.inc").write_text(
-        corner.header_lines() + ".param wire_scale=1\n" + corner.cell_lines())
+        corner.header_lines() + corner.cell_lines())
 
 
 def operating_point(corner, workdir):

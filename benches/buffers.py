@@ -19,7 +19,7 @@ TIMEOUT = 600
 
 
 def deck_head(corner, title, cells):
-    lines = [f"* {title}", corner.header_lines().rstrip(), ".param wire_scale=1",
+    lines = [f"* {title}", corner.header_lines().rstrip(),
              f".include {spice.KIT_NETLIST}"]
     for cell in cells:
         path = Path(corner.netlist) if corner.netlist else spice.ROOT / "build" / "netlist" / f"{cell}.spice"

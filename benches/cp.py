@@ -38,7 +38,7 @@ def run_deck(deck, corner, workdir, params):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "corner.inc").write_text(
-        f"{corner.header_lines()}\n.param wire_scale=1\n.include {spice.KIT_NETLIST}\n"
+        f"{corner.header_lines()}.include {spice.KIT_NETLIST}\n"
         f"{corner.cell_lines()}")
     (workdir / "params.inc").write_text(
         "".join(f".param {name}={value:.6g}\n" for name, value in params.items()))

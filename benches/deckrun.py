@@ -16,7 +16,7 @@ def prepare(corner, workdir, params, includes=()):
     (workdir / ".spiceinit").write_text(
         f"set ngbehavior=hsa\nset num_threads=1\nosdi {spice.OSDI}\n")
     (workdir / "corner.inc").write_text(
-        f"{corner.header_lines()}\n.param wire_scale=1\n.include {spice.KIT_NETLIST}\n"
+        f"{corner.header_lines()}.include {spice.KIT_NETLIST}\n"
         f"{corner.cell_lines()}" + "".join(f".include {path}\n" for path in includes))
     lines = [f".param {name}={value:.6g}" if isinstance(value, float) else f".param {name}={value}"
              for name, value in params.items()]

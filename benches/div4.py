@@ -22,7 +22,7 @@ SAMPLER_UPDATE = 120e-12
 
 
 def deck_head(corner, title, cells):
-    lines = [f"* {title}", corner.header_lines().rstrip(), ".param wire_scale=1",
+    lines = [f"* {title}", corner.header_lines().rstrip(),
              f".include {spice.KIT_NETLIST}"]
     if corner.netlist:
         lines.append(f".include {corner.netlist}")

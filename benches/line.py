@@ -37,7 +37,7 @@ def corner_include(corner, workdir):
     """Models, corner parameters and every netlist the deck needs, as line_corner.inc."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text = (corner.header_lines() + ".param wire_scale=1\n" + f".include {spice.KIT_NETLIST}\n"
+    text = (corner.header_lines() + f".include {spice.KIT_NETLIST}\n"
             + corner.cell_lines() + f".include {spice.ROOT / 'spice' / 'line.spice'}\n")
     (workdir / "line_corner.inc").write_text(text)
 

@@ -43,7 +43,7 @@ def workdir_for(corner):
 def write_corner(corner, workdir):
     """The corner's header, our cells and the kit cells, for every deck to include."""
     workdir.mkdir(parents=True, exist_ok=True)
-    text = corner.header_lines() + ".param wire_scale=1\n" + corner.cell_lines()
+    text = corner.header_lines() + corner.cell_lines()
     text += f".include {spice.KIT_NETLIST}\n"
     (workdir / "corner.inc").write_text(text)
 

@@ -70,7 +70,7 @@ def deck(corner, name, title, ref, fb, ckb, en, blkup, blkdn, stop):
     """REF and FB rise lists, CKB rise list, and (rise, fall) lists for EN, BLKUP, BLKDN."""
     vdd = corner.vdd
     text = f"* {title}\n" + corner.header_lines()
-    text += ".param wire_scale=1\n.options method=trap\n"
+    text += ".options method=trap\n"
     text += f".include {spice.KIT_NETLIST}\n" + cell_includes(corner)
     text += "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
 

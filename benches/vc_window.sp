@@ -3,7 +3,6 @@
 * parameters; seed.inc: one delvtrand value per transistor
 
 .include corner.inc
-.param wire_scale=1
 .include cells.inc
 .include seed.inc
 .options method=trap

@@ -2,7 +2,6 @@
 * corner.inc: models and corner parameters; cells.inc: kit cells and the cell
 
 .include corner.inc
-.param wire_scale=1
 .include cells.inc
 .include seed.inc
 .options method=trap

@@ -3,7 +3,6 @@
 * trips.inc: trip_lo and trip_hi, the static trip points (V)
 
 .include corner.inc
-.param wire_scale=1
 .include cells.inc
 .include seed.inc
 .include trips.inc

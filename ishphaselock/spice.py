@@ -34,14 +34,32 @@ def design_param(name, path=DESIGN):
 C_LF = design_param("c_lf")
 
 
+def wire_scale_from_env(required):
+    """WIRE_SCALE: 1, or 2 for the margin report. signoff's commands must pass it."""
+    text = os.environ.get("WIRE_SCALE")
+    if text is None:
+        if required:
+            raise SpiceError("WIRE_SCALE is not set: the bench command must pass $wire_scale")
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"WIRE_SCALE={text!r} is not a number") from None
+    if value <= 0:
+        raise SpiceError(f"WIRE_SCALE={text!r} must be positive")
+    return value
+
+
 class Corner:
     """The corner a bench runs at, from signoff's environment or given by hand."""
 
     def __init__(self, name="tt", process="tt", vdd=0.7, temp=25.0,
-                 rscale=1.0, cscale=1.0, header=None, netlist=None, workdir=None):
+                 rscale=1.0, cscale=1.0, header=None, netlist=None, workdir=None,
+                 wire_scale=None):
         self.name, self.process = name, process
         self.vdd, self.temp = float(vdd), float(temp)
         self.rscale, self.cscale = float(rscale), float(cscale)
+        self.wire_scale = wire_scale_from_env(required=False) if wire_scale is None else float(wire_scale)
         self.header, self.netlist = header, netlist
         self.workdir = Path(workdir or ROOT / "build" / "runs" / name)
 
@@ -53,7 +71,8 @@ class Corner:
         return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"],
                    env["SIGNOFF_TEMP"], env.get("SIGNOFF_RSCALE", 1.0),
                    env.get("SIGNOFF_CSCALE", 1.0), env["SIGNOFF_HEADER"],
-                   env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"])
+                   env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   wire_scale_from_env(required=True))
 
     @classmethod
     def named(cls, name, temp=None):
@@ -70,11 +89,13 @@ class Corner:
         if self.header:
             text = Path(self.header).read_text()
             text = re.sub(r"^\.temp .*$", f".temp {self.temp:g}", text, flags=re.M)
-            return text.rstrip("\n") + f"\n.include {DESIGN}\n"
+            return (text.rstrip("\n") + f"\n.param wire_scale={self.wire_scale:g}\n"
+                    f".include {DESIGN}\n")
         model = MODELS / f"7nm_{self.process.upper()}.pm"
         return (f"* {self.name}\n.include {model}\n.temp {self.temp:g}\n"
                 f".param vdd={self.vdd}\n.param rscale={self.rscale}\n"
-                f".param cscale={self.cscale}\n.include {DESIGN}\n")
+                f".param cscale={self.cscale}\n.param wire_scale={self.wire_scale:g}\n"
+                f".include {DESIGN}\n")
 
     def cell_lines(self):
         """Our leaf cells: signoff's netlist when it runs us, else the Makefile's."""

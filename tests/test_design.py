@@ -26,3 +26,38 @@ def test_design_param_missing_or_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(spice.SpiceError):
         spice.design_param("c_lf", path)
+
+
+def signoff_env(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7",
+                       "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
+                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                       "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+
+
+@pytest.mark.parametrize("text, value", [("1", 1.0), ("2", 2.0), ("2.0", 2.0)])
+def test_wire_scale_reaches_the_header(monkeypatch, tmp_path, text, value):
+    signoff_env(monkeypatch, tmp_path)
+    monkeypatch.setenv("WIRE_SCALE", text)
+    corner = spice.Corner.from_env()
+    assert corner.wire_scale == value
+    assert f".param wire_scale={value:g}\n" in corner.header_lines()
+
+
+def test_wire_scale_defaults_to_one_by_hand(monkeypatch):
+    monkeypatch.delenv("WIRE_SCALE", raising=False)
+    assert ".param wire_scale=1\n" in spice.Corner.named("ss").header_lines()
+
+
+@pytest.mark.parametrize("text", [None, "", "two", "0", "-2"])
+def test_wire_scale_missing_or_garbled_under_signoff_fails(monkeypatch, tmp_path, text):
+    signoff_env(monkeypatch, tmp_path)
+    if text is None:
+        monkeypatch.delenv("WIRE_SCALE", raising=False)
+    else:
+        monkeypatch.setenv("WIRE_SCALE", text)
+    with pytest.raises(spice.SpiceError):
+        spice.Corner.from_env()
