@@ -39,6 +39,7 @@ loop: setup netlists
 plots: setup netlists
 	$(PYTHON) benches/line.py --plot doc/tuning_tt.png
 	$(PYTHON) benches/loop.py --corner tt --plot doc/lock_tt.png
+	$(MAKE) noise-plot
 
 clean:
 	rm -rf build

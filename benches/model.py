@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from ishphaselock import measure, spice  # noqa: E402
+from ishphaselock import measure, noise, spice  # noqa: E402
 import crossing  # noqa: E402
 from ishphaselock.model import BANDS, ENABLE_DELAY, Loop, Params, bandwidth  # noqa: E402
 
@@ -26,6 +26,8 @@ FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
 STEP_FRACTION = 0.125               # eighth-period start of the agreement run
 SETTLE_FRACTION = 0.1
 RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
+# sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires)
+SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
 
 
 class BenchError(RuntimeError):
@@ -143,7 +145,7 @@ def pfd_least_pulse(workdir):
 
 def sampler_ratios(workdir):
     """D/T at which EARLY falls and LATE rises, from the flops' skew thresholds."""
-    start, first, step, cycles = 100e-12, -20e-12, 1e-12, 32
+    start, first, step, cycles = SAMPLER_SWEEP
     params = {"period": LOCK_PERIOD, "start": start, "skew_first": first, "skew_step": step,
               "cycles": cycles}
     found = spice.measures(run_deck("model_sampler", workdir, params))
@@ -347,6 +349,235 @@ def check_line(corner, workdir, case, band=2):
     return band, float(params.vc[column]), section, whole
 
 
+# random jitter
+
+NOISE_KICKS = 32            # kicks per node
+WINDOW_CYCLE = 4            # settled cycle of the short reference run
+NOISE_SETTLE = 8            # cycles before the first kick
+CYCLES_PER_KICK = 3         # inner node kicked, output kicked, clean
+NOISE_MAX_STEP = 3e-12
+NOISE_MARGIN = 10e-12       # window beyond a block's input at 10 % and output at 90 %
+CELL_LEAD = 40e-12          # the cell's inner node is sensitive long before its input moves
+KICK_LENGTH = 2e-12         # charge over amplitude of a 1 ps pulse with 1 ps edges
+KICK_CENTRE = 1.5e-12
+KICK_CHARGE = {("inbuf", "mid"): 0.02e-15, ("inbuf", "out"): 0.04e-15,
+               ("cell", "mid"): 0.04e-15, ("cell", "out"): 0.08e-15,
+               ("phase", "mid"): 0.02e-15, ("phase", "out"): 0.08e-15,
+               ("detector", "mid"): 0.015e-15, ("detector", "out"): 0.03e-15}
+
+# input, inner node, output, the edge read, and the edge whose shift comes from upstream kicks
+BLOCK_NODES = {
+    "inbuf": ("v(clk_in)", "v(xinbuf.mid)", "v(ck)", "v(t1)", None),
+    "cell": ("v(t1)", "v(x2.x)", "v(t2)", "v(t3)", "v(t1)"),
+    "phase": ("v(t3)", "v(xp3.mid)", "v(p3)", "v(p3)", "v(t3)"),
+    "detector": ("v(t1)", "v(xq1.mid)", "v(q1)", "v(q1)", "v(t1)"),
+}
+ISF_SIGNALS = ["v(clk_in)", "v(xinbuf.mid)", "v(ck)", "v(t1)", "v(x2.x)", "v(t2)", "v(t3)",
+               "v(xp3.mid)", "v(p3)", "v(xq1.mid)", "v(q1)", "v(vcp)", "v(vbnx)", "v(vbpx)"]
+
+# group: (block, instances, path to tap 16); the dummy cell sits ahead of tap 0
+TAP16_GROUPS = {
+    "cells": [("cell", 16, "line")],
+    "inbuf": [("inbuf", 1, "input"), ("cell", 1, "input")],
+    "phase_buffer": [("phase", 1, "output")],
+    "detector_buffers": [("detector", 2, "detector")],
+}
+NOISE_FREQUENCIES = np.geomspace(1e6, 800e6, 57)
+ESTIMATE_NOTE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in "
+                 "transient, so this is .noise at held points of the transition weighted by "
+                 "charge-kick ISFs")
+
+
+def noise_lock_point(params, frequency=FASTEST_CLOCK):
+    """(band, VC, a) of the lock point at this clock nearest VMID."""
+    period = 1 / frequency
+    points = [(band, vc) for band, held, vc in lock_points(params, params.temp)
+              if abs(held - period) < 1e-15]
+    if not points:
+        raise BenchError(f"no band holds {frequency * 1e-9:g} GHz inside the window")
+    band, vc = min(points, key=lambda point: abs(point[1] - params.vmid))
+    return band, vc, params.loop_gain(band, vc, params.temp, period)
+
+
+def run_isf(workdir, band, vc, cload, kicks, amplitudes, stop, name):
+    params = {"period": LOCK_PERIOD, "vc": vc, "b0": band % 2, "b1": band // 2 % 2,
+              "b2": band // 4, "cload": cload, "stop": stop, "maxstep": NOISE_MAX_STEP}
+    for block in BLOCK_NODES:
+        start, step = kicks.get(block, (LOCK_PERIOD, 1e-12))
+        params.update({f"start_{block}": start, f"step_{block}": step})
+        for node in ("mid", "out"):
+            params[f"amp_{block}_{node}"] = amplitudes.get((block, node), 0.0)
+    run_deck("noise_isf", workdir, params)
+    (workdir / "noise_isf.txt").replace(workdir / f"{name}.txt")
+    return measure.read_wrdata(workdir / f"{name}.txt", ISF_SIGNALS)
+
+
+def cycle_edges(data, signal, level, edge, cycles):
+    """The one crossing of each cycle [kT, (k+1)T) in cycles."""
+    found = np.asarray(measure.crossings(data["time"], data[signal], level, edge))
+    edges = []
+    for cycle in cycles:
+        inside = found[(found >= cycle * LOCK_PERIOD) & (found < (cycle + 1) * LOCK_PERIOD)]
+        if inside.size != 1:
+            raise BenchError(f"noise_isf: {inside.size} {edge} crossings of {signal} in cycle {cycle}")
+        edges.append(float(inside[0]))
+    return np.array(edges)
+
+
+def kick_windows(reference, vdd):
+    """(start, step) of every block's kicks in the first kicked cycle.
+
+    A node is already sensitive while the block's input starts to move, well before the node
+    itself leaves the rail, so the window opens on the input.
+    """
+    cycle = [WINDOW_CYCLE]
+    shift = (NOISE_SETTLE - WINDOW_CYCLE) * LOCK_PERIOD
+    windows = {}
+    for block, (source, _, out, _, _) in BLOCK_NODES.items():
+        lead = CELL_LEAD if block == "cell" else NOISE_MARGIN
+        first = cycle_edges(reference, source, 0.1 * vdd, "rise", cycle)[0] - lead
+        last = cycle_edges(reference, out, 0.9 * vdd, "rise", cycle)[0] + NOISE_MARGIN
+        if not WINDOW_CYCLE * LOCK_PERIOD < first < last < (WINDOW_CYCLE + 1) * LOCK_PERIOD:
+            raise BenchError(f"noise_isf: the {block} window leaves its cycle")
+        windows[block] = (first + shift, (last - first) / (NOISE_KICKS - 1))
+    return windows
+
+
+def sensitivities(kicked, windows, scale, vdd):
+    """Gamma (s/C) of each block's inner node and output at its kick times.
+
+    The line still drifts by about 0.05 ps a cycle here, so each kicked edge is compared with
+    the line between the clean cycles on either side, not with a separate run.
+    """
+    half = vdd / 2
+    mids = NOISE_SETTLE + CYCLES_PER_KICK * np.arange(NOISE_KICKS)
+    cleans = np.concatenate([[NOISE_SETTLE - 1], mids + 2])
+    result, floor = {}, 0.0
+    for block, (_, _, _, read, upstream) in BLOCK_NODES.items():
+        gammas = []
+        for offset, node in enumerate(("mid", "out")):
+            charge = KICK_CHARGE[block, node] * scale
+            shifts = []
+            for signal in [read] + ([upstream] if upstream else []):
+                clean = cycle_edges(kicked, signal, half, "rise", cleans)
+                bend = clean[1:-1] - (clean[:-2] + clean[2:]) / 2
+                floor = max(floor, float(np.abs(bend).max()))
+                expected = clean[:-1] + (offset + 1) / CYCLES_PER_KICK * np.diff(clean)
+                shifts.append(cycle_edges(kicked, signal, half, "rise", mids + offset) - expected)
+            upstream_shift = shifts[1] if upstream else 0.0
+            gammas.append(noise.isf(shifts[0] - upstream_shift, np.zeros(NOISE_KICKS), charge))
+        start, step = windows[block]
+        times = start + KICK_CENTRE + step * np.arange(NOISE_KICKS)
+        result[block] = {"times": times, "mid": gammas[0], "out": gammas[1]}
+    return result, floor
+
+
+def run_noise_points(workdir, reference, windows, band, vc):
+    """Noise current density (A/sqrt(Hz)) of every node at every kick time, and the frequencies."""
+    time = reference["time"]
+    settled = (time >= WINDOW_CYCLE * LOCK_PERIOD) & (time < (WINDOW_CYCLE + 1) * LOCK_PERIOD)
+    shift = (NOISE_SETTLE - WINDOW_CYCLE) * LOCK_PERIOD
+    control = {"point_count": NOISE_KICKS}
+    for block, (source, mid, out, _, _) in BLOCK_NODES.items():
+        start, step = windows[block]
+        times = start - shift + KICK_CENTRE + step * np.arange(NOISE_KICKS)
+        for tag, signal in (("in", source), ("mid", mid), ("out", out)):
+            values = np.interp(times, time, reference[signal])
+            control.update({f"{tag}_{block}_{k}": f"{value:.6g}" for k, value in enumerate(values)})
+    params = {"vc": vc, "b0": band % 2, "b1": band // 2 % 2, "b2": band // 4,
+              "vcp": float(np.mean(reference["v(vcp)"][settled])),
+              "vbn": float(np.mean(reference["v(vbnx)"][settled])),
+              "vbp": float(np.mean(reference["v(vbpx)"][settled]))}
+    for old in workdir.glob("noise_*_*.txt"):
+        old.unlink()
+    run_deck("noise_op", workdir, params, control)
+    return read_spectra(workdir, NOISE_KICKS)
+
+
+def read_spectra(workdir, count):
+    """(frequencies, {(block, node): density[point][frequency]}) from noise_op's files."""
+    spectra, frequencies = {}, None
+    for block in BLOCK_NODES:
+        for node in ("mid", "out"):
+            path = workdir / f"noise_{block}_{node}.txt"
+            try:
+                table = np.loadtxt(path)
+            except (OSError, ValueError) as error:
+                raise BenchError(f"noise_op: {path.name}: {error}") from None
+            if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] % count:
+                raise BenchError(f"noise_op: {path.name} holds {table.shape} values")
+            rows = table.shape[0] // count
+            grid = table[:rows, 0]
+            if not np.allclose(table[:, 0], np.tile(grid, count)):
+                raise BenchError(f"noise_op: {path.name}: the points have different frequencies")
+            if frequencies is None:
+                frequencies = grid
+            elif not np.allclose(grid, frequencies):
+                raise BenchError(f"noise_op: {path.name}: frequencies differ from the other nodes")
+            spectra[block, node] = table[:, 1].reshape(count, rows)
+    return frequencies, spectra
+
+
+def random_jitter(corner, workdir, params, cload, scale=1.0):
+    """Added random jitter at tap 16 by group, the PSDs and the ISFs, at 1.6 GHz."""
+    here = workdir / "noise"
+    write_corner(corner, here)
+    band, vc, a = noise_lock_point(params)
+
+    reference = run_isf(here, band, vc, cload, {}, {}, (WINDOW_CYCLE + 2) * LOCK_PERIOD,
+                        "isf_reference")
+    windows = kick_windows(reference, corner.vdd)
+    amplitudes = {key: charge * scale / KICK_LENGTH for key, charge in KICK_CHARGE.items()}
+    stop = (NOISE_SETTLE + CYCLES_PER_KICK * NOISE_KICKS) * LOCK_PERIOD
+    kicked = run_isf(here, band, vc, cload, windows, amplitudes, stop, "isf_kicked")
+    gammas, floor = sensitivities(kicked, windows, scale, corner.vdd)
+    frequencies, spectra = run_noise_points(here, reference, windows, band, vc)
+
+    per_edge = {}
+    for block, isf in gammas.items():
+        total = np.zeros_like(NOISE_FREQUENCIES)
+        for node in ("mid", "out"):
+            split = [noise.split_spectrum(frequencies, row) for row in spectra[block, node]]
+            white, flicker = (np.array(values) for values in zip(*split))
+            total = total + noise.edge_psd(NOISE_FREQUENCIES, isf["times"], isf[node], white,
+                                           flicker, LOCK_PERIOD)
+        per_edge[block] = total
+
+    groups = {}
+    for group, members in TAP16_GROUPS.items():
+        parts = noise.tap16_psd(NOISE_FREQUENCIES,
+                                {f"{block}{index}": (per_edge[block], count, path)
+                                 for index, (block, count, path) in enumerate(members)},
+                                a, LOCK_PERIOD)
+        groups[group] = sum(parts.values())
+    total = sum(groups.values())
+    rms = {group: noise.integrate(NOISE_FREQUENCIES, psd) for group, psd in groups.items()}
+    rms["total"] = noise.integrate(NOISE_FREQUENCIES, total)
+    peaks = {block: float(max(np.abs(isf["mid"]).max(), np.abs(isf["out"]).max()))
+             for block, isf in gammas.items()}
+    return {"band": band, "vc": vc, "a": a, "floor": floor, "rms": rms, "peaks": peaks,
+            "frequencies": NOISE_FREQUENCIES.tolist(),
+            "psd": {group: psd.tolist() for group, psd in groups.items()},
+            "isf": {block: {key: np.asarray(value).tolist() for key, value in isf.items()}
+                    for block, isf in gammas.items()}}
+
+
+def print_jitter(result, corner, command, path):
+    print(f"# random jitter: {ESTIMATE_NOTE}")
+    print(f"# random jitter at band {result['band']}, VC {result['vc']:.3f} V, a = {result['a']:.3f}, "
+          f"{FASTEST_CLOCK * 1e-9:g} GHz, 1 to 800 MHz, noiseless reference")
+    for block, peak in result["peaks"].items():
+        print(f"# ISF peak {block}: {peak * 1e-3:.3g} ps/fC")
+    print(f"# ISF floor, clean edges off their neighbours' line: {result['floor'] * 1e12:.3g} ps")
+    names = {"cells": "rj_cells_ps", "inbuf": "rj_inbuf_ps", "phase_buffer": "rj_phase_buffer_ps",
+             "detector_buffers": "rj_detector_buffers_ps", "total": "rj_rms_ps"}
+    for group, name in names.items():
+        print(f"{name} = {result['rms'][group] * 1e12:.4g}")
+    record = dict(result, corner=corner.name, run=command, note=ESTIMATE_NOTE,
+                  clock=FASTEST_CLOCK)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
 # report
 
 def block_figures(data, params):
@@ -378,6 +609,10 @@ def main():
                         help="the blocks at the corner's temperature, then the transistor loop against the model")
     parser.add_argument("--check-line", metavar="JSON",
                         help="compare this parameter set's section delay with the whole line")
+    parser.add_argument("--noise-only", action="store_true",
+                        help="the blocks at the corner's temperature, then the random jitter alone")
+    parser.add_argument("--kick-scale", type=float, default=1.0,
+                        help="scale the ISF kicks (0.5 checks that they are linear)")
     args = parser.parse_args()
     corner = crossing.resolve(args.corner)
     workdir = workdir_for(corner)
@@ -395,7 +630,7 @@ def main():
             print(f"section_error_pct = {(section - whole) / whole * 100:.3f}")
             return 0
         # the loop's comparison needs the blocks at the corner's own temperature alone
-        if args.loop:
+        if args.loop or args.noise_only:
             data = measure_blocks(corner, command, temps=(corner.temp,), with_startup=False)
         else:
             data = measure_blocks(corner, command)
@@ -410,6 +645,13 @@ def main():
                 print(f"{name} = {value:.4g}")
             print(f"loop_run_s = {time.time() - began:.1f}")
             return 0
+        if args.noise_only:
+            noise_began = time.time()
+            jitter = random_jitter(corner, workdir, params, data["flop_load"], args.kick_scale)
+            print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
+            print(f"noise_run_s = {time.time() - noise_began:.1f}")
+            print(f"model_run_s = {time.time() - began:.1f}")
+            return 0
 
         rows = bandwidths(params, params.temp)
         low = min(rows, key=lambda row: row[4])
@@ -419,6 +661,12 @@ def main():
             print(f"# bandwidth {tag}: band {band}, {1e-9 / period:.2f} GHz, VC {vc:.3f} V, a = {a:.3f}")
         print(f"bandwidth_min_mhz = {low[4] * 1e-6:.4g}")
         print(f"bandwidth_max_mhz = {high[4] * 1e-6:.4g}")
+
+        if not args.blocks_only:
+            noise_began = time.time()
+            jitter = random_jitter(corner, workdir, params, data["flop_load"])
+            print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
+            print(f"noise_run_s = {time.time() - noise_began:.1f}")
 
         # a missing or late bias fails the bench once the other rows are out
         failures = []

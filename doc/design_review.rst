@@ -42,8 +42,9 @@ row says so, and the part stands in ``signoff/pending``.
      - medium
      - Every tap drives the next cell, one phase buffer and one detector buffer. The detector
        buffers of tap 0 and tap 16 carry equal loads, with dummy pins.
-     - ``spice/line.spice`` and ``spice/dll_core.spice`` by construction. The spacing bench is
-       not built yet.
+     - ``spice/line.spice`` and ``spice/dll_core.spice`` by construction; row ``spacing``
+       (bench ``spacing``, the line with every detector buffer loaded as in the core), worst
+       3.37 ps at ss.
    * - R5
      - EN released 0 to 78 ps after tap 0 at D = 9T/8 pairs the wrong edges and sends 547 ps DN
        pulses.
@@ -70,23 +71,25 @@ row says so, and the part stands in ``signoff/pending``.
      - medium
      - One real flop and a fitted capacitor for the other seven per phase buffer; the whole
        loop uses the fitted capacitor alone.
-     - ``benches/buffers.py`` fit; the README's run-time table. The full-flop line target is
-       not built yet.
+     - The fit in the model bench's flop deck; the README's run-time table;
+       ``make line-full-flops`` (136 real flops against the fit: D +0.018 ps, no spacing
+       more than 0.032 ps).
    * - R9
      - With 2-fin switches and 3-fin buffer inputs the worst spacing of 160 draws is 4.3 to
        5.0 ps.
      - medium
      - Starving devices of 36 fins or more, switching devices 6, phase-buffer inputs 8.
-     - Sizes in ``cells/delay_cell.sch`` and ``cells/phase_buffer.sch``. The spacing bench is
-       not built yet.
+     - Row ``spacing`` over 10 seeds at every corner (3.22, 3.37, 2.99 ps); ``make
+       spacing-classes`` at ss gives 1.05 ps for the starving devices, 1.28 for the
+       switching devices and 2.63 for the buffers, recorded on the spacing bench's page.
    * - R10
      - Range rows taken at VLO and VHI ignore the comparators' offset, so a part can move past
        band 0 in range.
      - medium
      - The usable window is VLO to VHI pulled in by the comparators' 3 sigma offset plus
        kickback.
-     - ``make vc-window-bench`` (estimate from the input-pair fins); the line bench measures at
-       the pulled-in ends. The comparator mismatch run is not built yet.
+     - ``make vc-window-bench`` (10 fixed seeds, 7.42 mV pull-in at ss); the line bench
+       measures at the pulled-in ends.
    * - R11
      - The floor current rises with temperature, so the slow end of the range is worst at ff and
        105 C.
@@ -120,6 +123,12 @@ row says so, and the part stands in ``signoff/pending``.
      - A start-up bench from the zero-current state at every corner and crossing; the model
        will take the settling time and fail past the logic's wait.
      - ``make bias-bench`` (start-up). Feeding it to the model comes with the model.
+
+The same readers recomputed the budgets that held: leakage onto VC, ripple, lock time and power.
+Their benches now give the figures. Ripple at ss is 1.42 ps p-p against the budget's 9 (bench
+``ripple``), power at tt is 430 µW against 870 (bench ``power``), and the random jitter estimate at
+ss is 1.12 ps rms against 1.9 (bench ``model``). Every row was also rerun with every wire load
+doubled, and ``doc/margin.md`` gives both.
 
 Review of the first loop
 ------------------------

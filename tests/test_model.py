@@ -421,13 +421,14 @@ def test_flop_load_interpolates(monkeypatch, tmp_path):
 def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
     import model as bench
     period = bench.LOCK_PERIOD
+    start, first, step, cycles = bench.SAMPLER_SWEEP
     # EARLY falls after the sample of cycle 20, LATE rises after cycle 10
-    text = (f"early_flip = {100e-12 + 20 * period + 30e-12:.6e}\n"
-            f"late_flip = {100e-12 + 10 * period + 30e-12:.6e}\n")
+    text = (f"early_flip = {start + 20 * period + 30e-12:.6e}\n"
+            f"late_flip = {start + 10 * period + 30e-12:.6e}\n")
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
     early, late = bench.sampler_ratios(tmp_path)
-    early_skew = -20e-12 + 19.5e-12
-    late_skew = -20e-12 + 9.5e-12
+    early_skew = first + 19.5 * step
+    late_skew = first + 9.5 * step
     assert early == pytest.approx(16 * (period + early_skew) / (17 * period))
     assert late == pytest.approx(16 * (period + late_skew) / (15 * period))
     assert early < 16 / 17 + 0.01 and late < 16 / 15
@@ -435,7 +436,7 @@ def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("late_flip", "x"))
     with pytest.raises(bench.BenchError, match="late_flip"):
         bench.sampler_ratios(tmp_path)
-    outside = f"early_flip = {100e-12 + 40 * period:.6e}\nlate_flip = 1e-9\n"
+    outside = f"early_flip = {start + (cycles + 2) * period:.6e}\nlate_flip = 1e-9\n"
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: outside)
     with pytest.raises(bench.BenchError, match="outside"):
         bench.sampler_ratios(tmp_path)

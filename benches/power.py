@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Supply power in lock at 1.6 GHz: the whole transistor loop, and the logic as kit cells."""
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ishphaselock import measure, spice  # noqa: E402
+import crossing  # noqa: E402
+import deckrun  # noqa: E402
+import line  # noqa: E402
+import loop  # noqa: E402
+import power_logic  # noqa: E402
+
+PERIOD = loop.PERIOD
+SETTLE = 5e-9           # pump enabled at 2 ns, as in the loop bench
+AVERAGE = 2.5e-9        # one divided cycle, four core periods
+TOLERANCE = loop.TOLERANCE
+TAPS = [f"xcore.xline.t{k}" for k in range(17)]
+
+# Blocks by instance path below the deck; the replica (vcp_gen) counts with the bias.
+BLOCKS = [
+    ("inbuf", "input buffer and dummy cell", r"xcore\.xinbuf|xcore\.xline\.xd"),
+    ("cells", "delay cells and load cell", r"xcore\.xline\.x(\d+|l)"),
+    ("phase_buffers", "phase buffers", r"xcore\.xline\.xp\d+"),
+    ("detector_buffers", "detector buffers", r"xcore\.xline\.xq\d+"),
+    ("pump_bias", "pump, bias and replica", r"xcore\.xcp|xcore\.xbias|xcore\.xline\.xg"),
+    ("pfd_sampler", "PFD and tap sampler", r"xcore\.xpfd|xcore\.xsampler"),
+    ("div4", "divider and retime flops", r"xcore\.xdiv"),
+    ("comparators", "VC window comparators", r"xcore\.xwindow"),
+]
+
+
+def workdir_for(corner):
+    if corner.netlist:
+        return Path(corner.workdir) / "power"
+    return spice.ROOT / "build" / "runs" / "power" / corner.name
+
+
+# locked start
+
+def vc_for_delay(probes, band, target):
+    """VC at which ln D, quadratic in VC through the band's probed points, gives target."""
+    points = sorted((vc, delay) for (b, vc), delay in probes.items() if b == band)
+    if len(points) < 3:
+        raise spice.SpiceError(f"band {band}: {len(points)} probed delays, need three")
+    voltages = np.array([vc for vc, _ in points])
+    fit = np.polyfit(voltages, np.log([delay for _, delay in points]), 2)
+    grid = np.linspace(voltages[0], voltages[-1], 401)
+    curve = np.polyval(fit, grid)
+    if np.any(np.diff(curve) >= 0):
+        raise spice.SpiceError(f"band {band}: delay does not fall with VC across the window")
+    if not curve[-1] <= np.log(target) <= curve[0]:
+        raise spice.SpiceError(f"band {band} spans {np.exp(curve[-1]) * 1e12:.0f} to "
+                               f"{np.exp(curve[0]) * 1e12:.0f} ps, not {target * 1e12:.0f} ps")
+    return float(np.interp(np.log(target), curve[::-1], grid[::-1]))
+
+
+# supply devices
+
+def statements(path):
+    """Logical lines of a SPICE file, continuations joined and comments dropped."""
+    joined = []
+    for text in Path(path).read_text().splitlines():
+        text = text.split("$")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not joined:
+                raise ValueError(f"{path}: continuation line before any statement")
+            joined[-1] += " " + text[1:].strip()
+        else:
+            joined.append(text.strip())
+    return joined
+
+
+def read_subckts(paths):
+    """{name: (pins, [statement words])} over the files, names and nets lower-cased."""
+    subckts, name = {}, None
+    for path in paths:
+        for text in statements(path):
+            words = text.lower().split()
+            if words[0] == ".subckt":
+                if name is not None:
+                    raise ValueError(f"{path}: .subckt {words[1]} inside {name}")
+                name, pins, body = words[1], [w for w in words[2:] if "=" not in w], []
+            elif words[0] == ".ends":
+                if name is None:
+                    raise ValueError(f"{path}: .ends outside a subcircuit")
+                subckts[name] = (pins, body)
+                name = None
+            elif name is not None:
+                body.append(words)
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return subckts
+
+
+def supply_terminals(subckts, top, instance, supply_pin):
+    """(vector, instance path) for every device terminal that draws from top's supply pin.
+
+    Devices are BSIM-CMG (d g s b): a source on the supply is read as iseff, a drain as ideff,
+    the static currents into those terminals. Capacitors carry no mean current over whole
+    periods, so they are skipped; any other element on the supply is refused.
+    """
+    found = []
+
+    def walk(cell, path, on_supply):
+        if cell not in subckts:
+            raise ValueError(f"no subcircuit {cell}")
+        pins, body = subckts[cell]
+        for words in body:
+            kind = words[0][0]
+            if kind == "x":
+                nodes = [w for w in words[1:] if "=" not in w]
+                child = nodes[-1]
+                child_pins = subckts.get(child, ([],))[0]
+                if len(nodes) - 1 != len(child_pins):
+                    raise ValueError(f"{path}.{words[0]}: {len(nodes) - 1} nodes for {child}")
+                walk(child, f"{path}.{words[0]}",
+                     {pin for pin, node in zip(child_pins, nodes[:-1]) if node in on_supply})
+            elif kind == "n":
+                drain, gate, source, bulk = words[1:5]
+                device = f"@n.{path}.{words[0]}"
+                if source in on_supply:
+                    found.append((f"{device}[iseff]", path))
+                if drain in on_supply:
+                    found.append((f"{device}[ideff]", path))
+            elif kind != "c" and any(node in on_supply for node in words[1:3]):
+                raise ValueError(f"{path}.{words[0]}: no current probe for this element on the supply")
+
+    pins = subckts.get(top, (None,))[0]
+    if pins is None or supply_pin not in pins:
+        raise ValueError(f"{top} has no pin {supply_pin}")
+    walk(top, instance, {supply_pin})
+    if not found:
+        raise ValueError(f"nothing in {top} draws from {supply_pin}")
+    return found
+
+
+def block_of(path):
+    names = [name for name, _, pattern in BLOCKS if re.fullmatch(rf"({pattern})(\..*)?", path)]
+    if len(names) != 1:
+        raise ValueError(f"{path}: in {len(names)} blocks")
+    return names[0]
+
+
+def netlist_files(corner):
+    """Our cells' netlists as the corner includes them, then the line and core levels."""
+    cells = [Path(words[1]) for words in (text.split() for text in corner.cell_lines().splitlines())
+             if len(words) == 2 and words[0].lower() == ".include"]
+    return cells + loop.LEVELS
+
+
+# waveform table
+
+def bare(name):
+    """Vector name as ngspice lists it: v(node) as node, i(source) as source#branch."""
+    name = name.lower()
+    match = re.fullmatch(r"([vi])\((.+)\)", name)
+    if not match:
+        return name
+    return match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
+
+
+def read_table(path):
+    """{name: array} from a wrdata file of every vector, lower-cased names.
+
+    wrdata of 'all' repeats the scale as a column: it must equal the first and is dropped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [text for text in path.read_text().splitlines() if text.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: {len(lines)} lines, need a header and two rows")
+    header = [bare(word) for word in lines[0].split()]
+    if header[0] != "time":
+        raise ValueError(f"{path}: header does not start with time")
+    try:
+        table = np.array([[float(word) for word in text.split()] for text in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a row that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise ValueError(f"{path}: rows do not match the {len(header)} names of the header")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    data = {}
+    for index, name in enumerate(header):
+        if name in data:
+            if name != "time" or not np.array_equal(data[name], table[:, index]):
+                raise ValueError(f"{path}: vector {name} appears twice")
+            continue
+        data[name] = table[:, index]
+    if np.any(np.diff(data["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return data
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a piecewise-linear waveform from start to stop.
+
+    The record's ends are written rounded, so an end within a millionth of the record counts.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    slack = 1e-6 * (time[-1] - time[0]) if time.size else 0.0
+    if time.size >= 2 and time[0] - slack <= start < time[0]:
+        start = time[0]
+    if time.size >= 2 and time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
+    if time.size < 2 or start < time[0] or stop > time[-1] or not stop > start:
+        raise ValueError(f"window {start:g} to {stop:g} s outside the record "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+# runs
+
+def run_loop(corner, workdir):
+    """The locked loop: band and VC for D = T, then block powers (W) over the window."""
+    workdir = Path(workdir)
+    cload = line.flop_load(corner, 0)
+    band, probes = loop.choose_band(corner, cload, workdir / "probe")
+    vc0 = vc_for_delay(probes, band, PERIOD)
+
+    terminals = supply_terminals(read_subckts(netlist_files(corner)), "dll_core", "xcore", "vdd")
+    stop = SETTLE + AVERAGE
+    deckrun.prepare(corner, workdir, {"band": band, "vc0": vc0, "period": PERIOD,
+                                      "release": loop.RELEASE, "stop": stop, "cload": cload}, loop.LEVELS)
+    saves = [f"v({tap})" for tap in TAPS] + ["v(vc)", "v(vc_low)", "v(vc_high)", "i(vdd)"]
+    saves += [vector for vector, _ in terminals]
+    (workdir / "supply.inc").write_text("".join(f".save {vector}\n" for vector in saves))
+    log = deckrun.run("power.sp", workdir, "power")
+    if "not available" in log or "no such" in log.lower():
+        raise spice.SpiceError("power.sp: a saved vector is missing from the run")
+    result = analyse_loop(corner, workdir, terminals, stop)
+    result.update({"band": band, "vc0": vc0, "cload": cload, "spice_seconds": loop.spice_seconds(log)})
+    return result
+
+
+def analyse_loop(corner, workdir, terminals, stop):
+    """Supply and block powers, phase errors and comparator flags over the averaging window."""
+    data = read_table(Path(workdir) / "power.txt")
+    if data["time"][-1] < 0.999 * stop:
+        raise spice.SpiceError(f"power: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
+    start = stop - AVERAGE
+    supply = -window_mean(data["time"], data["vdd#branch"], start, stop)
+    blocks = dict.fromkeys([name for name, _, _ in BLOCKS], 0.0)
+    for vector, path in terminals:
+        blocks[block_of(path)] += window_mean(data["time"], data[bare(vector)], start, stop)
+
+    half = corner.vdd / 2
+    taps = loop.follow([measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS],
+                       loop.SETTLED)
+    measure.check_chain(taps, PERIOD / 2)
+    times, errors = measure.pair_by_count(taps[0], taps[16], loop.SETTLED)
+    kept = errors[times >= start - PERIOD]
+    if kept.size < 4:
+        raise spice.SpiceError(f"power: {kept.size} phase errors in the window")
+    flags = {name: float(np.max(data[name][data["time"] >= start])) for name in ("vc_low", "vc_high")}
+    return {"supply_w": supply * corner.vdd,
+            "blocks_w": {name: value * corner.vdd for name, value in blocks.items()},
+            "worst_error": float(np.max(np.abs(kept))), "mean_error": float(np.mean(kept)),
+            "vc_end": float(data["vc"][-1]),
+            "flags": flags}
+
+
+def run_logic(corner, workdir):
+    """The logic's gate netlist from its lock state: mean power (W) and state mismatches."""
+    workdir = Path(workdir).resolve()
+    expected = power_logic.prepare(corner, workdir)
+    (workdir / ".spiceinit").write_text(
+        f"set ngbehavior=hsa\nset num_threads=1\nosdi {spice.OSDI}\n")
+    log = deckrun.run("power_logic.sp", workdir, "power_logic")
+    data = read_table(workdir / "power_logic.txt")
+    result = analyse_logic(corner, data, expected)
+    result.update({"spice_seconds": loop.spice_seconds(log), "lock_cycles": expected["lock_cycles"],
+                   "cells": expected["cells"], "flops": expected["flop_count"]})
+    return result
+
+
+def analyse_logic(corner, data, expected):
+    """Mean power after the first cycle, and every flop and output against the gate-level run.
+
+    Both are sampled 100 ps before each rising clock edge, where the state of the cycle is settled.
+    """
+    period, cycles = power_logic.PERIOD, power_logic.CYCLES
+    stop = cycles * period
+    if data["time"][-1] < 0.999 * stop:
+        raise spice.SpiceError(f"power_logic: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
+    power = -window_mean(data["time"], data["vdd#branch"], period, stop) * corner.vdd
+
+    changes, start = expected["changes"], expected["start"]
+    checked = [(vcd, node) for _, vcd, node in expected["flops"]] + expected["outputs"]
+    mismatches, unlocked = 0, 0
+    for cycle in range(cycles):
+        when = cycle * period + period / 2 - 100e-12
+        stamp = start + round(when * 1e12)
+        for vcd, node in checked:
+            level = "1" if np.interp(when, data["time"], data[node]) > corner.vdd / 2 else "0"
+            mismatches += level != power_logic.value_at(changes[vcd], stamp)
+        unlocked += any(power_logic.value_at(changes[vcd], stamp) != "1"
+                        for vcd, node in expected["outputs"] if node in ("lock", "pump_en"))
+    return {"power_w": power, "mismatches": mismatches, "checked": len(checked) * cycles,
+            "unlocked_cycles": unlocked}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    corner = crossing.resolve(args.corner)
+    workdir = workdir_for(corner)
+
+    begin = time.time()
+    locked = run_loop(corner, workdir / "loop")
+    loop_seconds = time.time() - begin
+    print(f"band = {locked['band']}")
+    print(f"vc_preset_v = {locked['vc0']:.4f}")
+    print(f"vc_final_v = {locked['vc_end']:.4f}")
+    print(f"cload_ff = {locked['cload'] * 1e15:.3f}")
+    print(f"locked_worst_error_ps = {locked['worst_error'] * 1e12:.2f}")
+    print(f"locked_mean_error_ps = {locked['mean_error'] * 1e12:.2f}")
+    for name, value in locked["flags"].items():
+        print(f"{name}_max_v = {value:.3f}")
+    for name, _, _ in BLOCKS:
+        print(f"{name}_uw = {locked['blocks_w'][name] * 1e6:.2f}")
+    split = sum(locked["blocks_w"].values())
+    print(f"split_residual_pct = {100 * (split - locked['supply_w']) / locked['supply_w']:.4f}")
+    print(f"loop_cpu_s = {locked['spice_seconds']:.0f}")
+    print(f"loop_wall_s = {loop_seconds:.0f}")
+
+    begin = time.time()
+    logic = run_logic(corner, workdir / "logic")
+    print(f"logic_cells = {logic['cells']}")
+    print(f"logic_flops = {logic['flops']}")
+    print(f"logic_lock_cycles = {logic['lock_cycles']}")
+    print(f"logic_state_mismatches = {logic['mismatches']}")
+    print(f"logic_states_checked = {logic['checked']}")
+    print(f"logic_cpu_s = {logic['spice_seconds']:.0f}")
+    print(f"logic_wall_s = {time.time() - begin:.0f}")
+
+    loop_uw, logic_uw = locked["supply_w"] * 1e6, logic["power_w"] * 1e6
+    print(f"loop_uw = {loop_uw:.2f}")
+    print(f"logic_uw = {logic_uw:.2f}")
+    print(f"total_uw = {loop_uw + logic_uw:.2f}")
+
+    # a run that left lock or lost the logic's state measures something else
+    if locked["worst_error"] > TOLERANCE:
+        raise spice.SpiceError(f"phase error reached {locked['worst_error'] * 1e12:.1f} ps "
+                               "in the averaging window: not in lock")
+    if max(locked["flags"].values()) > corner.vdd / 2:
+        raise spice.SpiceError("a window comparator flagged VC in the averaging window")
+    if logic["mismatches"] or logic["unlocked_cycles"]:
+        raise spice.SpiceError(f"logic: {logic['mismatches']} flop or output levels differ from the "
+                               f"gate-level run, {logic['unlocked_cycles']} cycles without LOCK")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

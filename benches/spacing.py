@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Phase spacing at 1.6 GHz under fixed-seed mismatch, VC trimmed per seed to D = T."""
+import argparse
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ishphaselock import measure, spice  # noqa: E402
+import crossing  # noqa: E402
+import line  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "spacing.sp"
+PERIOD = 625e-12
+PHASES = 16
+SEEDS = range(1, 11)
+SIGMA_FIN = 0.015           # V, over sqrt(nfin)
+SETTLE = 6.5                # periods before the first trim step
+FIRST_PERIODS = 5           # periods after the first VC step, which is the largest
+STEP_PERIODS = 3            # periods after each later step
+MAX_STEP = 5e-12
+TRIM_STEPS = 6
+TRIM_STEPS_NOMINAL = 8
+TRIM_TOL = 1e-12            # the trim stops here
+TRIM_LIMIT = 1.5e-12        # what the final run must meet before scaling
+SLOPE = -7.0                # d ln D / dVC (1/V), the line's static delay gain at every corner
+WAVES = ["v(xline.t0)", "v(xline.t16)"] + [f"v(p{k})" for k in range(PHASES)]
+
+# device classes by subcircuit and device name, for the runs with mismatch on one class
+CLASSES = {
+    "starving": {"delay_cell": {"NM1", "NM2", "NM5", "NM6", "NM14", "NM15", "NM18", "NM19"}},
+    "switching": {"delay_cell": {"NM3", "NM4", "NM16", "NM17"}},
+    "band_switches": {"delay_cell": {"NM9", "NM11", "NM13", "NM22", "NM24", "NM26"}},
+    "loads": {"delay_cell": {"NM7", "NM8", "NM10", "NM12", "NM20", "NM21", "NM23", "NM25"}},
+    "buffers": {"phase_buffer": None, "detector_buffer": None},
+    "phase_buffers": {"phase_buffer": None},
+}
+
+DEVICE = re.compile(r"^\s*[nNmM]\S*\s.*\b[np]mos_lvt\b", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# mismatch
+
+def add_mismatch(text, sigma_fin=SIGMA_FIN, chosen=None):
+    """Netlist text with delvtrand drawn per expanded instance on every FinFET line.
+
+    chosen maps a subcircuit name to a set of device names (None for all of its devices);
+    devices outside it keep no delvtrand. The draw is an agauss expression, which ngspice
+    evaluates afresh for every instance of the subcircuit, so one text serves every seed.
+    """
+    out, subckt = [], None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"line {number}: .subckt without a name")
+            subckt = words[1]
+        elif head == ".ends":
+            subckt = None
+        if raw.lstrip().startswith("+") and out and DEVICE.match(out[-1]):
+            raise BenchError(f"line {number}: continued device line is not handled")
+        if not DEVICE.match(raw):
+            out.append(raw)
+            continue
+        name = words[0]
+        fins = re.search(r"\bnfin\s*=\s*([0-9.]+)(?:\s|$)", raw, re.IGNORECASE)
+        if not fins or float(fins.group(1)) <= 0:
+            raise BenchError(f"line {number}: device {name} has no usable nfin: {raw.strip()!r}")
+        stripped = re.sub(r"\s+delvtrand\s*=\s*(\{[^}]*\}|\S+)", "", raw, flags=re.IGNORECASE)
+        if re.search(r"delvtrand", stripped, re.IGNORECASE):
+            raise BenchError(f"line {number}: unparsed delvtrand in {raw.strip()!r}")
+        if chosen is not None:
+            if subckt not in chosen or (chosen[subckt] is not None and name.upper() not in chosen[subckt]):
+                out.append(stripped)
+                continue
+        sigma = sigma_fin / math.sqrt(float(fins.group(1)))
+        out.append(f"{stripped.rstrip()} delvtrand={{agauss(0, {sigma:.6g}, 1)}}")
+    return "\n".join(out) + "\n"
+
+
+def cell_paths(corner):
+    paths = re.findall(r"^\.include\s+(\S+)\s*$", corner.cell_lines(), re.M)
+    if not paths:
+        raise BenchError("no cell netlist to include")
+    return [Path(path) for path in paths]
+
+
+def write_corner(corner, here, chosen=None, mismatch=True):
+    """spacing_corner.inc for one class of mismatch (every device when chosen is None)."""
+    here.mkdir(parents=True, exist_ok=True)
+    sources = [spice.KIT_NETLIST] + cell_paths(corner)
+    includes = []
+    for index, source in enumerate(sources):
+        if not source.is_file():
+            raise BenchError(f"{source}: no such netlist")
+        if mismatch:
+            target = here / f"mismatch_{index}_{source.name}"
+            target.write_text(add_mismatch(source.read_text(), chosen=chosen))
+            includes.append(target)
+        else:
+            includes.append(source)
+    text = corner.header_lines() + "".join(f".include {path}\n" for path in includes)
+    text += f".include {spice.ROOT / 'spice' / 'line.spice'}\n"
+    (here / "spacing_corner.inc").write_text(text)
+
+
+# measurement
+
+def rising_edges(data, name, level):
+    return measure.crossings(data["time"], data[name], level, "rise")
+
+
+def pick(edges, near, limit, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError(f"{what}: no rising edge")
+    edge = float(edges[np.argmin(np.abs(edges - near))])
+    if not abs(edge - near) < limit:
+        raise ValueError(f"{what}: no rising edge within {limit:g} s of {near:g} s")
+    return edge
+
+
+def phase_edges(phases, start, period):
+    """The edge of each phase that follows phase 0's edge at start, nearest its ideal place."""
+    if len(phases) != PHASES:
+        raise ValueError(f"{len(phases)} phases, need {PHASES}")
+    step = period / PHASES
+    return np.array([pick(edges, start + index * step, step / 2, f"P{index}")
+                     for index, edges in enumerate(phases)])
+
+
+def spacings(edges, period):
+    """P1 - P0, ..., P15 - P14 and (P0 + T) - P15."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (PHASES,) or not np.all(np.isfinite(edges)):
+        raise ValueError(f"need {PHASES} finite edge times")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    gaps = np.diff(np.append(edges, edges[0] + period))
+    if np.any(gaps <= 0):
+        raise ValueError("phase edges out of order")
+    return gaps
+
+
+def worst_error(table, period):
+    """Largest |spacing - T/16| in an array of spacings of any shape."""
+    table = np.asarray(table, dtype=float)
+    if table.size == 0 or not np.all(np.isfinite(table)):
+        raise ValueError("no spacings")
+    return float(np.max(np.abs(table - period / PHASES)))
+
+
+def scaled(gaps, delay, period):
+    """Spacings of a line at delay D, scaled to D = T; the last closes the period.
+
+    VC and VCP reach every cell alike, so a small trim residual stretches the first fifteen
+    spacings in proportion and leaves its sum in (P0 + T) - P15.
+    """
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.shape != (PHASES,) or not np.all(np.isfinite(gaps)) or not delay > 0:
+        raise ValueError(f"need {PHASES} finite spacings and a positive delay")
+    first = gaps[:-1] * period / delay
+    return np.append(first, period - first.sum())
+
+
+def read_run(path, vdd, period, pause):
+    """D and the 16 spacings on the last full cycle before pause, from the waveforms."""
+    data = measure.read_wrdata(path, WAVES)
+    if data["time"][-1] < pause:
+        raise ValueError(f"{path}: waveforms end at {data['time'][-1]:g} s, before {pause:g} s")
+    level = vdd / 2
+    tap16 = rising_edges(data, "v(xline.t16)", level)
+    tap16 = tap16[(tap16 > pause - period) & (tap16 <= pause)]
+    if tap16.size != 1:
+        raise ValueError(f"{path}: {tap16.size} tap 16 edges in the last period before {pause:g} s")
+    end = float(tap16[0])
+    start = pick(rising_edges(data, "v(xline.t0)", level), end - period, period / 4, "tap 0")
+    phase0 = rising_edges(data, "v(p0)", level)
+    phase0 = phase0[phase0 > start]
+    if phase0.size == 0:
+        raise ValueError(f"{path}: P0 has no edge after tap 0's")
+    phases = [rising_edges(data, f"v(p{k})", level) for k in range(PHASES)]
+    return end - start, spacings(phase_edges(phases, float(phase0[0]), period), period)
+
+
+def trim_steps(log):
+    """(step, VC, D, pause) for every trim step the deck printed."""
+    steps = []
+    for match in re.finditer(r"^trim\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            steps.append((int(float(match.group(1))), float(match.group(2)), float(match.group(3)),
+                          float(match.group(4))))
+        except ValueError:
+            raise BenchError(f"unparsed trim line {match.group(0)!r}") from None
+    if not steps:
+        raise BenchError("the deck printed no trim step")
+    return steps
+# runs
+
+def run_seed(corner, here, seed, band, cload, vc_start, full=False, trim=True, steps=TRIM_STEPS):
+    """One ngspice session: VC trimmed to D = T, then the spacings of the last trim step.
+
+    Without trim the run measures once, at vc_start, and the spacings are left unscaled.
+    """
+    here.mkdir(parents=True, exist_ok=True)
+    (here / "spacing_seed.inc").write_text(f".option seed={seed:d}\n")
+    steps_allowed = steps if trim else 1
+    stop = (SETTLE + FIRST_PERIODS + steps_allowed * STEP_PERIODS) * PERIOD
+    (here / "spacing_point.inc").write_text(
+        f".param band={band:d} period={PERIOD:.6e} cload={cload:.6e} vc_start={vc_start:.6f}"
+        f" full={int(full)}\n"
+        f".csparam vc_first={vc_start:.6f}\n.csparam slope_first={SLOPE:.6g}\n"
+        f".csparam period_c={PERIOD:.6e}\n.csparam vdd_c={corner.vdd:.6g}\n"
+        f".csparam stop_c={stop:.6e}\n.csparam maxstep_c={MAX_STEP:.3e}\n"
+        f".csparam settle_c={SETTLE * PERIOD:.6e}\n.csparam first_cycles={FIRST_PERIODS:d}\n"
+        f".csparam step_cycles={STEP_PERIODS:d}\n"
+        f".csparam trim_steps={steps_allowed:d}\n"
+        f".csparam trim_tol={TRIM_TOL if trim else 1.0:.3e}\n")
+    (here / "spacing.txt").unlink(missing_ok=True)
+    log = spice.run(DECK.read_text(), here, "spacing")
+    steps = trim_steps(log)
+    delay, gaps = read_run(here / "spacing.txt", corner.vdd, PERIOD, steps[-1][3])
+    if trim:
+        if not abs(delay - PERIOD) < TRIM_LIMIT:
+            raise BenchError(f"{here.name}: trim ended at D = {delay * 1e12:.3f} ps after {len(steps)} steps")
+        gaps = scaled(gaps, delay, PERIOD)
+    return {"vc": steps[-1][1], "steps": len(steps), "delay": delay, "spacings": gaps}
+
+
+def choose_band(corner, cload, here):
+    """The fastest band that reaches T at the window's slow end, as the loop bench picks it."""
+    slow_vc, _ = line.window(corner)
+    for band in range(8):
+        (delay,), _ = line.probe(corner, [(band, slow_vc)], PERIOD, cload, here, f"probe_b{band}",
+                                 flops=True)
+        if delay >= PERIOD:
+            return band, delay
+    raise BenchError(f"no band reaches {PERIOD * 1e12:.0f} ps at VC = {slow_vc:.4f} V")
+
+
+def phase_load(corner, here):
+    import model
+    model.write_corner(corner, here)
+    try:
+        return model.flop_load(here, 7)
+    except model.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def workdir(corner, tag):
+    if corner.netlist:
+        return Path(corner.workdir) / tag
+    return spice.ROOT / "build" / "runs" / "spacing" / f"{corner.name}_{tag}"
+
+
+def nominal(corner, here, band, cload, slow_delay):
+    """The run without mismatch, trimmed from the slow end of the window."""
+    slow_vc, fast_vc = line.window(corner)
+    vc_start = slow_vc + math.log(PERIOD / slow_delay) / SLOPE
+    write_corner(corner, here, mismatch=False)
+    result = run_seed(corner, here, 1, band, cload, vc_start, steps=TRIM_STEPS_NOMINAL)
+    if not slow_vc <= result["vc"] <= fast_vc:
+        raise BenchError(f"band {band}: D = T at VC = {result['vc']:.4f} V, outside the window "
+                         f"{slow_vc:.4f} to {fast_vc:.4f} V")
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", help="tt, ss or ff outside signoff")
+    parser.add_argument("--only", choices=sorted(CLASSES), help="mismatch on one device class")
+    parser.add_argument("--full", action="store_true",
+                        help="no mismatch: eight real flops on P0 to P16 against one and the fit")
+    args = parser.parse_args()
+    began = time.time()
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = spice.Corner.from_env()
+    else:
+        corner = crossing.corner(args.corner)
+    tag = args.only or ("full" if args.full else "all")
+    here = workdir(corner, tag)
+    cload = phase_load(corner, here / "phase_load")
+    band, slow_delay = choose_band(corner, cload, here / "band")
+    base = nominal(corner, here / "nominal", band, cload, slow_delay)
+    half = PERIOD / PHASES
+
+    print(f"band = {band}")
+    print(f"flop_load_ff = {cload * 1e15:.3f}")
+    print(f"vc_nominal_v = {base['vc']:.5f}")
+    print(f"nominal_error_ps = {worst_error(base['spacings'], PERIOD) * 1e12:.3f}")
+    for index, gap in enumerate(base["spacings"]):
+        print(f"nominal_s{index}_ps = {gap * 1e12:.3f}")
+
+    if args.full:
+        runs = {}
+        for name, full in (("fit", False), ("full", True)):
+            (here / name).mkdir(parents=True, exist_ok=True)
+            shutil.copy(here / "nominal" / "spacing_corner.inc", here / name)
+            runs[name] = run_seed(corner, here / name, 1, band, cload, base["vc"], full=full,
+                                  trim=False)
+        fit, full = runs["fit"], runs["full"]
+        print(f"fit_delay_ps = {fit['delay'] * 1e12:.3f}")
+        print(f"full_delay_ps = {full['delay'] * 1e12:.3f}")
+        print(f"full_minus_fit_delay_ps = {(full['delay'] - fit['delay']) * 1e12:.3f}")
+        difference = (full["spacings"] - fit["spacings"]) * 1e12
+        for index, value in enumerate(difference):
+            print(f"full_minus_fit_s{index}_ps = {value:.3f}")
+        print(f"full_minus_fit_worst_ps = {np.max(np.abs(difference)):.3f}")
+        print(f"run_s = {time.time() - began:.0f}")
+        return
+
+    chosen = CLASSES[args.only] if args.only else None
+    write_corner(corner, here / "mismatch", chosen=chosen)
+    table, steps, residuals = [], [], [base["delay"] - PERIOD]
+    for seed in SEEDS:
+        seed_dir = here / f"seed{seed}"
+        seed_dir.mkdir(parents=True, exist_ok=True)
+        shutil.copy(here / "mismatch" / "spacing_corner.inc", seed_dir)
+        result = run_seed(corner, seed_dir, seed, band, cload, base["vc"])
+        table.append(result["spacings"])
+        steps.append(result["steps"])
+        residuals.append(result["delay"] - PERIOD)
+        print(f"seed{seed}_error_ps = {worst_error(result['spacings'], PERIOD) * 1e12:.3f}")
+        print(f"seed{seed}_vc_v = {result['vc']:.5f}")
+    table = np.array(table)
+    errors = table - half
+    sigma = np.std(errors, axis=0, ddof=1)
+    print(f"worst_error_ps = {worst_error(table, PERIOD) * 1e12:.3f}")
+    print(f"mean_error_max_ps = {np.max(np.abs(errors.mean(axis=0))) * 1e12:.3f}")
+    print(f"sigma_rms_ps = {math.sqrt(np.mean(sigma ** 2)) * 1e12:.3f}")
+    print(f"sigma_max_ps = {np.max(sigma) * 1e12:.3f}")
+    for index, value in enumerate(sigma):
+        print(f"sigma_s{index}_ps = {value * 1e12:.3f}")
+    print(f"trim_steps_max = {max(steps)}")
+    print(f"trim_residual_max_ps = {np.max(np.abs(residuals)) * 1e12:.3f}")
+    print(f"run_s = {time.time() - began:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, BenchError, ValueError, OSError) as error:
+        print(f"spacing: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+// Gate-level dll_ctrl from reset to lock with the inputs of lock, then a dump for the power run
+`timescale 1ps / 1ps
+
+module power_lock_tb;
+
+  localparam int PERIOD = 2500;
+  localparam int LIMIT = 2000;
+  localparam int AFTER = 16;
+
+  parameter int RECORD = 8;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic s8 = 1'b0;
+
+  wire [7:0] rdata;
+  wire [2:0] band;
+  wire       preset, pump_en, lock, search_fail, band_move;
+
+  // range code 01 and 11 in turn, EARLY and LATE low, comparators low, register port idle
+  dll_ctrl dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .det({2'b00, 1'b1, s8, 2'b00}),
+      .vc_low(1'b0),
+      .vc_high(1'b0),
+      .addr(2'd0),
+      .wdata(8'd0),
+      .we(1'b0),
+      .rdata(rdata),
+      .band(band),
+      .preset(preset),
+      .pump_en(pump_en),
+      .lock(lock),
+      .search_fail(search_fail),
+      .band_move(band_move)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // S8 sits at its decision point in lock, so it toggles every divided cycle, 500 ps after the edge
+  always @(posedge clk) s8 <= #500 ~s8;
+
+  initial begin
+    int cycles;
+    #(3 * PERIOD) rst_n = 1'b1;
+    for (cycles = 0; cycles < LIMIT && lock !== 1'b1; cycles++) @(posedge clk);
+    if (lock !== 1'b1) $fatal(1, "no lock after %0d cycles", LIMIT);
+    $display("lock_cycles = %0d", cycles);
+    repeat (AFTER) @(posedge clk);
+
+    // the power run starts at a falling edge
+    @(negedge clk);
+    $dumpfile("lock.vcd");
+    $dumpvars(1, dut);
+    #(RECORD * PERIOD);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import margin  # noqa: E402
+
+MAX_ROW = {"name": "range_fast", "figure": "line.fastest_ps", "max": 625, "unit": "ps"}
+MIN_ROW = {"name": "range_slow", "figure": "line.slowest_ps", "min": 1000, "unit": "ps"}
+ZERO_ROW = {"name": "ramp_lock", "figure": "model.ramp_lock_drops", "max": 0}
+
+
+def write(path, rows):
+    path.write_text("row,where,value,unit,netlist\n"
+                    + "".join(f"{row},{where},{value},ps,schematic\n" for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("values", [[583.69, 601.26], [601.26, 583.69]])
+def test_worst_under_a_max_is_the_largest(values):
+    assert margin.worst(values, MAX_ROW) == 601.26
+
+
+@pytest.mark.parametrize("values", [[2332.25, 2202.28], [2202.28, 2332.25]])
+def test_worst_over_a_min_is_the_smallest(values):
+    assert margin.worst(values, MIN_ROW) == 2202.28
+
+
+def test_margin_sign_and_scale():
+    assert margin.margin(500, MAX_ROW) == (pytest.approx(0.2), True)
+    assert margin.margin(750, MAX_ROW) == (pytest.approx(-0.2), True)
+    assert margin.margin(1200, MIN_ROW) == (pytest.approx(0.2), True)
+    assert margin.margin(800, MIN_ROW) == (pytest.approx(-0.2), True)
+    assert margin.margin(2, ZERO_ROW) == (-2, False)
+
+
+def test_values_grouped_by_row_and_corner(tmp_path):
+    path = write(tmp_path / "v.csv", [("range_fast", "ss temp=0", 583.69),
+                                      ("range_fast", "ss temp=105", 601.26),
+                                      ("range_fast", "tt temp=0", 378.0)])
+    found = margin.read_values([path])
+    assert found[("range_fast", "ss")] == [583.69, 601.26]
+    assert found[("range_fast", "tt")] == [378.0]
+
+
+def test_table_flags_a_row_that_fails_doubled(tmp_path):
+    base = margin.read_values([write(tmp_path / "a.csv", [("range_fast", "ss temp=0", 600)])])
+    doubled = margin.read_values([write(tmp_path / "b.csv", [("range_fast", "ss temp=0", 650)])])
+    lines, failing, _ = margin.table([MAX_ROW], ["ss"], base, doubled)
+    assert failing == [("range_fast", "ss", 650)]
+    assert "| range_fast | ≤ 625 | ps | ss | 600 | 650 | +4.0 % | -4.0 % |" in lines
+
+
+def test_missing_run_reads_not_run(tmp_path):
+    base = margin.read_values([write(tmp_path / "a.csv", [("range_fast", "tt temp=0", 400)])])
+    lines, failing, _ = margin.table([MAX_ROW], ["tt", "ss"], base, {})
+    assert any("| ss | not run | not run |" in line for line in lines)
+    assert failing == []
+
+
+@pytest.mark.parametrize("text", ["", "row,where\nrange_fast,tt\n",
+                                  "row,where,value,unit,netlist\nrange_fast,tt,abc,ps,s\n",
+                                  "row,where,value,unit,netlist\nrange_fast,,1,ps,s\n",
+                                  "row,where,value,unit,netlist\nrange_fast,tt,nan,ps,s\n"])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "v.csv"
+    path.write_text(text)
+    with pytest.raises(margin.MarginError):
+        margin.read_values([path])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(margin.MarginError):
+        margin.read_values([tmp_path / "none.csv"])

@@ -38,6 +38,7 @@ corner, and the table gives the worse of the two.
 | range_fast | at most 625 ps | 358.7 | 514.4 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
 | range_slow | at least 1000 ps | 1590.4 | 2155.3 | 1220.0 | schematic | same |
 | band_overlap | at least 10 % | 76.7 | 79.9 | 70.1 | schematic | same |
+| spacing | at most 5 ps (stretch 3) | 3.218 | 3.366 | 2.991 | schematic, 10 mismatch seeds | `signoff sim signoff/dll.toml spacing --corner C` |
 | lock_tt, lock | at most 100 ns | 12.00 | 16.38 | 10.13 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
 | static_error | at most 5 ps | 0.30 | 2.36 | 0.58 | schematic | same |
 | agreement_settling | at most 20 % | 9.5 | 0.02 | 22.2, unmet | model against schematic | same |
@@ -47,10 +48,25 @@ corner, and the table gives the worse of the two.
 | lock_time | at most 3 µs | 1.251 | 1.251 | 1.246 | model | same |
 | ramp_lock | 0 drops | 0 | 0 | 0 | model | same |
 | ramp_error | at most 10 ps | 0.40 | 0.18 | 0.72 | model | same |
+| random_jitter | at most 3 ps rms (stretch 2) | 0.831 | 1.122 | 0.660 | estimate: schematic `.noise` and charge-kick ISFs, shaped by the model | `signoff sim signoff/dll.toml model --corner C` |
+| ripple | at most 10 ps p-p | 2.147 | 1.419 | | schematic | `signoff sim signoff/dll.toml ripple --corner ss` (tt by hand) |
+| power | at most 1000 µW | 429.99 | | | schematic | `signoff sim signoff/dll.toml power --corner tt` |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 6, 0 | 0, 25, 0 | | | RTL in Icarus | `make logic` |
 
-The spacing, ripple, power, random-jitter and flow rows have no bench yet. They stand in
-`signoff/pending` with every other open item, and CI prints that list after the sign-off.
+The rows are judged where the specification sets them: ripple and random jitter at ss, power at
+tt. The other corners' figures are printed for the datasheet. The flow rows have no bench yet.
+They stand in `signoff/pending` with every other open item, and CI prints that list after the
+sign-off. The spacing stretch row (3 ps) is missed at tt and ss. Most of the mismatch comes from
+the phase buffers' first inverter (`make spacing-classes`, on the spacing bench's page).
+
+Random jitter is an estimate. ngspice has no periodic noise analysis, so the bench takes each
+block's device noise from `.noise` at operating points held through the transition, weights it by
+the impulse sensitivity measured with small charge kicks in one transient, and shapes it by the
+loop's transfer from each source to tap 16. Pump, bias and filter noise are not in the figure
+(the page of the noise bench gives the method and what it leaves out).
+
+Every row was also recomputed with every local wire load doubled, which stands in for the
+layout. `doc/margin.md` gives each row at both loads.
 
 agreement_settling misses at ff. The transistor loop settles in 11.25 ns and the model in 8.75 ns.
 Late in the step the two decay at the same rate per cycle (within 3 %), so the difference lies in
@@ -69,9 +85,29 @@ Block figures, each from the bench named (details in `doc/`):
 | Line | delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic | model bench |
 | Comparators | window pull-in over 10 seeds (mV) | | 7.42 (worst corner) | | schematic | `make vc-window-bench` |
 | Phase buffer | capacitor for 8 clock pins and 2 fF (fF) | 4.97 | 5.11 | 4.94 | schematic | model bench |
+| Supply ripple | tap 16 jitter with the ripple on inbuf / line / bias / pump alone (ps p-p) | | 0.07 / 0.28 / 1.31 / 0.05 | | schematic | `make ripple-shares CORNER=ss` |
+| Noise | random jitter from cells / inbuf and dummy / phase buffer / detector buffers (ps rms) | 0.784 / 0.245 / 0.110 / 0.052 | 1.067 / 0.303 / 0.158 / 0.063 | 0.606 / 0.225 / 0.105 / 0.077 | estimate | model bench |
+| Spacing | worst error with mismatch on the phase and detector buffers alone (ps) | | 2.628 | | schematic | `make spacing-classes` |
 
 The crossings (ss at 0 C, ff at 105 C and 0.665 V, and the passives against the transistors) are
 recorded in `doc/crossings.md`.
+
+Power at tt and 1.6 GHz in lock, split by block (power bench, schematic). Each block's figure is
+what its own supply terminals draw, so it includes the loads that it drives. The TDC flops are on
+their own supply and are not counted.
+
+| Block | Budget (µW) | tt (µW) |
+|---|---|---|
+| Input buffer and dummy cell | 40 | 9.10 |
+| Delay cells | 330 | 107.28 |
+| Phase buffers | 150 | 104.58 |
+| Detector buffers | 40 | 31.22 |
+| Pump, clamp, bias and replica | 100 | 97.11 |
+| PFD and sampler | 50 | 23.28 |
+| div4 and retime flops | 30 | 3.35 |
+| Comparators | 10 | 5.15 |
+| Logic (gate netlist on kit cells, 400 MHz) | 120 | 48.94 |
+| Total | 870 | 429.99 |
 
 ## Getting started
 
@@ -86,19 +122,23 @@ is signed off. CI (`.ci/run`) installs what it uses, runs the tests with `make t
 
 Block benches are make targets (`line`, `cp-bench`, `bias-bench`, `pfd-bench`, `en-release-bench`,
 `sampler-bench`, `div4-bench`, `buffers-bench`, `vc-window-bench`, `model`, `model-cases`,
-`model-loop`, `logic`, `logic-synth`), most with `CORNER=tt|ss|ff`. `make plots` redraws the two
-figures below.
+`model-loop`, `logic`, `logic-synth`, `spacing-bench`, `spacing-classes`, `line-full-flops`,
+`ripple-bench`, `ripple-shares`, `power-bench`, `noise`, `noise-linearity`), most with
+`CORNER=tt|ss|ff`. `make plots` redraws the three figures below.
 
 ## Run time
 
 Wall time on one thread, measured while five to eight other runs shared the machine's eight cores.
-The budgets are 12 minutes a corner for the loop, 5 minutes a corner and temperature for the line,
-and 5 minutes for every other bench.
+The budgets are 12 minutes a corner for the loop and the spacing bench, 5 minutes a corner and
+temperature for the line, and 5 minutes for every other bench.
 
 | Bench | Command | tt | ss | ff |
 |---|---|---|---|---|
 | line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s | 260, 291 s | 209, 196 s |
-| model | `signoff sim signoff/dll.toml model --corner C` | 326 s | 386 s | 310 s |
+| model (random jitter about 90 s of it) | `signoff sim signoff/dll.toml model --corner C` | 477 s | 530 s | 441 s |
+| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s | 552 s | 540 s |
+| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | 352 s (by hand) | 238, 255 s | |
+| power (loop 176 s, logic 123 s) | `signoff sim signoff/dll.toml power --corner tt` | 300 s | | |
 | loop (blocks 146 to 169 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1638 s | 1389 s | 1917 s |
 | logic | `make logic` | 18 s | | |
 
@@ -122,3 +162,8 @@ window, with the phase buffers loaded by the fitted capacitor.
 
 Lock transient at tt (schematic), from the loop bench's run at tt above (`benches/loop.py --corner tt
 --remeasure --plot`), which read lock_ns = 12.00 and a static error of 0.30 ps.
+
+![Phase noise at tap 16 by source, ss](doc/phase_noise_ss.png)
+
+Added phase noise at tap 16 at ss and 1.6 GHz by source, an estimate from schematic `.noise` and
+charge-kick ISFs shaped by the loop model (`make noise-plot`), 1.12 ps rms from 1 to 800 MHz.

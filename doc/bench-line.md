@@ -107,3 +107,26 @@ Per band at ss and 105 C (ps), the corner that sets the fast end:
 
 Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 381 µW at tt
 and 0 C and 410 µW at 105 C.
+
+## Every real flop on the phase buffers
+
+The line and spacing benches hang one capacitance-only `DFFHQNx1_ASAP7_75t_L` clock pin on each
+phase buffer, plus the capacitor fitted to the other seven pins, 2 fF and the wire. `make
+line-full-flops` checks that stand-in once. It runs the spacing bench's deck at tt (0.70 V, 25 C),
+1.6 GHz, band 0, without mismatch, at the VC that trims D to T with the fit (0.3078 V). It runs it
+twice, once with the fit and once with all eight real flops, 2 fF and the wire on P0 to P16.
+Those are the 136 flops that the ishphaselock architecture counts (section Benches and rows): P0 to P15 clock the TDC, and P16 carries the same load
+as a dummy so that cell 16 sees what the others see. P17, the load cell's dummy, keeps one flop
+and the fit in both runs. Both runs start from the operating point and read the last full cycle
+before 6.5 periods.
+
+| | With the fit | With 136 real flops | Difference |
+|---|---|---|---|
+| D, tap 0 to tap 16 (ps) | 625.282 | 625.300 | +0.018 |
+| Largest change of a spacing P(k+1) − P(k), or (P0 + T) − P15 (ps) | | | 0.032 (s0) |
+
+Every one of the 16 spacings moved by 0.032 ps or less (schematic, from `make line-full-flops`,
+which runs `.venv/bin/python benches/spacing.py --corner tt --full`, 212 s wall on one thread with
+three other runs on the machine, 121 s of it the run with the real flops). The fit therefore
+stands in for the seven pins to a few hundredths of a picosecond. This was run once, at tt only,
+and is not part of CI.

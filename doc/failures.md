@@ -189,3 +189,63 @@ as it would if VCP trailed VC through the replica. Late in the step the two canc
 small-signal decay agrees. The next attempt measures both at each corner (the capacitance on VC
 from a VC ramp on the open line, the lagging share of the delay gain and its time constant from a
 VC step) and gives them to the model.
+
+## Third cut: spacing, ripple, power, noise and doubled wires
+
+**Spacing trim restarted from the operating point.** Each trim step first ran from a new operating
+point, and D read on tap 0's second edge came out 1.3 ps short at ss. The line needs about eight
+periods to settle after the operating point because VCP drifts under switching. The spacing bench
+now runs one transient per seed, which pauses, steps VC and resumes.
+
+**Secant trim diverged at ss.** Within three periods of a VC step only about 70 % of the delay
+change arrives, because VCP lags VC through the replica. The secant's slope was wrong and the trim
+ran to 665 ps. The trim now steps with the line's static gain (−7 /V), waits five periods after the
+first step, stops within 1 ps of T and scales the spacings by T/D.
+
+**Time step too small after a VC step.** One ss run with VC stepped straight onto the gates stopped
+at a pause. VC now reaches the line through 100 Ω onto C_LF, and no run has stopped since. The trim
+changed at the same time, so the two fixes were not separated.
+
+**Tap 16 lost by counting edges.** At tt the line dropped its first pulse from rest, so the second
+rising edge of tap 16 never came. The spacing bench takes the last tap 16 edge before each pause and
+pairs it with the tap 0 edge one period earlier.
+
+**Ripple record started too early.** Read from 2.5 ns, the ripple bench gave 2.03 ps in its first
+segment and 0.69 ps with no ripple at all, because VCP and the band switches' floating nodes were
+still settling. The record now starts at 6.25 ns, and the quiet figure is 0.04 ps at ss.
+
+**Pump enabled at t = 0 in the locked power run.** The first edges through a line at rest made a DN
+pulse that pulled VC 12 mV low and put 47 ps of phase error in the record. The pump is enabled at
+2 ns, as in the loop bench, and the worst error in the power record is 1.3 ps.
+
+**Logic operating point never converged.** The gate netlist (about 6,000 devices) stayed in gmin
+stepping for over ten minutes, with or without KLU and rshunt. The power bench sets every net and
+each flop's internal nodes from the gate-level state in Icarus and starts with `uic`. The logic
+transient also needs the loop deck's `chgtol=1e-17`, without which it stopped 12.6 ps in.
+
+**Flops unmapped in synthesis.** Without the Liberty cells read first, Yosys left every output
+undriven, because the flops' pin directions were unknown. The script reads all five libraries with
+`read_liberty -lib` before mapping.
+
+**Noise reference drifted.** The first ISF reference was a short noiseless run extrapolated by
+whole periods, but the line still drifts 0.03 to 0.14 ps a cycle after four cycles, which put
+−4 ps/fC on every ISF. The ISF deck now runs a clean cycle after every pair of kicked cycles and
+interpolates between them, starting at cycle 8 (floor 0.013 ps).
+
+**ISF window opened late, kicks too small.** Opening each kick window at the node's own 90 %
+crossing missed the inner node's sensitivity before the node moves. The window now opens 10 ps
+before the block's input crosses 10 %. On the phase buffer's 5 fF output a 0.02 fC kick left the
+figure 45 % dependent on the time step, so heavy outputs take 0.08 fC.
+
+**False operating point in the noise deck.** At one held ff point ngspice settled with an internal
+node at −14 kV and no message, and the model printed 53.96 ps. The noise deck has `rshunt=1e9`, and
+a point whose supply or input current is out of range fails the bench.
+
+**Inner-node noise counted twice.** With both nodes of a block held on chokes, the inner node's
+noise reached the output through the second stage's gain, and ss read 1.96 ps instead of 1.12. Each
+node is now read on its own copy of the block, with the other node held by a source.
+
+**Sampler sweep too narrow with doubled wires.** At ss with `wire_scale = 2` LATE already flips at a
+skew of about −19 ps, below the sweep's −20 ps start, so the model bench stopped on a failed
+measure. The sweep now runs from −32 to +15 ps in 1 ps steps, which gives the same thresholds at
+1× as before.

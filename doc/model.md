@@ -95,4 +95,4 @@ With `--loop` the bench measures the blocks at the corner's own temperature only
 
 ## Limits
 
-The model carries no random jitter. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step, and the random-jitter estimate adds about 90 s to that.

@@ -1,0 +1,69 @@
+# Power bench
+
+The power row is the mean supply power at 1.6 GHz in lock at tt, logic included and the TDC flops excluded. We get it from two transistor runs on their own supplies and add them. The first is the whole loop (`dll_core`) started in lock. The second is the control logic, synthesized onto ASAP7 LVT cells and simulated as kit transistors at 400 MHz from the state it holds in lock. `benches/power.py` runs both and prints `loop_uw`, `logic_uw` and `total_uw`.
+
+## Loop run
+
+The deck is `benches/power.sp`, the loop bench's deck with its settings, step control and loads (the fitted phase-buffer capacitor on P0 to P17, whose flops sit on their own supply). The band and the preset come from the loop bench's functions: `loop.choose_band` probes the open line for the fastest band that reaches T, and VC is preset where the fitted ln D gives D = T rather than an eighth of a period off. The band, PUMP_EN and the divider reset are sources behind 1 kΩ, so whatever the logic spends on them is counted in the second run. The pump is enabled at 2 ns, once the line carries edges, and the supply current is averaged over one divided cycle (four core periods) from 5 ns to 7.5 ns.
+
+The bench refuses a run that is not in lock: every e_k = t16(k) − t0(k+1) from one period before the window to the end must stay within 10 ps, and neither window comparator may fire.
+
+The split by block needs no change to the netlists. The bench walks `dll_core` and its levels down to every BSIM-CMG device whose source or drain is on VDD, saves that terminal's static current (`@n.PATH[iseff]` or `[ideff]`, which the OSDI model gives as operating-point values), and sums the averages by instance path. Capacitor currents average to zero over whole periods in steady state, so the sum must match the supply current, and the bench prints the difference as `split_residual_pct`. A resistor or any other element on VDD would have no such probe, and the bench refuses it. ngspice's `.probe` can't do this job, because it only reaches instances at the deck's top level.
+
+| Figure | Instances |
+|---|---|
+| `inbuf_uw` | input buffer and the line's dummy cell |
+| `cells_uw` | 16 delay cells and the load cell |
+| `phase_buffers_uw` | P0 to P17 |
+| `detector_buffers_uw` | Q0 to Q17 |
+| `pump_bias_uw` | charge pump, bias, and the line's replica (`vcp_gen`) |
+| `pfd_sampler_uw` | PFD and tap sampler |
+| `div4_uw` | divider with the retime flops, which share one cell |
+| `comparators_uw` | VC window comparators |
+
+## Logic run
+
+`tools/synth_logic.tcl` synthesizes `rtl/dll_ctrl.sv` with Yosys (`read_slang`) onto the LVT TT Liberty files of the stock flow's platform (AO, INVBUF, OA, SIMPLE and SEQ), with the flow's don't-use list and its tie cells, so the cell set is the one the flow uses with `ASAP7_USE_VT=LVT`. The bench then writes the mapped netlist twice from Yosys's JSON, every bit a net of its own:
+
+- `gl.spice`, a subcircuit of kit cell instances in the pin order of the kit's `.sp` netlist (the `.cdl` order differs, for example `A VDD VSS Y` against `VSS VDD A Y` for INVx1), with 0.15 fF·cscale·wire_scale on every net. The cells are capacitance-only copies made by `tools/kitcells.py` for exactly the cells used.
+- `gl.v`, the same netlist in Verilog, which Icarus runs with functional models that Yosys writes from the same Liberty files.
+
+Reaching lock from reset takes about 500 divided cycles (bias wait, preset, band search and the 64-sample lock count), far too many for a transistor run. `tb/power_lock_tb.sv` therefore runs `gl.v` from reset with the inputs of lock: range code 01 and 11 in turn (S8 toggles every divided cycle, as it does at its decision point), S12 high, S4, S6, EARLY, LATE and both comparators low, and the register port idle. Once LOCK is set and 16 more cycles have passed, it dumps every net at a falling clock edge and for the cycles that follow. The SPICE deck `benches/power_logic.sp` starts from that dump: every net gets its gate-level value by `.ic`, and every flop gets its master, slave and internal clock nodes set to match. The transient skips the operating point (`uic`), because the operating point of the roughly 6,000 devices did not finish in ten minutes. Nodes inside the gates start at 0 V and settle in the first cycle, which is not averaged. The clock is a 400 MHz source behind 200 Ω onto 3 fF with 20 ps edges, and the other inputs come through 1 kΩ onto 3 fF. The band, PRESET and PUMP_EN outputs carry 3 fF, and the rest 1 fF.
+
+Before each rising clock edge, the bench reads every flop's QN and the outputs LOCK, PUMP_EN, PRESET, BAND and SEARCH_FAIL in the SPICE run and compares them with the gate-level run at the same time. Any difference, or a cycle without LOCK and PUMP_EN, fails the bench. The power is the mean over the two cycles after the first.
+
+## Results
+
+Schematic figures at tt (0.70 V, 25 C), from `signoff sim signoff/dll.toml power --corner tt`, and with `-D wire_scale=2` added.
+
+The columns are the wire loads as drawn (`wire_scale` 1) and doubled for the margin report (`-D wire_scale=2`). The budget column is the power budget of the architecture (ishphaselock architecture, Budgets).
+
+| Figure (µW) | Budget | tt | tt, wires doubled |
+|---|---|---|---|
+| input buffer and dummy | 40 | 9.10 | 9.95 |
+| cells (16 and the load cell) | 330 | 107.28 | 117.06 |
+| phase buffers | 150 | 104.58 | 108.15 |
+| detector buffers | 40 | 31.22 | 35.76 |
+| pump, clamp and bias (with the replica) | 100 | 97.11 | 101.71 |
+| PFD and sampler | 50 (with retime) | 23.28 | 28.29 |
+| div4 (with retime) | 30 | 3.35 | 4.19 |
+| comparators | 10 | 5.15 | 5.45 |
+| loop, `loop_uw` | 750 | 381.04 | 410.52 |
+| logic, `logic_uw` | 120 | 48.94 | 49.02 |
+| **`total_uw`** (limit 1000) | 870 | **429.99** | **459.54** |
+
+Both runs were in lock. The loop ran in band 0 with VC preset to 0.3069 V (0.3232 V with doubled wires) and ended at 0.3072 V (0.3237 V), with every e_k in the window within 1.33 ps (0.85 ps) and neither comparator firing. The block figures add up to the supply's within 0.009 % (`split_residual_pct`). The logic maps onto 487 cells with 89 flops (DFFASRHQNx1, every register has an asynchronous reset) and reaches LOCK 499 cycles after reset in Icarus. In SPICE all 288 levels checked (89 flops and 7 outputs in each of three cycles) agree with the gate-level run.
+
+Each block's figure is what its own VDD terminals draw. That includes charging whatever it drives, not its own input pins, so the input buffer pays for the clock pins of the dummy cell, the PFD and the divider, and each phase buffer for its fitted flop load. This is why div4 reads only 3.4 µW. The pump and bias figure is nearly all static, because its current never falls below 95.3 µW in the window. Of the 97.1 µW at tt the bias takes 59.6, the pump with its clamp 25.9 and the replica 11.6. It is the one line that uses almost its whole budget, and with doubled wires it is 1.7 µW over. The logic's 49 µW is mostly its clock: in lock the only data that moves is S8 through the input register, and the two cycles differ by 0.3 µW with S8 high and low.
+
+## Run time
+
+Wall time of the whole bench with five to eight other runs on the machine. The loop's transient covers 7.5 ns and the logic's 7.5 ns (three divided cycles).
+
+| Run | tt | tt, wires doubled |
+|---|---|---|
+| line probes and loop transient (ngspice CPU for the transient) | 176 s (112 s) | 195 s (133 s) |
+| synthesis, Icarus and logic transient (ngspice CPU) | 123 s (120 s) | 133 s (130 s) |
+| whole bench, `signoff sim` | 300 s | 328 s |
+
+That is the 5-minute budget at tt and 28 s over it with doubled wires. The loop's share follows the loop bench's 15 to 25 CPU seconds a simulated nanosecond. Averaging one divided cycle instead of two saved about 40 s. In a longer run by hand at tt, two successive divided cycles of the loop agreed within 0.02 %, and four cycles of the logic within 0.6 %. The logic transient resolves every edge of about 6,000 devices with the loop's charge tolerance, and that tolerance is needed, because with the default the step collapses on the clock node 13 ps into the run.
