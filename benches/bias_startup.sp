@@ -41,6 +41,7 @@ chi vhi_g 0 {25f*cscale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata startup.txt v(vbp) v(vbpc) v(vbn) v(vbnc) v(vbnx) v(vbpx) v(vmid) v(vlo) v(vhi) i(vdd)
 .endc

@@ -60,6 +60,7 @@ cw_vmid vmid 0 {0.15f*cscale*wire_scale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata cp_edges.txt v(up) v(upb) v(dn) v(dnb) v(qacc) v(vc)
 .endc

@@ -101,6 +101,7 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata line.txt v(xline.t0) v(xline.t1) v(xline.t2) v(xline.t3) v(xline.t4) v(xline.t5) v(xline.t6) v(xline.t7) v(xline.t8) v(xline.t9) v(xline.t10) v(xline.t11) v(xline.t12) v(xline.t13) v(xline.t14) v(xline.t15) v(xline.t16) i(vdd)
 .endc

@@ -85,6 +85,7 @@ cvh vc_high 0 {0.3f*cscale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata loop.txt v(xcore.xline.t0) v(xcore.xline.t1) v(xcore.xline.t2) v(xcore.xline.t3) v(xcore.xline.t4) v(xcore.xline.t5) v(xcore.xline.t6) v(xcore.xline.t7) v(xcore.xline.t8) v(xcore.xline.t9) v(xcore.xline.t10) v(xcore.xline.t11) v(xcore.xline.t12) v(xcore.xline.t13) v(xcore.xline.t14) v(xcore.xline.t15) v(xcore.xline.t16) v(vc)
 rusage time

@@ -30,6 +30,7 @@ let vlo_v = v(vlo)
 let vhi_v = v(vhi)
 print vmid_v vlo_v vhi_v
 set wr_singlescale
+set numdgt=15
 alter vup_in dc = 0
 alter vupb_in dc = vdd_c
 dc vc $&vc_low $&vc_high $&vc_step

@@ -74,6 +74,7 @@ ik_detector_out 0 q1 pulse(0 {amp_detector_out} {start_detector + period} 1p 1p 
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata noise_isf.txt v(clk_in) v(xinbuf.mid) v(ck) v(t1) v(x2.x) v(t2) v(t3) v(xp3.mid) v(p3) v(xq1.mid) v(q1) v(vcp) v(vbnx) v(vbpx)
 .endc

@@ -80,6 +80,7 @@ cvh vc_high 0 {0.3f*cscale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata power.txt all
 rusage time

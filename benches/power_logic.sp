@@ -88,6 +88,7 @@ cr7 rdata_7 0 {1f*cscale}
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata power_logic.txt all
 rusage time

@@ -130,6 +130,7 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 .save v(clk_src) v(xline.t0) v(xline.t16) v(vc) v(VDD_LINE)
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 tran 1p $&stop_ripple 0 $&max_step
 wrdata ripple.txt v(clk_src) v(xline.t0) v(xline.t16) v(vc) v(VDD_LINE)

@@ -213,8 +213,22 @@ def trim_steps(log):
 def run_seed(corner, here, seed, band, cload, vc_start, full=False, trim=True, steps=TRIM_STEPS):
     """One ngspice session: VC trimmed to D = T, then the spacings of the last trim step.
 
-    Without trim the run measures once, at vc_start, and the spacings are left unscaled.
+    Without trim the run measures once, at vc_start, and the spacings are left unscaled. An
+    operating point that fails is tried once more from the deck's own VC value without the first
+    alter, which gives the same circuit but another Newton start; "retried" says so.
     """
+    try:
+        result = run_session(corner, here, seed, band, cload, vc_start, full, trim, steps, True)
+        result["retried"] = 0
+    except spice.SpiceError as error:
+        if "operating point" not in str(error):
+            raise
+        result = run_session(corner, here, seed, band, cload, vc_start, full, trim, steps, False)
+        result["retried"] = 1
+    return result
+
+
+def run_session(corner, here, seed, band, cload, vc_start, full, trim, steps, alter_first):
     here.mkdir(parents=True, exist_ok=True)
     (here / "spacing_seed.inc").write_text(f".option seed={seed:d}\n")
     steps_allowed = steps if trim else 1
@@ -228,7 +242,8 @@ def run_seed(corner, here, seed, band, cload, vc_start, full=False, trim=True, s
         f".csparam settle_c={SETTLE * PERIOD:.6e}\n.csparam first_cycles={FIRST_PERIODS:d}\n"
         f".csparam step_cycles={STEP_PERIODS:d}\n"
         f".csparam trim_steps={steps_allowed:d}\n"
-        f".csparam trim_tol={TRIM_TOL if trim else 1.0:.3e}\n")
+        f".csparam trim_tol={TRIM_TOL if trim else 1.0:.3e}\n"
+        f".csparam alter_first={int(alter_first)}\n")
     (here / "spacing.txt").unlink(missing_ok=True)
     log = spice.run(DECK.read_text(), here, "spacing")
     steps = trim_steps(log)
@@ -325,6 +340,7 @@ def main():
     chosen = CLASSES[args.only] if args.only else None
     write_corner(corner, here / "mismatch", chosen=chosen)
     table, steps, residuals = [], [], [base["delay"] - PERIOD]
+    retried = 0
     for seed in SEEDS:
         seed_dir = here / f"seed{seed}"
         seed_dir.mkdir(parents=True, exist_ok=True)
@@ -335,6 +351,7 @@ def main():
         residuals.append(result["delay"] - PERIOD)
         print(f"seed{seed}_error_ps = {worst_error(result['spacings'], PERIOD) * 1e12:.3f}")
         print(f"seed{seed}_vc_v = {result['vc']:.5f}")
+        retried += result["retried"]
     table = np.array(table)
     errors = table - half
     sigma = np.std(errors, axis=0, ddof=1)
@@ -345,6 +362,7 @@ def main():
     for index, value in enumerate(sigma):
         print(f"sigma_s{index}_ps = {value * 1e12:.3f}")
     print(f"trim_steps_max = {max(steps)}")
+    print(f"op_retried_seeds = {retried}")
     print(f"trim_residual_max_ps = {np.max(np.abs(residuals)) * 1e12:.3f}")
     print(f"run_s = {time.time() - began:.0f}")
 

@@ -243,13 +243,16 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 .options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 let half = vdd_c / 2
 let vc_now = vc_first
 let slope = slope_first
 let pause = settle_c
 let step = 0
-alter vc dc = vc_now
+if alter_first = 1
+  alter vc dc = vc_now
+end
 stop when time > $&pause
 tran 1p $&stop_c 0 $&maxstep_c
 while step < trim_steps

@@ -177,3 +177,39 @@ def test_scaled_to_period():
         spacing.scaled(gaps[:15], T, T)
     with pytest.raises(ValueError):
         spacing.scaled(gaps, 0.0, T)
+
+
+# operating-point retry
+
+def fake_sessions(monkeypatch, failures):
+    calls = []
+
+    def session(*args):
+        calls.append(args[-1])
+        if failures:
+            raise failures.pop(0)
+        return {"vc": 0.3, "steps": 2, "delay": T, "spacings": [STEP] * 16}
+    monkeypatch.setattr(spacing, "run_session", session)
+    return calls
+
+
+def test_failed_operating_point_retried_once_without_first_alter(monkeypatch, tmp_path):
+    calls = fake_sessions(monkeypatch, [spacing.spice.SpiceError(
+        "spacing.sp: ngspice failed (exit 0): The operating point could not be simulated")])
+    result = spacing.run_seed(None, tmp_path, 4, 0, 5e-15, 0.32)
+    assert calls == [True, False] and result["retried"] == 1
+
+
+def test_clean_run_not_retried(monkeypatch, tmp_path):
+    calls = fake_sessions(monkeypatch, [])
+    assert spacing.run_seed(None, tmp_path, 1, 0, 5e-15, 0.32)["retried"] == 0
+    assert calls == [True]
+
+
+@pytest.mark.parametrize("failures", [
+    ["spacing.sp: ngspice failed (exit 0): timestep too small at 9.69 ns"],
+    ["operating point could not be simulated", "operating point could not be simulated"]])
+def test_other_failures_and_second_operating_point_failure_raise(monkeypatch, tmp_path, failures):
+    fake_sessions(monkeypatch, [spacing.spice.SpiceError(text) for text in failures])
+    with pytest.raises(spacing.spice.SpiceError):
+        spacing.run_seed(None, tmp_path, 4, 0, 5e-15, 0.32)

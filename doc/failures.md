@@ -249,3 +249,14 @@ node is now read on its own copy of the block, with the other node held by a sou
 skew of about −19 ps, below the sweep's −20 ps start, so the model bench stopped on a failed
 measure. The sweep now runs from −32 to +15 ps in 1 ps steps, which gives the same thresholds at
 1× as before.
+
+**Spacing operating point failed for one draw.** With doubled wires at tt, seed 4's operating point
+failed after gmin and source stepping ("trouble with node clk_in"), while a plain `op` of the same
+netlist and draws converged. The only difference was the `alter` of VC to its own value before the
+first transient, which changes Newton's start. The bench now retries a seed once without that
+first `alter` when its operating point fails, and prints how many seeds needed it
+(`op_retried_seeds`, 1 in that run).
+
+**Duplicate time points in written waveforms.** The model bench at ss with doubled wires stopped
+because two time points of the ISF record printed the same at wrdata's default nine digits. Every
+deck that writes a transient now sets `numdgt=15`.
