@@ -101,7 +101,9 @@ row says so, and the part stands in ``signoff/pending``.
        error.
      - medium
      - Mirrors sized for matching.
-     - Sizes in ``cells/cp.sch``. The model's static error over 10 seeds comes with the model.
+     - ``make static-error-mismatch`` (10 seeds on the PFD, pump and bias). Mirror mismatch
+       gives 0.6 ps sigma, but the clamp amplifier's offset gives 8 to 13 ps sigma and a worst
+       seed of 16 to 22 ps, which is open in ``signoff/pending``.
    * - S1
      - At 45 % duty S4 rises only at D = 2.2T while S8 falls at 2T, so a band at 2.0T to 2.2T
        reads as fast enough and BLKUP blocks UP.

@@ -73,6 +73,16 @@ Late in the step the two decay at the same rate per cycle (within 3 %), so the d
 the first ten cycles after the release, where the transistor loop corrects at a third to two thirds of
 the model's rate. The loop bench's page has the details.
 
+A second attempt put the capacitance on VC beside C_LF (318 to 502 fF) and the delay's lag behind VC
+(VCP through the replica) into the model. Against the stored loop records it meets the row at every
+corner (4.7, 17.9 and 11.1 %), but it lowers the model's loop gain, so bandwidth_low at ss falls to
+12.93 MHz. It waits on the branch `agreement-attempt2` until C_LF is re-centred near 0.68 pF and
+the whole loop is rerun (`doc/failures.md`).
+
+The static error row is judged at the corners without mismatch. With ten seeds of mismatch on the
+PFD, pump and bias the worst seed reaches 16 to 22 ps, almost all from the offset of the pump's
+clamp amplifier (`make static-error-mismatch`). That is open in `signoff/pending`.
+
 Block figures, each from the bench named (details in `doc/`):
 
 | Block | Figure | tt | ss | ff | Kind | Run |
@@ -88,6 +98,7 @@ Block figures, each from the bench named (details in `doc/`):
 | Supply ripple | tap 16 jitter with the ripple on inbuf / line / bias / pump alone (ps p-p) | | 0.07 / 0.28 / 1.31 / 0.05 | | schematic | `make ripple-shares CORNER=ss` |
 | Noise | random jitter from cells / inbuf and dummy / phase buffer / detector buffers (ps rms) | 0.784 / 0.245 / 0.110 / 0.052 | 1.067 / 0.303 / 0.158 / 0.063 | 0.606 / 0.225 / 0.105 / 0.077 | estimate | model bench |
 | Spacing | worst error with mismatch on the phase and detector buffers alone (ps) | | 2.628 | | schematic | `make spacing-classes` |
+| Pump, PFD and bias | static error over 10 mismatch seeds, sigma / worst (ps) | 10.6 / 18.0 | 12.6 / 21.6 | 8.3 / 16.0 | schematic, 10 seeds | `make static-error-mismatch` |
 
 The crossings (ss at 0 C, ff at 105 C and 0.665 V, and the passives against the transistors) are
 recorded in `doc/crossings.md`.
@@ -123,7 +134,8 @@ is signed off. CI (`.ci/run`) installs what it uses, runs the tests with `make t
 Block benches are make targets (`line`, `cp-bench`, `bias-bench`, `pfd-bench`, `en-release-bench`,
 `sampler-bench`, `div4-bench`, `buffers-bench`, `vc-window-bench`, `model`, `model-cases`,
 `model-loop`, `logic`, `logic-synth`, `spacing-bench`, `spacing-classes`, `line-full-flops`,
-`ripple-bench`, `ripple-shares`, `power-bench`, `noise`, `noise-linearity`), most with
+`ripple-bench`, `ripple-shares`, `power-bench`, `noise`, `noise-linearity`,
+`static-error-mismatch`, `static-error-classes`, `margin`, `margin-doc`), most with
 `CORNER=tt|ss|ff`. `make plots` redraws the three figures below.
 
 ## Run time

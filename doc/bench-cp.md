@@ -106,6 +106,56 @@ Each step was measured at tt, with VC at VMID unless noted, on the locked-cycle 
 
 With the class-A output, the clamp could source only 3.3 µA into VX while a long UP pulse left the sink pulling 26 µA from it. VX sagged, and at the next pulse PD's 50 fF shared the sag with VC. The first cut's follower delivered 93 % and 87 % of such pulses.
 
+## Static error under mismatch
+
+The locked-cycle deck (`cp_lock.sp`) is run again for each of the ten fixed seeds 1 to 10, with `delvtrand` drawn at 15 mV/√nfin on every transistor of the PFD, the pump and the bias cell that sets the pump currents (138 devices). The detector buffers and the kit cells carry no draw. The script is `benches/static_error_mismatch.py`. It rewrites copies of the cell netlists with the spacing bench's mismatch rewrite and puts `.option seed` in `corner.inc` ahead of the corner header, because ngspice keeps the first seed option it reads. VC is held at the corner's nominal VMID for every seed, and each seed's charge per cycle is divided by the nominal pump current at VMID. The script also reads the clamp's offset in lock, the mean of VX − VC over the measured cycles.
+
+Note that every deck draws its devices in its own instance order, so the same seed gives the DC deck a different pump from the lock deck. For that reason the current is the nominal one, and the offset is read from the lock deck itself.
+
+Command: `make static-error-mismatch` (runs `.venv/bin/python benches/static_error_mismatch.py tt ss ff`), schematic. The whole command took 9 min 3 s with one other ngspice run beside it. A positive figure is net UP charge.
+
+| Figure | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) |
+|---|---|---|---|
+| pump current at VMID, nominal (µA) | 26.81 | 22.11 | 33.22 |
+| static error without mismatch (ps) | −0.40 | −0.18 | −0.72 |
+| mean over the seeds (ps) | −1.20 | −1.40 | −1.93 |
+| sigma over the seeds (ps) | 10.6 | 12.6 | 8.3 |
+| worst \|error\| (ps), seed | 18.0, seed 1 | 21.6, seed 8 | 16.0, seed 8 |
+| worst plus the whole loop's static error at the corner (ps) | 18.3 | 23.9 | 16.6 |
+| seeds within 5 ps once the loop's error is added | 5 of 10 | 2 of 10 | 5 of 10 |
+| charge per mV of clamp offset, fit over the seeds (fC) | 0.029 | 0.030 | 0.027 |
+| run time on one thread (s) | 193 | 176 | 173 |
+
+Per seed, static error (ps) and clamp offset in lock (mV):
+
+| Seed | tt | ss | ff |
+|---|---|---|---|
+| 1 | 18.02, 17.8 | 19.99, 16.6 | 12.36, 17.9 |
+| 2 | −6.50, −5.8 | −7.49, −5.4 | −5.26, −6.1 |
+| 3 | 2.98, 3.1 | 4.05, 3.2 | 2.23, 2.9 |
+| 4 | −1.70, −1.1 | −1.93, −1.1 | −1.94, −1.4 |
+| 5 | 9.85, 7.4 | 11.31, 6.9 | 5.45, 7.0 |
+| 6 | −16.12, −14.3 | −18.35, −13.5 | −12.68, −14.8 |
+| 7 | −2.30, −2.8 | −2.30, −2.6 | −2.90, −3.2 |
+| 8 | −16.34, −14.8 | −21.57, −14.6 | −15.98, −15.9 |
+| 9 | 3.08, 3.2 | 4.95, 3.6 | 2.43, 2.9 |
+| 10 | −2.92, −3.4 | −2.71, −2.7 | −2.97, −4.0 |
+
+The worst seed breaks the 5 ps static-error budget at every corner, by a factor of three to five. The whole loop's static error without mismatch (0.30 ps at tt, 2.36 ps at ss, 0.58 ps at ff) is small beside it.
+
+With mismatch on one device class at a time (`make static-error-classes`, tt, 10 seeds each), the clamp amplifier alone gives almost all of it:
+
+| Devices with mismatch | Devices | Sigma (ps) | Worst \|error\| (ps) | Run time (s) |
+|---|---|---|---|---|
+| clamp: M17 to M21, M24, M25 | 7 | 8.3 | 16.6 | 212 |
+| pump without the clamp: mirrors, cascodes, switches, dummies, preset gate | 18 | 0.58 | 1.78 | 164 |
+| bias cell | 37 | 0.50 | 1.23 | 180 |
+| PFD | 76 | 0.47 | 0.74 | 208 |
+
+The seeds fall on different devices in these runs, so only the sigmas and worst figures compare with the full run, not the seeds one by one.
+
+The mechanism is the one the clamp was built to remove. Between pulses PD and ND rest at VX, and each pulse connects them to VC, so an offset in the clamp moves charge into VC every cycle, from both sides with the same sign. About 0.03 fC flows per mV of offset, some 30 % of what the 100 fF on PD and ND would take at full transfer, because a 19 ps pulse does not finish it. The clamp's offset in lock has a sigma near 10 mV at every corner. Its input pair is 16 fins (3.75 mV a device), its mirror load 4 fins (7.5 mV) and its output inverter's NMOS 1 fin (15 mV, divided by the first stage's gain). The rest of the pump, whose mirrors were sized for matching, adds little.
+
 ## Open points
 
-Random mismatch is not simulated here. The static error at the corners comes from the whole loop, and this bench gives the pump's part of it. The pump's lock charge across the window stays within ±0.03 fC, about 1 ps, against the budget's 0.6 ps for pump mismatch and 0.5 ps for injection residue. The pump and bias draw about 4 µA more than the first cut.
+The static error under mismatch is far over budget (above). At ss each mV of clamp offset is 1.35 ps, so meeting 5 ps on the worst of ten seeds there needs the clamp's offset in lock under about 2 mV, against 16.6 mV on the worst seed now. The choices are larger clamp devices (the offset falls only as the square root of the fins), less capacitance on PD and ND, which brings back the complement-skew error those capacitors removed, or an offset-cancelled clamp. None of these has been tried. The pump and bias draw about 4 µA more than the first cut.

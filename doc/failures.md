@@ -260,3 +260,32 @@ first `alter` when its operating point fails, and prints how many seeds needed i
 **Duplicate time points in written waveforms.** The model bench at ss with doubled wires stopped
 because two time points of the ISF record printed the same at wrdata's default nine digits. Every
 deck that writes a transient now sets `numdgt=15`.
+
+**Model settled faster than the transistors, attempt 2.** Two things on VC were missing from the
+model. The core puts 318 to 502 fF on VC beside C_LF (the line's starving gates, the replica, the
+pump and the comparators), and the line takes only 0.48 to 0.58 of a VC step at once and the rest
+with a lag of 1.4 to 1.8 ns, because VCP trails VC through the replica. Both were measured with a
+deck of the running line at 1.6 GHz in the loop's band and lock VC, with 4 mV steps on VC from a
+source, at tt, ss and ff (155 to 282 s a run). With the pump's charge on C_LF + C_vc and the delay
+read at f·VC plus (1 − f) of VC through the lag, the model's settling error against the stored loop
+records of the 0.975 pF design went from 9.5, 0.02 and 22.2 % to 4.7, 17.9 and 11.1 % at tt, ss and
+ff, and the peak stayed within 3.3 %. The model's first correction also comes one pair after the
+transistors' (the records move on the third pair after PUMP_EN). With that aligned the errors read
+0.02, 14.3 and 5.5 %. The lower loop gain takes bandwidth_min_mhz at ss to 12.93 MHz, below its
+15 MHz limit, so the change is not in the product yet. It waits on the git branch
+`agreement-attempt2` until C_LF is re-centred (about 0.68 pF would give 17.4 MHz at ss and
+50.5 MHz at ff in the model) and the whole loop is rerun at every corner.
+
+**Static error under mismatch.** Over ten seeds of mismatch on the PFD, pump and bias, the locked
+cycle leaves a static error with a sigma of 8 to 13 ps, and the worst seed reaches 16 to 22 ps
+against the 5 ps that the row allows at the corners (`make static-error-mismatch`). Between pulses
+the pump's switched drain nodes rest at VX, so any offset of VX from VC moves about 0.03 fC into VC
+every cycle, 1.1 to 1.35 ps a millivolt. The clamp amplifier's 16-fin pair, 4-fin load and 1-fin
+output give an offset sigma near 10 mV. Mirror mismatch, which the plan budgeted, adds only 0.6 ps
+sigma. Not fixed yet. The clamp's offset in lock must stay under about 2 mV, which needs an
+offset-cancelled clamp or much larger devices, because the offset falls only as the square root
+of the fins.
+
+**Same seed, different draws.** ngspice draws in instance order, so one seed gives a DC deck and a
+lock deck different pumps. The first mismatch script paired currents from one with charge from the
+other. It now takes the nominal pump current and reads the clamp offset from the lock deck itself.
