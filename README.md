@@ -146,22 +146,26 @@ temperature for the line, and 5 minutes for every other bench.
 
 | Bench | Command | tt | ss | ff |
 |---|---|---|---|---|
-| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s | 260, 291 s | 209, 196 s |
+| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s (261, 255 in CI) | 260, 291 s (270, 314) | 209, 196 s (225, 230) |
 | model (random jitter about 90 s of it) | `signoff sim signoff/dll.toml model --corner C` | 477 s | 530 s | 441 s |
-| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s | 552 s | 540 s |
-| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | 352 s (by hand) | 238, 255 s | |
+| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s (571 in CI) | 552 s (645) | 540 s (702) |
+| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | 352 s (by hand) | 238, 255 s (295 in CI) | |
 | power (loop 176 s, logic 123 s) | `signoff sim signoff/dll.toml power --corner tt` | 300 s | | |
-| loop (blocks 146 to 169 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1638 s | 1389 s | 1917 s |
+| loop (blocks 146 to 169 s, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1638 s (1925 in CI) | 1389 s (1682) | 1917 s (2193) |
 | logic | `make logic` | 18 s | | |
 
 The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
 step (see the loop bench's page), and at that tolerance every edge is resolved, 15 to 25 s a
 simulated nanosecond for a record of 68 to 77 ns. The transient stays under the 30 minutes a
 corner (28 minutes of CPU at ff) above which the specification allows two shorter runs in place of
-the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then the three faults (the logic bench and
-two model benches at each corner). On a clean clone with eight cores it took 43 minutes: 31 for the
-rows, where the loop bench at ff (28 minutes) is the critical path, and 11 for the faults. That is
-over the 30 minutes CI aims at, because of the loop bench.
+the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then the three faults
+(the logic bench and two model benches at each corner). On a clean clone with eight cores it took
+57 minutes: 38 for the rows, where the loop bench at ff is the critical path, and 18 for the
+faults, whose model benches now include the random-jitter estimate. That is over the 30 minutes CI
+aims at, because of the loop bench. The model bench is over its 5 minutes too (its 144
+line-section transients and about 110 s of noise runs), and the power bench is at its budget
+(300 s at tt, 328 s with doubled wires). The spacing bench ran 571 to 702 s a corner in CI against
+its 12 minutes.
 
 ## Plots
 
