@@ -104,14 +104,14 @@ def probe(corner, segments, period, cload, workdir, name, flops=False):
     return delays, powers
 
 
-def flop_load(corner, flops):
+def flop_load(corner, flops, here=None):
     """Capacitor (F) standing for the phase buffer's flop pins, 2 fF and its wire.
 
-    The model bench's fit, so that the line, the loop and the model carry the same load. With
-    one real flop on every phase buffer it stands for the other seven pins.
+    The model bench's fit, so that every bench carries the same load. With one real flop on
+    every phase buffer it stands for the other seven pins. here: the fit's own run folder.
     """
     import model
-    here = workdir(corner) / "phase_load"
+    here = Path(here) if here else workdir(corner) / "phase_load"
     model.write_corner(corner, here)
     try:
         return model.flop_load(here, 8 - flops)

@@ -55,19 +55,36 @@ def choose_band(corner, cload, workdir):
     return band, probes
 
 
-def preset(corner, band, probes):
-    """VC for D = 9T/8, or 7T/8 where 9T/8 lies outside the window, from ln D quadratic in VC."""
-    slow_vc, fast_vc = line.window(corner)
+def delay_curve(probes, band, window):
+    """ln D quadratic in VC through the band's probed (VC, D), on a grid over the window."""
     points = sorted((vc, d) for (b, vc), d in probes.items() if b == band)
     if len(points) < 3:
         raise spice.SpiceError(f"band {band}: {len(points)} probed delays, need three")
     voltages = np.array([vc for vc, _ in points])
-    logs = np.log([d for _, d in points])
-    fit = np.polyfit(voltages, logs, 2)
-    grid = np.linspace(slow_vc, fast_vc, 401)
+    delays = np.array([d for _, d in points])
+    if np.any(~np.isfinite(delays)) or np.any(delays <= 0):
+        raise spice.SpiceError(f"band {band}: probed delays must be positive")
+    fit = np.polyfit(voltages, np.log(delays), 2)
+    grid = np.linspace(window[0], window[1], 401)
     curve = np.polyval(fit, grid)
     if np.any(np.diff(curve) >= 0):
         raise spice.SpiceError(f"band {band}: delay does not fall with VC across the window")
+    return grid, curve
+
+
+def vc_for_delay(probes, band, target, window):
+    """VC at which the band's fitted delay equals target, inside the window."""
+    grid, curve = delay_curve(probes, band, window)
+    if not curve[-1] <= np.log(target) <= curve[0]:
+        raise spice.SpiceError(f"band {band} spans {np.exp(curve[-1]) * 1e12:.1f} to "
+                               f"{np.exp(curve[0]) * 1e12:.1f} ps, not {target * 1e12:.1f} ps")
+    return float(np.interp(np.log(target), curve[::-1], grid[::-1]))
+
+
+def preset(corner, band, probes):
+    """VC for D = 9T/8, or 7T/8 where 9T/8 lies outside the window."""
+    window = line.window(corner)
+    _, curve = delay_curve(probes, band, window)
     d_slow, d_fast = np.exp(curve[0]), np.exp(curve[-1])
     if d_slow >= 9 * PERIOD / 8:
         target = 9 * PERIOD / 8
@@ -76,8 +93,7 @@ def preset(corner, band, probes):
     else:
         raise spice.SpiceError(f"band {band} spans {d_fast * 1e12:.0f} to {d_slow * 1e12:.0f} ps: "
                                "neither eighth-period start lies inside the window")
-    vc = float(np.interp(np.log(target), curve[::-1], grid[::-1]))
-    return vc, target
+    return vc_for_delay(probes, band, target, window), target
 
 
 def setup_step(corner, workdir=None, cload=None):

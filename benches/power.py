@@ -18,6 +18,9 @@ import line  # noqa: E402
 import loop  # noqa: E402
 import power_logic  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import kitcells  # noqa: E402
+
 PERIOD = loop.PERIOD
 SETTLE = 5e-9           # pump enabled at 2 ns, as in the loop bench
 AVERAGE = 2.5e-9        # one divided cycle, four core periods
@@ -43,48 +46,13 @@ def workdir_for(corner):
     return spice.ROOT / "build" / "runs" / "power" / corner.name
 
 
-# locked start
-
-def vc_for_delay(probes, band, target):
-    """VC at which ln D, quadratic in VC through the band's probed points, gives target."""
-    points = sorted((vc, delay) for (b, vc), delay in probes.items() if b == band)
-    if len(points) < 3:
-        raise spice.SpiceError(f"band {band}: {len(points)} probed delays, need three")
-    voltages = np.array([vc for vc, _ in points])
-    fit = np.polyfit(voltages, np.log([delay for _, delay in points]), 2)
-    grid = np.linspace(voltages[0], voltages[-1], 401)
-    curve = np.polyval(fit, grid)
-    if np.any(np.diff(curve) >= 0):
-        raise spice.SpiceError(f"band {band}: delay does not fall with VC across the window")
-    if not curve[-1] <= np.log(target) <= curve[0]:
-        raise spice.SpiceError(f"band {band} spans {np.exp(curve[-1]) * 1e12:.0f} to "
-                               f"{np.exp(curve[0]) * 1e12:.0f} ps, not {target * 1e12:.0f} ps")
-    return float(np.interp(np.log(target), curve[::-1], grid[::-1]))
-
-
 # supply devices
-
-def statements(path):
-    """Logical lines of a SPICE file, continuations joined and comments dropped."""
-    joined = []
-    for text in Path(path).read_text().splitlines():
-        text = text.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not joined:
-                raise ValueError(f"{path}: continuation line before any statement")
-            joined[-1] += " " + text[1:].strip()
-        else:
-            joined.append(text.strip())
-    return joined
-
 
 def read_subckts(paths):
     """{name: (pins, [statement words])} over the files, names and nets lower-cased."""
     subckts, name = {}, None
     for path in paths:
-        for text in statements(path):
+        for text in kitcells.statements(Path(path).read_text().splitlines()):
             words = text.lower().split()
             if words[0] == ".subckt":
                 if name is not None:
@@ -227,9 +195,9 @@ def window_mean(time, values, start, stop):
 def run_loop(corner, workdir):
     """The locked loop: band and VC for D = T, then block powers (W) over the window."""
     workdir = Path(workdir)
-    cload = line.flop_load(corner, 0)
+    cload = line.flop_load(corner, 0, workdir / "phase_load")
     band, probes = loop.choose_band(corner, cload, workdir / "probe")
-    vc0 = vc_for_delay(probes, band, PERIOD)
+    vc0 = loop.vc_for_delay(probes, band, PERIOD, line.window(corner))
 
     terminals = supply_terminals(read_subckts(netlist_files(corner)), "dll_core", "xcore", "vdd")
     stop = SETTLE + AVERAGE

@@ -16,7 +16,6 @@ import crossing  # noqa: E402
 import deckrun  # noqa: E402
 import line  # noqa: E402
 import loop  # noqa: E402
-import model  # noqa: E402
 
 PERIOD = loop.PERIOD
 RIPPLE_PP = 7e-3
@@ -60,39 +59,10 @@ def timeline(offsets=OFFSETS, settle=SETTLE, span=BEATS * BEAT, gap=SLIDE + AFTE
     return segments, steps, segments[-1][1]
 
 
-def flop_load(corner, workdir):
-    """The model bench's fitted phase-buffer load, run in this bench's own folder."""
-    model.write_corner(corner, workdir)
-    try:
-        return model.flop_load(workdir, 8)
-    except model.BenchError as error:
-        raise spice.SpiceError(str(error)) from None
-
-
-def vc_for_delay(points, target, window):
-    """VC at which ln D, fitted quadratic in VC through the probed (VC, D), reaches target."""
-    if len(points) < 3:
-        raise ValueError(f"{len(points)} probed delays, need three")
-    voltages = np.array([vc for vc, _ in sorted(points)])
-    delays = np.array([d for _, d in sorted(points)])
-    if np.any(~np.isfinite(delays)) or np.any(delays <= 0):
-        raise ValueError("probed delays must be positive")
-    fit = np.polyfit(voltages, np.log(delays), 2)
-    grid = np.linspace(window[0], window[1], 401)
-    curve = np.polyval(fit, grid)
-    if np.any(np.diff(curve) >= 0):
-        raise ValueError("delay does not fall with VC across the window")
-    if not curve[-1] <= math.log(target) <= curve[0]:
-        raise ValueError(f"{target * 1e12:.1f} ps lies outside the band's "
-                         f"{math.exp(curve[-1]) * 1e12:.1f} to {math.exp(curve[0]) * 1e12:.1f} ps")
-    return float(np.interp(math.log(target), curve[::-1], grid[::-1]))
-
-
 def trim(corner, cload, workdir):
     """Band that holds T inside the usable window, and VC for D = T, from forced-VC line probes."""
     band, probes = loop.choose_band(corner, cload, workdir)
-    points = [(vc, delay) for (probed, vc), delay in probes.items() if probed == band]
-    return band, vc_for_delay(points, PERIOD, line.window(corner)), probes
+    return band, loop.vc_for_delay(probes, band, PERIOD, line.window(corner)), probes
 
 
 def tap_offsets(reference, tap, start, stop, period):
@@ -266,7 +236,7 @@ def main():
 
     corner = crossing.resolve(args.corner)
     here = workdir_for(corner)
-    cload = flop_load(corner, here / "phase_load")
+    cload = line.flop_load(corner, 0, here / "phase_load")
     band, vc0, probes = trim(corner, cload, here / "trim")
     for (probed, vc), delay in sorted(probes.items()):
         print(f"# trim band {probed} VC {vc:.4f} V: {delay * 1e12:.1f} ps")

@@ -266,15 +266,6 @@ def choose_band(corner, cload, here):
     raise BenchError(f"no band reaches {PERIOD * 1e12:.0f} ps at VC = {slow_vc:.4f} V")
 
 
-def phase_load(corner, here):
-    import model
-    model.write_corner(corner, here)
-    try:
-        return model.flop_load(here, 7)
-    except model.BenchError as error:
-        raise BenchError(str(error)) from None
-
-
 def workdir(corner, tag):
     if corner.netlist:
         return Path(corner.workdir) / tag
@@ -307,7 +298,7 @@ def main():
         corner = crossing.corner(args.corner)
     tag = args.only or ("full" if args.full else "all")
     here = workdir(corner, tag)
-    cload = phase_load(corner, here / "phase_load")
+    cload = line.flop_load(corner, 1, here / "phase_load")
     band, slow_delay = choose_band(corner, cload, here / "band")
     base = nominal(corner, here / "nominal", band, cload, slow_delay)
     half = PERIOD / PHASES

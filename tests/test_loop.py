@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -184,3 +185,33 @@ def test_follow_refuses_a_tap_without_edges():
     taps[9] = []
     with pytest.raises(ValueError):
         loop.follow(taps, 0.0)
+
+
+# VC for a target delay, shared by the power and ripple benches
+
+WINDOW = (0.287, 0.378)
+
+
+def exponential(gain=7.0, at=700e-12):
+    return {(2, round(vc, 4)): at * np.exp(-gain * (vc - 0.32))
+            for vc in (WINDOW[0], sum(WINDOW) / 2, WINDOW[1])}
+
+
+def test_vc_for_delay_inverts_the_fit():
+    found = exponential()
+    found[(1, 0.33)] = 1e-9
+    vc = loop.vc_for_delay(found, 2, 625e-12, WINDOW)
+    assert vc == pytest.approx(0.32 + np.log(700 / 625) / 7.0, abs=1e-4)
+    assert loop.vc_for_delay(exponential(gain=3.5), 2, 625e-12, WINDOW) == pytest.approx(
+        0.32 + np.log(700 / 625) / 3.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("found, target, message", [
+    (exponential(), 400e-12, "not 400.0 ps"),
+    ({key: 1.4e-9 - d for key, d in exponential().items()}, 625e-12, "does not fall"),
+    (dict(list(exponential().items())[:2]), 625e-12, "need three"),
+    ({key: -d for key, d in exponential().items()}, 625e-12, "positive"),
+])
+def test_vc_for_delay_refuses_outside_rising_short_or_garbled(found, target, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        loop.vc_for_delay(found, 2, target, WINDOW)

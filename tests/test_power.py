@@ -14,24 +14,6 @@ import power_logic  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-# locked start
-
-def test_vc_for_delay_inverts_the_fit():
-    # ln D = ln 700p - 3 (vc - 0.3), falling with VC
-    probes = {(2, vc): 700e-12 * np.exp(-3 * (vc - 0.3)) for vc in (0.3, 0.33, 0.36)}
-    probes[(1, 0.33)] = 1e-9
-    vc = power.vc_for_delay(probes, 2, 650e-12)
-    assert vc == pytest.approx(0.3 + np.log(700 / 650) / 3, abs=2e-4)
-
-
-def test_vc_for_delay_refuses_a_target_outside_the_band():
-    probes = {(0, vc): 700e-12 * np.exp(-3 * (vc - 0.3)) for vc in (0.3, 0.33, 0.36)}
-    with pytest.raises(Exception, match="not 800 ps"):
-        power.vc_for_delay(probes, 0, 800e-12)
-    with pytest.raises(Exception, match="need three"):
-        power.vc_for_delay({(0, 0.3): 7e-10, (0, 0.36): 6e-10}, 0, 650e-12)
-
-
 # supply devices
 
 def test_supply_terminals_follow_the_supply_pin():

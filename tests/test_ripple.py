@@ -171,29 +171,6 @@ def test_line_delay_pairs_the_right_edge():
 
 # trim
 
-def test_vc_for_delay_on_exponential_curve():
-    window = (0.287, 0.378)
-    gain = 7.0
-
-    def delay(vc):
-        return 700 * PS * math.exp(-gain * (vc - 0.32))
-
-    points = [(vc, delay(vc)) for vc in (window[0], sum(window) / 2, window[1])]
-    expected = 0.32 + math.log(700 / 625) / gain
-    assert ripple.vc_for_delay(points, T, window) == pytest.approx(expected, abs=1e-4)
-
-
-def test_vc_for_delay_refuses_outside_rising_and_short():
-    window = (0.287, 0.378)
-    points = [(0.287, 900 * PS), (0.33, 700 * PS), (0.378, 550 * PS)]
-    with pytest.raises(ValueError):
-        ripple.vc_for_delay(points, 500 * PS, window)
-    with pytest.raises(ValueError):
-        ripple.vc_for_delay([(vc, 1200 * PS - d) for vc, d in points], T, window)
-    with pytest.raises(ValueError):
-        ripple.vc_for_delay(points[:2], T, window)
-
-
 # the whole analysis on synthetic waveforms
 
 def synthetic_record(amplitudes=(1, 3, 2), drift=1e-6 / NS):

@@ -30,7 +30,9 @@ def statements(lines):
         text = line.split("$")[0].rstrip()
         if not text.strip() or text.lstrip().startswith("*"):
             continue
-        if text.startswith("+") and joined:
+        if text.startswith("+"):
+            if not joined:
+                raise ValueError("continuation line before any statement")
             joined[-1] += " " + text[1:].strip()
         else:
             joined.append(text.strip())
