@@ -11,7 +11,7 @@ Each corner pairs a process with its own supply, temperature and passive spread:
 
 The PFD, divider, buffer and window-comparator benches take a crossing by name in place of a corner, and measure exactly what they measure at a corner. `make block-crossings` runs those sixteen cases and fails if any run fails. The pump, line, sampler and model benches take a crossing by name too. CPU time is the user and system time of the whole run, ngspice included, from `/usr/bin/time`.
 
-The PFD, the divider, the buffers and the window comparators work at every crossing. None of their runs failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (25.8 ps).
+The PFD, the divider, the buffers and the window comparators work at every crossing. None of their runs failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (26.08 ps, `make pfd-bench CORNER=ss`).
 
 Two of the later runs first failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. The model's sampler deck now sets the loop deck's charge tolerance (0.01 fC), and the sampler deck, which already had it, integrates with gear, because trap still collapsed there. Both then ran, and their figures are below. At the corners the sampler-threshold deck gives the same ratios as before to four digits. Every line range row holds at the three crossings where it ran, and every bandwidth lies inside 15 to 60 MHz.
 
