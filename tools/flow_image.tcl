@@ -1,0 +1,21 @@
+# Routed dll_ctrl as a PNG: cells and signal routing, no supply nets or fill
+# environment: ODB, IMAGE, WIDTH (pixels)
+
+read_db $::env(ODB)
+
+set width [ord::dbu_to_microns [[[ord::get_db_block] getDieArea] dx]]
+set resolution [expr { $width / $::env(WIDTH) }]
+
+gui::show "
+  gui::fit
+  gui::set_display_controls * visible false
+  gui::set_display_controls Layers/* visible true
+  gui::set_display_controls Nets/* visible true
+  gui::set_display_controls {Nets/Power} visible false
+  gui::set_display_controls {Nets/Ground} visible false
+  gui::set_display_controls Instances/* visible true
+  gui::set_display_controls {Instances/Physical/Fill cell} visible false
+  gui::set_display_controls {Shape Types/*} visible true
+  gui::set_display_controls {Misc/Scale bar} visible true
+  save_image -resolution $resolution $::env(IMAGE)
+" false
