@@ -15,7 +15,8 @@ sys.path.insert(0, str(HERE))
 
 from ishphaselock import measure, noise, spice  # noqa: E402
 import crossing  # noqa: E402
-from ishphaselock.model import BANDS, ENABLE_DELAY, Loop, Params, bandwidth  # noqa: E402
+from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
+                                line_delays_by_edge, vc_load)
 
 TEMPS = (0, 50, 105)
 VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
@@ -25,6 +26,9 @@ FREQUENCIES = np.linspace(1.0e9, 1.6e9, 13)
 FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
 STEP_FRACTION = 0.125               # eighth-period start of the agreement run
 SETTLE_FRACTION = 0.1
+VC_STEP = 4e-3                     # V, step on VC in model_vc
+VC_SETTLE = 8                       # periods before the step
+VC_HOLD = 14                        # periods after each step
 RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
 # sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires)
 SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
@@ -43,10 +47,11 @@ def workdir_for(corner):
 
 
 def write_corner(corner, workdir):
-    """The corner's header, our cells and the kit cells, for every deck to include."""
+    """The corner's header, our cells, the kit cells and the line, for every deck to include."""
     workdir.mkdir(parents=True, exist_ok=True)
     text = corner.header_lines() + corner.cell_lines()
     text += f".include {spice.KIT_NETLIST}\n"
+    text += f".include {spice.ROOT / 'spice' / 'line.spice'}\n"
     (workdir / "corner.inc").write_text(text)
 
 
@@ -185,6 +190,51 @@ def cycle_charge_locked(corner, workdir):
         raise BenchError(f"locked-cycle charge missing: {error}") from None
 
 
+def lock_band(grid, delay, pump):
+    """(band, VC) of the loop bench's lock at 1.6 GHz: the fastest band that reaches T at VLO."""
+    for band in range(BANDS):
+        log_delay = np.log(delay[band])
+        at_low = np.interp(pump["vlo"], grid, log_delay)
+        if at_low >= math.log(LOCK_PERIOD):
+            return band, float(np.interp(-math.log(LOCK_PERIOD), -log_delay, grid))
+    raise BenchError(f"no band reaches {LOCK_PERIOD * 1e12:.0f} ps at VLO")
+
+
+def vc_response(corner, workdir, cload, band, vc):
+    """Capacitance on VC beside C_LF, and the delay's fast share and lag, after VC steps.
+
+    VC is stepped up and back by VC_STEP; each figure is the mean of the two steps.
+    """
+    period = LOCK_PERIOD
+    step_at = VC_SETTLE * period
+    hold = VC_HOLD * period
+    settings = {"band": band, "vc0": vc, "vc_step": VC_STEP, "period": period,
+                "step_at": step_at, "hold": hold, "stop": step_at + 2 * hold, "cload": cload}
+    run_deck("model_vc", workdir, settings)
+    try:
+        data = measure.read_wrdata(workdir / "model_vc.txt",
+                                   ["xline.t0", "xline.t16", "i(vvc)", "vc"])
+        time, current = data["time"], data["i(vvc)"]
+        half = corner.vdd / 2
+        edges, delays = line_delays_by_edge(measure.crossings(time, data["xline.t0"], half, "rise"),
+                                            measure.crossings(time, data["xline.t16"], half, "rise"),
+                                            period, 2 * period)
+        load_up = vc_load(time, current, step_at, VC_STEP, period)
+        load_down = vc_load(time, current, step_at + hold, -VC_STEP, period)
+        up = delay_step(edges, delays, step_at, hold)
+        down = delay_step(edges, delays, step_at + hold, hold)
+    except ValueError as error:
+        raise BenchError(f"model_vc: {error}") from None
+    return {"c_vc": (load_up[0] + load_down[0]) / 2,
+            "delay_fast_share": (up["fast_share"] + down["fast_share"]) / 2,
+            "delay_lag": (up["lag"] + down["lag"]) / 2,
+            "c_vc_up": load_up[0], "c_vc_down": load_down[0],
+            "g_vc_up": load_up[1], "g_vc_down": load_down[1],
+            "delay_fast_share_up": up["fast_share"], "delay_fast_share_down": down["fast_share"],
+            "delay_lag_up": up["lag"], "delay_lag_down": down["lag"],
+            "delay_step_up": up["step"], "delay_step_down": down["step"]}
+
+
 def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
     """Every figure the model takes, as the parameter set's dictionary."""
     workdir = workdir_for(corner)
@@ -195,6 +245,10 @@ def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
     up_width, down_width = pfd_least_pulse(workdir)
     q_cycle = cycle_charge_locked(corner, workdir)
     early, late = sampler_ratios(workdir)
+    at_temp = np.array([[np.interp(corner.temp, temps, delay[:, band, column])
+                         for column in range(len(grid))] for band in range(BANDS)])
+    band, vc = lock_band(grid, at_temp, pump)
+    load = vc_response(corner, workdir, cload, band, vc)
     startup = None
     if with_startup:
         try:
@@ -212,6 +266,8 @@ def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
         "i_up": pump["i_up"].tolist(), "i_dn": pump["i_dn"].tolist(),
         "q_cycle": q_cycle, "pfd_min_pulse": min(up_width, down_width),
         "early_ratio": early, "late_ratio": late, "bias_startup": startup,
+        "c_vc": load["c_vc"], "delay_fast_share": load["delay_fast_share"],
+        "delay_lag": load["delay_lag"], "vc_response_band": band, "vc_response_vc": vc,
         "flop_load": cload, "pfd_up_width": up_width, "pfd_dn_width": down_width,
     }
 
@@ -239,7 +295,8 @@ def bandwidths(params, temp):
     rows = []
     for band, period, vc in lock_points(params, temp):
         a = params.loop_gain(band, vc, temp, period)
-        rows.append((band, period, vc, a, bandwidth(a, period)))
+        frequency = bandwidth(a, period, params.delay_fast_share, params.lag_pole(period))
+        rows.append((band, period, vc, a, frequency))
     if not rows:
         raise BenchError("no band holds any period from 1.0 to 1.6 GHz inside the window")
     return rows
@@ -308,6 +365,11 @@ def agreement(params, corner, cload):
         raise BenchError("the model does not lock from the loop's preset") from None
     after = max(shortest, RECORD_MARGIN * model_lock + hold + ENABLE_DELAY * LOCK_PERIOD)
     step = run_loop(corner, workdir, after, setup)
+    return {"loop_record_ns": after * 1e9, **compare(params, step, tolerance, hold)}
+
+
+def compare(params, step, tolerance, hold):
+    """The loop bench's rows and the model's agreement with one transistor step record."""
     times, errors = np.asarray(step["times"]), np.asarray(step["errors"])
 
     # the loop bench's own rows: a lock the record can't confirm reads as the whole record
@@ -324,12 +386,27 @@ def agreement(params, corner, cload):
     model_settle = measure.settling_time(model_times, model_errors, SETTLE_FRACTION) - times[0]
     _, peak = measure.peak_error(times, errors)
     _, model_peak = measure.peak_error(model_times, model_errors)
-    return {"loop_band": step["band"], "loop_vc_v": step["vc"], "loop_record_ns": after * 1e9,
+    return {"loop_band": step["band"], "loop_vc_v": step["vc"],
             "lock_ns": lock * 1e9, "static_error_ps": abs(static) * 1e12,
             "settling_ns_transistors": settle * 1e9, "settling_ns_model": model_settle * 1e9,
             "peak_ps_transistors": peak * 1e12, "peak_ps_model": model_peak * 1e12,
             "settling_error_pct": abs(model_settle - settle) / settle * 100,
             "peak_error_pct": abs(model_peak - peak) / abs(peak) * 100}
+
+
+def stored_record(corner, record):
+    """A transistor step from an earlier loop run's folder (params.inc and loop.txt)."""
+    try:
+        import loop as transistor_loop
+        settings = {}
+        for text in (Path(record) / "params.inc").read_text().splitlines():
+            name, _, value = text.removeprefix(".param ").partition("=")
+            settings[name.strip()] = float(value)
+        step = transistor_loop.analyse(corner, record, settings["stop"])
+        return ({"band": int(settings["band"]), "vc": settings["vc0"], "times": step["times"],
+                 "errors": step["errors"]}, transistor_loop.TOLERANCE, transistor_loop.HOLD)
+    except (ImportError, AttributeError, OSError, KeyError, ValueError, spice.SpiceError) as error:
+        raise BenchError(f"loop record {record}: {error}") from None
 
 
 def check_line(corner, workdir, case, band=2):
@@ -590,6 +667,8 @@ def block_figures(data, params):
                "q_cycle_fc": params.q_cycle * 1e15,
                "static_error_model_ps": -params.q_cycle / ((up + down) / 2) * 1e12,
                "early_ratio": params.early_ratio, "late_ratio": params.late_ratio,
+               "c_vc_ff": params.c_vc * 1e15, "delay_fast_share": params.delay_fast_share,
+               "delay_lag_ns": params.delay_lag * 1e9,
                }
     if params.bias_startup is not None:
         figures["bias_startup_ns"] = params.bias_startup * 1e9
@@ -607,6 +686,8 @@ def main():
                         help="measure the blocks and the bandwidth rows, without the logic runs")
     parser.add_argument("--loop", action="store_true",
                         help="the blocks at the corner's temperature, then the transistor loop against the model")
+    parser.add_argument("--compare-record", nargs=2, metavar=("JSON", "FOLDER"),
+                        help="this parameter set's step against a stored transistor loop record")
     parser.add_argument("--check-line", metavar="JSON",
                         help="compare this parameter set's section delay with the whole line")
     parser.add_argument("--noise-only", action="store_true",
@@ -622,6 +703,13 @@ def main():
         command += f" --corner {corner.name}" if "--corner" not in sys.argv else ""
 
     try:
+        if args.compare_record:
+            case, record = args.compare_record
+            params = Params.load(case)
+            step, tolerance, hold = stored_record(corner, Path(record))
+            for name, value in compare(params, step, tolerance, hold).items():
+                print(f"{name} = {value:.4g}")
+            return 0
         if args.check_line:
             band, vc, section, whole = check_line(corner, workdir, args.check_line)
             print(f"# band {band}, VC {vc:.3f} V, 50 C")

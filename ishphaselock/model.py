@@ -16,8 +16,8 @@ FINE_STEP = 0.5e-3      # V, tabulation step of the smooth curves
 
 Sample = namedtuple("Sample", "s4 s6 s8 s12 early late vc_low vc_high error")
 
-SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "q_cycle", "pfd_min_pulse",
-           "early_ratio", "late_ratio")
+SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "c_vc", "q_cycle", "pfd_min_pulse",
+           "early_ratio", "late_ratio", "delay_fast_share", "delay_lag")
 
 
 def _number(data, name):
@@ -95,6 +95,12 @@ class Params:
             raise ValueError("bias_startup: must be positive")
         if self.pfd_min_pulse < 0:
             raise ValueError("pfd_min_pulse: negative")
+        if self.c_vc < 0:
+            raise ValueError("c_vc: negative")
+        if not 0 < self.delay_fast_share <= 1:
+            raise ValueError("delay_fast_share: need 0 < share <= 1")
+        if self.delay_lag <= 0:
+            raise ValueError("delay_lag: must be positive")
         if not 0 < self.vlo < self.vmid < self.vhi < self.vdd:
             raise ValueError("vlo, vmid, vhi: need 0 < vlo < vmid < vhi < vdd")
         if not self.early_ratio < 1 < self.late_ratio:
@@ -152,9 +158,13 @@ class Params:
         return self._i_up(vc), self._i_dn(vc)
 
     def loop_gain(self, band, vc, temp, period):
-        """a = Icp T s / C_LF, with Icp the mean of the two currents."""
+        """a = Icp T s / (C_LF + C_vc), with Icp the mean of the two currents."""
         up, down = self.pump(vc)
-        return (up + down) / 2 * period * self.gain(band, vc, temp) / self.c_lf
+        return (up + down) / 2 * period * self.gain(band, vc, temp) / (self.c_lf + self.c_vc)
+
+    def lag_pole(self, period):
+        """b = exp(-T / lag), the lagging share's pole once a period."""
+        return math.exp(-period / self.delay_lag)
 
 
 class _Curve:
@@ -198,11 +208,20 @@ def sampler(delay, period, duty, early_ratio, late_ratio):
     return (*codes, early, late)
 
 
-def bandwidth(a, period):
-    """-3 dB frequency (Hz) of the sampled closed loop a/(z - 1 + a), below Nyquist."""
+def bandwidth(a, period, fast_share=1.0, pole=0.0):
+    """-3 dB frequency (Hz) of the sampled closed loop, below Nyquist.
+
+    The open loop is a/(z - 1) (f + (1 - f)(1 - b)/(z - b)), with f the delay's fast share
+    and b its lag pole; with f = 1 the closed loop is a/(z - 1 + a).
+    """
     if not 0 < a < 2:
         raise ValueError(f"loop gain a = {a} outside 0 < a < 2")
-    closed = control.tf([a], [1, a - 1], period)
+    if not 0 < fast_share <= 1 or not 0 <= pole < 1:
+        raise ValueError(f"fast share {fast_share} or lag pole {pole} out of range")
+    integrator = control.tf([a], [1, -1], period)
+    delay = control.tf([fast_share, (1 - fast_share) * (1 - pole) - fast_share * pole],
+                       [1, -pole], period)
+    closed = control.feedback(integrator * delay, 1)
 
     def excess(frequency):
         return abs(closed(cmath.exp(2j * math.pi * frequency * period))) - 1 / math.sqrt(2)
@@ -228,8 +247,23 @@ class Loop:
         self.time = 0.0
         self._wait = None
 
+    @property
+    def vc(self):
+        return self._vc
+
+    @vc.setter
+    def vc(self, value):
+        """VC set from outside counts as held there, so the delay has caught up with it."""
+        self._vc = float(value)
+        self.vc_lagging = self._vc
+
+    def delay_vc(self):
+        """VC as the delay sees it: f VC + (1 - f) VC lowpassed with the lag."""
+        share = self.params.delay_fast_share
+        return share * self._vc + (1 - share) * self.vc_lagging
+
     def delay(self):
-        return self.params.line_delay(self.band, self.vc, self.temp)
+        return self.params.line_delay(self.band, self.delay_vc(), self.temp)
 
     def error(self):
         return self.delay() - self.period
@@ -254,16 +288,18 @@ class Loop:
     def run_period(self):
         """Advance one reference period; return the pair's error e_k."""
         error = self.error()
+        pole = self.params.lag_pole(self.period)
+        self.vc_lagging = self._vc + (self.vc_lagging - self._vc) * pole
         if self.preset:
-            self.vc = self.params.vmid
+            self._vc = self.params.vmid
         elif self.pump_en:
             if self._wait is None:
                 self._wait = ENABLE_DELAY
             if self._wait > 0:
                 self._wait -= 1
             else:
-                self.vc += self.charge(error) / self.params.c_lf
-                self.vc = min(max(self.vc, 0.0), self.params.vdd)
+                self._vc += self.charge(error) / (self.params.c_lf + self.params.c_vc)
+                self._vc = min(max(self._vc, 0.0), self.params.vdd)
         if not self.pump_en or self.preset:
             self._wait = None
         self.time += self.period
@@ -280,3 +316,101 @@ class Loop:
                         self.params.late_ratio)
         return Sample(*codes, int(self.vc < self.params.vlo), int(self.vc > self.params.vhi),
                       delay - self.period)
+
+
+# VC load and delay lag, from the model_vc deck
+
+def vc_load(time, current, at, step, period, counts=(2, 4, 6, 8, 10, 12)):
+    """(C, G) a VC step of `step` volts at `at` finds: capacitance (F) and DC conductance (S).
+
+    The charge drawn over n whole periods from a quarter period before the step, less the
+    mean current of the two periods before, is fitted as (C + G n T) step. The source's
+    current is negative while it charges VC, as ngspice reports it.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("vc_load: time and current must be equal vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("vc_load: non-finite sample")
+    if len(counts) < 2 or min(counts) < 1 or period <= 0 or step == 0:
+        raise ValueError("vc_load: need a period, a step and two or more counts")
+    start = at - period / 4
+    before, end = start - 2 * period, start + max(counts) * period
+    if before < time[0] or end > time[-1]:
+        raise ValueError(f"vc_load: record {time[0]:g} to {time[-1]:g} s does not hold "
+                         f"{before:g} to {end:g} s")
+
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+    def integral(low, high):
+        return float(np.interp(high, time, cumulative) - np.interp(low, time, cumulative))
+
+    baseline = integral(before, start) / (2 * period)
+    charges = [-(integral(start, start + n * period) - baseline * n * period) for n in counts]
+    slope, intercept = np.polyfit(np.asarray(counts) * period, charges, 1)
+    return float(intercept / step), float(slope / step)
+
+
+def line_delays_by_edge(starts, ends, guess, after=0.0):
+    """(tap 0 edge, D) for tap 16 edges launched after `after`, each paired with the tap 0
+    edge nearest D = guess.
+
+    With D near T a count can't pair them, because tap 16 may leave its operating point
+    without an edge. The guess must lie within a quarter of the edge spacing. The first
+    edges through a line at rest run up to a third slow, which `after` skips.
+    """
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if starts.ndim != 1 or ends.ndim != 1 or starts.size < 2 or not ends.size:
+        raise ValueError("line_delays_by_edge: too few edges")
+    if not guess > 0:
+        raise ValueError(f"line_delays_by_edge: guess {guess} must be positive")
+    spacing = float(np.median(np.diff(starts)))
+    launched = ends - guess
+    keep = ((launched > max(starts[0], after) - spacing / 4)
+            & (launched < starts[-1] + spacing / 4))
+    index = np.abs(starts[None, :] - launched[keep, None]).argmin(axis=1)
+    delays = ends[keep] - starts[index]
+    if np.any(np.abs(delays - guess) > spacing / 4):
+        raise ValueError("line_delays_by_edge: a delay more than a quarter period from the guess")
+    if index.size < 2 or np.any(np.diff(index) != 1):
+        raise ValueError("line_delays_by_edge: tap 16 edges missing or doubled")
+    return starts[index], delays
+
+
+def delay_step(edges, delays, at, hold):
+    """Fast share and lag of the delay after a VC step at `at`, held for `hold`.
+
+    Edges launched at or after the step are fitted with
+    D - D_before = step (1 - (1 - fast_share) exp(-(t - at) / lag)), where D_before is the
+    mean of the last three edges that left the line before the step.
+    """
+    edges = np.asarray(edges, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if edges.shape != delays.shape or edges.ndim != 1:
+        raise ValueError("delay_step: edges and delays must be equal vectors")
+    settled = np.flatnonzero(edges + delays < at)
+    after = (edges >= at) & (edges + delays < at + hold)
+    if settled.size < 3 or np.count_nonzero(after) < 5:
+        raise ValueError(f"delay_step: {settled.size} edges before and "
+                         f"{np.count_nonzero(after)} after the step, need 3 and 5")
+    before = float(np.mean(delays[settled[-3:]]))
+    since, change = edges[after] - at, delays[after] - before
+
+    # fitted in periods and in units of the last change, which keeps the three terms alike
+    def response(t, step, fast_share, lag):
+        return step * (1 - (1 - fast_share) * np.exp(-t / lag))
+
+    period = float(np.median(np.diff(edges)))
+    scale = change[-1]
+    if abs(scale) < 1e-6 * before:
+        raise ValueError("delay_step: the delay did not move")
+    try:
+        (step, fast_share, lag), _ = optimize.curve_fit(
+            response, since / period, change / scale, p0=(1.0, 0.5, 2.0), maxfev=5000,
+            bounds=([0.2, -1.0, 0.05], [5.0, 2.0, 100.0]))
+    except (RuntimeError, ValueError) as error:
+        raise ValueError(f"delay_step: fit failed ({error})") from None
+    return {"step": float(step * scale), "fast_share": float(fast_share),
+            "lag": float(lag * period), "before": before}

@@ -1,4 +1,5 @@
 """Tests of the sampled loop model on parameter sets with known answers."""
+import cmath
 import copy
 import json
 import math
@@ -8,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, sampler,
-                                tap_high)
+from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,
+                                line_delays_by_edge, sampler, tap_high, vc_load)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -20,7 +21,8 @@ ICP = 30e-6
 C_LF = 0.5e-12
 
 
-def ideal_data(gain=GAIN, i_up=ICP, i_dn=ICP, q_cycle=0.0):
+def ideal_data(gain=GAIN, i_up=ICP, i_dn=ICP, q_cycle=0.0, c_vc=0.0, fast_share=1.0,
+               lag=T / 100):
     """A line with ln D exactly linear in VC, D = T at VMID in band 3, equal pump currents."""
     vc = np.linspace(0.2, 0.5, 13)
     delay = [[[T * 1.2 ** (band - 3) * math.exp(-gain * (v - 0.35)) for v in vc]
@@ -30,7 +32,8 @@ def ideal_data(gain=GAIN, i_up=ICP, i_dn=ICP, q_cycle=0.0):
             "vc": vc.tolist(), "temps": [0, 50, 105], "delay": delay,
             "i_up": [i_up] * len(vc), "i_dn": [i_dn] * len(vc), "q_cycle": q_cycle,
             "pfd_min_pulse": 20e-12, "early_ratio": 16 / 17, "late_ratio": 16 / 15,
-            "bias_startup": 300e-9}
+            "bias_startup": 300e-9, "c_vc": c_vc, "delay_fast_share": fast_share,
+            "delay_lag": lag}
 
 
 def step_errors(params, start_error, count):
@@ -125,6 +128,50 @@ def test_vc_clips_to_rails():
     assert 0 <= loop.vc <= VDD
 
 
+def test_capacitance_on_vc_slows_the_step():
+    """Charge goes onto C_LF + C_vc, so C_vc = C_LF halves the first correction."""
+    a = ICP * T * GAIN / C_LF
+    single = step_errors(Params(ideal_data()), 0.02 * T, 6)
+    loaded = step_errors(Params(ideal_data(c_vc=C_LF)), 0.02 * T, 6)
+    assert loaded[1] / loaded[0] == pytest.approx(1 - a / 2, rel=0.02)
+    assert abs(loaded[1] / loaded[0] - single[1] / single[0]) > 0.08
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delay_lag_follows_its_equation(sign):
+    """After one VC step the delay's VC moves by f at once, then closes by b = exp(-T/lag)."""
+    share, lag = 0.4, 2 * T
+    params = Params(ideal_data(fast_share=share, lag=lag))
+    loop = Loop(params, T, vc=0.35)
+    loop.band = 3
+    start = loop.delay_vc()
+    loop._vc += sign * 0.004
+    seen = []
+    for _ in range(6):
+        seen.append((loop.delay_vc() - start) / (sign * 0.004))
+        loop.run_period()
+    pole = math.exp(-T / lag)
+    expected = [1 - (1 - share) * pole ** k for k in range(6)]
+    assert seen == pytest.approx(expected, rel=1e-9)
+    assert params.lag_pole(T) == pytest.approx(pole)
+
+
+def test_lagging_delay_slows_the_first_corrections():
+    fast = step_errors(Params(ideal_data()), 0.02 * T, 12)
+    lagging = step_errors(Params(ideal_data(fast_share=0.5, lag=2 * T)), 0.02 * T, 12)
+    a = ICP * T * GAIN / C_LF
+    # the first correction sees half the VC step
+    assert lagging[1] / lagging[0] == pytest.approx(1 - a / 2, rel=0.02)
+    assert abs(lagging[1]) > abs(fast[1])
+
+
+def test_vc_set_from_outside_is_held():
+    params = Params(ideal_data(fast_share=0.3, lag=3 * T))
+    loop = Loop(params, T, vc=0.33)
+    loop.vc = 0.36
+    assert loop.delay_vc() == pytest.approx(0.36)
+
+
 # bandwidth
 
 @pytest.mark.parametrize("a", [0.05, 0.2, 0.311, 0.377, 0.8])
@@ -143,12 +190,116 @@ def test_bandwidth_known_points():
         bandwidth(0.0, 1e-9)
 
 
+@pytest.mark.parametrize("a, share, pole", [(0.2, 0.5, 0.6), (0.1, 0.8, 0.3), (0.3, 0.45, 0.75)])
+def test_bandwidth_with_lag_matches_its_response(a, share, pole):
+    """The -3 dB point of L/(1 + L), L = a/(z - 1) (f + (1 - f)(1 - b)/(z - b)), by hand."""
+    period = 1e-9
+    frequency = bandwidth(a, period, share, pole)
+    z = cmath.exp(2j * math.pi * frequency * period)
+    open_loop = a / (z - 1) * (share + (1 - share) * (1 - pole) / (z - pole))
+    assert abs(open_loop / (1 + open_loop)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert bandwidth(a, period, 1.0, pole) == pytest.approx(bandwidth(a, period), rel=1e-6)
+
+
+def test_bandwidth_refuses_share_and_pole_out_of_range():
+    with pytest.raises(ValueError):
+        bandwidth(0.2, 1e-9, 0.0, 0.5)
+    with pytest.raises(ValueError):
+        bandwidth(0.2, 1e-9, 0.5, 1.0)
+
+
 def test_loop_gain_and_doubled_current():
     params = Params(ideal_data())
     a = params.loop_gain(3, 0.35, 25, T)
     assert a == pytest.approx(ICP * T * GAIN / C_LF, rel=1e-3)
     doubled = Params(ideal_data(i_up=2 * ICP, i_dn=2 * ICP)).loop_gain(3, 0.35, 25, T)
     assert doubled == pytest.approx(2 * a, rel=1e-3)
+    loaded = Params(ideal_data(c_vc=C_LF / 4)).loop_gain(3, 0.35, 25, T)
+    assert loaded == pytest.approx(a / 1.25, rel=1e-3)
+
+
+# VC load and delay lag, on synthetic waveforms
+
+def step_current(capacitance, conductance, step, at=5e-9, period=T, stop=20e-9):
+    """Source current for a 20 ps VC step onto C and G, with a switching current each period."""
+    time = np.linspace(0, stop, 200001)
+    vc = step * np.clip((time - at) / 20e-12, 0, 1)
+    ramp = np.where((time >= at) & (time < at + 20e-12), step / 20e-12, 0.0)
+    switching = 5e-6 * np.sin(2 * math.pi * time / period)
+    return time, -(capacitance * ramp + conductance * vc) + switching + 1e-8
+
+
+@pytest.mark.parametrize("step", [4e-3, -4e-3])
+def test_vc_load_recovers_capacitance_and_conductance(step):
+    time, current = step_current(350e-15, 5e-6, step)
+    capacitance, conductance = vc_load(time, current, 5e-9, step, T)
+    assert capacitance == pytest.approx(350e-15, rel=0.01)
+    assert conductance == pytest.approx(5e-6, rel=0.02)
+    doubled, _ = vc_load(*step_current(700e-15, 5e-6, step), 5e-9, step, T)
+    assert doubled == pytest.approx(2 * capacitance, rel=0.01)
+
+
+def test_vc_load_refuses_bad_input():
+    time, current = step_current(350e-15, 0.0, 4e-3)
+    with pytest.raises(ValueError, match="does not hold"):
+        vc_load(time, current, 18e-9, 4e-3, T)
+    with pytest.raises(ValueError, match="equal"):
+        vc_load(time, current[:-1], 5e-9, 4e-3, T)
+    garbled = current.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        vc_load(time, garbled, 5e-9, 4e-3, T)
+
+
+def lagging_line(step, share, lag, at=5.1e-9, delay=T + 3e-12, count=30, skip_first=True):
+    """Tap 0 and tap 16 edges of a line whose delay follows a step at `at` with a lag."""
+    starts = 0.08e-9 + T * np.arange(count)
+    delays = np.where(starts >= at,
+                      delay + step * (1 - (1 - share) * np.exp(-(starts - at) / lag)), delay)
+    ends = starts + delays
+    return starts, ends[1:] if skip_first else ends
+
+
+@pytest.mark.parametrize("step", [-20e-12, 20e-12])
+def test_delay_step_recovers_share_and_lag(step):
+    starts, ends = lagging_line(step, 0.45, 1.8e-9)
+    edges, delays = line_delays_by_edge(starts, ends, T)
+    assert delays == pytest.approx(ends - edges)
+    assert edges[0] == pytest.approx(starts[1])
+    fit = delay_step(edges, delays, 5.1e-9, 20 * T)
+    assert fit["fast_share"] == pytest.approx(0.45, abs=0.01)
+    assert fit["lag"] == pytest.approx(1.8e-9, rel=0.02)
+    assert fit["step"] == pytest.approx(step, rel=0.01)
+    assert fit["before"] == pytest.approx(T + 3e-12, rel=1e-9)
+
+
+def test_delay_step_tells_share_from_its_complement():
+    starts, ends = lagging_line(-20e-12, 0.25, 1.2e-9)
+    low = delay_step(*line_delays_by_edge(starts, ends, T), 5.1e-9, 20 * T)
+    starts, ends = lagging_line(-20e-12, 0.75, 1.2e-9)
+    high = delay_step(*line_delays_by_edge(starts, ends, T), 5.1e-9, 20 * T)
+    assert low["fast_share"] == pytest.approx(0.25, abs=0.01)
+    assert high["fast_share"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_line_delays_and_delay_step_refuse_bad_input():
+    starts, ends = lagging_line(-20e-12, 0.5, 1e-9)
+    with pytest.raises(ValueError, match="quarter"):
+        line_delays_by_edge(starts, ends, 0.7 * T)
+    with pytest.raises(ValueError, match="missing"):
+        line_delays_by_edge(starts, np.delete(ends, 5), T)
+    with pytest.raises(ValueError, match="too few"):
+        line_delays_by_edge(starts[:1], ends, T)
+    slow = ends.copy()
+    slow[0] += T / 3
+    with pytest.raises(ValueError, match="quarter"):
+        line_delays_by_edge(starts, slow, T)
+    assert line_delays_by_edge(starts, slow, T, after=2 * T)[0][0] == pytest.approx(starts[2])
+    edges, delays = line_delays_by_edge(starts, ends, T)
+    with pytest.raises(ValueError, match="need 3 and 5"):
+        delay_step(edges, delays, 1e-9, 20 * T)
+    with pytest.raises(ValueError, match="did not move"):
+        delay_step(edges, np.full(delays.shape, T), 5.1e-9, 20 * T)
 
 
 # sampler
@@ -253,7 +404,8 @@ def test_load_round_trip(tmp_path):
 
 @pytest.mark.parametrize("field", ["generated", "vdd", "vlo", "c_lf", "vc", "temps", "delay",
                                    "i_up", "i_dn", "q_cycle", "pfd_min_pulse", "early_ratio",
-                                   "late_ratio", "bias_startup", "temp"])
+                                   "late_ratio", "bias_startup", "temp", "c_vc",
+                                   "delay_fast_share", "delay_lag"])
 def test_missing_field_fails(tmp_path, field):
     data = ideal_data()
     del data[field]
@@ -266,6 +418,8 @@ def test_missing_field_fails(tmp_path, field):
     ("bias_startup", -1e-9), ("bias_startup", "300n"),
     ("i_up", [30e-6] * 12), ("delay", [[[1e-9]]]), ("vc", [0.3, 0.2] + [0.4] * 11),
     ("early_ratio", 1.02), ("vlo", 0.5), ("c_lf", -1e-12), ("temp", 125.0),
+    ("c_vc", -1e-13), ("c_vc", "0.3p"), ("delay_fast_share", 0.0), ("delay_fast_share", 1.5),
+    ("delay_lag", 0.0), ("delay_lag", None),
 ])
 def test_garbled_field_fails(tmp_path, field, value):
     data = ideal_data()
@@ -480,3 +634,18 @@ def test_agreement_catches_doubled_gain(monkeypatch):
     fake_loop(monkeypatch, params, 2.0)
     result = bench.agreement(params, spice.Corner.named("tt"), 5e-15)
     assert result["settling_error_pct"] > 40
+
+
+def test_lock_band_is_the_fastest_reaching_t_at_vlo():
+    import model as bench
+    grid = np.linspace(0.25, 0.45, 6)
+    # band b runs 1.25^b times slower; band 2 is the first at or above T at VLO
+    delay = np.array([[T * 1.02 * 1.25 ** (band - 2) * math.exp(-6 * (v - 0.30)) for v in grid]
+                      for band in range(BANDS)])
+    band, vc = bench.lock_band(grid, delay, {"vlo": 0.30})
+    assert band == 2
+    assert vc == pytest.approx(0.30 + math.log(1.02) / 6, abs=1e-6)
+    band, vc = bench.lock_band(grid, delay * 1.3, {"vlo": 0.30})
+    assert band == 1 and vc > 0.30
+    with pytest.raises(bench.BenchError):
+        bench.lock_band(grid, delay / 10, {"vlo": 0.30})

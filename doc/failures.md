@@ -249,3 +249,17 @@ node is now read on its own copy of the block, with the other node held by a sou
 skew of about −19 ps, below the sweep's −20 ps start, so the model bench stopped on a failed
 measure. The sweep now runs from −32 to +15 ps in 1 ps steps, which gives the same thresholds at
 1× as before.
+
+**Model settled faster than the transistors, attempt 2.** Two things on VC were missing from the
+model. The core puts 318 to 502 fF on VC beside C_LF (the line's starving gates, the replica, the
+pump and the comparators), and the line takes only 0.48 to 0.58 of a VC step at once and the rest
+with a lag of 1.4 to 1.8 ns, because VCP trails VC through the replica. Both were measured with
+`benches/model_vc.sp` (the running line at 1.6 GHz in the loop's band and lock VC, 4 mV steps on VC
+from a source) at tt, ss and ff, 155 to 282 s a run. The model now puts the pump's charge on C_LF +
+C_vc and reads the delay at f·VC plus (1 − f) of VC through the lag. Against the stored loop records
+(`benches/model.py --corner C --compare-record`) the settling error went from 9.5, 0.02 and 22.2 % to
+4.7, 17.9 and 11.1 % at tt, ss and ff, and the peak stays within 3.3 %. The model's first correction
+also comes one pair after the transistors' (the records move on the third pair after PUMP_EN), and
+with that aligned the errors read 0.02, 14.3 and 5.5 %. The lower loop gain takes bandwidth_min_mhz
+at ss to 12.93 MHz, below its 15 MHz limit, and C_LF = 0.68 pF would center both bandwidth rows
+(not run on transistors).

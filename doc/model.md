@@ -9,22 +9,32 @@ The phase error of pair k is e_k = D_k − T, where D_k is the line delay (tap 0
 ```
 Q_k = I_up(VC) · e_k + q_cycle      when e_k > 0 (tap 16 late, UP)
 Q_k = −I_dn(VC) · |e_k| + q_cycle   when e_k < 0 (DN)
-VC_k+1 = VC_k + Q_k / C_LF,  clipped to 0..VDD
+VC_k+1 = VC_k + Q_k / (C_LF + C_vc),  clipped to 0..VDD
 ```
+
+C_vc is the capacitance the rest of the core puts on VC (the line's starving gates, the replica, the pump's output and the comparators' inputs). The line does not follow VC at once, because VCP trails VC through the replica. We split the delay's response into a fast share f and a part that follows VC through a first-order lag τ, so D_k is read at
+
+```
+VC_d,k = f · VC_k + (1 − f) · VS_k
+VS_k+1 = VC_k + (VS_k − VC_k) · b,   b = exp(−T/τ)
+```
+
+VC set from outside (a test, or a preset VC) counts as held there, so VS starts equal to it.
 
 A pulse is never longer than T. UP is dropped while the range code asserts BLKUP (D below 2T/3) and DN while it asserts BLKDN (D above 4T/3), as the PFD does. For a small error this is
 
 ```
-e_k+1 = (1 − a) · e_k + offset,   a = Icp · T · s / C_LF,   s = |d ln D / dVC|
+a = Icp · T · s / (C_LF + C_vc),   s = |d ln D / dVC|
+L(z) = a/(z − 1) · (f + (1 − f)(1 − b)/(z − b))
 ```
 
-so the loop settles to e_∞ = −q_cycle / Icp, and its closed-loop response is a/(z − 1 + a). We quote the bandwidth as the −3 dB point of that sampled response, which is
+so the loop settles to e_∞ = −q_cycle / Icp, and its closed-loop response is L/(1 + L). We quote the bandwidth as the −3 dB point of that sampled response. Without the lag (f = 1) the loop is e_k+1 = (1 − a) · e_k + offset, its response is a/(z − 1 + a), and the point is
 
 ```
 f_3dB = arccos((1 + b² − 2a²) / (2b)) / (2π T),   b = 1 − a
 ```
 
-At 1.0 GHz a = 0.377 gives 77 MHz, and 60 MHz needs a ≤ 0.311. The bench finds the point with the `control` package and a root search, and the tests check it against this closed form.
+At 1.0 GHz a = 0.377 gives 77 MHz, and 60 MHz needs a ≤ 0.311. The bench finds the point with the `control` package and a root search, and the tests check it against this closed form and, with the lag, against L/(1 + L) evaluated by hand. Note that the lag adds a pole, so at the same a it peaks and can raise the −3 dB point.
 
 The delay comes from a table of D against VC for every band at 0, 50 and 105 °C. Between VC points ln D follows a monotone cubic (PCHIP), beyond the table's ends it continues on the end slope, and between temperatures D is linear. The pump currents follow the same kind of curve.
 
@@ -57,6 +67,8 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | pfd_min_pulse | least UP or DN width with coincident edges (s) | `model_pfd.sp` |
 | early_ratio, late_ratio | D/T where EARLY falls and LATE rises at 1.6 GHz | `model_sampler.sp` |
 | c_lf | C_LF (0.975 pF, `spice/design.spice`) × cscale | corner |
+| c_vc | capacitance on VC beside C_LF, in the running line (F) | `model_vc.sp` |
+| delay_fast_share, delay_lag | share f of a VC step that the delay takes at once, and the lag τ of the rest (s) | `model_vc.sp` |
 | bias_startup | time for every bias output to come within 1 % after EN, from zero current (s), or null while the bias bench gives none | bias bench |
 | temp, vdd | the corner's own | corner |
 
@@ -93,6 +105,40 @@ The short section agrees with the whole line bench to 0.6 %: band 2 at VC = 0.37
 
 With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 144, and no bias start-up), which is all the comparison with the transistor loop needs.
 
+## VC load and delay lag
+
+`model_vc.sp` runs the whole line with its bias, the pump (both switches off) and the window comparators, clocked at 1.6 GHz in the loop bench's band at the lock VC, which the bench takes from its own delay table (`lock_band`). VC comes straight from a source, without C_LF, and is stepped by 4 mV (20 ps edge) after eight periods, held for fourteen and stepped back. The charge the source gives over 2 to 12 whole periods after each step, less the mean current before it, is fitted as (C_vc + G·t)·ΔV, which separates the capacitance from a small DC conductance. The delay of every edge (tap 0 to tap 16) launched after the step is fitted with ΔD = ΔD_∞ (1 − (1 − f) exp(−t/τ)). Each figure is the mean of the up and down steps.
+
+| Corner | Band, VC (V) | C_vc up / down (fF) | f up / down | τ up / down (ns) | ΔD for 4 mV (ps) | Run (s) |
+|---|---|---|---|---|---|---|
+| tt | 0, 0.3073 | 359 / 334 | 0.460 / 0.491 | 1.84 / 1.69 | −21.0 / +20.7 | 272 |
+| ss | 0, 0.3434 | 319 / 317 | 0.551 / 0.564 | 1.59 / 1.62 | −16.0 / +16.2 | 155 |
+| ff | 2, 0.3215 | 518 / 486 | 0.566 / 0.586 | 1.45 / 1.39 | −19.4 / +19.4 | 282 |
+
+These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. C_vc is 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moves 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps, so it may be slow charge rather than a DC path) is left out of the model.
+
+The figures are taken at one point per corner and used for every band and period, which the bandwidth rows stretch, because their extreme points lie in bands 2 and 6, where the starving devices in use differ.
+
+Against the stored transistor records of the loop bench (C_LF 0.975 pF, the records behind the whole-loop bench's results), from `benches/model.py --corner C --compare-record tests/cases/params_C.json FOLDER`, where FOLDER holds that run's `params.inc` and `loop.txt`:
+
+| Corner | Settling, transistors (ns) | Model before / now (ns) | Settling error before / now | Peak error now |
+|---|---|---|---|---|
+| tt | 13.13 | 11.88 / 13.75 | 9.5 % / 4.7 % | 3.3 % |
+| ss | 17.50 | 17.50 / 20.62 | 0.02 % / 17.9 % | 0.24 % |
+| ff | 11.25 | 8.75 / 12.50 | 22.2 % / 11.1 % | 0.97 % |
+
+Every corner is now inside 20 %. The ratio e_(k+1)/e_k of the model now follows the transistors' over the first ten cycles (0.955, 0.939, 0.926 against 0.952, 0.938, 0.926 at tt), but one pair late. In all three records the first pair that moves is the third after the release (its tap 0 edge 2.2 periods after PUMP_EN), where the model's three-period wait moves the fourth. With the model's first pulse one pair earlier the errors read 0.02 %, 14.3 % and 5.5 %. At ss the model ends slower than the transistors (0.92 against 0.91 a cycle), which is most of what remains there.
+
+The extra capacitance lowers the loop gain. With C_LF at 0.975 pF the model's rows become (from the same parameter sets, `bandwidths` at the corner's temperature):
+
+| Corner | bandwidth_min_mhz | bandwidth_max_mhz |
+|---|---|---|
+| tt | 18.79 (was 23.07) | 33.87 (was 39.75) |
+| ss | 12.93 (was 15.67) | 24.21 (was 28.19) |
+| ff | 20.94 (was 31.66) | 39.25 (was 58.71) |
+
+bandwidth_min_mhz then fails at ss. Because C_vc is largest at ff, the spread narrows to 3.04:1, and C_LF = 0.68 pF centers both rows (ss 17.39 MHz, ff 50.53 MHz, 16 % to spare at each end). That value has not been run on transistors.
+
 ## Limits
 
-The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step, and the random-jitter estimate adds about 90 s to that.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step, and the random-jitter estimate adds about 90 s to that. `model_vc.sp` adds another 155 to 282 s.
