@@ -4,7 +4,7 @@ from ishphaselock import spice
 
 
 def test_loop_capacitor_from_the_design_file():
-    assert spice.C_LF == pytest.approx(0.975e-12)
+    assert spice.C_LF == pytest.approx(0.68e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, value", [
@@ -16,7 +16,7 @@ def test_loop_capacitor_from_the_design_file():
 def test_design_param_known_values(tmp_path, text, value):
     path = tmp_path / "design.spice"
     path.write_text(text)
-    assert spice.design_param("c_lf", path) == pytest.approx(value)
+    assert spice.design_param("c_lf", path) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", ".param c_lf=\n", ".param c_lf=0.975pF2\n",
