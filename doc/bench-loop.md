@@ -22,31 +22,31 @@ The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (the model bench with `--loop`, which runs `run_step`), each corner at its own temperature, with C_LF at 0.975 pF. The model columns come from the same command.
+All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (the model bench with `--loop`, which runs `run_step`), each corner at its own temperature, with C_LF at 0.68 pF. The model columns come from the same command. Start error and final VC are read from the same records with `benches/loop.py --corner C --remeasure`.
 
 | Corner | Band | Preset VC (V) | Start error (ps) | Record (ns) | lock_ns | static_error_ps | Final VC (V) | Settling, transistors / model (ns) | Peak, transistors / model (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.3223 (7T/8) | −78.3 | 68.9 | 12.00 | 0.30 | 0.3073 | 13.13 / 11.88 | −78.3 / −80.3 |
-| ss | 0 | 0.3266 (9T/8) | +74.6 | 76.9 | 16.38 | 2.36 | 0.3434 | 17.50 / 17.50 | 76.2 / 76.0 |
-| ff | 2 | 0.3374 (7T/8) | −79.3 | 68.0 | 10.13 | 0.58 | 0.3215 | 11.25 / 8.75 | −79.3 / −80.1 |
+| tt | 0 | 0.3223 (7T/8) | −79.1 | 68.0 | 10.13 | 0.69 | 0.3072 | 10.63 / 10.62 | −79.1 / −80.3 |
+| ss | 0 | 0.3266 (9T/8) | +73.5 | 73.3 | 12.63 | 2.16 | 0.3437 | 13.75 / 15.00 | 74.9 / 76.0 |
+| ff | 2 | 0.3374 (7T/8) | −80.2 | 68.0 | 8.88 | 0.86 | 0.3215 | 9.38 / 10.00 | −80.2 / −80.1 |
 
-Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 9.5 % at tt, 0.02 % at ss and 22.2 % at ff, which misses. The peak agrees within 2.7 % everywhere.
+Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 0.03 % at tt, 9.1 % at ss and 6.6 % at ff, and on the peak 1.6 %, 1.4 % and 0.13 %. Settling times are read on the pair grid, so one period (0.625 ns) is 4.5 to 6.7 % of them.
 
-The ratio e_(k+1)/e_k shows where ff parts from the model. The model runs at 0.82 from the first corrected pair, and the transistors start at 0.93 and reach about 0.80 only after ten cycles. From there on both decay at the same rate within 3 %, and likewise at ss (0.91). The transistor loop therefore corrects at a third to two thirds of the model's rate for the first ten cycles. The ff record shows two mechanisms that the model leaves out. First, VC moves by only 0.57 to 0.67 of the model's step (charge over C_LF) in each of the first ten cycles, which points at capacitance on VC beside C_LF, most likely the gates of the line's 36 starving NMOS devices, which are most strongly inverted at ff. Second, the line's delay change per millivolt of VC starts at 2.7 ps/mV and rises to 5.5 to 6.5 ps/mV, while the open line's static slope there is 4.5 ps/mV (three line probes at ff, band 2, 0.3215 to 0.3385 V, which agree with the model's delay within 1 %). The delay therefore follows VC with a lag, as it would if VCP trailed VC through the replica. Late in the step the two effects cancel in the ratio, which is why the small-signal decay, and with it the bandwidth rows, agrees with the model. The model can take both once block benches measure them at each corner (the capacitance on VC, and the share and time constant of the lagging part of the delay gain).
+With C_LF at 0.975 pF and a model that put the pump's charge on C_LF alone, ff missed (22.2 %). The ratio e_(k+1)/e_k showed why. The model ran at 0.82 from the first corrected pair, while the transistors started at 0.93 and reached about 0.80 only after ten cycles. VC moved by only 0.57 to 0.67 of the model's step in each of the first ten cycles, which pointed at capacitance on VC beside C_LF, and the line's delay change per millivolt started at 2.7 ps/mV and rose to 5.5 to 6.5 ps/mV against a static slope of 4.5 ps/mV, so the delay follows VC with a lag (VCP trails VC through the replica). The model now carries both, measured at each corner by `model_vc.sp` (see the loop model page), and moves VC from the third pair after PUMP_EN, as these records do.
 
 ![Lock transient at tt](lock_tt.png)
 
 ## Run time
 
-CPU time of the transient on one thread (ngspice's own figure), and the whole bench's wall time, with five to eight other runs on the machine:
+CPU time of the transient on one thread (ngspice's own figure), and the whole bench's wall time, with three corners side by side and a load average of 4 to 7 on the 8 cores:
 
 | Corner | Record (ns) | Transient | CPU s per simulated ns | Whole bench |
 |---|---|---|---|---|
-| tt | 68.9 | 1413 s | 20.5 | 1638 s |
-| ss | 76.9 | 1186 s | 15.4 | 1389 s |
-| ff | 68.0 | 1702 s | 25.0 | 1917 s |
+| tt | 68.0 | 1434 s | 21.1 | 1942 s |
+| ss | 73.3 | 1200 s | 16.4 | 1601 s |
+| ff | 68.0 | 1641 s | 24.1 | 2199 s |
 
-That is 23 to 32 minutes a corner, against the 12-minute budget. The tight charge tolerance resolves every edge.
+That is 27 to 37 minutes a corner, against the 12-minute budget. The block measurements before the transient, `model_vc.sp` among them, take 6 to 8 minutes of it. The tight charge tolerance resolves every edge.
 
 Where the time goes was read from runs of this deck at tt with `.options acct`, over the same 70 ns record on one thread. Device evaluation takes 82 % of the run (1078 of 1314 s), about 4.4 ms per Newton iteration of the 1,100 BSIM-CMG devices. Each simulated nanosecond costs about 870 time points at 3.4 iterations each, and 27 % of the points are rejected, every one on the truncation error, none on Newton. The settings tried against it all failed or saved little:
 

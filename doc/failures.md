@@ -272,9 +272,20 @@ records of the 0.975 pF design went from 9.5, 0.02 and 22.2 % to 4.7, 17.9 and 1
 ff, and the peak stayed within 3.3 %. The model's first correction also comes one pair after the
 transistors' (the records move on the third pair after PUMP_EN). With that aligned the errors read
 0.02, 14.3 and 5.5 %. The lower loop gain takes bandwidth_min_mhz at ss to 12.93 MHz, below its
-15 MHz limit, so the change is not in the product yet. It waits on the git branch
-`agreement-attempt2` until C_LF is re-centred (about 0.68 pF would give 17.4 MHz at ss and
-50.5 MHz at ff in the model) and the whole loop is rerun at every corner.
+15 MHz limit, so the change was held back until C_LF was re-centred (about 0.68 pF would give
+17.4 MHz at ss and 50.5 MHz at ff in the model) and the whole loop rerun at every corner.
+
+**Model settled faster than the transistors, attempt 3.** Attempt 2's model went in with two more
+changes. The PFD retimes PUMP_EN through two flops on falling input edges, so its first pair leaves
+1.5 to 2.5 periods after PUMP_EN, and the model now waits two pairs instead of three
+(`ENABLE_DELAY`). C_LF went from 0.975 to 0.68 pF, which puts bandwidth_min_mhz at 17.42 MHz at ss
+and bandwidth_max_mhz at 50.13 MHz at ff, 16 % inside each limit (`signoff sim signoff/dll.toml
+model --corner C`, 12.4 to 13 min a corner). The whole loop then ran at every corner (`signoff sim
+signoff/dll.toml loop --corner C`, 27 to 37 min a corner), and the settling error reads 0.03 % at
+tt, 9.1 % at ss and 6.6 % at ff, with the peak within 1.6 %. The loop locks in 10.1, 12.6 and
+8.9 ns with a static error of 0.69, 2.16 and 0.86 ps. The smaller C_LF also shortens the bias
+start-up with VMID on C_LF to 124, 166 and 89 ns, and the ripple bench at ss reads 1.49 ps p-p.
+These runs used the nominal wire loads only.
 
 **Static error under mismatch.** Over ten seeds of mismatch on the PFD, pump and bias, the locked
 cycle leaves a static error with a sigma of 8 to 13 ps, and the worst seed reaches 16 to 22 ps

@@ -10,7 +10,7 @@ In BIAS it waits `BIAS_WAIT` cycles for the bias to start from zero current, wit
 
 SEARCH sets the band bit by bit, starting from band 4. Each decision ignores `SETTLE` cycles after the band changes, then takes 16 samples. A sample reads "too slow" when S4, S6 or S8 is high, and when more than 8 of the 16 do, the bit under test is cleared. Three decisions leave the slowest band whose delay at VMID is within T. PRESET stays high through the search, so every probe is made at VMID. As an example, take a line whose band 4 reads 2.1T at VMID. S8 is low there, but S4 is high at 50 % duty and S6 at any duty from 45 to 55 %, so band 4 is rejected and the next probe is band 2. Note that S8 rises at D = 2(1 − duty)T, so at 45 % duty a band up to 1.1T at VMID passes as fast enough and the pump pulls it in after the release. At tt and 1.6 GHz the search ends in band 2 at 45 % duty and in band 1 at 50 %.
 
-RUN drops PRESET and raises PUMP_EN in the same cycle. The PFD retimes PUMP_EN itself on a falling input edge at least three periods later, so the first pair of edges it compares is a tap 0 edge and its own tap 16 edge.
+RUN drops PRESET and raises PUMP_EN in the same cycle. The PFD retimes PUMP_EN itself through two flops on falling input edges, so the first pair of edges it compares is a tap 0 edge and its own tap 16 edge, 1.5 to 2.5 periods later.
 
 | Parameter | Default (cycles) | At 400 MHz | At 250 MHz |
 |---|---|---|---|
@@ -127,7 +127,7 @@ Both raise `runner.SimulationError` when the simulation can't run or the loop do
 
 All figures are from the RTL in Icarus 13 around the sampled model, with the parameters in `tests/cases/params_<corner>.json` as the model bench wrote them.
 
-`make logic` (18 s wall on one thread) gives failures = 0, cases = 25 and unknown_outputs = 0, with the parameter sets for C_LF = 0.975 pF. The cold starts lock in these bands:
+`make logic` (14 s wall on one thread) gives failures = 0, cases = 25 and unknown_outputs = 0, with the parameter sets for C_LF = 0.68 pF and the model's two-pair enable wait. The cold starts lock in these bands:
 
 | Corner | 1.6 GHz | 1.0 GHz |
 |---|---|---|
@@ -139,8 +139,8 @@ Just below the range at ff (T 3 % above band 7's delay at VLO), VC at VLO walks 
 
 | Corner | lock_time (µs) | Ramp drops | Ramp moves | Ramp error (ps) |
 |---|---|---|---|---|
-| tt | 1.251 | 0 | 0 | 0.40 |
-| ss | 1.251 | 0 | 0 | 0.18 |
-| ff | 1.246 | 0 | 0 | 0.72 |
+| tt | 1.251 | 0 | 0 | 0.38 |
+| ss | 1.251 | 0 | 0 | 0.16 |
+| ff | 1.246 | 0 | 0 | 0.70 |
 
 The lock-time and ramp rows come from the model bench (`signoff sim signoff/dll.toml model --corner <corner>`), which calls the same two functions. Note that with these parameters no corner moves a band between 0 and 105 °C at 1.6 GHz, so the ramp never pulses BAND_MOVE, and drift_move is the case that covers a move.

@@ -9,28 +9,38 @@ The phase error of pair k is e_k = D_k − T, where D_k is the line delay (tap 0
 ```
 Q_k = I_up(VC) · e_k + q_cycle      when e_k > 0 (tap 16 late, UP)
 Q_k = −I_dn(VC) · |e_k| + q_cycle   when e_k < 0 (DN)
-VC_k+1 = VC_k + Q_k / C_LF,  clipped to 0..VDD
+VC_k+1 = VC_k + Q_k / (C_LF + C_vc),  clipped to 0..VDD
 ```
+
+C_vc is the capacitance the rest of the core puts on VC (the line's starving gates, the replica, the pump's output and the comparators' inputs). The line does not follow VC at once, because VCP trails VC through the replica. We split the delay's response into a fast share f and a part that follows VC through a first-order lag τ, so D_k is read at
+
+```
+VC_d,k = f · VC_k + (1 − f) · VS_k
+VS_k+1 = VC_k + (VS_k − VC_k) · b,   b = exp(−T/τ)
+```
+
+VC set from outside (a test, or a preset VC) counts as held there, so VS starts equal to it.
 
 A pulse is never longer than T. UP is dropped while the range code asserts BLKUP (D below 2T/3) and DN while it asserts BLKDN (D above 4T/3), as the PFD does. For a small error this is
 
 ```
-e_k+1 = (1 − a) · e_k + offset,   a = Icp · T · s / C_LF,   s = |d ln D / dVC|
+a = Icp · T · s / (C_LF + C_vc),   s = |d ln D / dVC|
+L(z) = a/(z − 1) · (f + (1 − f)(1 − b)/(z − b))
 ```
 
-so the loop settles to e_∞ = −q_cycle / Icp, and its closed-loop response is a/(z − 1 + a). We quote the bandwidth as the −3 dB point of that sampled response, which is
+so the loop settles to e_∞ = −q_cycle / Icp, and its closed-loop response is L/(1 + L). We quote the bandwidth as the −3 dB point of that sampled response. Without the lag (f = 1) the loop is e_k+1 = (1 − a) · e_k + offset, its response is a/(z − 1 + a), and the point is
 
 ```
 f_3dB = arccos((1 + b² − 2a²) / (2b)) / (2π T),   b = 1 − a
 ```
 
-At 1.0 GHz a = 0.377 gives 77 MHz, and 60 MHz needs a ≤ 0.311. The bench finds the point with the `control` package and a root search, and the tests check it against this closed form.
+At 1.0 GHz a = 0.377 gives 77 MHz, and 60 MHz needs a ≤ 0.311. The bench finds the point with the `control` package and a root search, and the tests check it against this closed form and, with the lag, against L/(1 + L) evaluated by hand. Note that the lag adds a pole, so at the same a it peaks and can raise the −3 dB point.
 
 The delay comes from a table of D against VC for every band at 0, 50 and 105 °C. Between VC points ln D follows a monotone cubic (PCHIP), beyond the table's ends it continues on the end slope, and between temperatures D is linear. The pump currents follow the same kind of curve.
 
 ## Start, hold and sampling
 
-PRESET puts VC at VMID. With PUMP_EN low VC holds. When PUMP_EN rises the PFD applies it on a falling input edge at least three periods later, so the model leaves VC alone for three periods and then starts from the pair of a tap 0 edge and its own tap 16 edge. The first pulse therefore has the sign of D − T, as on transistors.
+PRESET puts VC at VMID. With PUMP_EN low VC holds. When PUMP_EN rises the PFD retimes it through two flops on falling input edges, so its first pair is a tap 0 edge and its own tap 16 edge that leave 1.5 to 2.5 periods after PUMP_EN, the second or third pair. The model leaves VC alone for two pairs (`ENABLE_DELAY`) and moves it on the third, as the loop bench's records do (PUMP_EN 0.8 periods after a tap 0 edge). The first pulse therefore has the sign of D − T, as on transistors.
 
 Every logic cycle (four reference periods) the model returns what the retimed sampler and the window comparators show. Tap k sampled on tap 0's rising edge is high when (k·D/16 mod T) > (1 − duty)·T, which gives S4, S6, S8 and S12. EARLY is tap 17 sampled on tap 0 and LATE the inverse of tap 16 sampled on tap 1. We place each of those two taps where its edge falls at the measured ratio, 16/early_ratio and 16/late_ratio cells after tap 0, so the flops' own offsets carry over. VC_LOW and VC_HIGH compare VC with VLO and VHI.
 
@@ -56,7 +66,9 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | q_cycle | net charge a locked cycle leaves on VC (C, positive towards UP) | pump bench, with the PFD's own pulses |
 | pfd_min_pulse | least UP or DN width with coincident edges (s) | `model_pfd.sp` |
 | early_ratio, late_ratio | D/T where EARLY falls and LATE rises at 1.6 GHz | `model_sampler.sp` |
-| c_lf | C_LF (0.975 pF, `spice/design.spice`) × cscale | corner |
+| c_lf | C_LF (0.68 pF, `spice/design.spice`) × cscale | corner |
+| c_vc | capacitance on VC beside C_LF, in the running line (F) | `model_vc.sp` |
+| delay_fast_share, delay_lag | share f of a VC step that the delay takes at once, and the lag τ of the rest (s) | `model_vc.sp` |
 | bias_startup | time for every bias output to come within 1 % after EN, from zero current (s), or null while the bias bench gives none | bias bench |
 | temp, vdd | the corner's own | corner |
 
@@ -64,7 +76,7 @@ The line delay is read from a short section of the line: the dummy cell, three c
 
 ## Results
 
-All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them. Every column comes from `signoff sim signoff/dll.toml model --corner C` on the tree with C_LF at 0.975 pF, one thread a corner, three corners side by side.
+All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them. Every column comes from `signoff sim signoff/dll.toml model --corner C` on the tree with C_LF at 0.68 pF, one thread a corner, three corners side by side with a fourth run.
 
 | Figure | tt | ss | ff | Kind |
 |---|---|---|---|---|
@@ -72,27 +84,55 @@ All block figures are schematic simulations at the corner (nothing is drawn), an
 | I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 22.10 / 22.13 | 33.20 / 33.25 | schematic |
 | VLO / VMID / VHI (V) | 0.294 / 0.349 / 0.405 | 0.279 / 0.332 / 0.384 | 0.309 / 0.367 / 0.425 | schematic |
 | PFD least UP / DN width (ps) | 18.5 / 23.0 | 25.2 / 30.7 | 14.6 / 18.5 | schematic |
-| q_cycle (fC) | −0.0108 | −0.0039 | −0.0238 | schematic |
-| static error, −q_cycle/Icp (ps) | 0.40 | 0.18 | 0.72 | model |
+| q_cycle (fC) | −0.0103 | −0.0036 | −0.0231 | schematic |
+| static error, −q_cycle/Icp (ps) | 0.39 | 0.16 | 0.70 | model |
 | early_ratio / late_ratio | 0.937 / 1.052 | 0.934 / 1.045 | 0.940 / 1.057 | schematic |
-| bias start-up (ns) | 173.2 | 231.2 | 124.5 | schematic |
+| bias start-up (ns) | 124.2 | 165.6 | 89.3 | schematic |
+| C_vc (fF), delay fast share, lag (ns) | 349, 0.47, 1.82 | 317, 0.56, 1.63 | 509, 0.57, 1.47 | schematic |
 | delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic |
 | D at VMID, band 0 / band 7 (ps) | 439 / 1147 | 676 / 1570 | 284 / 840 | schematic |
-| bandwidth_min_mhz (limit at least 15) | 23.07 | 15.67 | 31.66 | model |
-| bandwidth_max_mhz (limit at most 60) | 39.75 | 28.19 | 58.71 | model |
+| bandwidth_min_mhz (limit at least 15) | 25.09 | 17.42 | 26.35 | model |
+| bandwidth_max_mhz (limit at most 60) | 45.35 | 33.25 | 50.13 | model |
 | lock_time_us | 1.251 | 1.251 | 1.246 | model |
 | ramp_lock_drops | 0 | 0 | 0 | model |
-| ramp_error_ps | 0.40 | 0.18 | 0.72 | model |
-| bench run time, one thread | 5 min 26 s | 6 min 26 s | 5 min 10 s | |
+| ramp_error_ps | 0.38 | 0.16 | 0.70 | model |
+| random jitter at tap 16 (ps rms) | 0.829 | 1.123 | 0.649 | estimate |
+| bench run time, one thread | 12 min 24 s | 12 min 28 s | 12 min 57 s | |
 
 The parameter sets in `tests/cases/` come from `make model-cases`, which runs `benches/model.py --corner C --blocks-only --write-case tests/cases/params_C.json` for each corner. The logic testbench reads them.
 
-The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.380 V, a = 0.066), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.306). Both rows hold, with 4 % to spare at the low end and 2 % at the high end. The product Icp·s/(2π·C_LF) spreads 3.27:1 over the corners, bands and window, against the 3.4:1 that 15 to 60 MHz allows, so C_LF has one value that holds both. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
+The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.380 V, a = 0.067), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.233). Both rows hold, with 16 % to spare at each end. Over the corners, bands and window the bandwidth spreads 2.88:1 (17.42 to 50.13 MHz), against the 4:1 that 15 to 60 MHz allows. C_vc narrows the spread, because it is largest at ff, where the loop is fastest. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
 
 The short section agrees with the whole line bench to 0.6 %: band 2 at VC = 0.370 V and 50 °C reads 560.1 ps against 563.5 ps from `benches/line.py`'s single point (`make model-check-line CORNER=tt`), whose 5 ps step reads up to 1 % long.
 
 With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 144, and no bias start-up), which is all the comparison with the transistor loop needs.
 
+## VC load and delay lag
+
+`model_vc.sp` runs the whole line with its bias, the pump (both switches off) and the window comparators, clocked at 1.6 GHz in the loop bench's band at the lock VC, which the bench takes from its own delay table (`lock_band`). VC comes straight from a source, without C_LF, and is stepped by 4 mV (20 ps edge) after eight periods, held for fourteen and stepped back. The charge the source gives over 2 to 12 whole periods after each step, less the mean current before it, is fitted as (C_vc + G·t)·ΔV, which separates the capacitance from a small DC conductance. The delay of every edge (tap 0 to tap 16) launched after the step is fitted with ΔD = ΔD_∞ (1 − (1 − f) exp(−t/τ)). Each figure is the mean of the up and down steps.
+
+| Corner | Band, VC (V) | C_vc up / down (fF) | f up / down | τ up / down (ns) | ΔD for 4 mV (ps) | Run (s) |
+|---|---|---|---|---|---|---|
+| tt | 0, 0.3073 | 359 / 334 | 0.460 / 0.491 | 1.84 / 1.69 | −21.0 / +20.7 | 272 |
+| ss | 0, 0.3434 | 319 / 317 | 0.551 / 0.564 | 1.59 / 1.62 | −16.0 / +16.2 | 155 |
+| ff | 2, 0.3215 | 518 / 486 | 0.566 / 0.586 | 1.45 / 1.39 | −19.4 / +19.4 | 282 |
+
+These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. With C_LF at 0.975 pF, C_vc was 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moved 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps, so it may be slow charge rather than a DC path) is left out of the model.
+
+The figures are taken at one point per corner and used for every band and period, which the bandwidth rows stretch, because their extreme points lie in bands 2 and 6, where the starving devices in use differ.
+
+We first checked the change against the stored loop records of the 0.975 pF design, with `benches/model.py --corner C --compare-record tests/cases/params_C.json FOLDER`, where FOLDER holds that run's `params.inc` and `loop.txt`. The settling error went from 9.5, 0.02 and 22.2 % to 4.7, 17.9 and 11.1 % at tt, ss and ff, and the ratio e_(k+1)/e_k of the model then followed the transistors' over the first ten cycles (0.955, 0.939, 0.926 against 0.952, 0.938, 0.926 at tt), but one pair late. In all three records the first pair that moves is the third after the release, where the model then waited three pairs and moved the fourth. With `ENABLE_DELAY` at 2 the same records give 0.02, 14.3 and 5.5 %.
+
+The extra capacitance lowers the loop gain, and with C_LF at 0.975 pF bandwidth_min_mhz fell to 12.93 MHz at ss. Because C_vc is largest at ff, the spread narrows, and C_LF = 0.68 pF centers both rows. The whole loop was then run again at that value (`signoff sim signoff/dll.toml loop --corner C`, the loop bench's page), with the model from the same run:
+
+| Corner | Settling, transistors / model (ns) | settling_error_pct | peak_error_pct |
+|---|---|---|---|
+| tt | 10.63 / 10.62 | 0.03 | 1.6 |
+| ss | 13.75 / 15.00 | 9.1 | 1.4 |
+| ff | 9.38 / 10.00 | 6.6 | 0.13 |
+
+The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the first ten cycles at every corner. At ss it then holds at 0.89 a cycle where the transistors run at 0.88 (from the stored records with `--compare-record`, which reproduces the run's 9.1 %), which is most of what remains there.
+
 ## Limits
 
-The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 5 to 6.5 minutes a corner against its 5-minute budget, mostly in the 144 transients of the line section at a 3 ps step, and the random-jitter estimate adds about 90 s to that.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.
