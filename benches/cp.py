@@ -28,7 +28,8 @@ KICK_AFTER = 90e-12
 DUMMY_FINS = 8              # the cell's dummies
 EXTRA_FINS = 4              # bench dummies added for the dummy-size figure
 LOCK_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)"]
-EDGE_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)", "v(vc)"]
+EDGE_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)", "v(vc)", "v(xcp.vx)"]
+SETTLE_BAND = 1e-3          # clamp recovery: VX - VC within this of its level at the next pulse
 FC = 1e-15
 INTEGRATOR = 100e-15       # charge per volt on qacc
 
@@ -55,8 +56,10 @@ def dc_sweep(corner, workdir):
     found = spice.measures(run_deck("cp_dc.sp", corner, workdir, {"up_on": 0, "dn_on": 0}))
     try:
         window = {key: found[f"{key}_v"] for key in ("vmid", "vlo", "vhi")}
+        window["vc_cap"] = found["vc_cap"]
+        window["supply"] = found["pump_supply"]
     except KeyError as missing:
-        raise spice.SpiceError(f"no operating point for {missing}")
+        raise spice.SpiceError(f"no operating point or capacitance for {missing}")
     vc, vx = np.loadtxt(workdir / "cp_idle.txt", unpack=True)
     _, i_up = np.loadtxt(workdir / "cp_up.txt", unpack=True)
     _, i_dn = np.loadtxt(workdir / "cp_dn.txt", unpack=True)
@@ -140,16 +143,19 @@ def lock_figures(data, vdd):
 
 # Bench edges: UP and DN together, as in lock
 def edge_run(corner, workdir, name, vc_level, width, up_skew=(0.0, 0.0), dn_skew=(0.0, 0.0),
-             dummies=(0, 0)):
+             dummies=(0, 0), sides=("up", "dn")):
     workdir = folder(workdir, name)
     stop = START + (EDGE_SETTLE + EDGE_CYCLES + 1) * PERIOD
     params = {"period": PERIOD, "start": START, "edge": 8e-12, "width": width, "dn_delay": 0.0,
-              "up_on": 1, "dn_on": 1, "up_skew_start": up_skew[0], "up_skew_end": up_skew[1],
+              "up_on": int("up" in sides), "dn_on": int("dn" in sides),
+              "up_skew_start": up_skew[0], "up_skew_end": up_skew[1],
               "dn_skew_start": dn_skew[0], "dn_skew_end": dn_skew[1],
               "dummy_up": dummies[0], "dummy_dn": dummies[1], "dummy_fins": EXTRA_FINS,
               "vc_level": vc_level, "stop": stop}
     run_deck("cp_edges.sp", corner, workdir, params)
     data = measure.read_wrdata(workdir / "cp_edges.txt", EDGE_VECTORS)
+    if len(sides) == 1:
+        return one_sided_figures(data, corner.vdd, sides[0])
     return edge_figures(data, corner.vdd)
 
 
@@ -175,6 +181,44 @@ def edge_figures(data, vdd):
         figures.update(net=float(np.mean(net)), kick_start=float(np.mean(start)),
                        kick_end=float(np.mean(end)))
     return figures
+
+
+def settling_time(time, wave, begin, end, band):
+    """Time after begin at which wave last leaves wave(end) +- band (0 if it never does)."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or not np.all(np.isfinite(wave)):
+        raise spice.SpiceError("settling: garbled record")
+    if not (time[0] <= begin < end <= time[-1]) or not band > 0:
+        raise spice.SpiceError(f"settling: window {begin!r} to {end!r} outside the record")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise spice.SpiceError("settling: too few samples in the window")
+    final = np.interp(end, time, wave)
+    outside = np.nonzero(np.abs(wave[inside] - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(time[inside][outside[-1]] - begin)
+
+
+def one_sided_figures(data, vdd, side):
+    """Charge per cycle and width of pulses on one side only, and the clamp's recovery after each.
+
+    The trim loop is still moving VX ten cycles into a train of one-sided pulses, so the charge is
+    the mean over the record rather than a settled value.
+    """
+    t, half = data["time"], vdd / 2
+    since = START + (EDGE_SETTLE - 0.25) * PERIOD
+    rise = edges_after(t, data[f"v({side})"], half, "rise", since)
+    fall = edges_after(t, data[f"v({side})"], half, "fall", rise[0] if len(rise) else since)
+    if len(rise) < EDGE_CYCLES + 1 or len(fall) < EDGE_CYCLES:
+        raise spice.SpiceError(f"{side}: too few pulses in the record")
+    rise, fall = rise[:EDGE_CYCLES + 1], fall[:EDGE_CYCLES]
+    bounds = rise - PERIOD / 4
+    per_cycle = [charge_between(data, a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+    error = data["v(xcp.vx)"] - data["v(vc)"]
+    settle = [settling_time(t, error, f, r, SETTLE_BAND) for f, r in zip(fall, rise[1:])]
+    return {"q": float(np.mean(per_cycle)), "width": float(np.mean(fall - rise[:-1])),
+            "settle": float(np.max(settle))}
 
 
 def pool_map(function, items, jobs):
@@ -243,7 +287,9 @@ def bench(corner, workdir, jobs=2):
             ("edges_vlo", dict(vc_level=vlo, width=pfd_width)),
             ("edges_vhi", dict(vc_level=vhi, width=pfd_width)),
             ("edges_up_skew", dict(vc_level=vmid, width=pfd_width, up_skew=pfd_up)),
-            ("edges_dn_skew", dict(vc_level=vmid, width=pfd_width, dn_skew=pfd_dn))]
+            ("edges_dn_skew", dict(vc_level=vmid, width=pfd_width, dn_skew=pfd_dn)),
+            ("edges_up_only", dict(vc_level=vmid, width=LONG_PULSE, sides=("up",))),
+            ("edges_dn_only", dict(vc_level=vmid, width=LONG_PULSE, sides=("dn",)))]
     edges = dict(zip([r[0] for r in runs], pool_map(
         lambda r: edge_run(corner, workdir, r[0], **r[1]), runs, jobs)))
     long, long_dummy = edges["edges_long"], edges["edges_long_dummy"]
@@ -261,6 +307,12 @@ def bench(corner, workdir, jobs=2):
     figures["aligned_q_fc_at_vhi"] = edges["edges_vhi"]["q"] / FC
     figures["up_skew_q_fc"] = (edges["edges_up_skew"]["q"] - aligned) / FC
     figures["dn_skew_q_fc"] = (edges["edges_dn_skew"]["q"] - aligned) / FC
+    for side, current in (("up", at(i_up, vmid)), ("dn", -at(i_dn, vmid))):
+        alone = edges[f"edges_{side}_only"]
+        figures[f"{side}_only_delivered_pct"] = 100 * alone["q"] / (current * alone["width"])
+        figures[f"{side}_only_settle_ps"] = alone["settle"] * 1e12
+    figures["vc_cap_ff"] = window["vc_cap"] * 1e15
+    figures["idle_supply_ua"] = window["supply"] * 1e6
     figures["run_s"] = time.time() - began
     if any(np.isnan(value) for value in figures.values()):
         raise spice.SpiceError(f"{corner.name}: a figure could not be made: {figures}")

@@ -20,8 +20,10 @@ xdnb 0 vdd dnb_in dnb INVx2_ASAP7_75t_L
 xpre 0 vdd pre_in preset INVx2_ASAP7_75t_L
 xpreb 0 vdd preb_in presetb INVx2_ASAP7_75t_L
 
-xp vdd 0 up upb dn dnb vc vbp vbpc vbn vbnc preset presetb vmid cp
-vc vc 0 0.35
+* the pump on its own supply, so its idle current can be read
+vddp vddp 0 {vdd}
+xp vddp 0 up upb dn dnb vc vbp vbpc vbn vbnc preset presetb vmid cp
+vc vc 0 dc 0.35 ac 1
 
 .control
 op
@@ -29,6 +31,15 @@ let vmid_v = v(vmid)
 let vlo_v = v(vlo)
 let vhi_v = v(vhi)
 print vmid_v vlo_v vhi_v
+
+* idle supply current and the capacitance the idle pump puts on VC, at VMID
+alter vc dc = vmid_v
+op
+let pump_supply = -i(vddp)
+print pump_supply
+ac lin 1 100meg 100meg
+let vc_cap = -imag(i(vc))/(2*pi*100e6)
+print vc_cap
 dc vc 0.2 0.5 0.005
 wrdata cp_idle.txt v(xp.vx)
 alterparam up_on=1

@@ -62,6 +62,6 @@ run
 set wr_singlescale
 set numdgt=15
 set wr_vecnames
-wrdata cp_edges.txt v(up) v(upb) v(dn) v(dnb) v(qacc) v(vc)
+wrdata cp_edges.txt v(up) v(upb) v(dn) v(dnb) v(qacc) v(vc) v(xcp.vx)
 .endc
 .end

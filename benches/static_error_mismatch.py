@@ -20,14 +20,16 @@ import spacing  # noqa: E402
 SEEDS = range(1, 11)
 MISMATCHED = {"pfd": None, "cp": None, "bias": None}
 CLAMP = {"NM17", "NM18", "NM19", "NM20", "NM21", "NM24", "NM25"}
-PUMP = {f"NM{index}" for index in range(1, 26)}
+TRIM = {f"NM{index}" for index in range(26, 35)}
+PUMP = {f"NM{index}" for index in range(1, 35)}
 
 # device classes for the runs with mismatch on one class
 CLASSES = {
     "pfd": {"pfd": None},
     "bias": {"bias": None},
     "clamp": {"cp": CLAMP},
-    "pump_core": {"cp": PUMP - CLAMP},
+    "trim": {"cp": TRIM},
+    "pump_core": {"cp": PUMP - CLAMP - TRIM},
 }
 
 
@@ -171,7 +173,7 @@ def bench(corner, here, chosen=MISMATCHED):
     figures.update(mean_ps=result["mean"] * 1e12, sigma_ps=result["sigma"] * 1e12,
                    worst_ps=result["worst"] * 1e12, worst_seed=SEEDS[result["worst_index"]],
                    worst_shift_ps=result["worst_shift"] * 1e12)
-    if "cp" in chosen and (chosen["cp"] is None or chosen["cp"] & CLAMP):
+    if "cp" in chosen and (chosen["cp"] is None or chosen["cp"] & (CLAMP | TRIM)):
         figures["q_per_clamp_mv_fc"] = slope(offsets, charges) * 1e-3 / cp.FC
     figures["run_s"] = time.time() - began
     return figures

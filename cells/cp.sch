@@ -202,3 +202,84 @@ T {4 fins: trip point puts OB at OA, no offset} 500 640 0 0 0.15 0.15 {}
 C {sym/cap.sym} 1240 -300 0 0 {name=C11 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 1240 -330 0 0 {name=l121 lab=OB}
 C {lab_pin.sym} 1240 -270 0 0 {name=l122 lab=VSS}
+C {sym/nfet.sym} 200 800 0 0 {name=M26 model=nmos_lvt nfin=2048 l=640n}
+C {lab_pin.sym} 220 770 0 0 {name=l123 lab=TRIMREF}
+C {lab_pin.sym} 220 830 0 0 {name=l124 lab=TRIMTAIL}
+C {lab_pin.sym} 180 800 0 0 {name=l125 lab=VX}
+C {lab_pin.sym} 220 800 0 0 {name=l126 lab=VSS}
+T {trim pair: sets the offset} 240 840 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 460 800 0 0 {name=M27 model=nmos_lvt nfin=2048 l=640n}
+C {lab_pin.sym} 480 770 0 0 {name=l127 lab=TRIM}
+C {lab_pin.sym} 480 830 0 0 {name=l128 lab=TRIMTAIL}
+C {lab_pin.sym} 440 800 0 0 {name=l129 lab=VC}
+C {lab_pin.sym} 480 800 0 0 {name=l130 lab=VSS}
+T {trim pair: sets the offset} 500 840 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 720 800 0 0 {name=M28 model=pmos_lvt nfin=256 l=80n}
+C {lab_pin.sym} 740 770 0 0 {name=l131 lab=SOURCEA}
+C {lab_pin.sym} 740 830 0 0 {name=l132 lab=TRIMREF}
+C {lab_pin.sym} 700 800 0 0 {name=l133 lab=TRIMREF}
+C {lab_pin.sym} 740 800 0 0 {name=l134 lab=VDD}
+T {degenerated load} 760 840 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 980 800 0 0 {name=M29 model=pmos_lvt nfin=256 l=80n}
+C {lab_pin.sym} 1000 770 0 0 {name=l135 lab=SOURCEB}
+C {lab_pin.sym} 1000 830 0 0 {name=l136 lab=TRIM}
+C {lab_pin.sym} 960 800 0 0 {name=l137 lab=TRIMREF}
+C {lab_pin.sym} 1000 800 0 0 {name=l138 lab=VDD}
+T {degenerated load} 1020 840 0 0 0.15 0.15 {}
+C {sym/res.sym} 1240 800 0 0 {name=R1 value=\{160k*rscale\}}
+C {lab_pin.sym} 1240 770 0 0 {name=l139 lab=TRIMSUPPLY}
+C {lab_pin.sym} 1240 830 0 0 {name=l140 lab=SOURCEA}
+T {load gm cut about 3x} 1280 840 0 0 0.15 0.15 {}
+C {sym/res.sym} 1500 800 0 0 {name=R2 value=\{160k*rscale\}}
+C {lab_pin.sym} 1500 770 0 0 {name=l141 lab=TRIMSUPPLY}
+C {lab_pin.sym} 1500 830 0 0 {name=l142 lab=SOURCEB}
+C {sym/nfet.sym} 1760 800 0 0 {name=M30 model=nmos_lvt nfin=4 l=320n}
+C {lab_pin.sym} 1780 770 0 0 {name=l143 lab=TRIMTAIL}
+C {lab_pin.sym} 1780 830 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 1740 800 0 0 {name=l145 lab=VBN}
+C {lab_pin.sym} 1780 800 0 0 {name=l146 lab=VSS}
+T {1/16 of the sink} 1800 840 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 200 1000 0 0 {name=M31 model=nmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} 220 970 0 0 {name=l147 lab=OA}
+C {lab_pin.sym} 220 1030 0 0 {name=l148 lab=NULLTAIL}
+C {lab_pin.sym} 180 1000 0 0 {name=l149 lab=TRIM}
+C {lab_pin.sym} 220 1000 0 0 {name=l150 lab=VSS}
+T {null pair into the clamp's mirror} 240 1040 0 0 0.15 0.15 {}
+C {sym/nfet.sym} 460 1000 0 0 {name=M32 model=nmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} 480 970 0 0 {name=l151 lab=OB}
+C {lab_pin.sym} 480 1030 0 0 {name=l152 lab=NULLTAIL}
+C {lab_pin.sym} 440 1000 0 0 {name=l153 lab=TRIMREF}
+C {lab_pin.sym} 480 1000 0 0 {name=l154 lab=VSS}
+C {sym/nfet.sym} 720 1000 0 0 {name=M33 model=nmos_lvt nfin=8 l=320n}
+C {lab_pin.sym} 740 970 0 0 {name=l155 lab=NULLTAIL}
+C {lab_pin.sym} 740 1030 0 0 {name=l156 lab=VSS}
+C {lab_pin.sym} 700 1000 0 0 {name=l157 lab=VBN}
+C {lab_pin.sym} 740 1000 0 0 {name=l158 lab=VSS}
+T {1/8 of the sink} 760 1040 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1320 -300 0 0 {name=C12 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1320 -330 0 0 {name=l159 lab=TRIMREF}
+C {lab_pin.sym} 1320 -270 0 0 {name=l160 lab=VSS}
+C {sym/cap.sym} 1400 -300 0 0 {name=C13 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1400 -330 0 0 {name=l161 lab=TRIM}
+C {lab_pin.sym} 1400 -270 0 0 {name=l162 lab=VSS}
+C {sym/cap.sym} 1480 -300 0 0 {name=C14 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1480 -330 0 0 {name=l163 lab=TRIMTAIL}
+C {lab_pin.sym} 1480 -270 0 0 {name=l164 lab=VSS}
+C {sym/cap.sym} 1560 -300 0 0 {name=C15 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1560 -330 0 0 {name=l165 lab=NULLTAIL}
+C {lab_pin.sym} 1560 -270 0 0 {name=l166 lab=VSS}
+C {sym/cap.sym} 1640 -300 0 0 {name=C16 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1640 -330 0 0 {name=l167 lab=SOURCEA}
+C {lab_pin.sym} 1640 -270 0 0 {name=l168 lab=VSS}
+C {sym/cap.sym} 1720 -300 0 0 {name=C17 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1720 -330 0 0 {name=l169 lab=SOURCEB}
+C {lab_pin.sym} 1720 -270 0 0 {name=l170 lab=VSS}
+C {sym/pfet.sym} 980 1000 0 0 {name=M34 model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1000 970 0 0 {name=l171 lab=VDD}
+C {lab_pin.sym} 1000 1030 0 0 {name=l172 lab=TRIMSUPPLY}
+C {lab_pin.sym} 960 1000 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1000 1000 0 0 {name=l174 lab=VDD}
+T {header for R1, R2: the power bench reads supply current at transistor terminals only} 1020 1040 0 0 0.15 0.15 {}
+C {sym/cap.sym} 1800 -300 0 0 {name=C18 value=\{0.15f*cscale*wire_scale\}}
+C {lab_pin.sym} 1800 -330 0 0 {name=l175 lab=TRIMSUPPLY}
+C {lab_pin.sym} 1800 -270 0 0 {name=l176 lab=VSS}

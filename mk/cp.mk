@@ -1,9 +1,13 @@
 # Charge pump and bias benches (each covers its own corners)
 
-.PHONY: cp-bench bias-bench
+.PHONY: cp-bench cp-offset bias-bench
 
 cp-bench: setup netlists
 	$(PYTHON) benches/cp.py tt ss ff
+
+# clamp offset at VMID: each device's threshold sensitivity
+cp-offset: setup netlists
+	$(PYTHON) benches/cp_offset.py tt ss ff
 
 bias-bench: setup netlists
 	$(PYTHON) benches/bias.py

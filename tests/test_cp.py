@@ -134,3 +134,79 @@ def test_saturated_range_both_ends():
 def test_pairs_refuse_missing_edges():
     with pytest.raises(spice.SpiceError):
         cp.pairs(np.array([]), np.array([1.0]))
+
+
+def recovery(time, ends, sizes, tau=40 * PS, level=0.35):
+    """VX following VC after a step of sizes[k] volts at each end, decaying with tau."""
+    wave = np.full_like(time, level)
+    for end, size in zip(ends, sizes):
+        after = time >= end
+        wave[after] += size * np.exp(-(time[after] - end) / tau)
+    return wave
+
+
+def one_sided_record(side="up", net_ua=26.0, width=150 * PS, sizes=(-0.02,), cycles=12):
+    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
+    rises = cp.START + np.arange(cycles) * cp.PERIOD
+    data = {"time": time}
+    for name in ("up", "dn"):
+        pulses = trapezoids(time, rises, [width] * cycles)
+        data[f"v({name})"] = pulses if name == side else np.zeros_like(time)
+        data[f"v({name}b)"] = VDD - data[f"v({name})"]
+    ramp = np.zeros_like(time)
+    for rise in rises:
+        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / cp.INTEGRATOR
+    data["v(qacc)"] = ramp
+    data["v(vc)"] = np.full_like(time, 0.35)
+    data["v(xcp.vx)"] = recovery(time, rises + width, list(sizes) * cycles)
+    return data
+
+
+def test_settling_time_of_an_exponential():
+    time = np.arange(0.0, 600 * PS, 0.1 * PS)
+    wave = recovery(time, [100 * PS], [-0.02])
+    # 20 mV falls to 1 mV after 40 ps * ln 20
+    assert cp.settling_time(time, wave, 100 * PS, 580 * PS, 1e-3) == pytest.approx(
+        40 * PS * np.log(20), abs=0.2 * PS)
+    assert cp.settling_time(time, wave, 100 * PS, 580 * PS, 0.05) == 0.0
+
+
+def test_settling_time_measures_from_the_final_level():
+    time = np.arange(0.0, 600 * PS, 0.1 * PS)
+    wave = recovery(time, [100 * PS], [0.02]) + 0.01
+    assert cp.settling_time(time, wave, 100 * PS, 580 * PS, 1e-3) == pytest.approx(
+        40 * PS * np.log(20), abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("begin, end, band", [(100e-12, 700e-12, 1e-3), (300e-12, 200e-12, 1e-3),
+                                              (100e-12, 500e-12, 0.0)])
+def test_settling_time_refuses_a_bad_window(begin, end, band):
+    time = np.arange(0.0, 600 * PS, 0.1 * PS)
+    with pytest.raises(spice.SpiceError):
+        cp.settling_time(time, np.zeros_like(time), begin, end, band)
+
+
+def test_settling_time_refuses_a_garbled_wave():
+    time = np.arange(0.0, 600 * PS, 0.1 * PS)
+    wave = np.zeros_like(time)
+    wave[10] = np.nan
+    with pytest.raises(spice.SpiceError):
+        cp.settling_time(time, wave, 100 * PS, 500 * PS, 1e-3)
+
+
+def test_one_sided_charge_width_and_recovery():
+    figures = cp.one_sided_figures(one_sided_record(), VDD, "up")
+    assert figures["q"] == pytest.approx(26e-6 * 150 * PS, rel=1e-3)
+    assert figures["width"] == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert figures["settle"] == pytest.approx(40 * PS * np.log(20), abs=0.5 * PS)
+
+
+def test_one_sided_dn_pulses_read_their_own_side():
+    figures = cp.one_sided_figures(one_sided_record("dn", net_ua=-26.0, sizes=(0.04,)), VDD, "dn")
+    assert figures["q"] == pytest.approx(-26e-6 * 150 * PS, rel=1e-3)
+    assert figures["settle"] == pytest.approx(40 * PS * np.log(40), abs=0.5 * PS)
+
+
+def test_one_sided_refuses_the_idle_side():
+    with pytest.raises(spice.SpiceError):
+        cp.one_sided_figures(one_sided_record("up"), VDD, "dn")
