@@ -251,4 +251,4 @@ In the fast path alone the pair and the mirror load gave 3.75 mV each, for 7.5 m
 
 The worst of the ten mismatch seeds meets 5 ps at every corner, but at ss only by 0.64 ps, and the whole loop's static error at ss (2.36 ps, taken before the trim amplifier) would take the worst seed to 6.72 ps if it added in the same direction. At ss the trim loop's gain is lowest (about 10), so the fast path and the null pair still give about 0.9 mV of the 0.96 mV offset sigma there (root sum of squares). The pump core, the bias and the PFD now give as much static error as the clamp.
 
-The whole loop has not been run with this pump. It must confirm the static error at every corner, the settling and the acquisition, because the trim loop moves VX under one-sided pulses and changes the pump's gain near lock by up to 16 %. The pump, clamp and bias are now about 0.8 µW over their 100 µW budget at tt by the idle-current estimate, and the power bench must be run again. A smaller null tail (4 fins) would bring them back under it at the cost of less trim loop gain at ss.
+The whole loop has not been run with this pump. It must confirm the static error at every corner, the settling and the acquisition, because the trim loop moves VX under one-sided pulses and changes the pump's gain near lock by up to 16 %. An AC check of VX − VC against VC at VMID, not kept as a bench, shows the trim loop acting below about 10 to 30 MHz at every corner, which is at or below the loop's bandwidth (15 to 60 MHz), so the model may need the trim loop's response as well as the pump current. The pump, clamp and bias are now about 0.8 µW over their 100 µW budget at tt by the idle-current estimate, and the power bench must be run again. A smaller null tail (4 fins) would bring them back under it at the cost of less trim loop gain at ss.
