@@ -231,7 +231,7 @@ The seeds fall on different devices in these runs, so only the sigmas and worst 
 
 The mechanism is the one the clamp was built to remove. Between pulses PD and ND rest at VX, and each pulse connects them to VC, so an offset in the clamp moves charge into VC every cycle, from both sides with the same sign. About 0.03 fC flows per mV of offset, some 30 % of what the 100 fF on PD and ND would take at full transfer, because a 19 ps pulse does not finish it. `make cp-offset` (`benches/cp_offset.py`) puts 5 mV of `delvtrand` on one clamp device at a time in the DC deck and reads VX − VC at VMID, which gives each device's gain and, at 15 mV/√nfin, its share of the offset sigma:
 
-Command: `make cp-offset` (runs `.venv/bin/python benches/cp_offset.py tt ss ff`), schematic, run here 54 s for the three corners with `--jobs 1` (18, 17 and 19 s).
+Command: `make cp-offset` (runs `.venv/bin/python benches/cp_offset.py tt ss ff`), schematic. With `--jobs 1` it took 54 s for the three corners (18, 17 and 19 s).
 
 | Devices | Fins | Gain, largest of the group, tt / ss / ff | Sigma of each device (mV), tt / ss / ff |
 |---|---|---|---|
