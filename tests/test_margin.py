@@ -73,3 +73,58 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(margin.MarginError):
         margin.read_values([tmp_path / "none.csv"])
+
+
+def test_datasheet_line_gives_each_corner_and_the_least_margin(tmp_path):
+    base = margin.read_values([write(tmp_path / "a.csv", [("range_fast", "tt temp=0", 350),
+                                                         ("range_fast", "ss temp=0", 500),
+                                                         ("range_fast", "ss temp=105", 520),
+                                                         ("range_fast", "ff temp=0", 260)])])
+    doubled = margin.read_values([write(tmp_path / "b.csv", [("range_fast", "ss temp=0", 600)])])
+    lines = margin.datasheet_table([MAX_ROW], ["tt", "ss", "ff"], base, doubled)
+    assert lines[2] == ("| range_fast | ≤ 625 | ps | 350 | 520 | 260 | +16.8 % (ss) | +4.0 % (ss) "
+                        "| schematic | line |")
+
+
+@pytest.mark.parametrize("order", [[("tt", 1200), ("ss", 1100)], [("ss", 1100), ("tt", 1200)]])
+def test_datasheet_least_margin_in_either_order(tmp_path, order):
+    base = margin.read_values([write(tmp_path / "a.csv", [("range_slow", corner, value)
+                                                         for corner, value in order])])
+    lines = margin.datasheet_table([MIN_ROW], ["tt", "ss"], base, {})
+    assert "+10.0 % (ss)" in lines[2]
+    assert lines[2].endswith("| not run | schematic | line |")
+
+
+def test_datasheet_marks_an_unmet_row_and_its_kind(tmp_path):
+    row = {"name": "agreement_settling", "figure": "loop.settling_error_pct", "max": 20,
+           "unit": "%"}
+    base = margin.read_values([write(tmp_path / "a.csv", [("agreement_settling", "ff", 22.24),
+                                                         ("agreement_settling", "tt", 9.55)])])
+    line = margin.datasheet_table([row], ["tt", "ff"], base, {})[2]
+    assert line.startswith("| agreement_settling (unmet) | ≤ 20 | % | 9.55 | 22.24 | -11.2 % (ff)")
+    assert "model against schematic" in line
+
+
+def test_datasheet_single_corner_row_and_no_wire_bench(tmp_path):
+    row = {"name": "flow_setup", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns",
+           "corners": ["tt"]}
+    base = margin.read_values([write(tmp_path / "a.csv", [("flow_setup", "tt", 0.4)])])
+    line = margin.datasheet_table([row], ["tt", "ss", "ff"], base, {})[2]
+    assert line == "| flow_setup | ≥ 0 | ns | 0.4 |  |  | +0.4 (tt) | no wire load | routed logic | flow |"
+
+
+def test_datasheet_unknown_bench_and_bad_template_fail():
+    with pytest.raises(margin.MarginError):
+        margin.datasheet_table([{"name": "x", "figure": "nobench.x", "max": 1}], ["tt"], {}, {})
+    with pytest.raises(margin.MarginError):
+        margin.fill("no mark here", ["| a |"])
+    assert margin.fill("top\n<!-- rows -->\nend", ["| a |", "| b |"]) == "top\n| a |\n| b |\nend"
+
+
+def test_later_file_replaces_a_row_and_corner(tmp_path):
+    first = write(tmp_path / "a.csv", [("lock", "ff", 10.13), ("lock", "tt", 12.0)])
+    second = write(tmp_path / "b.csv", [("lock", "ff", 9.0)])
+    found = margin.read_values([first, second])
+    assert found[("lock", "ff")] == [9.0]
+    assert found[("lock", "tt")] == [12.0]
+    assert margin.read_values([second, first])[("lock", "ff")] == [10.13]

@@ -14,32 +14,58 @@ NO_WIRES = {
 }
 
 
+# what each bench's figures come from, for the datasheet
+KINDS = {
+    "line": "schematic",
+    "spacing": "schematic, 10 seeds",
+    "loop": "schematic",
+    "ripple": "schematic",
+    "power": "schematic",
+    "model": "model",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
+KIND_OF_FIGURE = {
+    "loop.settling_error_pct": "model against schematic",
+    "loop.peak_error_pct": "model against schematic",
+    "model.rj_rms_ps": "estimate (schematic .noise, model)",
+}
+ROWS_MARK = "<!-- rows -->"
+
+
 class MarginError(RuntimeError):
     pass
 
 
 def read_values(paths):
-    """{(row, corner): [values]} from signoff's values.csv files."""
+    """{(row, corner): [values]} from signoff's values.csv files; a later file's row and corner
+    replaces an earlier one's, so a rerun of one bench can stand over a whole run."""
     found = {}
     for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise MarginError(f"{path}: no such file")
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise MarginError(f"{path}: not a values table (header {reader.fieldnames})")
-            for line, record in enumerate(reader, start=2):
-                corner = (record["where"] or "").split()
-                if not record["row"] or not corner:
-                    raise MarginError(f"{path}:{line}: row or place missing")
-                try:
-                    value = float(record["value"])
-                except (TypeError, ValueError):
-                    raise MarginError(f"{path}:{line}: value {record['value']!r}") from None
-                if not math.isfinite(value):
-                    raise MarginError(f"{path}:{line}: value {record['value']!r}")
-                found.setdefault((record["row"], corner[0]), []).append(value)
+        found.update(read_file(path))
+    return found
+
+
+def read_file(path):
+    found = {}
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MarginError(f"{path}: not a values table (header {reader.fieldnames})")
+        for line, record in enumerate(reader, start=2):
+            corner = (record["where"] or "").split()
+            if not record["row"] or not corner:
+                raise MarginError(f"{path}:{line}: row or place missing")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise MarginError(f"{path}:{line}: value {record['value']!r}") from None
+            if not math.isfinite(value):
+                raise MarginError(f"{path}:{line}: value {record['value']!r}")
+            found.setdefault((record["row"], corner[0]), []).append(value)
     return found
 
 
@@ -92,19 +118,80 @@ def table(specs, corners, base, doubled):
     return lines, failing, left_out
 
 
+def least(values, spec, corners):
+    """The corner with the least margin and its text, or None when nothing ran."""
+    found = [(margin(value, spec)[0], corner, value) for corner, value in zip(corners, values)
+             if value is not None]
+    if not found:
+        return None
+    room, corner, value = min(found)
+    return f"{fmt_margin(value, spec)} ({corner})"
+
+
+def datasheet_table(specs, corners, base, doubled):
+    """One line a row: the worst figure at each corner, and the least margin at 1x and 2x."""
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners)
+             + " | Margin | Margin, 2× wires | Kind | Bench |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|---|---|"]
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        if bench not in KINDS:
+            raise MarginError(f"{spec['name']}: no kind for bench {bench}")
+        kept = spec.get("corners", corners)
+        ones = [worst(base.get((spec["name"], corner), []), spec) if corner in kept else None
+                for corner in corners]
+        twos = [worst(doubled.get((spec["name"], corner), []), spec) if corner in kept else None
+                for corner in corners]
+        cells = []
+        for corner, value in zip(corners, ones):
+            if corner not in kept:
+                cells.append("")
+            else:
+                cells.append(f"{value:g}" if value is not None else "not run")
+        room = least(ones, spec, corners) or "not run"
+        if bench in NO_WIRES:
+            room_doubled = "no wire load"
+        else:
+            room_doubled = least(twos, spec, corners) or "not run"
+        name = spec["name"]
+        if spec.get("stretch"):
+            name += " (stretch)"
+        elif any(value is not None and margin(value, spec)[0] < 0 for value in ones):
+            name += " (unmet)"
+        kind = KIND_OF_FIGURE.get(spec["figure"], KINDS[bench])
+        lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {room} | {room_doubled} | {kind} | {bench} |")
+    return lines
+
+
+def fill(template, lines):
+    """The template with its rows mark replaced by the table."""
+    if template.count(ROWS_MARK) != 1:
+        raise MarginError(f"template must hold {ROWS_MARK} once")
+    return template.replace(ROWS_MARK, "\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--limits", default="signoff/dll.limits.toml")
     parser.add_argument("--base", nargs="+", required=True, help="values.csv at wire_scale = 1")
     parser.add_argument("--doubled", nargs="+", required=True, help="values.csv at wire_scale = 2")
-    parser.add_argument("--intro", required=True, help="text placed above the table")
+    parser.add_argument("--intro", help="text placed above the margin table")
+    parser.add_argument("--datasheet", help="template whose rows mark takes the datasheet table")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
+    if (args.intro is None) == (args.datasheet is None):
+        parser.error("give --intro or --datasheet")
     try:
         limits = tomllib.loads(Path(args.limits).read_text())
         corners = [corner["name"] for corner in limits["corner"]]
-        lines, failing, left_out = table(limits["spec"], corners, read_values(args.base),
-                                         read_values(args.doubled))
+        base, doubled = read_values(args.base), read_values(args.doubled)
+        if args.datasheet:
+            text = fill(Path(args.datasheet).read_text(),
+                        datasheet_table(limits["spec"], corners, base, doubled))
+            Path(args.out).write_text(text)
+            return 0
+        lines, failing, left_out = table(limits["spec"], corners, base, doubled)
     except (MarginError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
