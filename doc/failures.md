@@ -293,10 +293,51 @@ against the 5 ps that the row allows at the corners (`make static-error-mismatch
 the pump's switched drain nodes rest at VX, so any offset of VX from VC moves about 0.03 fC into VC
 every cycle, 1.1 to 1.35 ps a millivolt. The clamp amplifier's 16-fin pair, 4-fin load and 1-fin
 output give an offset sigma near 10 mV. Mirror mismatch, which the plan budgeted, adds only 0.6 ps
-sigma. Not fixed yet. The clamp's offset in lock must stay under about 2 mV, which needs an
-offset-cancelled clamp or much larger devices, because the offset falls only as the square root
-of the fins.
+sigma. The clamp's offset in lock must stay under about 2 mV, which needs an offset-cancelled
+clamp or much larger devices, because the offset falls only as the square root of the fins.
+
+**Larger clamp devices.** The clamp's pair and loads each gave 3.75 mV of offset sigma (load gm
+half the pair's). A 256- to 512-fin pair of short devices left saturation at the top of the window
+at ss (49 mV of offset at VC = 0.38 V). Long loads in strong inversion cut the load-to-pair gm ratio
+only to 0.39 within the headroom at 0.665 V. A 512-fin pair at 1280 nm with degenerated loads rang
+at 270 MHz in the lock deck, and Miller capacitors of 2 to 10 fF made the peaking worse. The fix
+keeps the fast clamp as it was and adds a slow trim amplifier (a 2048-fin pair at 640 nm with
+degenerated loads) that pulls on the clamp's internal nodes through a small null pair, dividing the
+fast path's offset by about 40 at tt and ff and about 10 at ss. The worst of the ten seeds is now
+3.35, 4.36 and 2.69 ps at tt, ss and ff (`make static-error-mismatch`, schematic, 204 to 213 s a
+corner). A PMOS-input trim amplifier gave a loop gain of only about 7 at ss, a 2-fin trim tail lost
+its gain to the large pair's leakage at 105 °C (1.8 mV of systematic offset), and halving the fast
+clamp's tail to pay for the trim let VX sit 37 mV below VC at ff under DN-only pulses. The trim
+load's resistors hang from an always-on PMOS header, because the power bench counts supply current
+through transistors only.
 
 **Same seed, different draws.** ngspice draws in instance order, so one seed gives a DC deck and a
 lock deck different pumps. The first mismatch script paired currents from one with charge from the
 other. It now takes the nominal pump current and reads the clamp offset from the lock deck itself.
+
+## Fourth cut: the logic's flow
+
+**No path for the derate.** The flow bench measures the derate from the worst paths' arcs with and
+without the SDC's derate. Its pin walk stopped at the first pin without a "/", which for an
+output-port endpoint is the endpoint itself, so it found no path. It now steps past the endpoint
+before looking for the start.
+
+**Derate unreadable on short nets.** OpenSTA prints an arc's delay as a difference of
+single-precision arrivals. Behind abutted hold buffers every net on the worst hold path was 0.014 to
+0.055 ps, too short to read a 5 % derate from. Each arc now carries an error bound, the most exact
+arc is used, and the worst register-to-register paths, whose clock-tree nets are longer, are read as
+well.
+
+**rst_n flagged as unconstrained.** With only a false path it had no input delay. It now has an
+input delay of 0, a maximum delay of one CLK_DIV4 period and no hold check, because it clears only
+the synchronizer flops.
+
+**A first layout fault that caught nothing.** A flow given only the slow corner still left 13.1 ps
+of hold slack at the fast corner, so no row failed. The layout fault is a hold margin of −100 ps,
+which leaves every hold miss in place (−69.3 ps at slow).
+
+**Stale bench pages.** The buffer and PFD pages had not been rerun after the taps' drive changed
+from kit inverters to 200 Ω, the solver to gear, and C_LF and the pump changed. Rerun from the plain
+decks, the delays are about 2 ps longer and the PFD's offset is +0.10 to +0.15 ps instead of −0.15 to
+−0.60 ps.
+
