@@ -285,7 +285,9 @@ signoff/dll.toml loop --corner C`, 27 to 37 min a corner), and the settling erro
 tt, 9.1 % at ss and 6.6 % at ff, with the peak within 1.6 %. The loop locks in 10.1, 12.6 and
 8.9 ns with a static error of 0.69, 2.16 and 0.86 ps. The smaller C_LF also shortens the bias
 start-up with VMID on C_LF to 124, 166 and 89 ns, and the ripple bench at ss reads 1.49 ps p-p.
-These runs used the nominal wire loads only.
+With every wire load doubled (`-D wire_scale=2`) the settling error reads 14.3 % at ss and
+0.03 % at ff, and bandwidth_min_mhz 16.87 MHz at ss and bandwidth_max_mhz 48.38 MHz at ff. tt was
+not run with doubled wires.
 
 **Static error under mismatch.** Over ten seeds of mismatch on the PFD, pump and bias, the locked
 cycle leaves a static error with a sigma of 8 to 13 ps, and the worst seed reaches 16 to 22 ps

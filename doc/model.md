@@ -131,7 +131,7 @@ The extra capacitance lowers the loop gain, and with C_LF at 0.975 pF bandwidth_
 | ss | 13.75 / 15.00 | 9.1 | 1.4 |
 | ff | 9.38 / 10.00 | 6.6 | 0.13 |
 
-The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the first ten cycles at every corner. At ss it then holds at 0.89 a cycle where the transistors run at 0.88 (from the stored records with `--compare-record`, which reproduces the run's 9.1 %), which is most of what remains there.
+The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the first ten cycles at every corner. At ss it then holds at 0.89 a cycle where the transistors run at 0.88 (from the stored records with `--compare-record`, which reproduces the run's 9.1 %), which is most of what remains there. With every wire load doubled (`-D wire_scale=2`, ss and ff only) the settling error reads 14.3 % at ss (17.50 against 20.00 ns) and 0.03 % at ff, and the bandwidth rows 16.87 MHz at ss and 48.38 MHz at ff, because C_vc grows by about 5 %.
 
 ## Limits
 
