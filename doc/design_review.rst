@@ -102,8 +102,9 @@ row says so, and the part stands in ``signoff/pending``.
      - medium
      - Mirrors sized for matching.
      - ``make static-error-mismatch`` (10 seeds on the PFD, pump and bias). Mirror mismatch
-       gives 0.6 ps sigma, but the clamp amplifier's offset gives 8 to 13 ps sigma and a worst
-       seed of 16 to 22 ps, which is open in ``signoff/pending``.
+       gives 0.6 ps sigma. The clamp amplifier's offset gave 8 to 13 ps sigma in the first
+       clamp and is now nulled by a slow trim amplifier: worst seed 3.31, 4.36 and 2.64 ps at
+       tt, ss and ff.
    * - S1
      - At 45 % duty S4 rises only at D = 2.2T while S8 falls at 2T, so a band at 2.0T to 2.2T
        reads as fast enough and BLKUP blocks UP.
@@ -127,9 +128,10 @@ row says so, and the part stands in ``signoff/pending``.
      - ``make bias-bench`` (start-up). Feeding it to the model comes with the model.
 
 The same readers recomputed the budgets that held: leakage onto VC, ripple, lock time and power.
-Their benches now give the figures. Ripple at ss is 1.42 ps p-p against the budget's 9 (bench
-``ripple``), power at tt is 430 µW against 870 (bench ``power``), and the random jitter estimate at
-ss is 1.12 ps rms against 1.9 (bench ``model``). Every row was also rerun with every wire load
+Their benches now give the figures. Ripple at ss is 1.51 ps p-p against the budget's 9 (bench
+``ripple``), power at tt is 434 µW against 870 (bench ``power``, with the pump, clamp and bias
+0.8 µW over their 100 µW), and the random jitter estimate at ss is 1.12 ps rms against 1.9 (bench
+``model``). Every row was also rerun with every wire load
 doubled, and ``doc/margin.md`` gives both.
 
 Review of the first loop
@@ -186,9 +188,10 @@ results, and the revised plan was then worked through once more by reading and a
      - Icp/C_LF spreads 2.51:1 and s 1.84:1, against the 3.4:1 that 15 to 60 MHz allows.
      - high
      - Pump current of the form V/R, a floor that keeps s from falling hot, and C_LF of
-       0.975 pF, which the measured delay gain (about 7 /V) calls for.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` (bench ``model``): 15.67 MHz at ss and
-       58.71 MHz at ff.
+       0.68 pF, which the measured delay gain (about 7 /V) and the core's own 0.32 to 0.51 pF
+       on VC call for.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` (bench ``model``): 17.4 MHz at ss and
+       50.03 MHz at ff.
    * - L7
      - The line bench gives no figure at ss and 0 C, because the slow bands swallow a pulse
        at 1.6 GHz.
@@ -216,8 +219,10 @@ results, and the revised plan was then worked through once more by reading and a
      - The bandwidth budget did not close: Icp s / (2 pi C_LF) must lie in 14.6 to 49.5 MHz,
        which leaves 1.86:1 for s and V together.
      - high
-     - Budget corrected. The measured spread of Icp s / (2 pi C_LF) is 3.27:1, so one C_LF
-       (0.975 pF) holds both limits, with 4 % and 2 % to spare.
+     - Budget corrected. Icp/C_LF spreads 2.04:1 over corners and crossings, more than the
+       1.83:1 budgeted, but the measured spread of the loop gain fits within 15 to 60 MHz, so
+       one C_LF (0.68 pF, with the core's 0.32 to 0.51 pF on VC) holds both limits with 16 %
+       to spare at each end.
      - Rows ``bandwidth_low``, ``bandwidth_high`` at every corner; the model bench at the
        crossings (``doc/crossings.md``).
    * - L12

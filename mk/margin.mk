@@ -1,6 +1,6 @@
 # Margin report: every row with every local wire load doubled (wire_scale = 2)
 
-.PHONY: margin margin-doc
+.PHONY: margin margin-doc datasheet
 
 MARGIN_BENCHES := loop spacing line model power ripple
 MARGIN_BASE ?= build/signoff/dll/spec/values.csv
@@ -14,3 +14,11 @@ margin: setup netlists
 margin-doc:
 	$(PYTHON) tools/margin.py --base $(MARGIN_BASE) --doubled $(MARGIN_DOUBLED) \
 	    --intro tools/margin_intro.md --out doc/margin.md
+
+# datasheet: the rows table from the same values files, into its template
+DATASHEET_BASE ?= $(MARGIN_BASE)
+DATASHEET_DOUBLED ?= $(MARGIN_DOUBLED)
+
+datasheet:
+	$(PYTHON) tools/margin.py --base $(DATASHEET_BASE) --doubled $(DATASHEET_DOUBLED) \
+	    --datasheet tools/datasheet_template.md --out doc/datasheet.md

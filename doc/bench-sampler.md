@@ -119,4 +119,6 @@ EARLY falls 3.7 ps below 16T/17 and LATE rises 2.8 ps below 16T/15 at tt, so the
 
 The one MISS is S8 at D = 1.03T (644 ps), 9.8 ps from its ideal edge: Q0's clock inverter samples later than the ideal line, so S8 reads 0 a little past D = T. The code there raises no block either way, so the bench's exit status (1 on this miss) overstates it.
 
+At ss (`make sampler-bench CORNER=ss`, 293 s) EARLY falls at 581.5 ps and LATE rises at 664.9 ps, and the same S8 case is the one MISS. At ff (`make sampler-bench CORNER=ff`, 380 s) the edges are at 586 and 663.9 ps and no case misses. The block, duty, centre and stability counts at both corners are as at tt.
+
 The sampler has been run at tt only. The div4 retime placement still relies on an assumed 120 ps sampler update, because the sampler bench does not measure the update time of its outputs.

@@ -188,3 +188,21 @@ Command: `.venv/bin/python benches/model.py --corner CROSSING --blocks-only`. C_
 Every crossing stays inside the specification's 15 to 60 MHz. ss_rc_low comes closest to the ceiling (55.37 MHz, band 0 at 1.2 GHz). Its passives at 0.85 raise the pump current to 29.6 µA (22.1 µA at ss) and lower C_LF to 0.829 pF, which puts it near ff's 58.71 MHz. ss_cold's least bandwidth, 20.38 MHz, lies above the 15.67 MHz of ss, because the delay gain is higher cold (8.19 to 8.77 /V against 7.11 to 7.34 /V at ss). The corner figures are those of the model's page (Loop model, Results).
 
 The ff_rc_high column comes from the run after the charge-tolerance change. Its slow passives lower the pump current to 25.9 µA and raise C_LF to 1.121 pF, so its bandwidth (17.59 to 31.17 MHz) sits well inside the limits.
+
+## Loop model bandwidth with C_LF at 0.68 pF
+
+The same command on the design with C_LF at 0.68 pF and the pump's trim amplifier, whose model also carries the capacitance on VC beside C_LF and the delay's lag (`benches/model_vc.sp`), run on 2026-12-23. The table above is the earlier design at 0.975 pF.
+
+| Figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| capacitance on VC beside C_LF (fF) | 326.7 | 449.5 | 521 | 319.1 |
+| q_cycle (fC) | -0.003113 | -0.01212 | -0.013 | -0.0008634 |
+| `static_error_model_ps` | 0.1415 | 0.401 | 0.5012 | 0.02923 |
+| bias start-up (ns) | 174.6 | 97.3 | 170.1 | 99.01 |
+| `bandwidth_min_mhz` | 22.92 | 24.67 | 16.11 | 30.02 |
+| where (band, clock, VC, a) | 2, 1.50 GHz, 0.380 V, 0.083 | 5, 1.50 GHz, 0.382 V, 0.087 | 7, 1.60 GHz, 0.419 V, 0.057 | 2, 1.50 GHz, 0.381 V, 0.104 |
+| `bandwidth_max_mhz` | 34.66 | 48 | 29.84 | 59.91 |
+| where (band, clock, VC, a) | 2, 1.00 GHz, 0.327 V, 0.169 | 4, 1.00 GHz, 0.300 V, 0.224 | 4, 1.25 GHz, 0.332 V, 0.125 | 1, 1.00 GHz, 0.296 V, 0.269 |
+| wall time, four runs side by side (s) | 560 | 493 | 521 | 522 |
+
+Every crossing stays inside 15 to 60 MHz, but ss_rc_low now sits at the ceiling: 59.91 MHz in band 1 at 1.0 GHz, 0.15 % inside the limit. Its fast passives give the most pump current on the least C_LF. ff_rc_high has the least bandwidth, 16.11 MHz. The spread between the two, 3.72:1, fits the 4:1 that the limits allow, so a C_LF near 0.70 pF would centre the crossings and lower the least bandwidth at ss from 17.4 to about 16.9 MHz (by scaling, not run). The crossings are not rows, and C_LF was not changed again.

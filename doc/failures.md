@@ -289,6 +289,13 @@ With every wire load doubled (`-D wire_scale=2`) the settling error reads 14.3 %
 0.03 % at ff, and bandwidth_min_mhz 16.87 MHz at ss and bandwidth_max_mhz 48.38 MHz at ff. tt was
 not run with doubled wires.
 
+**Attempt 3 with the pump's trim amplifier.** The trim amplifier (below) changes the pump's gain
+near lock and acts below about 10 to 30 MHz, inside the loop's bandwidth, so the whole loop was run
+again at every corner with both changes (`signoff sim signoff/dll.toml loop --corner C`, 1269 to
+1844 s). The settling error reads 13.3, 14.3 and 0.03 % at tt, ss and ff, the peak 1.6, 1.4 and
+0.08 %, lock 8.88, 12.0 and 8.88 ns and the static error 0.43, 2.06 and 0.64 ps. With every wire
+load doubled the settling error is 14.3, 18.5 and 0.03 %, so ss keeps the least margin.
+
 **Static error under mismatch.** Over ten seeds of mismatch on the PFD, pump and bias, the locked
 cycle leaves a static error with a sigma of 8 to 13 ps, and the worst seed reaches 16 to 22 ps
 against the 5 ps that the row allows at the corners (`make static-error-mismatch`). Between pulses

@@ -8,13 +8,11 @@ report stands in for the layout. Every row whose bench carries a wire load is ru
 
     signoff sim signoff/dll.toml BENCH --corner C -D wire_scale=2
 
-`make margin` runs every such bench at once. The 1× column is CI's whole sign-off
-(`signoff run signoff/dll.toml` from `.ci/run` on a clean clone of commit c4e5a20). The 2× column
-comes from one `signoff sim` run per bench and corner (loop, line, model and spacing at tt, ss and
-ff, ripple at ss, power at tt) made while the benches were finished on 2026-12-22. Those commits
-differ from c4e5a20 only in fixes that let a bench run at 2× (the sampler sweep of the model
-bench, the spacing bench's operating-point retry, waveforms written at 15 digits). None of them
-moves a 1× figure, and CI's 1× figures equal those of the earlier runs at 1×. Each
+`make margin` runs every such bench at once. The line and spacing rows, whose benches hold no
+pump and no C_LF, come from CI's whole sign-off on a clean clone of commit c4e5a20 at 1× and from
+`signoff sim` runs of 2026-12-22 at 2×. The loop, model, ripple and power rows come from one
+`signoff sim` run per bench and corner, at 1× and at 2×, on the design with C_LF at 0.68 pF and the
+pump's trim amplifier, made on 2026-12-23. Each
 figure is the worst over the row's conditions at that corner (both temperatures for the range
 rows). Margin is the distance to the limit as a share of the limit, positive when the row is met.
 Every figure comes from the schematics, or from the model with parameters from schematic block
@@ -41,38 +39,38 @@ of those runs, and the text above it is kept in `tools/margin_intro.md`.
 | spacing_stretch (stretch) | ≤ 3 | ps | tt | 3.218 | 3.269 | -7.3 % | -9.0 % |
 | spacing_stretch (stretch) | ≤ 3 | ps | ss | 3.366 | 3.339 | -12.2 % | -11.3 % |
 | spacing_stretch (stretch) | ≤ 3 | ps | ff | 2.991 | 2.903 | +0.3 % | +3.2 % |
-| lock_tt | ≤ 100 | ns | tt | 12 | 12 | +88.0 % | +88.0 % |
-| lock | ≤ 100 | ns | tt | 12 | 12 | +88.0 % | +88.0 % |
-| lock | ≤ 100 | ns | ss | 16.38 | 20.13 | +83.6 % | +79.9 % |
-| lock | ≤ 100 | ns | ff | 10.13 | 11.38 | +89.9 % | +88.6 % |
-| static_error | ≤ 5 | ps | tt | 0.2978 | 2.165 | +94.0 % | +56.7 % |
-| static_error | ≤ 5 | ps | ss | 2.361 | 2.518 | +52.8 % | +49.6 % |
-| static_error | ≤ 5 | ps | ff | 0.5761 | 0.4164 | +88.5 % | +91.7 % |
-| power | ≤ 1000 | uW | tt | 429.99 | 459.54 | +57.0 % | +54.0 % |
-| ripple | ≤ 10 | ps | ss | 1.419 | 2.501 | +85.8 % | +75.0 % |
-| random_jitter | ≤ 3 | ps | ss | 1.122 | 0.9434 | +62.6 % | +68.6 % |
-| random_jitter_stretch (stretch) | ≤ 2 | ps | ss | 1.122 | 0.9434 | +43.9 % | +52.8 % |
+| lock_tt | ≤ 100 | ns | tt | 8.876 | 8.878 | +91.1 % | +91.1 % |
+| lock | ≤ 100 | ns | tt | 8.876 | 8.878 | +91.1 % | +91.1 % |
+| lock | ≤ 100 | ns | ss | 12 | 15.13 | +88.0 % | +84.9 % |
+| lock | ≤ 100 | ns | ff | 8.875 | 9.501 | +91.1 % | +90.5 % |
+| static_error | ≤ 5 | ps | tt | 0.4274 | 1.654 | +91.5 % | +66.9 % |
+| static_error | ≤ 5 | ps | ss | 2.059 | 2.078 | +58.8 % | +58.4 % |
+| static_error | ≤ 5 | ps | ff | 0.6352 | 0.6473 | +87.3 % | +87.1 % |
+| power | ≤ 1000 | uW | tt | 433.61 | 463.18 | +56.6 % | +53.7 % |
+| ripple | ≤ 10 | ps | ss | 1.514 | 2.483 | +84.9 % | +75.2 % |
+| random_jitter | ≤ 3 | ps | ss | 1.123 | 0.9434 | +62.6 % | +68.6 % |
+| random_jitter_stretch (stretch) | ≤ 2 | ps | ss | 1.123 | 0.9434 | +43.9 % | +52.8 % |
 | lock_time | ≤ 3 | us | tt | 1.251 | 1.244 | +58.3 % | +58.5 % |
 | lock_time | ≤ 3 | us | ss | 1.251 | 1.261 | +58.3 % | +58.0 % |
-| lock_time | ≤ 3 | us | ff | 1.246 | 1.249 | +58.5 % | +58.4 % |
+| lock_time | ≤ 3 | us | ff | 1.246 | 1.251 | +58.5 % | +58.3 % |
 | ramp_lock | ≤ 0 |  | tt | 0 | 0 | +0 | +0 |
 | ramp_lock | ≤ 0 |  | ss | 0 | 0 | +0 | +0 |
 | ramp_lock | ≤ 0 |  | ff | 0 | 0 | +0 | +0 |
-| ramp_error | ≤ 10 | ps | tt | 0.4026 | 0.4759 | +96.0 % | +95.2 % |
-| ramp_error | ≤ 10 | ps | ss | 0.1763 | 0.2129 | +98.2 % | +97.9 % |
-| ramp_error | ≤ 10 | ps | ff | 0.7172 | 0.7755 | +92.8 % | +92.2 % |
-| bandwidth_low | ≥ 15 | MHz | tt | 23.07 | 23.01 | +53.8 % | +53.4 % |
-| bandwidth_low | ≥ 15 | MHz | ss | 15.67 | 15.7 | +4.5 % | +4.7 % |
-| bandwidth_low | ≥ 15 | MHz | ff | 31.66 | 30.1 | +111.1 % | +100.7 % |
-| bandwidth_high | ≤ 60 | MHz | tt | 39.75 | 39.78 | +33.8 % | +33.7 % |
-| bandwidth_high | ≤ 60 | MHz | ss | 28.19 | 27.7 | +53.0 % | +53.8 % |
-| bandwidth_high | ≤ 60 | MHz | ff | 58.71 | 58.6 | +2.1 % | +2.3 % |
-| agreement_settling | ≤ 20 | % | tt | 9.545 | 9.977 | +52.3 % | +50.1 % |
-| agreement_settling | ≤ 20 | % | ss | 0.01708 | 5.543 | +99.9 % | +72.3 % |
-| agreement_settling | ≤ 20 | % | ff | 22.24 | 25.02 | -11.2 % | -25.1 % |
-| agreement_peak | ≤ 20 | % | tt | 2.629 | 0.2016 | +86.9 % | +99.0 % |
-| agreement_peak | ≤ 20 | % | ss | 0.2385 | 2.62 | +98.8 % | +86.9 % |
-| agreement_peak | ≤ 20 | % | ff | 0.9685 | 0.2587 | +95.2 % | +98.7 % |
+| ramp_error | ≤ 10 | ps | tt | 0.3768 | 0.449 | +96.2 % | +95.5 % |
+| ramp_error | ≤ 10 | ps | ss | 0.07129 | 0.09177 | +99.3 % | +99.1 % |
+| ramp_error | ≤ 10 | ps | ff | 0.4832 | 0.5605 | +95.2 % | +94.4 % |
+| bandwidth_low | ≥ 15 | MHz | tt | 24.9 | 23.41 | +66.0 % | +56.1 % |
+| bandwidth_low | ≥ 15 | MHz | ss | 17.4 | 16.84 | +16.0 % | +12.3 % |
+| bandwidth_low | ≥ 15 | MHz | ff | 26.29 | 24.05 | +75.3 % | +60.3 % |
+| bandwidth_high | ≤ 60 | MHz | tt | 44.98 | 42.22 | +25.0 % | +29.6 % |
+| bandwidth_high | ≤ 60 | MHz | ss | 33.2 | 31.54 | +44.7 % | +47.4 % |
+| bandwidth_high | ≤ 60 | MHz | ff | 50.03 | 48.22 | +16.6 % | +19.6 % |
+| agreement_settling | ≤ 20 | % | tt | 13.29 | 14.33 | +33.6 % | +28.3 % |
+| agreement_settling | ≤ 20 | % | ss | 14.31 | 18.54 | +28.4 % | +7.3 % |
+| agreement_settling | ≤ 20 | % | ff | 0.03261 | 0.03437 | +99.8 % | +99.8 % |
+| agreement_peak | ≤ 20 | % | tt | 1.642 | 1.477 | +91.8 % | +92.6 % |
+| agreement_peak | ≤ 20 | % | ss | 1.43 | 3.935 | +92.8 % | +80.3 % |
+| agreement_peak | ≤ 20 | % | ff | 0.08034 | 0.8124 | +99.6 % | +95.9 % |
 
 Rows with no wire load in their bench, not rerun:
 
@@ -84,4 +82,4 @@ Rows with no wire load in their bench, not rerun:
 - flow_hold: the logic's own flow; its parasitics come from the router
 - flow_derate: the logic's own flow; its parasitics come from the router
 
-Rows that fail at 2×: agreement_settling at ff (25.02).
+Rows that fail at 2×: none.

@@ -135,4 +135,4 @@ The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the firs
 
 ## Limits
 
-The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). Below the lowest measured VC the table continues ln D on its end slope, so far outside the range the line is slower than the transistors would be. At 250 MHz it reaches 4 ns, and the logic bench's `reference_250mhz` case then ends in SEARCH_FAIL through the rail rule rather than the code-00 rule, which the scripted case `code_restart` covers instead. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.

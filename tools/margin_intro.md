@@ -8,13 +8,11 @@ report stands in for the layout. Every row whose bench carries a wire load is ru
 
     signoff sim signoff/dll.toml BENCH --corner C -D wire_scale=2
 
-`make margin` runs every such bench at once. The 1× column is CI's whole sign-off
-(`signoff run signoff/dll.toml` from `.ci/run` on a clean clone of commit c4e5a20). The 2× column
-comes from one `signoff sim` run per bench and corner (loop, line, model and spacing at tt, ss and
-ff, ripple at ss, power at tt) made while the benches were finished on 2026-12-22. Those commits
-differ from c4e5a20 only in fixes that let a bench run at 2× (the sampler sweep of the model
-bench, the spacing bench's operating-point retry, waveforms written at 15 digits). None of them
-moves a 1× figure, and CI's 1× figures equal those of the earlier runs at 1×. Each
+`make margin` runs every such bench at once. The line and spacing rows, whose benches hold no
+pump and no C_LF, come from CI's whole sign-off on a clean clone of commit c4e5a20 at 1× and from
+`signoff sim` runs of 2026-12-22 at 2×. The loop, model, ripple and power rows come from one
+`signoff sim` run per bench and corner, at 1× and at 2×, on the design with C_LF at 0.68 pF and the
+pump's trim amplifier, made on 2026-12-23. Each
 figure is the worst over the row's conditions at that corner (both temperatures for the range
 rows). Margin is the distance to the limit as a share of the limit, positive when the row is met.
 Every figure comes from the schematics, or from the model with parameters from schematic block

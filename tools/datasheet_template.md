@@ -1,0 +1,245 @@
+# ishphaselock datasheet
+
+ishphaselock is a 16-phase delay-locked loop for the time-interpolating TDCs of a many-core
+accelerator's droop and skew monitors. It locks a line of 16 current-starved delay cells to one
+period T of the core clock, so its phase outputs P0 to P15 are T/16 apart, 39.06 ps at 1.6 GHz and
+62.5 ps at 1.0 GHz. The loop is first order, and its charge pump is built for a low static phase
+error without trimming. The IP is an analog core of transistor-level schematics on ASAP7 (LVT
+FinFETs) and a small synthesisable controller that runs on the core clock divided by four.
+
+The design is pre-layout. Every figure below comes from simulation of the schematics, from the
+sampled loop model with parameters measured on those schematics at the same corner, or, for the
+controller's timing, from its routed layout. Each is marked.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 0.665 | 0.70 | 0.735 | V |
+| Junction temperature | 0 | | 105 | °C |
+| Core clock frequency | 1.0 | | 1.6 | GHz |
+| Core clock duty cycle | 45 | 50 | 55 | % |
+| Load on each phase output | | 8 flop clock pins (`DFFHQNx1_ASAP7_75t_L`) and 2 fF | | |
+| Phase spacing, locked | | T/16 | | |
+| CLK_DIV4 frequency | 250 | | 400 | MHz |
+
+The corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +15 %) and ff (0.735 V, 0 °C,
+passives −15 %), with the kit's TT, SS and FF transistor models. Every local net carries an
+estimated 0.15 fF of wire.
+
+## How it works
+
+```
+ CLK_IN -> inbuf -+-> dummy -> tap0 -> cell1 -> ... -> cell16 -> tap16 -> load cell -> tap17
+                  |            every tap -> phase buffer P0..P17 -> TDC flops (P16, P17 dummies)
+                  |            every tap -> detector buffer Q0..Q17 -> PFD (Q0, Q16), tap sampler
+                  +-> div4 (TSPC /4) -> CLK_DIV4        PFD -> UP/DN -> charge pump -> VC -+- C_LF
+                        retime flops <- sampler, VC window comparators <- VC --------------+
+                        -> logic -> band[2:0], PRESET, PUMP_EN -> cells, pump, PFD
+```
+
+The core clock is squared by a CMOS input buffer and passes a dummy cell before tap 0, so that
+tap 0 sees the same edges as every later tap. Each delay cell is a pair of current-starved
+inverters. The control voltage VC sets the starving current, and a floor current from the bias
+keeps the gain up at the slow end. Three band bits switch load capacitors on every cell and give
+eight overlapping bands, band 0 the fastest. A phase-frequency detector compares tap 0 with
+tap 16, and the charge pump moves VC on the single loop capacitor C_LF, so the loop settles with
+e(k+1) = (1 − a)·e(k) once per period. VC rises with UP and the delay falls as VC rises.
+
+The pump is drain-switched, with wide-swing cascode mirrors, complementary switches and half-size
+dummy switches. Between pulses its idle current flows into a node that a clamping amplifier
+holds at VC, so the switched drains sit at VC when the next pulse starts and share no charge with
+it (M. Feng et al., "The Design of Low-Jitter Delay-Locked Loop for Ultra High-Resolution Time
+Measurement", Section II). A slow trim amplifier beside the clamp nulls the clamp's own offset, because
+every millivolt between that node and VC moves about 0.03 to 0.04 fC into VC each cycle, 1.1 to
+1.5 ps of static error.
+
+A tap sampler reads taps 4, 6, 8, 12 and 17 on tap 0's edge, and tap 16 on tap 1's. It gives the
+range code, EARLY (D < 16T/17) and LATE (D > 16T/15), and blocks UP or DN whenever the line is far
+from one period, so the loop can't lock to 2T or run to its fastest delay. Two clocked comparators
+watch VC against VLO and VHI, the ends of the window in which both pump currents match. The
+controller reads all of this once per CLK_DIV4 cycle.
+
+## Ports
+
+The IP is the analog core (`dll_core` in `spice/dll_core.spice`) and the controller
+(`dll_ctrl` in `rtl/dll_ctrl.sv`), joined as in the table after this one.
+
+| Port | Direction | Block | Function |
+|---|---|---|---|
+| VDD, VSS | supply | core | 0.7 V ±5 % |
+| CLK_IN | in | core | core clock, 1.0 to 1.6 GHz, 45 to 55 % duty |
+| EN_BIAS | in | core | bias enable, high to run; low draws no bias current |
+| RST | in | core | holds CLK_DIV4 low while high |
+| P0 to P15 | out | core | phases, P(k) k·T/16 after P0 |
+| P16, P17 | out | core | dummy phases; each needs the same load as P0 to P15 |
+| VC | analog | core | control voltage on C_LF, for observation only |
+| CLK_DIV4 | out | core | core clock divided by four; the controller and its register port run on it |
+| rst_n | in | controller | asynchronous reset, active low, released synchronously |
+| addr, wdata, we | in | controller | register port (2, 8 and 1 bits), synchronous to CLK_DIV4 |
+| rdata | out | controller | read data (8 bits), valid one cycle after addr |
+| lock | out | controller | LOCK |
+| search_fail | out | controller | SEARCH_FAIL: no band holds the core clock |
+| band_move | out | controller | one cycle per band move after LOCK |
+
+| Core | Controller | Function |
+|---|---|---|
+| B0, B1, B2 | band[2:0] | load band of every cell |
+| PRESET, PRESETB | preset | ties VC to VMID |
+| PUMP_EN | pump_en | enables the PFD, retimed on a falling input edge |
+| DET0 to DET5 | det[5:0] | S4, S6, S8, S12, EARLY, LATE, retimed on CLK_DIV4 |
+| VC_LOW, VC_HIGH | vc_low, vc_high | VC below VLO or above VHI |
+| CLK_DIV4 | clk | controller clock |
+
+## Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 hold, 1 restart (reads 0, acts once), 2 drift_en, 3 band_override_en | 0x04 |
+| 1 | BAND | 2:0 override band | 0x00 |
+| 2 | STATUS (read) | 0 lock, 1 search_fail, 2 hold, 3 searching, 6:4 band | |
+| 3 | MOVES (read) | 7:0 band moves, saturating | 0x00 |
+
+Writes to STATUS and MOVES are ignored. `hold` in STATUS is the state, not the CTRL bit.
+
+## Modes
+
+**Start-up and search.** Raise EN_BIAS with the core clock running, release RST, then release
+rst_n. The controller waits 320 CLK_DIV4 cycles for the bias to start from zero current, presets
+VC to VMID for 40 cycles, and searches the band from band 4 down, one bit at a time. Each decision
+waits 8 cycles and takes the majority of 16 samples, and keeps the slowest band whose delay at VMID
+is within T. It then releases PRESET and enables the pump. At 1.6 GHz the pump is released about
+1.09 µs after rst_n, and LOCK follows 64 cycles later at the soonest.
+
+**Lock.** LOCK is set after 64 consecutive samples with the range code at 01 or 11, EARLY and
+LATE low and VC inside its window, which puts the error between −T/17 and +T/15. It is cleared
+after 16 consecutive samples outside. A TDC should use the phases only while LOCK is high.
+
+**Drift tracking.** When VC has sat below VLO or above VHI for 8 samples, the controller moves one
+band slower or faster and leaves VC where it is. A move after LOCK pulses BAND_MOVE for one cycle
+and masks the loss-of-lock count for 40 cycles (100 ns at 1.6 GHz), so the monitors can discard
+conversions inside that window. With drift_en clear the band stays put after LOCK. Before the
+first LOCK a rail always moves the band, whatever drift_en is.
+
+**Hold.** Setting CTRL.hold disables the pump, so VC holds on C_LF, freezes the band and drops
+LOCK. The core clock may then change anywhere in its range.
+
+**Track.** Clearing CTRL.hold presets VC, searches again and re-enables the pump, which takes about
+0.28 µs at 1.6 GHz before LOCK can start counting. The search always reruns, because after a clock
+change the range code can still read 01 in a band that no longer holds T.
+
+**Band override.** With CTRL.band_override_en set, the band comes from BAND and the search, moves
+and SEARCH_FAIL are off. LOCK works as usual.
+
+**Failure.** A move past band 0 or band 7, or a range code of 00 after a search that ended in
+band 7, sets SEARCH_FAIL, clears LOCK, disables the pump and stops the controller. A core clock
+below or above the range shows itself this way. CTRL.restart, hold and track, or a reset start a
+new search.
+
+| Step at 1.6 GHz | CLK_DIV4 cycles | Time |
+|---|---|---|
+| Reset synchronizer | 2 | 5 ns |
+| Bias wait | 320 | 0.80 µs |
+| Preset | 40 | 100 ns |
+| Search, three decisions | 72 | 180 ns |
+| Lock count | 64 | 160 ns |
+
+## Performance
+
+Each row of the specification is held at every corner it names, and the table gives the worst
+figure over the row's conditions at each corner (both temperatures for the range rows). Margin is
+the distance to the limit as a share of the limit, at the corner where it is least, and positive
+when the row is met. The second margin is the same row with every local wire load doubled, which
+stands in for the layout. Kind says where a figure comes from: schematic (transistor-level
+simulation of the schematics), model (the sampled loop with parameters from schematic block benches
+at the same corner), estimate, RTL (the controller in Icarus) or routed logic (the controller after
+the stock OpenROAD flow, timed with its extracted parasitics). Bench names the `signoff` bench that
+prints the figure (`signoff sim signoff/dll.toml BENCH --corner C`).
+
+The 1× figures of the line, spacing and logic rows come from CI's whole run on commit c4e5a20
+(`signoff run signoff/dll.toml` from `.ci/run` on a clean clone), whose line, buffers, bias and
+logic are those of this design, and `make logic` gives the same 0, 25 and 0 on it. The loop, model,
+ripple, power and flow rows come from one `signoff sim` run per bench and corner on this design
+(C_LF 0.68 pF and the pump's trim amplifier), made on 2026-12-23. With doubled wires the line and
+spacing rows come from the runs of `doc/margin.md`, and the loop, model, ripple and power rows from
+runs on this design with `-D wire_scale=2`. The table is generated by `make datasheet`
+(`tools/margin.py`) from the values files of those runs, and the rest of this page is kept in
+`tools/datasheet_template.md`.
+
+<!-- rows -->
+
+Power at tt and 1.6 GHz in lock, by block, from the power bench (schematic; the logic as its
+synthesized gate netlist at 400 MHz):
+
+| Block | µW |
+|---|---|
+| Input buffer and dummy cell | 9.10 |
+| Delay cells | 107.26 |
+| Phase buffers | 104.56 |
+| Detector buffers | 31.21 |
+| Pump, clamp, trim amplifier, bias and replica | 100.81 |
+| PFD and sampler | 23.27 |
+| div4 and retime flops | 3.35 |
+| Comparators | 5.15 |
+| Logic | 48.94 |
+| Total | 433.61 |
+
+## Plots
+
+Delay of each band against VC at tt and both temperatures, from the line bench (schematic):
+
+![tuning curves](tuning_tt.png)
+
+Lock transient at tt from an eighth-period phase error, from the loop bench (schematic):
+
+![lock transient](lock_tt.png)
+
+Phase noise at tap 16 by source at ss and 1.6 GHz, from the model bench (estimate):
+
+![phase noise by source](phase_noise_ss.png)
+
+The controller after the stock OpenROAD flow on ASAP7, from the flow bench (routed logic):
+
+![routed controller](flow_routed.png)
+
+## What is estimated and what was not run
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+a transient, so the model bench takes each block's device noise from `.noise` at operating points
+held through the transition, weights it by the impulse sensitivity from small charge kicks in one
+transient, and shapes it by the loop's transfer from each source to tap 16. It covers the delay
+cells, the input buffer and dummy cell, the phase buffer and the detector buffers. Pump, bias and
+filter noise are not in it.
+
+Nothing analog is drawn, so no figure comes from an extracted layout. Wire loads are estimates,
+and the margin column with doubled wires stands in for the layout. The logic and flow rows carry
+no estimated wire load and were not rerun at 2×.
+
+The whole loop runs at tt, ss and ff only. At the crossings of process, supply, temperature and
+passives (ss at 0 °C, ff at 105 °C and 0.665 V, passives against the transistors) each block's own
+bench was run once, and the whole loop was not. The model's bandwidth rows there lie inside their limits, but at
+fast passives on the slow process and 105 °C (`ss_rc_low`) the greatest bandwidth is 59.91 MHz,
+0.15 % under the 60 MHz limit (`doc/crossings.md`).
+
+The static error row is judged at the corners without mismatch. With mismatch on the PFD, pump and
+bias the locked cycle leaves a larger error, which the table below gives, and which a TDC
+calibration must absorb.
+
+| Figure | tt | ss | ff | Kind | Run |
+|---|---|---|---|---|---|
+| Static error over 10 mismatch seeds on the PFD, pump and bias, sigma / worst (ps) | 2.02 / 3.31 | 2.71 / 4.36 | 1.48 / 2.64 | schematic | `make static-error-mismatch` |
+| Static error of the whole loop without mismatch (ps) | 0.43 | 2.06 | 0.64 | schematic | bench `loop` |
+
+The mismatch run carries no mismatch on the line, the detector buffers or the tap loads, and the
+whole loop carries none at all, so the two figures can add. At ss the worst seed and the corner's
+own error together come to 6.4 ps, more than the 5 ps of the static_error row. That sum is
+arithmetic, not a simulation.
+
+Lock time, the temperature ramp and the bandwidth rows come from the model, which the agreement rows
+compare with the whole transistor loop after an eighth-period phase step at each corner. Cold
+start, band search and drift tracking were never run on transistors.
+
+The controller's layout went through the stock flow's own checks (detailed-route DRC and antenna
+check). The flow for ASAP7 has no LVS as installed, and no other DRC deck was run.
+
+Power excludes the TDC flops, which sit on their own supply.
