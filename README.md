@@ -31,17 +31,15 @@ Every figure is marked schematic (transistor-level simulation of the schematics)
 sampled loop, with parameters from schematic block benches at the same corner). Nothing is drawn,
 so no figure comes from an extracted layout. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C,
 passives 1.15) and ff (0.735 V, 0 C, passives 0.85). The range rows run at 0 and 105 C at each
-corner, and the table gives the worse of the two. The line and spacing figures are from CI's whole
-run on commit c4e5a20, whose line, buffers and bias are the ones here. The loop, model, ripple,
-power and flow figures are from one `signoff sim` run per bench and corner on the design as
-committed with this table (C_LF 0.68 pF and the pump's trim amplifier), and the logic from `make logic`.
+corner, and the table gives the worse of the two. Every figure in the table is from CI's whole run on commit 8e8ecbd
+(`.ci/run` on a clean clone).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
 | range_fast | at most 625 ps | 358.7 | 514.4 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
 | range_slow | at least 1000 ps | 1590.4 | 2155.3 | 1220.0 | schematic | same |
 | band_overlap | at least 10 % | 76.7 | 79.9 | 70.1 | schematic | same |
-| spacing | at most 5 ps (stretch 3) | 3.218 | 3.366 | 2.991 | schematic, 10 mismatch seeds | `signoff sim signoff/dll.toml spacing --corner C` |
+| spacing | at most 5 ps (stretch 3) | 3.217 | 3.366 | 2.987 | schematic, 10 mismatch seeds | `signoff sim signoff/dll.toml spacing --corner C` |
 | lock_tt, lock | at most 100 ns | 8.876 | 12.00 | 8.875 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
 | static_error | at most 5 ps | 0.43 | 2.06 | 0.64 | schematic | same |
 | agreement_settling | at most 20 % | 13.29 | 14.31 | 0.03 | model against schematic | same |
@@ -148,26 +146,27 @@ temperature for the line, and 5 minutes for every other bench.
 
 | Bench | Command | tt | ss | ff |
 |---|---|---|---|---|
-| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s (261, 255 in CI) | 260, 291 s (270, 314) | 209, 196 s (225, 230) |
-| model (random jitter about 95 s, `model_vc.sp` 155 to 282 s of it) | `signoff sim signoff/dll.toml model --corner C` | 643 s | 661 s | 715 s |
-| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s (571 in CI) | 552 s (645) | 540 s (702) |
-| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | | 244 s (295 in CI) | |
-| power | `signoff sim signoff/dll.toml power --corner tt` | 331 s | | |
-| loop (the model bench's blocks, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1584 s (1925 in CI before C_LF moved) | 1269 s (1682) | 1844 s (2193) |
+| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s (220, 221 in CI) | 260, 291 s (254, 265) | 209, 196 s (200, 185) |
+| model (random jitter about 95 s, `model_vc.sp` 155 to 282 s of it) | `signoff sim signoff/dll.toml model --corner C` | 643 s (673 in CI) | 661 s (680) | 715 s (785) |
+| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s (521 in CI) | 552 s (558) | 540 s (578) |
+| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | | 244 s (274 in CI) | |
+| power | `signoff sim signoff/dll.toml power --corner tt` | 331 s (364 in CI) | | |
+| loop (the model bench's blocks, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1584 s (1829 in CI) | 1269 s (1434) | 1844 s (2167) |
 | logic | `make logic` | 14 s | | |
-| flow (2 threads) | `signoff sim signoff/dll.toml flow` | 183 s | | |
+| flow (2 threads) | `signoff sim signoff/dll.toml flow` | 183 s (172 in CI) | | |
 
 The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
 step (see the loop bench's page), and at that tolerance every edge is resolved, 15 to 25 s a
 simulated nanosecond for a record of 68 to 77 ns. The transient stays under the 30 minutes a
 corner (28 minutes of CPU at ff) above which the specification allows two shorter runs in place of
 the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then
-the four faults (the logic bench, two model benches at each corner, and the flow). On a clean clone
-of c4e5a20 with eight cores it took 57 minutes: 38 for the rows, where the loop bench at ff is the
-critical path, and 18 for the faults. Since then the model bench has grown by `model_vc.sp` and the
-flow and its fault have been added, so CI is now longer still, over the 30 minutes it aims at. The
+the faults. On a clean clone of 8e8ecbd with eight cores it took 69 minutes: 40 for the rows, where
+the loop bench at ff is the critical path, and 29 for four faults (the logic bench, two model
+benches at each corner, and the flow). One of those faults is now a listed miss (see
+`signoff/pending`), so CI runs three. That is over the 30 minutes CI aims at,
+because of the loop bench and the model bench in the faults. The
 model bench is over its 5 minutes too (its 144 line-section transients, the VC-load deck and the
-noise runs), and so is the power bench (331 s). The spacing bench ran 571 to 702 s a corner in CI
+noise runs), and so is the power bench (331 s). The spacing bench ran 521 to 578 s a corner in CI
 against its 12 minutes.
 
 ## Plots

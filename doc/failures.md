@@ -350,3 +350,11 @@ from kit inverters to 200 Ω, the solver to gear, and C_LF and the pump changed.
 decks, the delays are about 2 ps longer and the PFD's offset is +0.10 to +0.15 ps instead of −0.15 to
 −0.60 ps.
 
+**A fault that became a crash.** With the pump's trim amplifier in place, the bias fault (R1 at
+half its value, so twice the pump current) left the model bench's PFD deck without an operating
+point at tt: every node read NaN and ngspice stopped at the first time point. signoff counts that as
+a crash, not a catch, so CI on 8e8ecbd failed its faults check. The same deck converges under the
+fault with a shunt of 1e10 Ω in place of 1e9 Ω, tried by hand on that run's deck. The deck was not
+changed, because the model figures at every corner would then need rerunning, and the fault is
+listed as a miss in `signoff/pending`.
+

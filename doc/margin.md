@@ -8,11 +8,12 @@ report stands in for the layout. Every row whose bench carries a wire load is ru
 
     signoff sim signoff/dll.toml BENCH --corner C -D wire_scale=2
 
-`make margin` runs every such bench at once. The line and spacing rows, whose benches hold no
-pump and no C_LF, come from CI's whole sign-off on a clean clone of commit c4e5a20 at 1× and from
-`signoff sim` runs of 2026-12-22 at 2×. The loop, model, ripple and power rows come from one
-`signoff sim` run per bench and corner, at 1× and at 2×, on the design with C_LF at 0.68 pF and the
-pump's trim amplifier, made on 2026-12-23. Each
+`make margin` runs every such bench at once. The 1× column is CI's whole sign-off on a clean clone
+of commit 8e8ecbd, the design with C_LF at 0.68 pF and the pump's trim amplifier. At 2× the loop,
+model, ripple and power rows come from one `signoff sim` run per bench and corner on the same
+design, made on 2026-12-23. The line and spacing rows at 2× come from `signoff sim` runs of
+2026-12-22, before C_LF and the pump changed. Their benches hold neither, and at 1× CI's line
+figures are unchanged since then and its spacing figures moved by at most 0.004 ps. Each
 figure is the worst over the row's conditions at that corner (both temperatures for the range
 rows). Margin is the distance to the limit as a share of the limit, positive when the row is met.
 Every figure comes from the schematics, or from the model with parameters from schematic block
@@ -33,12 +34,12 @@ of those runs, and the text above it is kept in `tools/margin_intro.md`.
 | band_overlap | ≥ 10 | % | tt | 76.74 | 78.42 | +667.4 % | +684.2 % |
 | band_overlap | ≥ 10 | % | ss | 79.93 | 79.8 | +699.3 % | +698.0 % |
 | band_overlap | ≥ 10 | % | ff | 70.05 | 74.42 | +600.5 % | +644.2 % |
-| spacing | ≤ 5 | ps | tt | 3.218 | 3.269 | +35.6 % | +34.6 % |
+| spacing | ≤ 5 | ps | tt | 3.217 | 3.269 | +35.7 % | +34.6 % |
 | spacing | ≤ 5 | ps | ss | 3.366 | 3.339 | +32.7 % | +33.2 % |
-| spacing | ≤ 5 | ps | ff | 2.991 | 2.903 | +40.2 % | +41.9 % |
-| spacing_stretch (stretch) | ≤ 3 | ps | tt | 3.218 | 3.269 | -7.3 % | -9.0 % |
+| spacing | ≤ 5 | ps | ff | 2.987 | 2.903 | +40.3 % | +41.9 % |
+| spacing_stretch (stretch) | ≤ 3 | ps | tt | 3.217 | 3.269 | -7.2 % | -9.0 % |
 | spacing_stretch (stretch) | ≤ 3 | ps | ss | 3.366 | 3.339 | -12.2 % | -11.3 % |
-| spacing_stretch (stretch) | ≤ 3 | ps | ff | 2.991 | 2.903 | +0.3 % | +3.2 % |
+| spacing_stretch (stretch) | ≤ 3 | ps | ff | 2.987 | 2.903 | +0.4 % | +3.2 % |
 | lock_tt | ≤ 100 | ns | tt | 8.876 | 8.878 | +91.1 % | +91.1 % |
 | lock | ≤ 100 | ns | tt | 8.876 | 8.878 | +91.1 % | +91.1 % |
 | lock | ≤ 100 | ns | ss | 12 | 15.13 | +88.0 % | +84.9 % |

@@ -8,11 +8,12 @@ report stands in for the layout. Every row whose bench carries a wire load is ru
 
     signoff sim signoff/dll.toml BENCH --corner C -D wire_scale=2
 
-`make margin` runs every such bench at once. The line and spacing rows, whose benches hold no
-pump and no C_LF, come from CI's whole sign-off on a clean clone of commit c4e5a20 at 1× and from
-`signoff sim` runs of 2026-12-22 at 2×. The loop, model, ripple and power rows come from one
-`signoff sim` run per bench and corner, at 1× and at 2×, on the design with C_LF at 0.68 pF and the
-pump's trim amplifier, made on 2026-12-23. Each
+`make margin` runs every such bench at once. The 1× column is CI's whole sign-off on a clean clone
+of commit 8e8ecbd, the design with C_LF at 0.68 pF and the pump's trim amplifier. At 2× the loop,
+model, ripple and power rows come from one `signoff sim` run per bench and corner on the same
+design, made on 2026-12-23. The line and spacing rows at 2× come from `signoff sim` runs of
+2026-12-22, before C_LF and the pump changed. Their benches hold neither, and at 1× CI's line
+figures are unchanged since then and its spacing figures moved by at most 0.004 ps. Each
 figure is the worst over the row's conditions at that corner (both temperatures for the range
 rows). Margin is the distance to the limit as a share of the limit, positive when the row is met.
 Every figure comes from the schematics, or from the model with parameters from schematic block
