@@ -6,11 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ishphaselock import spice  # noqa: E402
-
-import crossing  # noqa: E402
-import deckrun  # noqa: E402
+from ishphaselock import corners, decks, spice  # noqa: E402
 
 PERIOD = 625e-12
 EDGE = 20e-12
@@ -28,9 +24,9 @@ def workdir_for(corner):
 
 def run_deck(corner, deck, name, keys, **params):
     """One run of a buffers deck at the 1.6 GHz clock; the measures listed, in seconds."""
-    workdir = deckrun.prepare(corner, workdir_for(corner), {"period": PERIOD, "edge": EDGE, **params})
+    workdir = decks.prepare(corner, workdir_for(corner), {"period": PERIOD, "edge": EDGE, **params})
     try:
-        log = deckrun.run(deck, workdir, name, timeout=TIMEOUT)
+        log = decks.run(deck, workdir, name, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise spice.SpiceError(f"{name}: no result in {TIMEOUT} s") from None
     found = spice.measures(log)
@@ -87,7 +83,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss, ff or a crossing (default: signoff's, else tt)")
     args = parser.parse_args()
-    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
+    corner = corners.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     try:
         fit7 = fit_flop_load(corner, 7)

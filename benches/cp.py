@@ -3,22 +3,16 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ishphaselock import measure, spice  # noqa: E402
-import crossing  # noqa: E402
+from ishphaselock import corners, measure, spice  # noqa: E402
+from ishphaselock.pump import (FC, PERIOD, START, charge_between, dc_sweep, edges_after,  # noqa: E402
+                               folder, lock_cycle, pool_map, run_deck, steady)
 
-BENCHES = Path(__file__).resolve().parent
-PERIOD = 625e-12
-START = 0.5e-9
 LIMIT_PCT = 2.0
-LOCK_SETTLE = 6             # periods before the charge is read
-LOCK_CYCLES = 8
 LOCK_LAG = 4e-12            # tap 16 late by this much for the gain check
 EDGE_SETTLE = 6
 EDGE_CYCLES = 4
@@ -27,43 +21,8 @@ KICK_BEFORE = 30e-12        # edge window around each VDD/2 crossing
 KICK_AFTER = 90e-12
 DUMMY_FINS = 8              # the cell's dummies
 EXTRA_FINS = 4              # bench dummies added for the dummy-size figure
-LOCK_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)"]
 EDGE_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)", "v(vc)", "v(xcp.vx)"]
 SETTLE_BAND = 1e-3          # clamp recovery: VX - VC within this of its level at the next pulse
-FC = 1e-15
-INTEGRATOR = 100e-15       # charge per volt on qacc
-
-
-def run_deck(deck, corner, workdir, params):
-    """One plain deck from benches/ with the corner's header and a parameter include."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "corner.inc").write_text(
-        f"{corner.header_lines()}.include {spice.KIT_NETLIST}\n"
-        f"{corner.cell_lines()}")
-    (workdir / "params.inc").write_text(
-        "".join(f".param {name}={value:.6g}\n" for name, value in params.items()))
-    return spice.run((BENCHES / deck).read_text(), workdir, Path(deck).stem)
-
-
-def folder(workdir, name):
-    return Path(workdir) / name
-
-
-# DC: currents, window, clamp error
-def dc_sweep(corner, workdir):
-    workdir = folder(workdir, "dc")
-    found = spice.measures(run_deck("cp_dc.sp", corner, workdir, {"up_on": 0, "dn_on": 0}))
-    try:
-        window = {key: found[f"{key}_v"] for key in ("vmid", "vlo", "vhi")}
-        window["vc_cap"] = found["vc_cap"]
-        window["supply"] = found["pump_supply"]
-    except KeyError as missing:
-        raise spice.SpiceError(f"no operating point or capacitance for {missing}")
-    vc, vx = np.loadtxt(workdir / "cp_idle.txt", unpack=True)
-    _, i_up = np.loadtxt(workdir / "cp_up.txt", unpack=True)
-    _, i_dn = np.loadtxt(workdir / "cp_dn.txt", unpack=True)
-    return vc, i_up, -i_dn, vx - vc, window
 
 
 def saturated_range(vc, mismatch, centre):
@@ -77,68 +36,6 @@ def saturated_range(vc, mismatch, centre):
     while high < len(vc) - 1 and inside[high + 1]:
         high += 1
     return float(vc[low]), float(vc[high])
-
-
-def edges_after(time, wave, level, edge, since):
-    found = measure.crossings(time, wave, level, edge)
-    return found[found > since]
-
-
-def pairs(first, second):
-    """second[k] minus the nearest first edge, for every second edge."""
-    if len(first) == 0 or len(second) == 0:
-        raise spice.SpiceError("missing edges")
-    return np.array([t - first[np.argmin(np.abs(first - t))] for t in second])
-
-
-def charge_between(data, begin, end):
-    """Charge into VC between two times, from the integrator (C)."""
-    return (np.interp(end, data["time"], data["v(qacc)"])
-            - np.interp(begin, data["time"], data["v(qacc)"])) * INTEGRATOR
-
-
-def steady(per_cycle, what):
-    """Per-cycle charges must agree between the two halves of the record."""
-    half = len(per_cycle) // 2
-    early, late = np.mean(per_cycle[:half]), np.mean(per_cycle[half:])
-    if abs(early - late) > 0.005 * FC + 0.05 * abs(late):
-        raise spice.SpiceError(f"{what} not settled: {early / FC:.4f} then {late / FC:.4f} fC")
-    return float(np.mean(per_cycle))
-
-
-# Locked cycle: the PFD's own pulses from taps 0 and 16 in phase
-def lock_cycle(corner, workdir, vc_level, lag=0.0, name="lock"):
-    workdir = folder(workdir, name)
-    stop = START + (LOCK_SETTLE + LOCK_CYCLES + 1) * PERIOD
-    params = {"period": PERIOD, "start": START, "lag": lag, "edge": 25e-12, "ckb_lead": 50e-12,
-              "en_at": 0.2e-9, "vc_level": vc_level, "stop": stop}
-    run_deck("cp_lock.sp", corner, workdir, params)
-    data = measure.read_wrdata(workdir / "cp_lock.txt", LOCK_VECTORS)
-    return lock_figures(data, corner.vdd)
-
-
-def lock_figures(data, vdd):
-    """Charge per cycle, pulse widths and complement skews at the pump pins."""
-    bounds = START + PERIOD / 2 + np.arange(LOCK_SETTLE, LOCK_SETTLE + LOCK_CYCLES + 1) * PERIOD
-    per_cycle = np.array([charge_between(data, a, b) for a, b in zip(bounds[:-1], bounds[1:])])
-    figures = {"q": steady(per_cycle, "locked charge")}
-    t, half, since = data["time"], vdd / 2, bounds[0]
-    for side in ("up", "dn"):
-        true, comp = data[f"v({side})"], data[f"v({side}b)"]
-        rise = edges_after(t, true, half, "rise", since)
-        fall = edges_after(t, true, half, "fall", since)
-        if len(rise) == 0 or len(fall) == 0:
-            raise spice.SpiceError(f"{side}: no pulses in the record")
-        fall = fall[fall > rise[0]]
-        count = min(len(rise), len(fall))
-        if count < LOCK_CYCLES - 1:
-            raise spice.SpiceError(f"{side}: {count} pulses in the record")
-        figures[f"{side}_width"] = float(np.mean(fall[:count] - rise[:count]))
-        figures[f"{side}_skew_start"] = float(np.mean(
-            pairs(rise, edges_after(t, comp, half, "fall", since))))
-        figures[f"{side}_skew_end"] = float(np.mean(
-            pairs(fall, edges_after(t, comp, half, "rise", since + PERIOD / 4))))
-    return figures
 
 
 # Bench edges: UP and DN together, as in lock
@@ -219,17 +116,6 @@ def one_sided_figures(data, vdd, side):
     settle = [settling_time(t, error, f, r, SETTLE_BAND) for f, r in zip(fall, rise[1:])]
     return {"q": float(np.mean(per_cycle)), "width": float(np.mean(fall - rise[:-1])),
             "settle": float(np.max(settle))}
-
-
-def pool_map(function, items, jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(function, items))
-
-
-def charge_per_cycle(corner, workdir):
-    """Net charge one locked cycle leaves on VC at VMID (C, positive towards UP)."""
-    _, _, _, _, window = dc_sweep(corner, workdir)
-    return lock_cycle(corner, workdir, window["vmid"])["q"]
 
 
 def bench(corner, workdir, jobs=2):
@@ -327,7 +213,7 @@ def main():
     failed = False
     for name in args.corners:
         try:
-            corner = crossing.corner(name)
+            corner = corners.corner(name)
             figures = bench(corner, spice.ROOT / "build" / "runs" / "pump" / "cp" / name, args.jobs)
         except spice.SpiceError as error:
             print(f"{name}: {error}", file=sys.stderr)

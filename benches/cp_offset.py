@@ -10,17 +10,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ishphaselock import spice  # noqa: E402
-import cp  # noqa: E402
-import crossing  # noqa: E402
-import spacing  # noqa: E402
-import static_error_mismatch  # noqa: E402
+from ishphaselock import corners, mismatch, spice  # noqa: E402
+from ishphaselock.pump import CLAMP, TRIM, dc_sweep, pool_map  # noqa: E402
 
 SHIFT = 5e-3                # V of delvtrand on the device under test
-DEVICES = sorted(static_error_mismatch.CLAMP | static_error_mismatch.TRIM,
-                 key=lambda name: int(name[2:]))
+DEVICES = sorted(CLAMP | TRIM, key=lambda name: int(name[2:]))
 
 
 class BenchError(RuntimeError):
@@ -63,12 +58,12 @@ class SwappedCorner:
 
     def cell_lines(self):
         return "".join(f".include {self.pump if path.name == 'cp.spice' else path}\n"
-                       for path in spacing.cell_paths(self.corner))
+                       for path in mismatch.cell_paths(self.corner))
 
 
 # figures
 
-def offset_sigma(gains, fins, sigma_fin=spacing.SIGMA_FIN):
+def offset_sigma(gains, fins, sigma_fin=mismatch.SIGMA_FIN):
     """Each device's offset sigma (V) from its gain and fins, and their root sum of squares."""
     if set(gains) != set(fins) or not gains:
         raise ValueError("gains and fins must name the same devices")
@@ -88,7 +83,7 @@ def offset_at(vc, error, level):
 
 def bench(corner, here, jobs):
     began = time.time()
-    source = [path for path in spacing.cell_paths(corner) if path.name == "cp.spice"]
+    source = [path for path in mismatch.cell_paths(corner) if path.name == "cp.spice"]
     if len(source) != 1:
         raise BenchError("no cp.spice among the cell netlists")
     text = source[0].read_text()
@@ -99,10 +94,10 @@ def bench(corner, here, jobs):
         folder.mkdir(parents=True, exist_ok=True)
         pump = folder / "cp.spice"
         pump.write_text(with_shift(text, device, SHIFT) if device else text)
-        vc, _, _, error, window = cp.dc_sweep(SwappedCorner(corner, pump), folder)
+        vc, _, _, error, window = dc_sweep(SwappedCorner(corner, pump), folder)
         return vc, error, window["vmid"]
 
-    results = dict(zip([None] + DEVICES, cp.pool_map(run, [None] + DEVICES, jobs)))
+    results = dict(zip([None] + DEVICES, pool_map(run, [None] + DEVICES, jobs)))
     vc, error, level = results[None]
     nominal = offset_at(vc, error, level)
     gains = {device: (offset_at(*results[device]) - nominal) / SHIFT for device in DEVICES}
@@ -124,10 +119,10 @@ def main():
     failed = False
     for name in args.corners:
         try:
-            corner = crossing.corner(name)
+            corner = corners.corner(name)
             figures = bench(corner, spice.ROOT / "build" / "runs" / "pump" / "cp_offset" / name,
                             args.jobs)
-        except (spice.SpiceError, BenchError, spacing.BenchError, ValueError, OSError) as error:
+        except (spice.SpiceError, BenchError, mismatch.BenchError, ValueError, OSError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed = True
             continue

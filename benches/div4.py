@@ -7,9 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import measure, spice  # noqa: E402
-
-import crossing  # noqa: E402
+from ishphaselock import corners, measure, spice  # noqa: E402
 
 EDGE = 20e-12
 START = 100e-12
@@ -159,7 +157,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss, ff or a crossing (default: signoff's, else tt)")
     args = parser.parse_args()
-    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
+    corner = corners.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     failed = False
     for frequency in (1.6e9, 1.0e9):

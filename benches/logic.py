@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
-import runner  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from ishphaselock import logic_runner  # noqa: E402
 from ishphaselock.model import Params  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -40,7 +40,7 @@ def reset_test(workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "reset_tb.vvp"
     compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH),
-                               str(runner.RTL)], capture_output=True, text=True)
+                               str(logic_runner.RTL)], capture_output=True, text=True)
     if compile_.returncode:
         raise CannotRun(f"reset test does not compile: {compile_.stderr.strip()}")
     try:
@@ -78,9 +78,9 @@ def main():
     try:
         check_inputs(cases)
         unknown = reset_test(workdir / "reset")
-        results = runner.run_module("test_dll_ctrl", workdir / "cases",
-                                    env={"LOGIC_CASES": str(cases)})
-    except (CannotRun, runner.SimulationError) as error:
+        results = logic_runner.run_module("test_dll_ctrl", workdir / "cases",
+                                          env={"LOGIC_CASES": str(cases)})
+    except (CannotRun, logic_runner.SimulationError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 2
 

@@ -9,19 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import measure, noise, spice  # noqa: E402
-import crossing  # noqa: E402
+from ishphaselock import corners, measure, noise, spice  # noqa: E402
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
                                 line_delays_by_edge, vc_load)
+from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, flop_load, require,  # noqa: E402
+                                      run_deck, write_corner)
 
 TEMPS = (0, 50, 105)
 VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
-FLOP_TRIALS = (4e-15, 7e-15, 10e-15, 13e-15)
-LOCK_PERIOD = 625e-12
 FREQUENCIES = np.linspace(1.0e9, 1.6e9, 13)
 FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
 STEP_FRACTION = 0.125               # eighth-period start of the agreement run
@@ -34,10 +31,6 @@ RECORD_MARGIN = 1.6                 # transistor lock against the model's, at mo
 SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # decks and their parameters
 
 def workdir_for(corner):
@@ -46,49 +39,7 @@ def workdir_for(corner):
     return spice.ROOT / "build" / "runs" / "model" / corner.name
 
 
-def write_corner(corner, workdir):
-    """The corner's header, our cells, the kit cells and the line, for every deck to include."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    text = corner.header_lines() + corner.cell_lines()
-    text += f".include {spice.KIT_NETLIST}\n"
-    text += f".include {spice.ROOT / 'spice' / 'line.spice'}\n"
-    (workdir / "corner.inc").write_text(text)
-
-
-def run_deck(name, workdir, params=None, control=None, may_fail=()):
-    """Run benches/NAME.sp with .param (and .csparam for its control block) values."""
-    lines = [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
-    lines += [f".csparam {key}={value}" for key, value in (control or {}).items()]
-    (workdir / f"{name}.par").write_text("\n".join(lines) + "\n")
-    deck = (HERE / f"{name}.sp").read_text()
-    return spice.run(deck, workdir, name, may_fail=may_fail)
-
-
-def require(found, names, deck):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
 # block measurements
-
-def flop_load(workdir, pins=8):
-    """Capacitor with the phase buffer delay of eight (or seven) flop clock pins, 2 fF and a wire."""
-    if pins not in (7, 8):
-        raise BenchError(f"model_flop takes seven or eight pins, not {pins}")
-    params = {"period": LOCK_PERIOD, "pins": pins}
-    params.update({f"trial{k + 1}": value for k, value in enumerate(FLOP_TRIALS)})
-    found = spice.measures(run_deck("model_flop", workdir, params))
-    names = ["real_r", "real_f"] + [f"t{k + 1}_{edge}" for k in range(4) for edge in "rf"]
-    values = require(found, names, "model_flop")
-    real = (values[0] + values[1]) / 2
-    trials = [(values[2 + 2 * k] + values[3 + 2 * k]) / 2 for k in range(4)]
-    if not trials[0] <= real <= trials[-1]:
-        raise BenchError(f"flop load outside the trial capacitors ({real:g} s against "
-                         f"{trials[0]:g} to {trials[-1]:g} s)")
-    return float(np.interp(real, trials, FLOP_TRIALS))
-
 
 def vc_grid(corner):
     first, last, count = VC_GRID
@@ -169,7 +120,7 @@ def sampler_ratios(workdir):
 def bias_startup(corner, workdir):
     """Start-up time from the bias bench's own transient; missing is a failure."""
     try:
-        import bias
+        from ishphaselock import bias
         reference = bias.operating_point(corner, workdir / "bias")
         seconds, last, final = bias.startup(corner, workdir / "bias")[:3]
     except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
@@ -184,8 +135,8 @@ def bias_startup(corner, workdir):
 def cycle_charge_locked(corner, workdir):
     """Net charge of a locked cycle with the PFD's own pulses, from the pump bench."""
     try:
-        import cp
-        return float(cp.charge_per_cycle(corner, workdir / "cp"))
+        from ishphaselock import pump
+        return float(pump.charge_per_cycle(corner, workdir / "cp"))
     except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
         raise BenchError(f"locked-cycle charge missing: {error}") from None
 
@@ -303,9 +254,8 @@ def bandwidths(params, temp):
 
 
 def logic_runner():
-    sys.path.insert(0, str(spice.ROOT / "tb"))
     try:
-        import runner
+        from ishphaselock import logic_runner as runner
     except ImportError as error:
         raise BenchError(f"logic runner missing: {error}") from None
     for name in ("lock_time", "ramp", "bias_wait", "NoLock"):
@@ -347,7 +297,7 @@ def model_step(params, band, vc, count):
 def agreement(params, corner, cload):
     """The transistor loop's step and the model's from the same band, VC and pairing."""
     try:
-        import loop as transistor_loop
+        from ishphaselock import whole_loop as transistor_loop
         setup_loop, run_loop = transistor_loop.setup_step, transistor_loop.run_step
         tolerance, hold = transistor_loop.TOLERANCE, transistor_loop.HOLD
         shortest = transistor_loop.AFTER
@@ -397,7 +347,7 @@ def compare(params, step, tolerance, hold):
 def stored_record(corner, record):
     """A transistor step from an earlier loop run's folder (params.inc and loop.txt)."""
     try:
-        import loop as transistor_loop
+        from ishphaselock import whole_loop as transistor_loop
         settings = {}
         for text in (Path(record) / "params.inc").read_text().splitlines():
             name, _, value = text.removeprefix(".param ").partition("=")
@@ -411,7 +361,7 @@ def stored_record(corner, record):
 
 def check_line(corner, workdir, case, band=2):
     """A parameter set's section delay against the whole line bench at one grid point, 50 C."""
-    import line
+    from ishphaselock import open_line
     data = json.loads(Path(case).read_text())
     params = Params(data)
     if params.corner != corner.name:
@@ -421,7 +371,7 @@ def check_line(corner, workdir, case, band=2):
     row = params.delay[list(params.temps).index(50), band]
     column = int(np.argmin(np.abs(row - LOCK_PERIOD)))
     section = float(row[column])
-    whole, _ = line.point(hot, band, float(params.vc[column]), section, data["flop_load"],
+    whole, _ = open_line.point(hot, band, float(params.vc[column]), section, data["flop_load"],
                           workdir / "line_check", "check")
     return band, float(params.vc[column]), section, whole
 
@@ -695,7 +645,7 @@ def main():
     parser.add_argument("--kick-scale", type=float, default=1.0,
                         help="scale the ISF kicks (0.5 checks that they are linear)")
     args = parser.parse_args()
-    corner = crossing.resolve(args.corner)
+    corner = corners.resolve(args.corner)
     workdir = workdir_for(corner)
     began = time.time()
     command = " ".join(["benches/model.py"] + sys.argv[1:])

@@ -8,11 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ishphaselock import measure, spice  # noqa: E402
-
-import crossing  # noqa: E402
-import deckrun  # noqa: E402
+from ishphaselock import corners, decks, measure, spice  # noqa: E402
 
 PERIOD = 625e-12
 EDGE = 20e-12
@@ -40,8 +36,8 @@ def workdir_for(corner):
 
 def simulate(corner, deck, name, params):
     """Run one PFD deck in its own folder and read its waveforms."""
-    workdir = deckrun.prepare(corner, workdir_for(corner) / name, params)
-    deckrun.run(deck, workdir, name)
+    workdir = decks.prepare(corner, workdir_for(corner) / name, params)
+    decks.run(deck, workdir, name)
     stem = Path(deck).stem.split("_")[-1]
     return measure.read_wrdata(workdir / f"{stem}.txt", WAVES)
 
@@ -204,7 +200,7 @@ def main():
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2,
                         help="release decks run at once")
     args = parser.parse_args()
-    corner = crossing.resolve(args.corner)
+    corner = corners.resolve(args.corner)
     if args.bench == "reset":
         figures = reset_bench(corner)
     else:

@@ -9,22 +9,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ishphaselock import measure, spice  # noqa: E402
-import crossing  # noqa: E402
-import deckrun  # noqa: E402
-import line  # noqa: E402
-import loop  # noqa: E402
-import power_logic  # noqa: E402
+from ishphaselock import (corners, decks, gate_netlist, kitcells, measure, open_line, spice,  # noqa: E402
+                          whole_loop)
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-import kitcells  # noqa: E402
-
-PERIOD = loop.PERIOD
+PERIOD = whole_loop.PERIOD
 SETTLE = 5e-9           # pump enabled at 2 ns, as in the loop bench
 AVERAGE = 2.5e-9        # one divided cycle, four core periods
-TOLERANCE = loop.TOLERANCE
+TOLERANCE = whole_loop.TOLERANCE
 TAPS = [f"xcore.xline.t{k}" for k in range(17)]
 
 # Blocks by instance path below the deck; the replica (vcp_gen) counts with the bias.
@@ -123,7 +115,7 @@ def netlist_files(corner):
     """Our cells' netlists as the corner includes them, then the line and core levels."""
     cells = [Path(words[1]) for words in (text.split() for text in corner.cell_lines().splitlines())
              if len(words) == 2 and words[0].lower() == ".include"]
-    return cells + loop.LEVELS
+    return cells + whole_loop.LEVELS
 
 
 # waveform table
@@ -195,22 +187,23 @@ def window_mean(time, values, start, stop):
 def run_loop(corner, workdir):
     """The locked loop: band and VC for D = T, then block powers (W) over the window."""
     workdir = Path(workdir)
-    cload = line.flop_load(corner, 0, workdir / "phase_load")
-    band, probes = loop.choose_band(corner, cload, workdir / "probe")
-    vc0 = loop.vc_for_delay(probes, band, PERIOD, line.window(corner))
+    cload = open_line.flop_load(corner, 0, workdir / "phase_load")
+    band, probes = whole_loop.choose_band(corner, cload, workdir / "probe")
+    vc0 = open_line.vc_for_delay(probes, band, PERIOD, open_line.window(corner))
 
     terminals = supply_terminals(read_subckts(netlist_files(corner)), "dll_core", "xcore", "vdd")
     stop = SETTLE + AVERAGE
-    deckrun.prepare(corner, workdir, {"band": band, "vc0": vc0, "period": PERIOD,
-                                      "release": loop.RELEASE, "stop": stop, "cload": cload}, loop.LEVELS)
+    decks.prepare(corner, workdir, {"band": band, "vc0": vc0, "period": PERIOD,
+                                    "release": whole_loop.RELEASE, "stop": stop, "cload": cload},
+                  whole_loop.LEVELS)
     saves = [f"v({tap})" for tap in TAPS] + ["v(vc)", "v(vc_low)", "v(vc_high)", "i(vdd)"]
     saves += [vector for vector, _ in terminals]
     (workdir / "supply.inc").write_text("".join(f".save {vector}\n" for vector in saves))
-    log = deckrun.run("power.sp", workdir, "power")
+    log = decks.run("power.sp", workdir, "power")
     if "not available" in log or "no such" in log.lower():
         raise spice.SpiceError("power.sp: a saved vector is missing from the run")
     result = analyse_loop(corner, workdir, terminals, stop)
-    result.update({"band": band, "vc0": vc0, "cload": cload, "spice_seconds": loop.spice_seconds(log)})
+    result.update({"band": band, "vc0": vc0, "cload": cload, "spice_seconds": whole_loop.spice_seconds(log)})
     return result
 
 
@@ -226,10 +219,10 @@ def analyse_loop(corner, workdir, terminals, stop):
         blocks[block_of(path)] += window_mean(data["time"], data[bare(vector)], start, stop)
 
     half = corner.vdd / 2
-    taps = loop.follow([measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS],
-                       loop.SETTLED)
+    taps = whole_loop.follow([measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS],
+                             whole_loop.SETTLED)
     measure.check_chain(taps, PERIOD / 2)
-    times, errors = measure.pair_by_count(taps[0], taps[16], loop.SETTLED)
+    times, errors = measure.pair_by_count(taps[0], taps[16], whole_loop.SETTLED)
     kept = errors[times >= start - PERIOD]
     if kept.size < 4:
         raise spice.SpiceError(f"power: {kept.size} phase errors in the window")
@@ -244,13 +237,13 @@ def analyse_loop(corner, workdir, terminals, stop):
 def run_logic(corner, workdir):
     """The logic's gate netlist from its lock state: mean power (W) and state mismatches."""
     workdir = Path(workdir).resolve()
-    expected = power_logic.prepare(corner, workdir)
+    expected = gate_netlist.prepare(corner, workdir)
     (workdir / ".spiceinit").write_text(
         f"set ngbehavior=hsa\nset num_threads=1\nosdi {spice.OSDI}\n")
-    log = deckrun.run("power_logic.sp", workdir, "power_logic")
+    log = decks.run("power_logic.sp", workdir, "power_logic")
     data = read_table(workdir / "power_logic.txt")
     result = analyse_logic(corner, data, expected)
-    result.update({"spice_seconds": loop.spice_seconds(log), "lock_cycles": expected["lock_cycles"],
+    result.update({"spice_seconds": whole_loop.spice_seconds(log), "lock_cycles": expected["lock_cycles"],
                    "cells": expected["cells"], "flops": expected["flop_count"]})
     return result
 
@@ -260,7 +253,7 @@ def analyse_logic(corner, data, expected):
 
     Both are sampled 100 ps before each rising clock edge, where the state of the cycle is settled.
     """
-    period, cycles = power_logic.PERIOD, power_logic.CYCLES
+    period, cycles = gate_netlist.PERIOD, gate_netlist.CYCLES
     stop = cycles * period
     if data["time"][-1] < 0.999 * stop:
         raise spice.SpiceError(f"power_logic: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
@@ -274,8 +267,8 @@ def analyse_logic(corner, data, expected):
         stamp = start + round(when * 1e12)
         for vcd, node in checked:
             level = "1" if np.interp(when, data["time"], data[node]) > corner.vdd / 2 else "0"
-            mismatches += level != power_logic.value_at(changes[vcd], stamp)
-        unlocked += any(power_logic.value_at(changes[vcd], stamp) != "1"
+            mismatches += level != gate_netlist.value_at(changes[vcd], stamp)
+        unlocked += any(gate_netlist.value_at(changes[vcd], stamp) != "1"
                         for vcd, node in expected["outputs"] if node in ("lock", "pump_en"))
     return {"power_w": power, "mismatches": mismatches, "checked": len(checked) * cycles,
             "unlocked_cycles": unlocked}
@@ -285,7 +278,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    corner = crossing.resolve(args.corner)
+    corner = corners.resolve(args.corner)
     workdir = workdir_for(corner)
 
     begin = time.time()

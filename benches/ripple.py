@@ -9,15 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ishphaselock import measure, spice  # noqa: E402
-import crossing  # noqa: E402
-import deckrun  # noqa: E402
-import line  # noqa: E402
-import loop  # noqa: E402
+from ishphaselock import corners, decks, measure, open_line, spice, whole_loop  # noqa: E402
 
-PERIOD = loop.PERIOD
+PERIOD = whole_loop.PERIOD
 RIPPLE_PP = 7e-3
 RIPPLE_FREQ = 200e6
 BEAT = 8 * PERIOD           # the ripple and the clock line up again every 8 periods (5 ns)
@@ -61,8 +56,8 @@ def timeline(offsets=OFFSETS, settle=SETTLE, span=BEATS * BEAT, gap=SLIDE + AFTE
 
 def trim(corner, cload, workdir):
     """Band that holds T inside the usable window, and VC for D = T, from forced-VC line probes."""
-    band, probes = loop.choose_band(corner, cload, workdir)
-    return band, loop.vc_for_delay(probes, band, PERIOD, line.window(corner)), probes
+    band, probes = whole_loop.choose_band(corner, cload, workdir)
+    return band, open_line.vc_for_delay(probes, band, PERIOD, open_line.window(corner)), probes
 
 
 def tap_offsets(reference, tap, start, stop, period):
@@ -193,8 +188,8 @@ def simulate(corner, workdir, params):
         records["quiet"] = ("ripple_quiet.txt", params["stop_quiet"])
     for name, _ in records.values():
         (workdir / name).unlink(missing_ok=True)
-    deckrun.prepare(corner, workdir, params, LEVELS)
-    deckrun.run("ripple.sp", workdir, "ripple")
+    decks.prepare(corner, workdir, params, LEVELS)
+    decks.run("ripple.sp", workdir, "ripple")
     data = {}
     for key, (name, stop) in records.items():
         found = measure.read_wrdata(workdir / name, SIGNALS)
@@ -234,9 +229,9 @@ def main():
     args = parser.parse_args()
     began = time.time()
 
-    corner = crossing.resolve(args.corner)
+    corner = corners.resolve(args.corner)
     here = workdir_for(corner)
-    cload = line.flop_load(corner, 0, here / "phase_load")
+    cload = open_line.flop_load(corner, 0, here / "phase_load")
     band, vc0, probes = trim(corner, cload, here / "trim")
     for (probed, vc), delay in sorted(probes.items()):
         print(f"# trim band {probed} VC {vc:.4f} V: {delay * 1e12:.1f} ps")

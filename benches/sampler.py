@@ -6,10 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ishphaselock import spice  # noqa: E402
-import crossing  # noqa: E402
-import deckrun  # noqa: E402
+from ishphaselock import corners, decks, spice  # noqa: E402
 
 PERIOD = 625e-12
 OUTPUTS = ["S4", "S6", "S8", "S12", "EARLY", "LATE", "BLKUP", "BLKDN"]
@@ -28,9 +25,9 @@ def workdir_for(corner):
 
 def read(corner, delay, duty, tag):
     """Every output after the second and third tap 0 edges, as 0/1, and whether they agree."""
-    workdir = deckrun.prepare(corner, workdir_for(corner) / tag,
-                              {"delay": delay, "duty": duty, "period": PERIOD, "q1_load": Q1_LOAD})
-    found = spice.measures(deckrun.run("sampler.sp", workdir, "sampler"))
+    workdir = decks.prepare(corner, workdir_for(corner) / tag,
+                            {"delay": delay, "duty": duty, "period": PERIOD, "q1_load": Q1_LOAD})
+    found = spice.measures(decks.run("sampler.sp", workdir, "sampler"))
     code = {}
     for name, node in NODES.items():
         first, second = (found.get(f"{node}_{read}") for read in "ab")
@@ -84,7 +81,7 @@ def main():
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's, else tt)")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
-    corner = crossing.corner(args.corner) if args.corner else spice.Corner.from_env()
+    corner = corners.corner(args.corner) if args.corner else spice.Corner.from_env()
 
     sweep = [(PERIOD / 2 + step * PERIOD / 12, 0.5) for step in range(13)]
     low, high = 16 * PERIOD / 17 + MARGIN, 16 * PERIOD / 15 - MARGIN

@@ -12,17 +12,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ishphaselock import measure, spice  # noqa: E402
-import crossing  # noqa: E402
-import line  # noqa: E402
+from ishphaselock import corners, measure, open_line, spice  # noqa: E402
+from ishphaselock.mismatch import BenchError, add_mismatch, cell_paths  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "spacing.sp"
+DECK = spice.ROOT / "benches" / "spacing.sp"
 PERIOD = 625e-12
 PHASES = 16
 SEEDS = range(1, 11)
-SIGMA_FIN = 0.015           # V, over sqrt(nfin)
 SETTLE = 6.5                # periods before the first trim step
 FIRST_PERIODS = 5           # periods after the first VC step, which is the largest
 STEP_PERIODS = 3            # periods after each later step
@@ -44,59 +41,7 @@ CLASSES = {
     "phase_buffers": {"phase_buffer": None},
 }
 
-DEVICE = re.compile(r"^\s*[nNmM]\S*\s.*\b[np]mos_lvt\b", re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
 # mismatch
-
-def add_mismatch(text, sigma_fin=SIGMA_FIN, chosen=None):
-    """Netlist text with delvtrand drawn per expanded instance on every FinFET line.
-
-    chosen maps a subcircuit name to a set of device names (None for all of its devices);
-    devices outside it keep no delvtrand. The draw is an agauss expression, which ngspice
-    evaluates afresh for every instance of the subcircuit, so one text serves every seed.
-    """
-    out, subckt = [], None
-    for number, raw in enumerate(text.splitlines(), start=1):
-        words = raw.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"line {number}: .subckt without a name")
-            subckt = words[1]
-        elif head == ".ends":
-            subckt = None
-        if raw.lstrip().startswith("+") and out and DEVICE.match(out[-1]):
-            raise BenchError(f"line {number}: continued device line is not handled")
-        if not DEVICE.match(raw):
-            out.append(raw)
-            continue
-        name = words[0]
-        fins = re.search(r"\bnfin\s*=\s*([0-9.]+)(?:\s|$)", raw, re.IGNORECASE)
-        if not fins or float(fins.group(1)) <= 0:
-            raise BenchError(f"line {number}: device {name} has no usable nfin: {raw.strip()!r}")
-        stripped = re.sub(r"\s+delvtrand\s*=\s*(\{[^}]*\}|\S+)", "", raw, flags=re.IGNORECASE)
-        if re.search(r"delvtrand", stripped, re.IGNORECASE):
-            raise BenchError(f"line {number}: unparsed delvtrand in {raw.strip()!r}")
-        if chosen is not None:
-            if subckt not in chosen or (chosen[subckt] is not None and name.upper() not in chosen[subckt]):
-                out.append(stripped)
-                continue
-        sigma = sigma_fin / math.sqrt(float(fins.group(1)))
-        out.append(f"{stripped.rstrip()} delvtrand={{agauss(0, {sigma:.6g}, 1)}}")
-    return "\n".join(out) + "\n"
-
-
-def cell_paths(corner):
-    paths = re.findall(r"^\.include\s+(\S+)\s*$", corner.cell_lines(), re.M)
-    if not paths:
-        raise BenchError("no cell netlist to include")
-    return [Path(path) for path in paths]
-
 
 def write_corner(corner, here, chosen=None, mismatch=True):
     """spacing_corner.inc for one class of mismatch (every device when chosen is None)."""
@@ -257,10 +202,10 @@ def run_session(corner, here, seed, band, cload, vc_start, full, trim, steps, al
 
 def choose_band(corner, cload, here):
     """The fastest band that reaches T at the window's slow end, as the loop bench picks it."""
-    slow_vc, _ = line.window(corner)
+    slow_vc, _ = open_line.window(corner)
     for band in range(8):
-        (delay,), _ = line.probe(corner, [(band, slow_vc)], PERIOD, cload, here, f"probe_b{band}",
-                                 flops=True)
+        (delay,), _ = open_line.probe(corner, [(band, slow_vc)], PERIOD, cload, here,
+                                      f"probe_b{band}", flops=True)
         if delay >= PERIOD:
             return band, delay
     raise BenchError(f"no band reaches {PERIOD * 1e12:.0f} ps at VC = {slow_vc:.4f} V")
@@ -274,7 +219,7 @@ def workdir(corner, tag):
 
 def nominal(corner, here, band, cload, slow_delay):
     """The run without mismatch, trimmed from the slow end of the window."""
-    slow_vc, fast_vc = line.window(corner)
+    slow_vc, fast_vc = open_line.window(corner)
     vc_start = slow_vc + math.log(PERIOD / slow_delay) / SLOPE
     write_corner(corner, here, mismatch=False)
     result = run_seed(corner, here, 1, band, cload, vc_start, steps=TRIM_STEPS_NOMINAL)
@@ -295,10 +240,10 @@ def main():
     if "SIGNOFF_CORNER" in os.environ:
         corner = spice.Corner.from_env()
     else:
-        corner = crossing.corner(args.corner)
+        corner = corners.corner(args.corner)
     tag = args.only or ("full" if args.full else "all")
     here = workdir(corner, tag)
-    cload = line.flop_load(corner, 1, here / "phase_load")
+    cload = open_line.flop_load(corner, 1, here / "phase_load")
     band, slow_delay = choose_band(corner, cload, here / "band")
     base = nominal(corner, here / "nominal", band, cload, slow_delay)
     half = PERIOD / PHASES

@@ -10,19 +10,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ishphaselock import measure, spice  # noqa: E402
-import cp  # noqa: E402
-import crossing  # noqa: E402
-import spacing  # noqa: E402
+from ishphaselock import corners, measure, mismatch, pump, spice  # noqa: E402
+from ishphaselock.pump import CLAMP, PUMP, TRIM  # noqa: E402
 
 SEEDS = range(1, 11)
 MISMATCHED = {"pfd": None, "cp": None, "bias": None}
-CLAMP = {"NM17", "NM18", "NM19", "NM20", "NM21", "NM24", "NM25"}
-TRIM = {f"NM{index}" for index in range(26, 35)}
-PUMP = {f"NM{index}" for index in range(1, 35)}
-
 # device classes for the runs with mismatch on one class
 CLASSES = {
     "pfd": {"pfd": None},
@@ -58,10 +51,10 @@ def write_cells(corner, here, chosen=MISMATCHED):
     """Copies of our cell netlists with draws on every FinFET of the chosen cells."""
     here.mkdir(parents=True, exist_ok=True)
     paths, counts = [], {}
-    for index, source in enumerate(spacing.cell_paths(corner)):
+    for index, source in enumerate(mismatch.cell_paths(corner)):
         if not source.is_file():
             raise BenchError(f"{source}: no such netlist")
-        text = spacing.add_mismatch(source.read_text(), chosen=chosen)
+        text = mismatch.add_mismatch(source.read_text(), chosen=chosen)
         for name, count in drawn_devices(text).items():
             counts[name] = counts.get(name, 0) + count
         target = here / f"mismatch_{index}_{source.name}"
@@ -141,15 +134,15 @@ def locked(corner, here, level):
     DC deck other draws than the lock deck. The static error is therefore taken over the
     nominal pump current, and the offset is read from the lock deck itself.
     """
-    charge = cp.lock_cycle(corner, here, level)["q"]
+    charge = pump.lock_cycle(corner, here, level)["q"]
     data = measure.read_wrdata(here / "lock" / "cp_lock.txt", ["v(xcp.vx)"])
-    since = cp.START + (cp.LOCK_SETTLE + 0.5) * cp.PERIOD
+    since = pump.START + (pump.LOCK_SETTLE + 0.5) * pump.PERIOD
     return charge, clamp_offset(data, level, since)
 
 
 def bench(corner, here, chosen=MISMATCHED):
     began = time.time()
-    vc, i_up, i_dn, _, window = cp.dc_sweep(corner, here / "nominal")
+    vc, i_up, i_dn, _, window = pump.dc_sweep(corner, here / "nominal")
     level = window["vmid"]
     if not vc[0] <= level <= vc[-1]:
         raise BenchError(f"VMID = {level:.4f} V outside the pump sweep")
@@ -158,7 +151,7 @@ def bench(corner, here, chosen=MISMATCHED):
     nominal = static_error(charge, icp)
     cells, counts = write_cells(corner, here / "mismatch", chosen)
     figures = {"devices": sum(counts.values()), "vmid_v": level, "icp_ua": icp * 1e6,
-               "nominal_q_fc": charge / cp.FC, "nominal_ps": nominal * 1e12,
+               "nominal_q_fc": charge / pump.FC, "nominal_ps": nominal * 1e12,
                "nominal_clamp_mv": offset * 1e3}
     errors, charges, offsets = [], [], []
     for seed in SEEDS:
@@ -166,7 +159,7 @@ def bench(corner, here, chosen=MISMATCHED):
         errors.append(static_error(charge, icp))
         charges.append(charge)
         offsets.append(offset)
-        figures[f"seed{seed}_q_fc"] = charge / cp.FC
+        figures[f"seed{seed}_q_fc"] = charge / pump.FC
         figures[f"seed{seed}_ps"] = errors[-1] * 1e12
         figures[f"seed{seed}_clamp_mv"] = offset * 1e3
     result = summary(errors, nominal)
@@ -174,7 +167,7 @@ def bench(corner, here, chosen=MISMATCHED):
                    worst_ps=result["worst"] * 1e12, worst_seed=SEEDS[result["worst_index"]],
                    worst_shift_ps=result["worst_shift"] * 1e12)
     if "cp" in chosen and (chosen["cp"] is None or chosen["cp"] & (CLAMP | TRIM)):
-        figures["q_per_clamp_mv_fc"] = slope(offsets, charges) * 1e-3 / cp.FC
+        figures["q_per_clamp_mv_fc"] = slope(offsets, charges) * 1e-3 / pump.FC
     figures["run_s"] = time.time() - began
     return figures
 
@@ -190,7 +183,7 @@ def main():
     if "SIGNOFF_CORNER" in os.environ:
         runs = [(spice.Corner.from_env(), "")]
     else:
-        runs = [(crossing.corner(name), f"_{name}") for name in args.corners]
+        runs = [(corners.corner(name), f"_{name}") for name in args.corners]
     failed = False
     for corner, suffix in runs:
         if corner.netlist:
@@ -199,7 +192,7 @@ def main():
             here = spice.ROOT / "build" / "runs" / "static_error" / f"{corner.name}_{tag}"
         try:
             figures = bench(corner, here, chosen)
-        except (spice.SpiceError, BenchError, spacing.BenchError, ValueError, OSError) as error:
+        except (spice.SpiceError, BenchError, mismatch.BenchError, ValueError, OSError) as error:
             print(f"{corner.name}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -11,8 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import spice  # noqa: E402
-
-import crossing  # noqa: E402
+from ishphaselock.corners import corner as corner_by_name  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TRIP_DECK = HERE / "vc_window.sp"
@@ -268,7 +267,7 @@ def main():
     parser.add_argument("--sensitivity", action="store_true",
                         help="also move one device of each pair by 10 mV (5 more runs)")
     args = parser.parse_args()
-    corners = [crossing.corner(name) for name in args.corner] if args.corner else [spice.Corner.from_env()]
+    corners = [corner_by_name(name) for name in args.corner] if args.corner else [spice.Corner.from_env()]
 
     worst = []
     for corner in corners:

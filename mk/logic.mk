@@ -12,7 +12,7 @@ logic-synth:
 	grep -A30 "Printing statistics" build/logic/synth.log | tail -n +2
 
 logic-lock: setup
-	$(PYTHON) tb/runner.py lock_time tests/cases/params_$(CORNER).json --workdir build/logic/runs/$(CORNER)
+	$(PYTHON) -m ishphaselock.logic_runner lock_time tests/cases/params_$(CORNER).json --workdir build/logic/runs/$(CORNER)
 
 logic-ramp: setup
-	$(PYTHON) tb/runner.py ramp tests/cases/params_$(CORNER).json --workdir build/logic/runs/$(CORNER)
+	$(PYTHON) -m ishphaselock.logic_runner ramp tests/cases/params_$(CORNER).json --workdir build/logic/runs/$(CORNER)

@@ -5,7 +5,7 @@ from pathlib import Path
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from runner import rtl_parameters
+from ishphaselock.logic_runner import rtl_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")

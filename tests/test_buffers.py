@@ -43,8 +43,8 @@ def test_fit_to_a_bound_raises(monkeypatch):
 
 def test_missing_measure_raises(monkeypatch, tmp_path):
     log = "pb_tdr              =  1.371e-11 targ=  1.2e-09 trig=  1.1e-09\npb_tdf = 1.537e-11\n"
-    monkeypatch.setattr(buffers.deckrun, "prepare", lambda corner, workdir, params: tmp_path)
-    monkeypatch.setattr(buffers.deckrun, "run", lambda deck, workdir, name, timeout=None: log)
+    monkeypatch.setattr(buffers.decks, "prepare", lambda corner, workdir, params: tmp_path)
+    monkeypatch.setattr(buffers.decks, "run", lambda deck, workdir, name, timeout=None: log)
     found = buffers.run_deck(CORNER, "buffers_phase.sp", "probe", ["pb_tdr", "pb_tdf"])
     assert found["pb_tdr"] == pytest.approx(13.71 * PS)
     with pytest.raises(spice.SpiceError, match="pb_tr"):

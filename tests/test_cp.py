@@ -1,4 +1,4 @@
-"""Tests of the charge pump bench's measurements on signals with known answers."""
+"""Tests of the charge pump's measurements on signals with known answers."""
 import sys
 from pathlib import Path
 
@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cp  # noqa: E402
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import pump, spice  # noqa: E402
 
 PS = 1e-12
 FC = 1e-15
@@ -32,14 +32,14 @@ def steps(time, at, sizes):
     """The integrator's volts for a staircase of sizes[k] fC, each added over 2 ps from at[k]."""
     wave = np.zeros_like(time)
     for when, size in zip(at, sizes):
-        wave += size * FC / cp.INTEGRATOR * np.clip((time - when) / (2 * PS), 0.0, 1.0)
+        wave += size * FC / pump.INTEGRATOR * np.clip((time - when) / (2 * PS), 0.0, 1.0)
     return wave
 
 
 def lock_record(q_cycle=-0.2, up_width=22 * PS, dn_width=15 * PS,
                 up_skew=(2 * PS, 1 * PS), dn_skew=(-1 * PS, 3 * PS), cycles=17):
-    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
-    rises = cp.START + 40 * PS + np.arange(cycles) * cp.PERIOD
+    time = np.arange(0.0, pump.START + cycles * pump.PERIOD, STEP)
+    rises = pump.START + 40 * PS + np.arange(cycles) * pump.PERIOD
     data = {"time": time}
     for side, width, skew in (("up", up_width, up_skew), ("dn", dn_width, dn_skew)):
         data[f"v({side})"] = trapezoids(time, rises, [width] * cycles)
@@ -50,15 +50,15 @@ def lock_record(q_cycle=-0.2, up_width=22 * PS, dn_width=15 * PS,
 
 
 def edge_record(net_ua=0.5, kick_start=0.05, kick_end=-0.03, width=150 * PS, cycles=12):
-    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
-    rises = cp.START + np.arange(cycles) * cp.PERIOD
+    time = np.arange(0.0, pump.START + cycles * pump.PERIOD, STEP)
+    rises = pump.START + np.arange(cycles) * pump.PERIOD
     data = {"time": time}
     for side in ("up", "dn"):
         data[f"v({side})"] = trapezoids(time, rises, [width] * cycles)
         data[f"v({side}b)"] = trapezoids(time, rises, [width] * cycles, invert=True)
     ramp = np.zeros_like(time)
     for rise in rises:
-        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / cp.INTEGRATOR
+        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / pump.INTEGRATOR
     data["v(qacc)"] = (ramp + steps(time, rises + 5 * PS, [kick_start] * cycles)
                        + steps(time, rises + width + 5 * PS, [kick_end] * cycles))
     data["v(vc)"] = np.full_like(time, 0.35)
@@ -66,7 +66,7 @@ def edge_record(net_ua=0.5, kick_start=0.05, kick_end=-0.03, width=150 * PS, cyc
 
 
 def test_lock_charge_widths_and_skews():
-    figures = cp.lock_figures(lock_record(), VDD)
+    figures = pump.lock_figures(lock_record(), VDD)
     assert figures["q"] == pytest.approx(-0.2 * FC, rel=1e-3)
     assert figures["up_width"] == pytest.approx(22 * PS, abs=0.05 * PS)
     assert figures["dn_width"] == pytest.approx(15 * PS, abs=0.05 * PS)
@@ -77,22 +77,22 @@ def test_lock_charge_widths_and_skews():
 
 
 def test_lock_charge_sign_follows_the_record():
-    assert cp.lock_figures(lock_record(q_cycle=0.05), VDD)["q"] == pytest.approx(
+    assert pump.lock_figures(lock_record(q_cycle=0.05), VDD)["q"] == pytest.approx(
         0.05 * FC, rel=1e-3)
 
 
 def test_lock_refuses_an_unsettled_record():
     data = lock_record()
-    data["v(qacc)"] += steps(data["time"], [cp.START + 11.2 * cp.PERIOD], [0.5])
+    data["v(qacc)"] += steps(data["time"], [pump.START + 11.2 * pump.PERIOD], [0.5])
     with pytest.raises(spice.SpiceError, match="not settled"):
-        cp.lock_figures(data, VDD)
+        pump.lock_figures(data, VDD)
 
 
 def test_lock_refuses_missing_pulses():
     data = lock_record()
     data["v(dn)"] = np.zeros_like(data["time"])
     with pytest.raises(spice.SpiceError):
-        cp.lock_figures(data, VDD)
+        pump.lock_figures(data, VDD)
 
 
 def test_edges_split_current_and_kicks():
@@ -133,7 +133,7 @@ def test_saturated_range_both_ends():
 
 def test_pairs_refuse_missing_edges():
     with pytest.raises(spice.SpiceError):
-        cp.pairs(np.array([]), np.array([1.0]))
+        pump.pairs(np.array([]), np.array([1.0]))
 
 
 def recovery(time, ends, sizes, tau=40 * PS, level=0.35):
@@ -146,8 +146,8 @@ def recovery(time, ends, sizes, tau=40 * PS, level=0.35):
 
 
 def one_sided_record(side="up", net_ua=26.0, width=150 * PS, sizes=(-0.02,), cycles=12):
-    time = np.arange(0.0, cp.START + cycles * cp.PERIOD, STEP)
-    rises = cp.START + np.arange(cycles) * cp.PERIOD
+    time = np.arange(0.0, pump.START + cycles * pump.PERIOD, STEP)
+    rises = pump.START + np.arange(cycles) * pump.PERIOD
     data = {"time": time}
     for name in ("up", "dn"):
         pulses = trapezoids(time, rises, [width] * cycles)
@@ -155,7 +155,7 @@ def one_sided_record(side="up", net_ua=26.0, width=150 * PS, sizes=(-0.02,), cyc
         data[f"v({name}b)"] = VDD - data[f"v({name})"]
     ramp = np.zeros_like(time)
     for rise in rises:
-        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / cp.INTEGRATOR
+        ramp += np.clip(time - rise, 0.0, width) * net_ua * 1e-6 / pump.INTEGRATOR
     data["v(qacc)"] = ramp
     data["v(vc)"] = np.full_like(time, 0.35)
     data["v(xcp.vx)"] = recovery(time, rises + width, list(sizes) * cycles)

@@ -1,11 +1,7 @@
-"""Tests of the line bench's traced delay on edge lists with known answers."""
-import sys
-from pathlib import Path
-
+"""Tests of the open line's traced delay on edge lists with known answers."""
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from line import traced_delay  # noqa: E402
+from ishphaselock.open_line import traced_delay
 
 PS = 1e-12
 T = 625 * PS

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "tb"), str(ROOT)]
 import harness  # noqa: E402
-import runner  # noqa: E402
+from ishphaselock import logic_runner  # noqa: E402
 from ishphaselock.model import Sample  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -36,7 +36,7 @@ def sample(**fields):
 def test_results_passed_and_failed(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(RESULTS)
-    cases = runner.read_results(path)
+    cases = logic_runner.read_results(path)
     assert [name for name, _, _, _ in cases] == ["cold_start/corner=tt/ghz=1.6", "lock_count",
                                                "drift_move"]
     assert [passed for _, passed, _, _ in cases] == [True, False, False]
@@ -50,24 +50,24 @@ def test_results_missing_or_garbled(tmp_path, text):
     path = tmp_path / "results.xml"
     if text:
         path.write_text(text)
-    with pytest.raises(runner.SimulationError):
-        runner.read_results(path)
+    with pytest.raises(logic_runner.SimulationError):
+        logic_runner.read_results(path)
 
 
 def test_rtl_parameters_and_bias_wait(tmp_path):
     rtl = tmp_path / "ctrl.sv"
     rtl.write_text("module m #(\n  parameter int BIAS_WAIT   = 300,\n"
                    "  parameter int SETTLE = 8\n);")
-    assert runner.rtl_parameters(rtl) == {"BIAS_WAIT": 300, "SETTLE": 8}
-    assert runner.bias_wait(1.6e9, rtl) == pytest.approx(750e-9)
-    assert runner.bias_wait(1.0e9, rtl) == pytest.approx(1200e-9)
+    assert logic_runner.rtl_parameters(rtl) == {"BIAS_WAIT": 300, "SETTLE": 8}
+    assert logic_runner.bias_wait(1.6e9, rtl) == pytest.approx(750e-9)
+    assert logic_runner.bias_wait(1.0e9, rtl) == pytest.approx(1200e-9)
     rtl.write_text("module m #(parameter int SETTLE = 8);")
-    with pytest.raises(runner.SimulationError):
-        runner.rtl_parameters(rtl)
+    with pytest.raises(logic_runner.SimulationError):
+        logic_runner.rtl_parameters(rtl)
 
 
 def test_project_bias_wait_covers_budget():
-    assert runner.bias_wait(1.6e9) > 0.64e-6
+    assert logic_runner.bias_wait(1.6e9) > 0.64e-6
 
 
 def test_pack_bit_order():

@@ -1,4 +1,4 @@
-"""Tests of the loop bench's start choice, the sampler's ideal code and the kit-cell copy."""
+"""Tests of the whole loop's start choice, the sampler's ideal code and the kit-cell copy."""
 import math
 import sys
 from pathlib import Path
@@ -8,16 +8,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tools"))
 
-import kitcells  # noqa: E402
-import loop  # noqa: E402
 import sampler  # noqa: E402
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import kitcells, measure, open_line, spice, whole_loop  # noqa: E402
 
-T = loop.PERIOD
+T = whole_loop.PERIOD
 CORNER = spice.Corner.named("tt")
-SLOW_VC, FAST_VC = loop.line.window(CORNER)
+SLOW_VC, FAST_VC = open_line.window(CORNER)
 
 
 def probes(d_slow, d_fast, band=1, bend=0.0):
@@ -32,14 +29,14 @@ def probes(d_slow, d_fast, band=1, bend=0.0):
 
 def test_preset_late_start_on_exponential_curve():
     d_slow, d_fast = 1.4 * T, 0.8 * T
-    vc, target = loop.preset(CORNER, 1, probes(d_slow, d_fast))
+    vc, target = whole_loop.preset(CORNER, 1, probes(d_slow, d_fast))
     assert target == pytest.approx(9 * T / 8)
     share = math.log(d_slow / target) / math.log(d_slow / d_fast)
     assert vc == pytest.approx(SLOW_VC + share * (FAST_VC - SLOW_VC), abs=1e-4)
 
 
 def test_preset_early_start_when_late_one_is_outside():
-    vc, target = loop.preset(CORNER, 1, probes(1.1 * T, 0.7 * T))
+    vc, target = whole_loop.preset(CORNER, 1, probes(1.1 * T, 0.7 * T))
     assert target == pytest.approx(7 * T / 8)
     assert SLOW_VC < vc < FAST_VC
     # the fast half of the window holds the early start
@@ -49,27 +46,27 @@ def test_preset_early_start_when_late_one_is_outside():
 def test_preset_ignores_other_bands():
     found = probes(1.4 * T, 0.8 * T, band=1)
     found.update(probes(3 * T, 2 * T, band=5))
-    assert loop.preset(CORNER, 1, found) == loop.preset(CORNER, 1, probes(1.4 * T, 0.8 * T))
+    assert whole_loop.preset(CORNER, 1, found) == whole_loop.preset(CORNER, 1, probes(1.4 * T, 0.8 * T))
 
 
 def test_preset_refuses_a_band_without_an_eighth_period_start():
     with pytest.raises(spice.SpiceError):
-        loop.preset(CORNER, 1, probes(1.05 * T, 0.95 * T))
+        whole_loop.preset(CORNER, 1, probes(1.05 * T, 0.95 * T))
 
 
 def test_preset_refuses_a_delay_rising_with_vc():
     with pytest.raises(spice.SpiceError):
-        loop.preset(CORNER, 1, probes(0.8 * T, 1.4 * T))
+        whole_loop.preset(CORNER, 1, probes(0.8 * T, 1.4 * T))
 
 
 def test_preset_refuses_missing_probes():
     with pytest.raises((TypeError, ValueError, spice.SpiceError)):
-        loop.preset(CORNER, 1, {(1, round(SLOW_VC, 4)): 1.4 * T})
+        whole_loop.preset(CORNER, 1, {(1, round(SLOW_VC, 4)): 1.4 * T})
 
 
 def test_spice_seconds_reads_the_analysis_time():
-    assert loop.spice_seconds("x\nTotal analysis time (seconds) = 41.34\n") == pytest.approx(41.34)
-    assert math.isnan(loop.spice_seconds("no time here"))
+    assert whole_loop.spice_seconds("x\nTotal analysis time (seconds) = 41.34\n") == pytest.approx(41.34)
+    assert math.isnan(whole_loop.spice_seconds("no time here"))
 
 
 # sampler: ideal codes of a clean line
@@ -169,14 +166,14 @@ def line_edges(first_lost=False, cell=40e-12, count=6):
 
 
 def test_follow_drops_a_pulse_lost_before_start():
-    kept = loop.follow(line_edges(first_lost=True), 0.5e-9)
+    kept = whole_loop.follow(line_edges(first_lost=True), 0.5e-9)
     assert [edges[0] for edges in kept] == pytest.approx(
         [0.3e-9 + T + tap * 40e-12 for tap in range(17)])
-    assert loop.measure.check_chain(kept, T / 2) == pytest.approx(40e-12)
+    assert measure.check_chain(kept, T / 2) == pytest.approx(40e-12)
 
 
 def test_follow_keeps_every_edge_from_the_start():
-    kept = loop.follow(line_edges(), 0.0)
+    kept = whole_loop.follow(line_edges(), 0.0)
     assert all(len(edges) == 6 for edges in kept)
 
 
@@ -184,7 +181,7 @@ def test_follow_refuses_a_tap_without_edges():
     taps = line_edges()
     taps[9] = []
     with pytest.raises(ValueError):
-        loop.follow(taps, 0.0)
+        whole_loop.follow(taps, 0.0)
 
 
 # VC for a target delay, shared by the power and ripple benches
@@ -200,9 +197,9 @@ def exponential(gain=7.0, at=700e-12):
 def test_vc_for_delay_inverts_the_fit():
     found = exponential()
     found[(1, 0.33)] = 1e-9
-    vc = loop.vc_for_delay(found, 2, 625e-12, WINDOW)
+    vc = open_line.vc_for_delay(found, 2, 625e-12, WINDOW)
     assert vc == pytest.approx(0.32 + np.log(700 / 625) / 7.0, abs=1e-4)
-    assert loop.vc_for_delay(exponential(gain=3.5), 2, 625e-12, WINDOW) == pytest.approx(
+    assert open_line.vc_for_delay(exponential(gain=3.5), 2, 625e-12, WINDOW) == pytest.approx(
         0.32 + np.log(700 / 625) / 3.5, abs=1e-4)
 
 
@@ -214,4 +211,4 @@ def test_vc_for_delay_inverts_the_fit():
 ])
 def test_vc_for_delay_refuses_outside_rising_short_or_garbled(found, target, message):
     with pytest.raises(spice.SpiceError, match=message):
-        loop.vc_for_delay(found, 2, target, WINDOW)
+        open_line.vc_for_delay(found, 2, target, WINDOW)

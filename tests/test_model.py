@@ -557,10 +557,10 @@ def test_line_delays_missing_or_garbled_fails(monkeypatch, tmp_path, case):
 
 
 def test_flop_load_interpolates(monkeypatch, tmp_path):
-    import model as bench
+    from ishphaselock import model_decks
     # delay 2 ps + 1 ps per fF on every trial, 8.5 ps on the real load
     values = {"real_r": 8.4e-12, "real_f": 8.6e-12}
-    for k, cap in enumerate(bench.FLOP_TRIALS):
+    for k, cap in enumerate(model_decks.FLOP_TRIALS):
         values[f"t{k + 1}_r"] = values[f"t{k + 1}_f"] = 2e-12 + cap * 1e3
     text = "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
     asked = []
@@ -569,20 +569,20 @@ def test_flop_load_interpolates(monkeypatch, tmp_path):
         asked.append(params["pins"])
         return text
 
-    monkeypatch.setattr(bench, "run_deck", run_deck)
-    assert bench.flop_load(tmp_path) == pytest.approx(6.5e-15, rel=1e-6)
-    assert bench.flop_load(tmp_path, 7) == pytest.approx(6.5e-15, rel=1e-6)
+    monkeypatch.setattr(model_decks, "run_deck", run_deck)
+    assert model_decks.flop_load(tmp_path) == pytest.approx(6.5e-15, rel=1e-6)
+    assert model_decks.flop_load(tmp_path, 7) == pytest.approx(6.5e-15, rel=1e-6)
     assert asked == [8, 7]
-    with pytest.raises(bench.BenchError, match="pins"):
-        bench.flop_load(tmp_path, 6)
+    with pytest.raises(model_decks.BenchError, match="pins"):
+        model_decks.flop_load(tmp_path, 6)
 
-    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("8.4", "30.4"))
-    with pytest.raises(bench.BenchError, match="outside"):
-        bench.flop_load(tmp_path)
-    monkeypatch.setattr(bench, "run_deck",
+    monkeypatch.setattr(model_decks, "run_deck", lambda *args, **kwargs: text.replace("8.4", "30.4"))
+    with pytest.raises(model_decks.BenchError, match="outside"):
+        model_decks.flop_load(tmp_path)
+    monkeypatch.setattr(model_decks, "run_deck",
                         lambda *args, **kwargs: text.replace("real_f", "other"))
-    with pytest.raises(bench.BenchError, match="real_f"):
-        bench.flop_load(tmp_path)
+    with pytest.raises(model_decks.BenchError, match="real_f"):
+        model_decks.flop_load(tmp_path)
 
 
 def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
@@ -612,6 +612,7 @@ def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
 def fake_loop(monkeypatch, params, gain_scale):
     """A transistor loop stand-in: the model itself, with its pump scaled."""
     import types
+    import ishphaselock
     import model as bench
     data = ideal_data(i_up=ICP * gain_scale, i_dn=ICP * gain_scale)
     other = Params(data)
@@ -626,7 +627,8 @@ def fake_loop(monkeypatch, params, gain_scale):
 
     module = types.SimpleNamespace(setup_step=setup_step, run_step=run_step, TOLERANCE=10e-12,
                                    HOLD=50e-9, AFTER=68e-9)
-    monkeypatch.setitem(sys.modules, "loop", module)
+    monkeypatch.setitem(sys.modules, "ishphaselock.whole_loop", module)
+    monkeypatch.setattr(ishphaselock, "whole_loop", module, raising=False)
 
 
 def test_agreement_of_the_model_with_itself(monkeypatch):

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import power  # noqa: E402
-import power_logic  # noqa: E402
+from ishphaselock import gate_netlist  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -79,7 +79,7 @@ def test_read_table_refuses_bad_input(tmp_path):
 # gate netlist and lock state
 
 def test_gate_netlist_uses_the_kit_pin_order(tmp_path):
-    netlist = power_logic.GateNetlist(CASES / "power_gl.json")
+    netlist = gate_netlist.GateNetlist(CASES / "power_gl.json")
     pins = {"INVx1_ASAP7_75t_L": ["VSS", "VDD", "A", "Y"],
             "TIEHIx1_ASAP7_75t_L": ["VSS", "VDD", "H"],
             "DFFASRHQNx1_ASAP7_75t_L": ["VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"]}
@@ -98,7 +98,7 @@ def test_gate_netlist_refuses_a_constant(tmp_path):
     text = (CASES / "power_gl.json").read_text().replace('"A": [36]', '"A": ["0"]')
     (tmp_path / "gl.json").write_text(text)
     with pytest.raises(ValueError, match="not one net"):
-        power_logic.GateNetlist(tmp_path / "gl.json")
+        gate_netlist.GateNetlist(tmp_path / "gl.json")
 
 
 LOCK_VCD = """\
@@ -126,20 +126,20 @@ x"
 def test_read_vcd_and_value_at(tmp_path):
     path = tmp_path / "lock.vcd"
     path.write_text(LOCK_VCD)
-    changes, start = power_logic.read_vcd(path)
+    changes, start = gate_netlist.read_vcd(path)
     assert start == 1000
-    assert power_logic.value_at(changes["n7"], 2249) == "0"
-    assert power_logic.value_at(changes["n7"], 2250) == "1"
-    assert power_logic.value_at(changes["lock"], 3600) == "x"
+    assert gate_netlist.value_at(changes["n7"], 2249) == "0"
+    assert gate_netlist.value_at(changes["n7"], 2250) == "1"
+    assert gate_netlist.value_at(changes["lock"], 3600) == "x"
     assert "band" not in changes
     with pytest.raises(ValueError, match="no value"):
-        power_logic.value_at(changes["n7"], 999)
+        gate_netlist.value_at(changes["n7"], 999)
 
 
 def test_analyse_logic_counts_a_lost_state():
     class Corner:
         vdd = 0.7
-    period, cycles = power_logic.PERIOD, power_logic.CYCLES
+    period, cycles = gate_netlist.PERIOD, gate_netlist.CYCLES
     time = np.linspace(0, cycles * period, 2001)
     data = {"time": time, "vdd#branch": np.full_like(time, -10e-6),
             "xlogic.n7": np.full_like(time, 0.7), "lock": np.full_like(time, 0.7)}

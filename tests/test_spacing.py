@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import spacing  # noqa: E402
+from ishphaselock import mismatch  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 T = 625e-12
@@ -26,7 +27,7 @@ def sigma_of(line):
 
 def test_delvtrand_added_with_fin_sigma():
     text = ".subckt cell a b\nNM1 a b VSS VSS nmos_lvt l=20n nfin=4\nC1 a 0 1f\n.ends\n"
-    lines = spacing.add_mismatch(text).splitlines()
+    lines = mismatch.add_mismatch(text).splitlines()
     assert sigma_of(lines[1]) == pytest.approx(0.015 / 2)
     assert lines[2] == "C1 a 0 1f"
     assert lines[1].startswith("NM1 a b VSS VSS nmos_lvt l=20n nfin=4 ")
@@ -34,30 +35,30 @@ def test_delvtrand_added_with_fin_sigma():
 
 def test_existing_delvtrand_replaced_once():
     text = "N3 d g s b pmos_lvt L=2e-08 delvtrand=0.01 nfin=36\n"
-    line = spacing.add_mismatch(text).strip()
+    line = mismatch.add_mismatch(text).strip()
     assert line.lower().count("delvtrand") == 1
     assert "0.01" not in line
     assert sigma_of(line) == pytest.approx(0.0025)
 
 
 def test_garbled_device_raises():
-    with pytest.raises(spacing.BenchError):
-        spacing.add_mismatch("NM1 a b VSS VSS nmos_lvt l=20n\n")
-    with pytest.raises(spacing.BenchError):
-        spacing.add_mismatch("NM1 a b VSS VSS nmos_lvt l=20n nfin=four\n")
-    with pytest.raises(spacing.BenchError):
-        spacing.add_mismatch("NM1 a b VSS VSS nmos_lvt nfin=2\n+ l=20n\n")
+    with pytest.raises(mismatch.BenchError):
+        mismatch.add_mismatch("NM1 a b VSS VSS nmos_lvt l=20n\n")
+    with pytest.raises(mismatch.BenchError):
+        mismatch.add_mismatch("NM1 a b VSS VSS nmos_lvt l=20n nfin=four\n")
+    with pytest.raises(mismatch.BenchError):
+        mismatch.add_mismatch("NM1 a b VSS VSS nmos_lvt nfin=2\n+ l=20n\n")
 
 
 def test_class_selects_by_subckt_and_name():
     text = (".subckt delay_cell a b\nNM1 a b 0 0 pmos_lvt l=200n nfin=36\n"
             "NM3 a b 0 0 pmos_lvt l=20n nfin=12 delvtrand=0.02\n.ends\n"
             ".subckt phase_buffer a b\nNM1 a b 0 0 nmos_lvt l=20n nfin=4\n.ends\n")
-    lines = spacing.add_mismatch(text, chosen={"delay_cell": {"NM1"}}).splitlines()
+    lines = mismatch.add_mismatch(text, chosen={"delay_cell": {"NM1"}}).splitlines()
     assert sigma_of(lines[1]) == pytest.approx(0.0025)
     assert "delvtrand" not in lines[2]
     assert "delvtrand" not in lines[5]
-    lines = spacing.add_mismatch(text, chosen={"phase_buffer": None}).splitlines()
+    lines = mismatch.add_mismatch(text, chosen={"phase_buffer": None}).splitlines()
     assert "delvtrand" not in lines[1]
     assert sigma_of(lines[5]) == pytest.approx(0.0075)
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import static_error_mismatch as bench  # noqa: E402
+from ishphaselock import mismatch  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12
@@ -103,9 +104,9 @@ def test_clamp_offset_refuses_short_or_garbled_record():
 
 def test_drawn_devices_per_subckt():
     text = (CASES / "static_error_cells.spice").read_text()
-    counts = bench.drawn_devices(bench.spacing.add_mismatch(text, chosen=bench.MISMATCHED))
+    counts = bench.drawn_devices(mismatch.add_mismatch(text, chosen=bench.MISMATCHED))
     assert counts == {"pfd": 2, "cp": 2, "bias": 1}
-    counts = bench.drawn_devices(bench.spacing.add_mismatch(text, chosen=bench.CLASSES["clamp"]))
+    counts = bench.drawn_devices(mismatch.add_mismatch(text, chosen=bench.CLASSES["clamp"]))
     assert counts == {"cp": 1}
 
 

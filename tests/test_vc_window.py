@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import crossing  # noqa: E402
 import vc_window  # noqa: E402
+from ishphaselock import corners  # noqa: E402
 from ishphaselock.spice import SpiceError  # noqa: E402
 
 CELL = """* two devices and a capacitor
@@ -146,16 +146,16 @@ def test_summarize_needs_two_seeds():
 # corners by name
 
 def test_crossing_corners():
-    cold = crossing.corner("ss_cold")
+    cold = corners.corner("ss_cold")
     assert (cold.process, cold.vdd, cold.temp, cold.rscale, cold.cscale) == ("ss", 0.665, 0.0, 1.15, 1.15)
-    high = crossing.corner("ff_rc_high")
+    high = corners.corner("ff_rc_high")
     assert (high.process, high.vdd, high.temp, high.rscale) == ("ff", 0.735, 0.0, 1.15)
-    low = crossing.corner("ss_rc_low")
+    low = corners.corner("ss_rc_low")
     assert (low.process, low.temp, low.cscale) == ("ss", 105.0, 0.85)
-    assert crossing.corner("ff_hot_low").vdd == 0.665
-    assert crossing.corner("tt").vdd == 0.70
+    assert corners.corner("ff_hot_low").vdd == 0.665
+    assert corners.corner("tt").vdd == 0.70
     with pytest.raises(Exception):
-        crossing.corner("nokit")
+        corners.corner("nokit")
 
 
 # steady-state shift

@@ -6,8 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import spice
 
 ROOT = spice.ROOT
 RTL = ROOT / "rtl" / "dll_ctrl.sv"

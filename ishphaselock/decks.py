@@ -1,12 +1,10 @@
 """Running the plain bench decks: corner and parameter includes, one ngspice run, checked log."""
 import subprocess
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import spice
 
-BENCHES = Path(__file__).resolve().parent
+BENCHES = spice.ROOT / "benches"
 
 
 def prepare(corner, workdir, params, includes=()):

@@ -7,8 +7,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-TB = Path(__file__).resolve().parent
-ROOT = TB.parent
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
 TOP = "dll_ctrl"
 

@@ -1,0 +1,54 @@
+"""The model bench's decks: corner include, parameter files and the phase-buffer load fit."""
+import numpy as np
+
+from ishphaselock import spice
+
+BENCHES = spice.ROOT / "benches"
+FLOP_TRIALS = (4e-15, 7e-15, 10e-15, 13e-15)
+LOCK_PERIOD = 625e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def write_corner(corner, workdir):
+    """The corner's header, our cells, the kit cells and the line, for every deck to include."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = corner.header_lines() + corner.cell_lines()
+    text += f".include {spice.KIT_NETLIST}\n"
+    text += f".include {spice.ROOT / 'spice' / 'line.spice'}\n"
+    (workdir / "corner.inc").write_text(text)
+
+
+def run_deck(name, workdir, params=None, control=None, may_fail=()):
+    """Run benches/NAME.sp with .param (and .csparam for its control block) values."""
+    lines = [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
+    lines += [f".csparam {key}={value}" for key, value in (control or {}).items()]
+    (workdir / f"{name}.par").write_text("\n".join(lines) + "\n")
+    deck = (BENCHES / f"{name}.sp").read_text()
+    return spice.run(deck, workdir, name, may_fail=may_fail)
+
+
+def require(found, names, deck):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def flop_load(workdir, pins=8):
+    """Capacitor with the phase buffer delay of eight (or seven) flop clock pins, 2 fF and a wire."""
+    if pins not in (7, 8):
+        raise BenchError(f"model_flop takes seven or eight pins, not {pins}")
+    params = {"period": LOCK_PERIOD, "pins": pins}
+    params.update({f"trial{k + 1}": value for k, value in enumerate(FLOP_TRIALS)})
+    found = spice.measures(run_deck("model_flop", workdir, params))
+    names = ["real_r", "real_f"] + [f"t{k + 1}_{edge}" for k in range(4) for edge in "rf"]
+    values = require(found, names, "model_flop")
+    real = (values[0] + values[1]) / 2
+    trials = [(values[2 + 2 * k] + values[3 + 2 * k]) / 2 for k in range(4)]
+    if not trials[0] <= real <= trials[-1]:
+        raise BenchError(f"flop load outside the trial capacitors ({real:g} s against "
+                         f"{trials[0]:g} to {trials[-1]:g} s)")
+    return float(np.interp(real, trials, FLOP_TRIALS))

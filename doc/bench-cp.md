@@ -60,7 +60,7 @@ The mechanisms are taken one at a time at VMID unless noted:
 | vc_cap_ff | capacitance on VC at VMID, idle pump, 100 MHz |
 | idle_supply_ua | the pump's supply current at VMID, idle |
 
-`charge_per_cycle(corner, workdir)` in `benches/cp.py` returns the net charge one locked cycle leaves on VC at VMID in coulombs, positive towards UP, for the model.
+`charge_per_cycle(corner, workdir)` in `ishphaselock/pump.py` returns the net charge one locked cycle leaves on VC at VMID in coulombs, positive towards UP, for the model.
 
 ## Results (schematic)
 

@@ -27,7 +27,7 @@ the usable window, or the bench fails.
 
 Every FinFET line of our cells (the netlist signoff hands the bench, or `build/netlist` by hand)
 and of the capacitance-only kit flops gets
-`delvtrand={agauss(0, 0.015/sqrt(nfin), 1)}`, written by `add_mismatch` in `benches/spacing.py`.
+`delvtrand={agauss(0, 0.015/sqrt(nfin), 1)}`, written by `add_mismatch` in `ishphaselock/mismatch.py`.
 ngspice evaluates the expression afresh for every expanded instance, so each of the 18 delay cells,
 36 buffers and 18 flops gets its own draws from one netlist text. We checked this on a small deck:
 two instances of one subcircuit drew −8.5 mV and +6.8 mV, and the drain current moved by gm·ΔV

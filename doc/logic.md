@@ -19,7 +19,7 @@ RUN drops PRESET and raises PUMP_EN in the same cycle. The PFD retimes PUMP_EN i
 | `SETTLE` | 8 | 20 ns | 32 ns |
 | `MOVE_MASK` | 40 | 100 ns | 160 ns |
 
-The shortest bias wait is at the fastest core clock, 0.8 µs at 1.6 GHz, which leaves 25 % over the 0.64 µs budget. When the bias bench gives the slowest measured start-up, `BIAS_WAIT` is the number to change. The model bench reads it through `tb/runner.py` (`bias_wait(frequency)`). With the defaults a cold start at 1.6 GHz reaches RUN 434 cycles (1.09 µs) after the release of reset, two of them in the synchronizer, and LOCK 66 cycles later at the soonest. The model at tt locks in 1.25 µs, which is that soonest time.
+The shortest bias wait is at the fastest core clock, 0.8 µs at 1.6 GHz, which leaves 25 % over the 0.64 µs budget. When the bias bench gives the slowest measured start-up, `BIAS_WAIT` is the number to change. The model bench reads it through `ishphaselock/logic_runner.py` (`bias_wait(frequency)`). With the defaults a cold start at 1.6 GHz reaches RUN 434 cycles (1.09 µs) after the release of reset, two of them in the synchronizer, and LOCK 66 cycles later at the soonest. The model at tt locks in 1.25 µs, which is that soonest time.
 
 ### Lock detection
 
@@ -116,12 +116,12 @@ The cocotb bench in `tb/` runs the RTL in Icarus with the sampled loop model (`i
 
 ### Lock time and the temperature ramp
 
-The model bench calls two functions in `tb/runner.py`, each building its own copy of the RTL in the folder it is given:
+The model bench calls two functions in `ishphaselock/logic_runner.py`, each building its own copy of the RTL in the folder it is given:
 
 - `lock_time(params_path, workdir)` runs a cold start at 1.6 GHz, 50 % duty and the corner's temperature, and returns the seconds from the release of reset to LOCK.
 - `ramp(params_path, workdir)` locks at 0 °C and 1.6 GHz, then ramps the model's temperature to 105 °C over 1 ms (400,000 cycles). It returns the LOCK drops, the band moves and the worst |error| (ps) of any sample more than 100 ns after the last BAND_MOVE. The error is read once a cycle, from the sample's last period. The ramp takes 45 to 75 s on one thread, about half of it in the model.
 
-Both raise `runner.SimulationError` when the simulation can't run or the loop does not lock first. `make logic-lock CORNER=tt` and `make logic-ramp CORNER=tt` run them from the command line.
+Both raise `SimulationError` when the simulation can't run or the loop does not lock first. `make logic-lock CORNER=tt` and `make logic-ramp CORNER=tt` run them from the command line.
 
 ## Results
 
