@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ishphaselock import bench_time  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "dll_ctrl.sdc"
@@ -323,4 +326,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     sys.exit(main())

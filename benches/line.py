@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import corners, measure, spice  # noqa: E402
+from ishphaselock import bench_time, corners, measure, spice  # noqa: E402
 from ishphaselock.open_line import flop_load, period_for, probe, window, workdir  # noqa: E402
 
 
@@ -97,6 +97,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     try:
         main()
     except (spice.SpiceError, ValueError) as error:

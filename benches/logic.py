@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ishphaselock import logic_runner  # noqa: E402
+from ishphaselock import bench_time, logic_runner  # noqa: E402
 from ishphaselock.model import Params  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -101,4 +101,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     sys.exit(main())

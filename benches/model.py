@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import corners, measure, noise, spice  # noqa: E402
+from ishphaselock import bench_time, corners, measure, noise, spice  # noqa: E402
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
                                 line_delays_by_edge, vc_load)
 from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, flop_load, require,  # noqa: E402
@@ -734,4 +734,5 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     sys.exit(main())

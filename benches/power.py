@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import (corners, decks, gate_netlist, kitcells, measure, open_line, spice,  # noqa: E402
-                          whole_loop)
+from ishphaselock import (bench_time, corners, decks, gate_netlist, kitcells, measure, open_line,  # noqa: E402
+                          spice, whole_loop)
 
 PERIOD = whole_loop.PERIOD
 SETTLE = 5e-9           # pump enabled at 2 ns, as in the loop bench
@@ -326,6 +326,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     try:
         main()
     except (spice.SpiceError, ValueError) as error:

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import corners, decks, measure, open_line, spice, whole_loop  # noqa: E402
+from ishphaselock import bench_time, corners, decks, measure, open_line, spice, whole_loop  # noqa: E402
 
 PERIOD = whole_loop.PERIOD
 RIPPLE_PP = 7e-3
@@ -268,6 +268,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     try:
         main()
     except (spice.SpiceError, ValueError, OSError) as error:

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import corners, measure, open_line, spice  # noqa: E402
+from ishphaselock import bench_time, corners, measure, open_line, spice  # noqa: E402
 from ishphaselock.mismatch import BenchError, add_mismatch, cell_paths  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "spacing.sp"
@@ -304,6 +304,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.report_at_exit()
     try:
         main()
     except (spice.SpiceError, BenchError, ValueError, OSError) as error:
