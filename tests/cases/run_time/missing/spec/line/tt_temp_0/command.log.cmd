@@ -1,0 +1,1 @@
+cd /work && bash -e -o pipefail -c 'benches/line.py'

@@ -144,6 +144,13 @@ Wall time on one thread, measured while five to eight other runs shared the mach
 The budgets are 12 minutes a corner for the loop and the spacing bench, 5 minutes a corner and
 temperature for the line, and 5 minutes for every other bench.
 
+Every sign-off bench prints its own CPU time (with its children, ngspice included) and wall time
+as `bench_cpu_s` and `bench_wall_s`. `make run-time` reads them from the logs of the last
+`signoff run` and prints one line a run with the CPU-minutes of the rows and the faults, and it
+exits non-zero when a run gave no figures. `make run-time-doc` writes the table below from the
+same logs. The table here is still the one measured by hand, with each bench run on its own.
+
+<!-- run-time table: written by make run-time-doc -->
 | Bench | Command | tt | ss | ff |
 |---|---|---|---|---|
 | line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s (220, 221 in CI) | 260, 291 s (254, 265) | 209, 196 s (200, 185) |
@@ -154,6 +161,7 @@ temperature for the line, and 5 minutes for every other bench.
 | loop (the model bench's blocks, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1584 s (1829 in CI) | 1269 s (1434) | 1844 s (2167) |
 | logic | `make logic` | 14 s | | |
 | flow (2 threads) | `signoff sim signoff/dll.toml flow` | 183 s (172 in CI) | | |
+<!-- end of the run-time table -->
 
 The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
 step (see the loop bench's page), and at that tolerance every edge is resolved, 15 to 25 s a
