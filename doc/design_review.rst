@@ -245,3 +245,152 @@ results, and the revised plan was then worked through once more by reading and a
      - Budgets from the measured rate, corners side by side, fallback only above 30 minutes
        a corner.
      - README run-time table; CI wall time.
+
+Review of the corners, the rows and the flow
+--------------------------------------------
+
+The built design, with every row met at tt, ss and ff in CI, was reviewed by reading the
+sign-off configuration, the CI script, the pending list, the pump and delay-cell netlists, the
+loop and line benches with their measurement code, the datasheet and the crossings record. It
+was also run: CI on a clean clone, the loop records of that run, the model bench under one of
+the listed faults, and the whole loop started away from 1.6 GHz. A row reads "open" until the
+test or run in its last column exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 69 minutes on 8 cores and the rows alone about 190 CPU-minutes, with the loop
+       bench at 25 to 37 minutes a corner and the faults run one after the other. On a smaller
+       machine nothing would land inside CI's 120-minute limit.
+     - high
+     - The whole sign-off within 150 CPU-minutes and CI within 30 minutes on 8 cores, each
+       bench at its budget: KLU on every deck without ``.noise``, capacitors where a device is
+       only a capacitor, the model bench's short decks merged, and faults on rows of short
+       benches.
+     - Open. ``make run-time`` reads every bench's ``bench_cpu_s`` from CI's logs, and
+       ``make run-time-doc`` writes the README's table from them.
+   * - V2
+     - A circuit fault crashes its bench instead of failing a row. With the pump's reference
+       resistor at half its value the model bench's PFD deck finds no operating point at tt.
+     - high
+     - Operating points found without per-deck tolerances (a supply ramp, source and gmin
+       stepping, or node sets from the bias bench), and a design that does not start or lock
+       printed as a failing figure.
+     - Open: both circuit faults in the configuration, each caught by a row.
+   * - V3
+     - A whole-loop run from the loop bench's own preset at another frequency and corner stops
+       14 ns after the release on a step of 1.6e-23 s at clk_in, so the deck's step control
+       holds only where it was tuned.
+     - high
+     - Find the cause in the deck or the cells, so that the loop runs from any preset from 1.0
+       to 1.6 GHz at every corner with one set of options.
+     - Open: a make target for the whole loop at a chosen frequency, run at 1.0 and 1.6 GHz at
+       every corner.
+   * - V4
+     - After the fast settling the loop creeps: at ss the error falls from 3.2 ps at 20 ns to
+       1.1 ps at 70 ns, a slow mode the model lacks, and ``static_error_ps`` averages that tail
+       (2.06 ps against 1.05 ps over the last 10 ns). The pump's trim loop is the likely source.
+     - medium
+     - Remove the slow mode or put it in the model, read the static error from a settled
+       record, and print the tail's amplitude and time constant.
+     - Open: the loop bench at every corner and the agreement rows.
+   * - V5
+     - The static error under mismatch leaves out the detector buffers, the tap loads, the
+       sampler pins and the loop's own error. The datasheet's sum at ss is 6.4 ps against the
+       row's 5 ps.
+     - medium
+     - The mismatch run covers every device between tap 0, tap 16 and VC and adds the corner's
+       own error, at most 5 ps at the worst seed at every corner.
+     - Open: a make target over the 10 seeds, recorded in the datasheet.
+   * - V6
+     - Margins are thin: range_fast at ss with doubled wires by 3.8 %, the greatest bandwidth
+       at ss_rc_low by 0.15 %, and the spacing stretch row missed at tt and ss (3.22 and
+       3.37 ps), mostly from the phase buffers' first inverter.
+     - medium
+     - Spend the power margin (434 of 1000 µW) on stronger cells, larger phase-buffer inputs
+       and a pump current with less spread, for at least 10 % on every row with doubled wires
+       and at every crossing.
+     - Open: the margin report and the crossings, rerun.
+   * - V7
+     - The model builds S8 from ideal tap times while the sampler reads it 9.8 ps late at
+       D = 1.03T, so the model and the transistors disagree near lock (a listed miss).
+     - low
+     - The model takes S8's edge from the sampler bench, as it does for EARLY and LATE.
+     - Open: ``make sampler-bench`` with no listed miss.
+   * - V8
+     - The random-jitter estimate leaves out the pump, bias and filter noise, which the plan
+       budgets at 0.8 ps.
+     - low
+     - A second printed figure with them added. The row keeps the specification's words.
+     - Open: bench ``model``.
+   * - V9
+     - Benches import one another in a circle (line, model, loop), so a fit that two benches use
+       lives in a third.
+     - low
+     - Every shared probe, fit, runner and reader moved into ``ishphaselock`` with its tests;
+       the benches import only the standard library, the numeric packages and the package.
+     - ``tests/test_bench_imports.py`` (each bench's imports, and every bench imported).
+
+Review of the vernier
+---------------------
+
+The vernier section of the plan was worked through by reading and arithmetic with the
+specification and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Decks with both loops hold about 2,200 devices and take 35 to 58 minutes a 70 ns record,
+       on a sign-off already over its budget.
+     - high
+     - Each vernier row on the shortest bench that shows it: both lines open with VC set for
+       D = T, a short bias-and-divider bench, line V's loop alone. The deck with both loops is
+       a make target only, and each bench's cost is in the run-time table before it lands.
+     - Open: the README's run-time table and CI's CPU-minutes (``make run-time``).
+   * - W2
+     - Enabled while the main loop is locked, line V's preset joins its VC node (about 1 pF, at
+       0 V or a rail) to VMID, which pulls VHI down to about 0.11 V. The main loop then reads
+       VC_HIGH and flags a false BAND_MOVE.
+     - high
+     - Each line presets from its own VMID, not from the node that sets VLO and VHI, and
+       PRESET_V is held while line V is off or failed.
+     - Open: a short transistor bench of the bias, divider and both comparator pairs, with the
+       main VC 2 mV inside VLO and VHI and line V preset from 0 V and from VDD, in which no
+       comparator may assert.
+   * - W3
+     - Without mismatch the integral-error row sits near a tenth of its limit, while with
+       mismatch it is several times over (about 1.4 ps sigma at every stage).
+     - medium
+     - The row without mismatch stays, for systematic differences between the lines. The error
+       over the fixed seeds is printed with its sigma, and the datasheet says that the TDC's
+       code-density calibration must absorb it.
+     - Open: the vernier bench without and with mismatch.
+   * - W4
+     - Line V's bandwidth can pass 60 MHz where the main loop already reaches 59.91 MHz
+       (ss_rc_low): its VC carries 17 cells, and at 1.0 GHz its cells run slower than any point
+       of the main loop's rows.
+     - high
+     - Line V's own bandwidth rows at every corner and crossing, from its own gain, pump
+       currents and VC load, with its C_LF sized for that load.
+     - Open: model rows for line V.
+   * - W5
+     - STATUS uses 7 of 8 bits and the 2-bit address is full, while line V needs LOCK_V,
+       SEARCH_FAIL_V, its band and its own flagged drift moves.
+     - medium
+     - A 3-bit address with STATUS_V and MOVES_V, and a BAND_MOVE_V output with its own mask;
+       the reset test and the flow rerun.
+     - Open: bench ``logic`` cases and the flow rows.
