@@ -26,7 +26,7 @@ netlists: $(NETLISTS) build/kit/asap7_L.spice
 build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/sym/*.sym) tools/netlist.sh
 	tools/netlist.sh $< build/netlist
 
-build/kit/asap7_L.spice: tools/kitcells.py
+build/kit/asap7_L.spice: tools/kitcells.py ishphaselock/kitcells.py
 	mkdir -p build/kit
 	python3 tools/kitcells.py --out $@ $(KIT_CELLS)
 
