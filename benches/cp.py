@@ -23,6 +23,13 @@ DUMMY_FINS = 8              # the cell's dummies
 EXTRA_FINS = 4              # bench dummies added for the dummy-size figure
 EDGE_VECTORS = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(qacc)", "v(vc)", "v(xcp.vx)"]
 SETTLE_BAND = 1e-3          # clamp recovery: VX - VC within this of its level at the next pulse
+TAIL_LAG = PERIOD / 8       # acquisition from an eighth-period error, as in the loop bench
+TAIL_DECAY = 6.3e-9         # the error's decay in the ss loop record
+TAIL_TRAIN = 15e-9
+TAIL_AFTER = 100e-9
+TAIL_BAND = 0.05e-12        # tail over: charge within 0.05 ps of the pump current
+LOCK_TAIL = 8               # cycles that give the settled charge
+TAIL_VECTORS = ["v(qacc)", "v(xcp.vx)", "v(vc)", "v(xcp.trim)", "v(xcp.trimref)"]
 
 
 def saturated_range(vc, mismatch, centre):
@@ -118,6 +125,55 @@ def one_sided_figures(data, vdd, side):
             "settle": float(np.max(settle))}
 
 
+# Locked cycles after an acquisition-like train of UP pulses
+def tail_run(corner, workdir, vc_level, icp):
+    workdir = folder(workdir, "tail")
+    train = START + 8 * PERIOD
+    stop = train + TAIL_TRAIN + TAIL_AFTER
+    params = {"period": PERIOD, "start": START, "edge": 25e-12, "ckb_lead": 50e-12, "en_at": 0.2e-9,
+              "vc_level": vc_level, "acq": train, "lag0": TAIL_LAG, "acq_tau": TAIL_DECAY,
+              "acq_len": TAIL_TRAIN, "stop": stop}
+    run_deck("cp_tail.sp", corner, workdir, params)
+    data = measure.read_wrdata(workdir / "cp_tail.txt", TAIL_VECTORS)
+    bounds = START + PERIOD / 2 + PERIOD * np.arange(int((stop - START) / PERIOD))
+    charges = np.array([charge_between(data, a, b) for a, b in zip(bounds[:-1], bounds[1:])])
+    figures = tail_figures(bounds[1:], charges, train + TAIL_TRAIN, icp)
+    trim = data["v(xcp.trim)"] - data["v(xcp.trimref)"]
+    resting = np.interp(train, data["time"], trim)
+    during = (data["time"] >= train) & (data["time"] <= train + TAIL_TRAIN)
+    figures["trim_move"] = float(np.max(np.abs(trim[during] - resting)))
+    return figures
+
+
+def tail_figures(ends, charges, since, icp, band=TAIL_BAND):
+    """Peak and length of the charge tail after `since`, over the pump current (s).
+
+    ends are the cycles' end times and charges their net charge (C). The settled charge is the
+    mean of the last cycles, which must agree within the band with the same count of cycles
+    taken 4 counts earlier. The peak is the signed
+    excess of largest size from the second cycle after `since`, and the length is the time after
+    `since` at which the excess last exceeds `band`.
+    """
+    ends, charges = np.asarray(ends, dtype=float), np.asarray(charges, dtype=float)
+    if ends.shape != charges.shape or ends.ndim != 1 or not np.all(np.isfinite(charges)):
+        raise spice.SpiceError("tail: garbled record")
+    if not icp > 0:
+        raise spice.SpiceError(f"tail: pump current {icp!r} must be positive")
+    after = ends > since + 2 * PERIOD
+    if np.count_nonzero(after) < 6 * LOCK_TAIL:
+        raise spice.SpiceError(f"tail: {np.count_nonzero(after)} cycles after the train")
+    settled = float(np.mean(charges[-LOCK_TAIL:]))
+    earlier = float(np.mean(charges[-5 * LOCK_TAIL:-4 * LOCK_TAIL]))
+    if abs(settled - earlier) > band * icp:
+        raise spice.SpiceError(f"tail: not settled, {earlier / FC:.4f} then {settled / FC:.4f} fC "
+                               "over the last cycles")
+    excess = (charges[after] - settled) / icp
+    peak = float(excess[np.argmax(np.abs(excess))])
+    outside = np.flatnonzero(np.abs(excess) > band)
+    length = float(ends[after][outside[-1]] - since) if outside.size else 0.0
+    return {"peak": peak, "length": length, "settled": settled}
+
+
 def bench(corner, workdir, jobs=2):
     began = time.time()
     vc, i_up, i_dn, clamp, window = dc_sweep(corner, workdir)
@@ -205,16 +261,29 @@ def bench(corner, workdir, jobs=2):
     return figures
 
 
+def tail(corner, workdir):
+    began = time.time()
+    vc, i_up, i_dn, _, window = dc_sweep(corner, workdir)
+    icp = float(np.interp(window["vmid"], vc, 0.5 * (i_up + i_dn)))
+    found = tail_run(corner, workdir, window["vmid"], icp)
+    return {"tail_peak_ps": found["peak"] * 1e12, "tail_length_ns": found["length"] * 1e9,
+            "tail_settled_q_fc": found["settled"] / FC, "tail_trim_move_mv": found["trim_move"] * 1e3,
+            "tail_run_s": time.time() - began}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"], help="corners or crossings")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--tail", action="store_true",
+                        help="only the locked cycles after an acquisition-like train (one run)")
     args = parser.parse_args()
     failed = False
     for name in args.corners:
         try:
             corner = corners.corner(name)
-            figures = bench(corner, spice.ROOT / "build" / "runs" / "pump" / "cp" / name, args.jobs)
+            workdir = spice.ROOT / "build" / "runs" / "pump" / "cp" / name
+            figures = tail(corner, workdir) if args.tail else bench(corner, workdir, args.jobs)
         except spice.SpiceError as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed = True

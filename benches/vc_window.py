@@ -2,6 +2,7 @@
 """Testbench for the VC window comparators: trip points over mismatch seeds, kickback and power."""
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import spice  # noqa: E402
+from ishphaselock import spice, window_load  # noqa: E402
 from ishphaselock.corners import corner as corner_by_name  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -256,6 +257,24 @@ def measure(corner, seeds=SEEDS, runs=None, steady=False, gains=False):
     return figures
 
 
+def load(corner, runs=None):
+    """The slow charge the filters draw from VC after a step, and what a start from the
+    operating point takes (benches/vc_window_load.sp)."""
+    folder = Path(runs or spice.ROOT / "build" / "runs" / "vc_window").resolve() / corner.name / "load"
+    if corner.netlist:
+        folder = Path(corner.workdir) / "vc_window" / "load"
+    before = os.times()
+    found = window_load.measure_load(corner, folder)
+    after = os.times()
+    cpu = sum(getattr(after, key) - getattr(before, key)
+              for key in ("user", "system", "children_user", "children_system"))
+    return {"window_cap_ff": found["window_cap"] * 1e15, "window_lag_ns": found["window_lag"] * 1e9,
+            "window_settled_na": found["window_settled"] * 1e9,
+            "window_start_fc": found["window_start_charge"] * 1e15,
+            "window_start_mv": found["window_start_charge"] / found["window_cap"] * 1e3,
+            "load_cpu_s": cpu}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", nargs="*", default=None,
@@ -266,8 +285,21 @@ def main():
                         help="also find the nominal trip points in steady state (about 4 more minutes)")
     parser.add_argument("--sensitivity", action="store_true",
                         help="also move one device of each pair by 10 mV (5 more runs)")
+    parser.add_argument("--load", action="store_true",
+                        help="only the slow charge the filters draw from VC after a step (one run)")
     args = parser.parse_args()
     corners = [corner_by_name(name) for name in args.corner] if args.corner else [spice.Corner.from_env()]
+
+    if args.load:
+        for corner in corners:
+            try:
+                figures = load(corner, args.runs)
+            except (spice.SpiceError, ValueError) as error:
+                print(f"vc_window {corner.name}: {error}", file=sys.stderr)
+                return 1
+            for name, value in figures.items():
+                print(f"{name}_{corner.name} = {value:.4g}")
+        return 0
 
     worst = []
     for corner in corners:

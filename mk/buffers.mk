@@ -1,6 +1,6 @@
 # Buffer and VC window benches, and the blocks' crossings
 
-.PHONY: buffers-bench vc-window-bench vc-window-corners block-crossings
+.PHONY: buffers-bench vc-window-bench vc-window-corners vc-window-load block-crossings
 
 CROSSINGS := ss_cold ff_hot_low ff_rc_high ss_rc_low
 
@@ -12,6 +12,10 @@ vc-window-bench: setup netlists
 
 vc-window-corners: setup netlists
 	$(PYTHON) benches/vc_window.py --corner tt ss ff
+
+# slow charge of the comparators' input filters on VC, for the loop model
+vc-window-load: setup netlists
+	$(PYTHON) benches/vc_window.py --corner tt ss ff --load
 
 # run once by hand before the corners count as closed, not in CI
 block-crossings: setup netlists

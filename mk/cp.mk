@@ -1,9 +1,13 @@
 # Charge pump and bias benches (each covers its own corners)
 
-.PHONY: cp-bench cp-offset bias-bench
+.PHONY: cp-bench cp-tail cp-offset bias-bench
 
 cp-bench: setup netlists
 	$(PYTHON) benches/cp.py tt ss ff
+
+# locked cycles after an acquisition-like train
+cp-tail: setup netlists
+	$(PYTHON) benches/cp.py tt ss ff --tail
 
 # clamp offset at VMID: each device's threshold sensitivity
 cp-offset: setup netlists

@@ -210,3 +210,42 @@ def test_one_sided_dn_pulses_read_their_own_side():
 def test_one_sided_refuses_the_idle_side():
     with pytest.raises(spice.SpiceError):
         cp.one_sided_figures(one_sided_record("up"), VDD, "dn")
+
+
+# charge tail after an acquisition-like train
+
+def tail_record(amplitude, decay, settled=-0.002 * FC, icp=22e-6, since=20e-9, stop=120e-9):
+    ends = np.arange(1e-9, stop, cp.PERIOD)
+    charges = np.where(ends > since, settled + amplitude * icp * np.exp(-(ends - since) / decay),
+                       5 * FC)
+    return ends, charges, since, icp
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_peak_and_length(sign):
+    ends, charges, since, icp = tail_record(sign * 0.8 * PS, 8e-9)
+    found = cp.tail_figures(ends, charges, since, icp)
+    first = ends[ends > since + 2 * cp.PERIOD][0]
+    assert found["peak"] == pytest.approx(sign * 0.8 * PS * np.exp(-(first - since) / 8e-9), rel=1e-6)
+    assert found["length"] == pytest.approx(8e-9 * np.log(0.8 / 0.05), abs=cp.PERIOD)
+    assert found["settled"] == pytest.approx(-0.002 * FC, rel=1e-3)
+
+
+def test_tail_lengths_in_both_orders():
+    short = cp.tail_figures(*tail_record(0.4 * PS, 4e-9))
+    long = cp.tail_figures(*tail_record(0.4 * PS, 12e-9))
+    assert long["length"] > 2.5 * short["length"]
+    assert cp.tail_figures(*tail_record(0.01 * PS, 4e-9))["length"] == 0.0
+
+
+def test_tail_refuses_unsettled_or_garbled_records():
+    with pytest.raises(spice.SpiceError, match="settled|band"):
+        cp.tail_figures(*tail_record(2 * PS, 60e-9))
+    ends, charges, since, icp = tail_record(0.5 * PS, 8e-9)
+    charges[-30] = np.nan
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        cp.tail_figures(ends, charges, since, icp)
+    with pytest.raises(spice.SpiceError, match="cycles"):
+        cp.tail_figures(*tail_record(0.5 * PS, 8e-9)[:2], ends[-10], icp)
+    with pytest.raises(spice.SpiceError, match="current"):
+        cp.tail_figures(*tail_record(0.5 * PS, 8e-9)[:3], 0.0)

@@ -358,3 +358,36 @@ fault with a shunt of 1e10 Ω in place of 1e9 Ω, tried by hand on that run's de
 changed, because the model figures at every corner would then need rerunning, and the fault is
 listed as a miss in `signoff/pending`.
 
+
+## Fifth cut: sign-off
+
+**A slow tail after the loop's fast settling.** At ss the whole loop's error came down to 3.2 ps by
+20 ns after the release and then crept, 2.1 ps at 30 ns, 1.5 ps at 50 ns and 1.1 ps at 70 ns, a
+mode of about 3 ps and 50 ns that the model lacked. The static error (the mean from lock on) read
+2.06 ps against 1.05 ps over the last 10 ns, and tt showed no tail. We suspected the pump's trim
+loop first, because it moves VX under one-sided pulses. Under a train like the loop's acquisition
+the pump leaves only 0.6 to 0.7 ps of net UP charge over the pump current, of the other sign, and
+it is gone within 19 to 31 ns (`make cp-tail`). A diagnostic deck, not kept, then stepped VC by
+17 mV at ss and held it for 45 ns with the line, the replica, the pump and the window comparators
+each on their own copy of the VC source. The delay settled within 11 ns, and the only slow current
+was the comparators', 67 nA at the step and decaying with about 54 ns. Each comparator reads VC
+through 400 kΩ onto 100 fF, so the two filters load VC as about 245 fF behind 56 ns at ss
+(`make vc-window-load`: 216, 245 and 189 fF with 43, 56 and 32 ns at tt, ss and ff). After
+acquisition moves VC, the pump must supply the filters' current, so the loop holds a small error
+until they catch up. The loop deck adds a second charge of the same kind, because its comparators
+start from their operating point and must first take up the mean of their kick (3.7 to 4.7 fC).
+At ss acquisition raises VC and both charges come from VC. At tt and ff it lowers VC, the two
+nearly cancel, and no tail shows. In a diagnostic run of the loop deck at ss whose comparators read
+an ideal copy of VC (1440 s), the error stayed within 0.05 ps of zero from 30 ns after the release
+to the end. With C_w, τ_w and the start charge, the model (tests/cases/params_ss.json, run from the
+same preset by a short script that was not kept) gives 2.1 and 1.5 ps at 50 and 70 ns against the record's 1.5 and 1.1 ps, about a third high, which is the
+pump's gain near lock (1.34 Icp on transistors at ss, Icp in the model).
+
+The tail can't be removed inside the comparators. Their filter must be slow against the 400 MHz
+kick, or the kick lands on VC. A passive network always charges its capacitor from VC, and a larger
+resistor only stretches the tail past the logic's 100 ns mask after a band move. A follower ahead of
+each comparator has no headroom at the bottom of the window, and its mismatch would add to the
+window's pull-in, which has 0.6 mV left at ss. The model therefore carries the filters as a second
+state on VC, from the comparator bench's C_w and τ_w (see the loop model page). The model bench
+does not measure them yet, and the loop deck still starts its comparators from their operating
+point.
