@@ -18,6 +18,7 @@ Sample = namedtuple("Sample", "s4 s6 s8 s12 early late vc_low vc_high error")
 
 SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "c_vc", "q_cycle", "pfd_min_pulse",
            "early_ratio", "late_ratio", "delay_fast_share", "delay_lag")
+WINDOW = ("window_cap", "window_lag")
 
 
 def _number(data, name):
@@ -67,6 +68,14 @@ class Params:
             raise ValueError("bias_startup: missing")
         self.bias_startup = None if data["bias_startup"] is None else _number(data, "bias_startup")
 
+        # the window comparators' input filters, a slow load on VC; sets made before the model
+        # bench measured them have neither figure, and the model then leaves the filters out
+        given = [name for name in WINDOW if name in data]
+        if given and len(given) < len(WINDOW):
+            raise ValueError(f"{', '.join(WINDOW)}: give both or neither")
+        self.window_cap = _number(data, "window_cap") if given else 0.0
+        self.window_lag = _number(data, "window_lag") if given else None
+
         vc = data.get("vc")
         if not isinstance(vc, list) or len(vc) < 2:
             raise ValueError("vc: missing or fewer than two points")
@@ -93,6 +102,10 @@ class Params:
                 raise ValueError(f"{name}: must be positive")
         if self.bias_startup is not None and self.bias_startup <= 0:
             raise ValueError("bias_startup: must be positive")
+        if self.window_cap < 0:
+            raise ValueError("window_cap: negative")
+        if self.window_lag is not None and self.window_lag <= 0:
+            raise ValueError("window_lag: must be positive")
         if self.pfd_min_pulse < 0:
             raise ValueError("pfd_min_pulse: negative")
         if self.c_vc < 0:
@@ -256,6 +269,7 @@ class Loop:
         """VC set from outside counts as held there, so the delay has caught up with it."""
         self._vc = float(value)
         self.vc_lagging = self._vc
+        self.vc_filtered = self._vc
 
     def delay_vc(self):
         """VC as the delay sees it: f VC + (1 - f) VC lowpassed with the lag."""
@@ -290,6 +304,7 @@ class Loop:
         error = self.error()
         pole = self.params.lag_pole(self.period)
         self.vc_lagging = self._vc + (self.vc_lagging - self._vc) * pole
+        self.load_filters()
         if self.preset:
             self._vc = self.params.vmid
         elif self.pump_en:
@@ -305,6 +320,19 @@ class Loop:
         self.time += self.period
         return error
 
+    def load_filters(self):
+        """One period of the window comparators' filters, which follow VC with their lag and take
+        that charge from it (from VMID instead while PRESET holds VC)."""
+        if self.params.window_lag is None:
+            return
+        moved = (self._vc - self.vc_filtered) * (1 - math.exp(-self.period / self.params.window_lag))
+        self.vc_filtered += moved
+        self._vc -= self.params.window_cap * moved / (self.params.c_lf + self.params.c_vc)
+
+    def window_input(self):
+        """VC as the window comparators see it, behind their filters."""
+        return self.vc if self.params.window_lag is None else self.vc_filtered
+
     def run_periods(self, count):
         return [self.run_period() for _ in range(count)]
 
@@ -314,7 +342,8 @@ class Loop:
         delay = self.delay()
         codes = sampler(delay, self.period, self.duty, self.params.early_ratio,
                         self.params.late_ratio)
-        return Sample(*codes, int(self.vc < self.params.vlo), int(self.vc > self.params.vhi),
+        level = self.window_input()
+        return Sample(*codes, int(level < self.params.vlo), int(level > self.params.vhi),
                       delay - self.period)
 
 

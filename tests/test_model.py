@@ -185,6 +185,88 @@ def test_vc_set_from_outside_is_held():
     assert loop.delay_vc() == pytest.approx(0.36)
 
 
+
+# window comparators' filters
+
+WINDOW_CAP = 0.2e-12
+WINDOW_LAG = 40e-9
+
+
+def filtered(**window):
+    data = ideal_data()
+    data.update(window or {"window_cap": WINDOW_CAP, "window_lag": WINDOW_LAG})
+    return Params(data)
+
+
+def test_filters_share_charge_with_vc():
+    """Pump off: C_LF and the filters end at their charge-weighted mean, with the time constant
+    of R in series with both capacitors."""
+    loop = Loop(filtered(), T, vc=0.35)
+    loop.vc_filtered = 0.33
+    seen = []
+    for _ in range(400):
+        loop.run_period()
+        seen.append(loop.vc)
+    final = (C_LF * 0.35 + WINDOW_CAP * 0.33) / (C_LF + WINDOW_CAP)
+    assert loop.vc == pytest.approx(final, abs=2e-6)
+    assert C_LF * loop.vc + WINDOW_CAP * loop.vc_filtered == pytest.approx(
+        C_LF * 0.35 + WINDOW_CAP * 0.33, rel=1e-12)
+    effective = WINDOW_LAG * C_LF / (C_LF + WINDOW_CAP)
+    k = int(round(effective / T))
+    assert (seen[k - 1] - final) / (0.35 - final) == pytest.approx(math.exp(-1), rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_filters_behind_vc_leave_a_slow_tail(sign):
+    """Locked, with the filters 10 mV behind: the loop makes up their current, so e_k sits at
+    I T / Icp with the filters' sign and decays with their lag."""
+    loop = Loop(filtered(), T, vc=0.35)
+    loop.band = 3
+    loop.pump_en = True
+    loop.vc_filtered = 0.35 - sign * 0.01
+    errors = np.array(loop.run_periods(int(120e-9 / T)))
+    times = np.arange(errors.size) * T
+    for at in (30e-9, 60e-9):
+        current = WINDOW_CAP * 0.01 / WINDOW_LAG * math.exp(-at / WINDOW_LAG)
+        assert np.interp(at, times, errors) == pytest.approx(sign * current * T / ICP, rel=0.15)
+    later = np.interp(100e-9, times, errors) / np.interp(60e-9, times, errors)
+    assert later == pytest.approx(math.exp(-40e-9 / WINDOW_LAG), rel=0.1)
+
+
+def test_without_filters_nothing_changes():
+    plain = step_errors(Params(ideal_data()), 0.02 * T, 40)
+    empty = step_errors(filtered(window_cap=0.0, window_lag=WINDOW_LAG), 0.02 * T, 40)
+    assert empty == pytest.approx(plain, rel=1e-12, abs=1e-18)
+    assert Params(ideal_data()).window_lag is None
+
+
+def test_comparators_read_the_filtered_vc():
+    loop = Loop(filtered(), T, vc=0.35)
+    loop.vc_filtered = 0.29
+    sample = loop.run_logic_cycle()
+    assert sample.vc_low == 1 and loop.vc > 0.294
+    plain = Loop(Params(ideal_data()), T, vc=0.35)
+    plain.vc_filtered = 0.29
+    assert plain.run_logic_cycle().vc_low == 0
+
+
+def test_preset_holds_vc_while_the_filters_settle():
+    loop = Loop(filtered(), T, vc=0.30)
+    loop.preset = True
+    loop.run_periods(int(200e-9 / T))
+    assert loop.vc == pytest.approx(0.35, abs=1e-12)
+    assert loop.vc_filtered == pytest.approx(0.35, abs=0.01 * 0.05)
+
+
+@pytest.mark.parametrize("window", [{"window_cap": WINDOW_CAP}, {"window_lag": WINDOW_LAG},
+                                    {"window_cap": -1e-15, "window_lag": WINDOW_LAG},
+                                    {"window_cap": WINDOW_CAP, "window_lag": 0.0},
+                                    {"window_cap": "0.2p", "window_lag": WINDOW_LAG},
+                                    {"window_cap": WINDOW_CAP, "window_lag": None}])
+def test_garbled_window_figures_fail(window):
+    with pytest.raises(ValueError, match="window"):
+        filtered(**window)
+
 # bandwidth
 
 @pytest.mark.parametrize("a", [0.05, 0.2, 0.311, 0.377, 0.8])

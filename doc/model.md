@@ -21,6 +21,15 @@ VS_k+1 = VC_k + (VS_k − VC_k) · b,   b = exp(−T/τ)
 
 VC set from outside (a test, or a preset VC) counts as held there, so VS starts equal to it.
 
+The window comparators read VC through RC filters (see the window comparator page), which load VC as a capacitance C_w behind a time constant τ_w. The model carries them as a second state VF on VC. Each period
+
+```
+VF_k+1 = VF_k + (VC_k − VF_k) · (1 − exp(−T/τ_w))
+VC_k+1 = VC_k − C_w · (VF_k+1 − VF_k) / (C_LF + C_vc) + (pump charge as above)
+```
+
+and VC_LOW and VC_HIGH compare VF, not VC, with VLO and VHI. While PRESET holds VC at VMID the filters draw from VMID instead. After VC has moved by ΔV, the loop holds e ≈ C_w·ΔV/τ_w · exp(−t/τ_w) · T / Icp until the filters catch up, a tail of 1 to 2 ps that lasts about 100 ns. At the loop's bandwidth (ωτ_w near 6 or more) the filters act as a conductance of C_w/τ_w, 4 to 6 µS, beside about 100 µS of C_LF + C_vc, so the bandwidth rows leave them out. A parameter set without C_w and τ_w leaves the filters out as before.
+
 A pulse is never longer than T. UP is dropped while the range code asserts BLKUP (D below 2T/3) and DN while it asserts BLKDN (D above 4T/3), as the PFD does. For a small error this is
 
 ```
@@ -70,6 +79,7 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | c_vc | capacitance on VC beside C_LF, in the running line (F) | `model_vc.sp` |
 | delay_fast_share, delay_lag | share f of a VC step that the delay takes at once, and the lag τ of the rest (s) | `model_vc.sp` |
 | bias_startup | time for every bias output to come within 1 % after EN, from zero current (s), or null while the bias bench gives none | bias bench |
+| window_cap, window_lag | C_w, the charge the window comparators' filters take per volt of VC (F), and their time constant τ_w (s) | `vc_window_load.sp` (optional) |
 | temp, vdd | the corner's own | corner |
 
 The line delay is read from a short section of the line: the dummy cell, three cells and the next cell, each tap with its phase buffer and detector buffer, the bias and the VCP replica. Each phase buffer carries one capacitor with the same delay as eight flop clock pins, 2 fF and a wire (`model_flop.sp` fits it in the same run). D is the delay across two cells times eight. Two details matter. The band switches leave floating nodes whose DC state slows the first edge after rest by a third, so the second rising edge is timed. The floating nodes also remember the period, so each point runs near its own delay as the locked line does. The time step is held at 3 ps or less, because 4 ps moves D by 0.4 %.
@@ -117,7 +127,7 @@ With `--loop` the bench measures the blocks at the corner's own temperature only
 | ss | 0, 0.3434 | 319 / 317 | 0.551 / 0.564 | 1.59 / 1.62 | −16.0 / +16.2 | 155 |
 | ff | 2, 0.3215 | 518 / 486 | 0.566 / 0.586 | 1.45 / 1.39 | −19.4 / +19.4 | 282 |
 
-These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. With C_LF at 0.975 pF, C_vc was 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moved 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps, so it may be slow charge rather than a DC path) is left out of the model.
+These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. With C_LF at 0.975 pF, C_vc was 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moved 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps) is the window comparators' filters, which the 14 periods of a step see as a slope of C_w/τ_w (4.3 to 5.9 µS from the window comparator bench). The model takes them from that bench as C_w and τ_w instead.
 
 The figures are taken at one point per corner and used for every band and period, which the bandwidth rows stretch, because their extreme points lie in bands 2 and 6, where the starving devices in use differ.
 
@@ -135,4 +145,4 @@ The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the firs
 
 ## Limits
 
-The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). Below the lowest measured VC the table continues ln D on its end slope, so far outside the range the line is slower than the transistors would be. At 250 MHz it reaches 4 ns, and the logic bench's `reference_250mhz` case then ends in SEARCH_FAIL through the rail rule rather than the code-00 rule, which the scripted case `code_restart` covers instead. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). Below the lowest measured VC the table continues ln D on its end slope, so far outside the range the line is slower than the transistors would be. At 250 MHz it reaches 4 ns, and the logic bench's `reference_250mhz` case then ends in SEARCH_FAIL through the rail rule rather than the code-00 rule, which the scripted case `code_restart` covers instead. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The model's pump gives Icp per unit of error near lock, where the pump bench measures 1.15 to 1.35 Icp with the PFD's own pulses, so a small error that makes up a steady current (the window filters' tail, for one) reads up to a third larger in the model than on transistors. `benches/model.py` does not yet measure C_w and τ_w, so the sets in `tests/cases/` lack them and the model runs without the filters until it does. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.
