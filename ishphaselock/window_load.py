@@ -10,7 +10,7 @@ from ishphaselock import decks, measure, spice
 CLOCK_PERIOD = 2.5e-9       # CLK_DIV4 at a 1.6 GHz core clock
 STEP = 16e-3
 STEP_AT = 5e-9
-RECORD = 195e-9             # about 3.5 filter time constants at ss after the step
+RECORD = 115e-9             # two filter time constants at ss after the step
 SKIP = 2                    # comparator periods after the step left out of the fit
 VECTORS = ["i(vstep)", "i(vheld)"]
 

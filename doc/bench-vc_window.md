@@ -80,24 +80,24 @@ The kickback is largest at ff (0.51 mV), where the tail swings furthest and the 
 
 The two VC filters hang on the loop capacitor as a series RC, 2 × 100 fF × cscale through 400 kΩ × rscale each. They follow VC with their own time constant, so whenever VC moves they keep drawing charge from it for about a hundred nanoseconds. In the loop that current must come from the pump, so after every acquisition the loop holds a small phase error of the current's sign, which decays with the filters' time constant. Take ss, where acquisition from the loop bench's 9T/8 preset raises VC by 17 mV. The filters then draw 245 fF × 17 mV / 56 ns = 74 nA at first, and the loop makes that up with tap 16 late by 74 nA × 625 ps / 29.6 µA = 1.6 ps, where 29.6 µA is the charge the pump gives per unit of tap 16 lag near lock (pump bench). This was the slow tail of the whole loop at ss (see the failure notes).
 
-`benches/vc_window_load.sp` measures the load. Two cells run on one 400 MHz clock with the kick deck's references. VC of the first steps by 16 mV at 5 ns and VC of the second is held at VDD/2, so the difference of the two source currents is the step's own response, free of the 400 MHz kick and of the clocked start that both cells make from the operating point. Its means over whole clock periods from the third period after the step are fitted with settled + ΔV (C_w / τ_w) exp(−t/τ_w), which gives the filters' charge per volt C_w and their time constant τ_w. The held cell gives the charge that a start from the operating point takes, because the kick pulls each gate below VC during evaluation and the filters must first take up that mean. `ishphaselock/window_load.py` holds the fit.
+`benches/vc_window_load.sp` measures the load. Two cells run on one 400 MHz clock with the kick deck's references. VC of the first steps by 16 mV at 5 ns and VC of the second is held at VDD/2, and the record runs 115 ns past the step (two time constants at ss), so the difference of the two source currents is the step's own response, free of the 400 MHz kick and of the clocked start that both cells make from the operating point. Its means over whole clock periods from the third period after the step are fitted with settled + ΔV (C_w / τ_w) exp(−t/τ_w), which gives the filters' charge per volt C_w and their time constant τ_w. The held cell gives the charge that a start from the operating point takes, because the kick pulls each gate below VC during evaluation and the filters must first take up that mean. `ishphaselock/window_load.py` holds the fit.
 
 Command: `make vc-window-load` (runs `.venv/bin/python benches/vc_window.py --corner tt ss ff --load`), schematic, one corner at a time on one thread.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| C_w, charge per volt of VC (fF) | 216.4 | 244.9 | 189.4 |
-| τ_w (ns) | 43.3 | 56.4 | 32.3 |
-| settled current after the step (nA) | 0.09 | 0.06 | 0.08 |
-| charge a start from the operating point takes (fC) | 4.18 | 3.74 | 4.74 |
-| the same over C_w (mV) | 19.3 | 15.3 | 25.0 |
-| CPU time (s) | 132 | 128 | 130 |
+| C_w, charge per volt of VC (fF) | 215.8 | 244.7 | 189.4 |
+| τ_w (ns) | 43.2 | 56.4 | 32.3 |
+| settled current after the step (nA) | 0.16 | 0.08 | 0.09 |
+| charge a start from the operating point takes (fC) | 4.23 | 3.80 | 4.80 |
+| the same over C_w (mV) | 19.6 | 15.5 | 25.3 |
+| CPU time (s) | 51 | 52 | 52 |
 
 C_w is the two 100 fF capacitors times cscale plus the input devices' gate capacitance, and τ_w is close to 400 kΩ × rscale times that. The loop model carries the filters as a second state on VC with these two figures (see the loop model page).
 
 ## Run time
 
-On one thread the bench without `--steady` takes 2.5 to 3.6 minutes of CPU time a corner (16 ngspice runs: the nominal and 10 seeded bisections and the kick run), within the 5-minute budget. `--steady` adds 4 to 8 minutes a corner on a shared machine, and the three corners with it took 32 minutes of CPU time. `--sensitivity` adds five bisections. `--load` is one run of about 130 s a corner.
+On one thread the bench without `--steady` takes 2.5 to 3.6 minutes of CPU time a corner (16 ngspice runs: the nominal and 10 seeded bisections and the kick run), within the 5-minute budget. `--steady` adds 4 to 8 minutes a corner on a shared machine, and the three corners with it took 32 minutes of CPU time. `--sensitivity` adds five bisections. `--load` is one run of about 52 s a corner.
 
 ## Earlier results
 

@@ -375,7 +375,7 @@ through 400 kΩ onto 100 fF, so the two filters load VC as about 245 fF behind 5
 (`make vc-window-load`: 216, 245 and 189 fF with 43, 56 and 32 ns at tt, ss and ff). After
 acquisition moves VC, the pump must supply the filters' current, so the loop holds a small error
 until they catch up. The loop deck adds a second charge of the same kind, because its comparators
-start from their operating point and must first take up the mean of their kick (3.7 to 4.7 fC).
+start from their operating point and must first take up the mean of their kick (3.8 to 4.8 fC).
 At ss acquisition raises VC and both charges come from VC. At tt and ff it lowers VC, the two
 nearly cancel, and no tail shows. In a diagnostic run of the loop deck at ss whose comparators read
 an ideal copy of VC (1440 s), the error stayed within 0.05 ps of zero from 30 ns after the release

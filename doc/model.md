@@ -127,7 +127,7 @@ With `--loop` the bench measures the blocks at the corner's own temperature only
 | ss | 0, 0.3434 | 319 / 317 | 0.551 / 0.564 | 1.59 / 1.62 | −16.0 / +16.2 | 155 |
 | ff | 2, 0.3215 | 518 / 486 | 0.566 / 0.586 | 1.45 / 1.39 | −19.4 / +19.4 | 282 |
 
-These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. With C_LF at 0.975 pF, C_vc was 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moved 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps) is the window comparators' filters, which the 14 periods of a step see as a slope of C_w/τ_w (4.3 to 5.9 µS from the window comparator bench). The model takes them from that bench as C_w and τ_w instead.
+These are schematic figures from `model_vc.sp` with the settings `vc_response` writes, at the VC of each loop record's lock rather than the bench's own `lock_band` (within 1.5 mV of it), one thread each with five to seven other runs on the machine. With C_LF at 0.975 pF, C_vc was 35 % of C_LF × cscale at tt, 28 % at ss and 61 % at ff, so VC moved 0.62 to 0.78 of the old model's step, close to the 0.57 to 0.67 that the ff loop record showed. The fitted conductance (4 to 15 µS, unlike between the up and down steps) is mostly the window comparators' filters, which the 14 periods of a step see as a slope of C_w/τ_w (4.3 to 5.9 µS from the window comparator bench). The model takes them from that bench as C_w and τ_w instead.
 
 The figures are taken at one point per corner and used for every band and period, which the bandwidth rows stretch, because their extreme points lie in bands 2 and 6, where the starving devices in use differ.
 
