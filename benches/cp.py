@@ -29,7 +29,7 @@ TAIL_TRAIN = 15e-9
 TAIL_AFTER = 100e-9
 TAIL_BAND = 0.05e-12        # tail over: charge within 0.05 ps of the pump current
 LOCK_TAIL = 8               # cycles that give the settled charge
-TAIL_VECTORS = ["v(qacc)", "v(xcp.vx)", "v(vc)", "v(xcp.trim)", "v(xcp.trimref)"]
+TAIL_VECTORS = ["v(qacc)", "v(xcp.trim)", "v(xcp.trimref)"]
 
 
 def saturated_range(vc, mismatch, centre):
@@ -149,10 +149,9 @@ def tail_figures(ends, charges, since, icp, band=TAIL_BAND):
     """Peak and length of the charge tail after `since`, over the pump current (s).
 
     ends are the cycles' end times and charges their net charge (C). The settled charge is the
-    mean of the last cycles, which must agree within the band with the same count of cycles
-    taken 4 counts earlier. The peak is the signed
-    excess of largest size from the second cycle after `since`, and the length is the time after
-    `since` at which the excess last exceeds `band`.
+    mean of the last cycles, which must agree within the band with as many cycles four counts
+    earlier. The peak is the signed excess of largest size from the second cycle after `since`,
+    and the length is the time after `since` at which the excess last exceeds `band`.
     """
     ends, charges = np.asarray(ends, dtype=float), np.asarray(charges, dtype=float)
     if ends.shape != charges.shape or ends.ndim != 1 or not np.all(np.isfinite(charges)):

@@ -68,6 +68,6 @@ rusage
 set wr_singlescale
 set numdgt=12
 set wr_vecnames
-wrdata cp_tail.txt v(up) v(dn) v(qacc) v(vc) v(xcp.vx) v(xcp.trim) v(xcp.trimref)
+wrdata cp_tail.txt v(qacc) v(xcp.trim) v(xcp.trimref)
 .endc
 .end
