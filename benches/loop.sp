@@ -66,18 +66,20 @@ cvh vc_high 0 {0.3f*cscale}
 .ic v(vc)={vc0}
 
 * Every static latch starts resolved, as after a reset. The operating point otherwise leaves the
-* sampler's slave latches and the window comparators' output latches at their balance point,
-* and their regeneration in the first few hundred picoseconds stalls the time step.
+* sampler's slave latches and the window comparators' output latches at their balance point, to
+* regenerate on their own in the first few hundred picoseconds.
 .ic v(xcore.xsampler.f4s)={vdd} v(xcore.xsampler.f6s)={vdd} v(xcore.xsampler.f8s)={vdd}
 .ic v(xcore.xsampler.f12s)={vdd} v(xcore.xsampler.f16s)={vdd} v(xcore.xsampler.f17s)={vdd}
 .ic v(xcore.xwindow.q_lo)=0 v(xcore.xwindow.q_hi)=0
 
-* The default charge tolerance (10 fC) is larger than any charge these nodes swing, which hides
-* their edges from the step control. Steps then cross whole edges, Newton fails there, and the
-* BSIM-CMG devices, which have no voltage limiting, restart every retry from the failed iterate.
-* 0.01 fC keeps trtol times it (7) below the swing of the lightest nodes (0.15 fF at 0.7 V).
-.options method=trap chgtol=1e-17
-.tran 1p {stop} 0 12.5p
+* The sampler's keeper stacks leave 24 nodes with no wire load, about 0.02 fC of swing, and
+* their edges decide the step. At a step that misses such an edge Newton fails, and the
+* BSIM-CMG devices (no voltage limiting) restart every shorter retry from the failed iterate
+* until the step collapses. A charge tolerance of 0.01 fC lets the step control see those
+* nodes, and the 2.5 ps limit (the 10-90 % time of the fastest edge, at ff) keeps a step
+* from landing across an edge that the control has not seen start.
+.options method=trap klu chgtol=1e-17
+.tran 1p {stop} 0 2.5p
 .save v(xcore.xline.t0) v(xcore.xline.t1) v(xcore.xline.t2) v(xcore.xline.t3) v(xcore.xline.t4)
 + v(xcore.xline.t5) v(xcore.xline.t6) v(xcore.xline.t7) v(xcore.xline.t8) v(xcore.xline.t9)
 + v(xcore.xline.t10) v(xcore.xline.t11) v(xcore.xline.t12) v(xcore.xline.t13) v(xcore.xline.t14)

@@ -315,7 +315,8 @@ def agreement(params, corner, cload):
         raise BenchError("the model does not lock from the loop's preset") from None
     after = max(shortest, RECORD_MARGIN * model_lock + hold + ENABLE_DELAY * LOCK_PERIOD)
     step = run_loop(corner, workdir, after, setup)
-    return {"loop_record_ns": after * 1e9, **compare(params, step, tolerance, hold)}
+    return {"loop_record_ns": after * 1e9, "loop_time_points": step["time_points"],
+            "loop_transient_cpu_s": step["spice_seconds"], **compare(params, step, tolerance, hold)}
 
 
 def compare(params, step, tolerance, hold):
@@ -327,7 +328,7 @@ def compare(params, step, tolerance, hold):
         lock = measure.lock_time(times, errors, tolerance, hold)
     except ValueError:
         lock = times[-1]
-    static = measure.static_error(times, errors, min(lock, times[-1] - hold / 2))
+    tail = measure.settled_error(times, errors, min(lock, times[-1] - hold / 2))
 
     # both records start at the first pair after the release, before the PFD applies it
     model_times, model_errors = model_step(params, step["band"], step["vc"], len(errors))
@@ -337,7 +338,8 @@ def compare(params, step, tolerance, hold):
     _, peak = measure.peak_error(times, errors)
     _, model_peak = measure.peak_error(model_times, model_errors)
     return {"loop_band": step["band"], "loop_vc_v": step["vc"],
-            "lock_ns": lock * 1e9, "static_error_ps": abs(static) * 1e12,
+            "lock_ns": lock * 1e9, "static_error_ps": abs(tail.static) * 1e12,
+            "static_tail_ps": tail.amplitude * 1e12, "static_tail_ns": tail.tau * 1e9,
             "settling_ns_transistors": settle * 1e9, "settling_ns_model": model_settle * 1e9,
             "peak_ps_transistors": peak * 1e12, "peak_ps_model": model_peak * 1e12,
             "settling_error_pct": abs(model_settle - settle) / settle * 100,

@@ -1,9 +1,14 @@
 """Edge times, phase errors and lock figures from ngspice waveforms."""
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 EDGES = ("rise", "fall")
+TAIL_FLOOR = 0.1e-12    # pairs whose fitted tail is smaller than this are read as settled
+TAIL_PAIRS = 16
+
+Tail = namedtuple("Tail", "static final amplitude tau")
 
 
 def _vector(values, name, least=1):
@@ -198,6 +203,78 @@ def static_error(times, errors, after):
     if late.size < 8:
         raise ValueError(f"{late.size} pairs after {after:g}, need at least 8")
     return float(np.mean(late))
+
+
+def _tail_fit(times, errors, tau):
+    """Least-squares (e_inf, A) for one time constant, and the residual sum of squares."""
+    basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    residual = errors - basis @ (final, amplitude)
+    return float(final), float(amplitude), float(residual @ residual)
+
+
+def _one_tail(times, errors):
+    """Best (e_inf, A, tau) over tau from four pair intervals to twice the span, that span
+    and the rms residual."""
+    longest = 2 * (times[-1] - times[0])
+    grid = np.geomspace(4 * float(np.median(np.diff(times))), longest, 61)
+    best = int(np.argmin([_tail_fit(times, errors, tau)[2] for tau in grid]))
+
+    # golden-section search on log tau between the best grid point's neighbours
+    def cost(log_tau):
+        return _tail_fit(times, errors, np.exp(log_tau))[2]
+
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(left) <= cost(right):
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    final, amplitude, squares = _tail_fit(times, errors, tau)
+    return final, amplitude, tau, longest, float(np.sqrt(squares / times.size))
+
+
+def settled_error(times, errors, after, floor=TAIL_FLOOR, rounds=4):
+    """Static error of the pairs later than after, and the slowest tail they carry.
+
+    The pairs are fitted to e_inf + A exp(-(t - t1)/tau), t1 being the first of them, with
+    tau from four pair intervals to twice their span. The pairs from the time that tail
+    falls under floor are fitted again (up to `rounds` fits), so that what is left of the
+    fast settling after the lock can't hide a slower tail. Returns Tail(static, final,
+    amplitude, tau). static is the mean of the pairs left once a fit finds them settled,
+    and e_inf of the last fit where its tail stays above floor to within TAIL_PAIRS pairs
+    of the end. final, amplitude and tau are then that fit's, and otherwise those of the
+    slowest tail fitted. A tail at the longest tau that moves the pairs by less than floor,
+    or than the rms of the ripple about the fit, counts as settled. Fails on fewer than TAIL_PAIRS pairs, and on a larger tail at the
+    longest tau, which the record can't tell from a drift.
+    """
+    times, errors = _record(times, errors)
+    late = times > after
+    times, errors = times[late], errors[late]
+    if times.size < TAIL_PAIRS:
+        raise ValueError(f"{times.size} pairs after {after:g}, need at least {TAIL_PAIRS}")
+    shown = None
+    for _ in range(rounds):
+        final, amplitude, tau, longest, ripple = _one_tail(times, errors)
+        settled = np.abs(amplitude) * np.exp(-(times - times[0]) / tau) < floor
+        if settled.all():
+            break
+        if shown is None or tau > shown.tau:
+            shown = Tail(final, final, amplitude, tau)
+        if settled.sum() < TAIL_PAIRS:
+            drift = abs(amplitude) * -np.expm1(-longest / 2 / tau)
+            if tau > 0.99 * longest and drift < max(floor, ripple):
+                break
+            if tau > 0.99 * longest:
+                raise ValueError(f"a tail of {amplitude:g} with a time constant of {tau:g} or "
+                                 "more, which the record can't tell from a drift")
+            return Tail(final, final, amplitude, tau)
+        times, errors = times[settled], errors[settled]
+    shown = shown or Tail(final, final, amplitude, tau)
+    return shown._replace(static=float(np.mean(errors)))
 
 
 def settling_time(times, errors, fraction):

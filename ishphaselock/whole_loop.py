@@ -22,7 +22,7 @@ def workdir_for(corner):
     return spice.ROOT / "build" / "runs" / "loop" / corner.name
 
 
-def choose_band(corner, cload, workdir):
+def choose_band(corner, cload, workdir, period=PERIOD):
     """The fastest band whose delay spans T over the usable window, and its probed delays.
 
     Bands are probed from the fast end at the slow end of the window, so the band search
@@ -32,43 +32,44 @@ def choose_band(corner, cload, workdir):
     probes = {}
 
     def delay(band, vc, tag):
-        value, _ = open_line.probe(corner, [(band, vc)], PERIOD, cload, workdir,
+        value, _ = open_line.probe(corner, [(band, vc)], period, cload, workdir,
                                    f"probe_b{band}_{tag}")
         probes[(band, round(vc, 4))] = value[0]
         return value[0]
 
     for band in range(8):
-        if delay(band, slow_vc, "slow") >= PERIOD:
+        if delay(band, slow_vc, "slow") >= period:
             break
     else:
-        raise spice.SpiceError(f"no band reaches {PERIOD * 1e12:.0f} ps at VC = {slow_vc:.3f} V")
+        raise spice.SpiceError(f"no band reaches {period * 1e12:.0f} ps at VC = {slow_vc:.3f} V")
     delay(band, fast_vc, "fast")
     delay(band, (slow_vc + fast_vc) / 2, "mid")
     return band, probes
 
 
-def preset(corner, band, probes):
+def preset(corner, band, probes, period=PERIOD):
     """VC for D = 9T/8, or 7T/8 where 9T/8 lies outside the window."""
     window = open_line.window(corner)
     _, curve = open_line.delay_curve(probes, band, window)
     d_slow, d_fast = np.exp(curve[0]), np.exp(curve[-1])
-    if d_slow >= 9 * PERIOD / 8:
-        target = 9 * PERIOD / 8
-    elif d_fast <= 7 * PERIOD / 8:
-        target = 7 * PERIOD / 8
+    if d_slow >= 9 * period / 8:
+        target = 9 * period / 8
+    elif d_fast <= 7 * period / 8:
+        target = 7 * period / 8
     else:
         raise spice.SpiceError(f"band {band} spans {d_fast * 1e12:.0f} to {d_slow * 1e12:.0f} ps: "
                                "neither eighth-period start lies inside the window")
     return open_line.vc_for_delay(probes, band, target, window), target
 
 
-def setup_step(corner, workdir=None, cload=None):
+def setup_step(corner, workdir=None, cload=None, period=PERIOD):
     """Band, preset VC and its delay, and the fitted phase-buffer load, from open-line probes."""
     workdir = Path(workdir or workdir_for(corner))
     cload = open_line.flop_load(corner, 0) if cload is None else cload
-    band, probes = choose_band(corner, cload, workdir / "probe")
-    vc0, target = preset(corner, band, probes)
-    return {"band": band, "vc": vc0, "target": target, "cload": cload, "probes": probes}
+    band, probes = choose_band(corner, cload, workdir / "probe", period)
+    vc0, target = preset(corner, band, probes, period)
+    return {"band": band, "vc": vc0, "target": target, "cload": cload, "probes": probes,
+            "period": period}
 
 
 def run_step(corner, workdir=None, after=AFTER, setup=None):
@@ -76,19 +77,21 @@ def run_step(corner, workdir=None, after=AFTER, setup=None):
 
     Returns band, vc (preset), target (preset delay), start_error (first e_k after the
     release), times (s after the release) and errors (s), with the waveform data. The record
-    runs `after` past the release.
+    runs `after` past the release, at the setup's period.
     """
     workdir = Path(workdir or workdir_for(corner))
     setup = setup or setup_step(corner, workdir)
+    period = setup.get("period", PERIOD)
     stop = RELEASE + after
-    decks.prepare(corner, workdir, {"band": setup["band"], "vc0": setup["vc"], "period": PERIOD,
+    decks.prepare(corner, workdir, {"band": setup["band"], "vc0": setup["vc"], "period": period,
                                     "release": RELEASE, "stop": stop, "cload": setup["cload"]},
                   LEVELS)
     begin = time.process_time()
     log = decks.run("loop.sp", workdir, "loop")
-    step = analyse(corner, workdir, stop)
+    step = analyse(corner, workdir, stop, period)
     step.update(setup)
-    step.update({"spice_seconds": spice_seconds(log), "python_seconds": time.process_time() - begin})
+    step.update({"spice_seconds": spice_seconds(log), "time_points": time_points(log),
+                 "python_seconds": time.process_time() - begin})
     return step
 
 
@@ -108,7 +111,7 @@ def follow(taps, start):
     return kept
 
 
-def analyse(corner, workdir, stop):
+def analyse(corner, workdir, stop, period=PERIOD):
     """Phase errors after the release from the run's waveform file, which must reach stop."""
     names = TAPS + ["v(vc)"]
     data = measure.read_wrdata(Path(workdir) / "loop.txt", names)
@@ -116,7 +119,7 @@ def analyse(corner, workdir, stop):
         raise spice.SpiceError(f"loop: transient stopped at {data['time'][-1] * 1e9:.2f} ns")
     half = corner.vdd / 2
     taps = follow([measure.crossings(data["time"], data[tap], half, "rise") for tap in TAPS], SETTLED)
-    cell = measure.check_chain(taps, PERIOD / 2)
+    cell = measure.check_chain(taps, period / 2)
     times, errors = measure.pair_by_count(taps[0], taps[16], SETTLED)
     after = times > RELEASE
     return {"start_error": float(errors[after][0]), "times": times[after] - RELEASE,
@@ -135,3 +138,14 @@ def spice_seconds(log):
             except ValueError:
                 pass
     return float("nan")
+
+
+def time_points(log):
+    """Accepted time points of the run, from ngspice's row count."""
+    for text in log.splitlines():
+        if "No. of Data Rows" in text:
+            try:
+                return int(text.split(":")[-1])
+            except ValueError:
+                pass
+    return 0

@@ -64,6 +64,22 @@ def test_preset_refuses_missing_probes():
         whole_loop.preset(CORNER, 1, {(1, round(SLOW_VC, 4)): 1.4 * T})
 
 
+def test_preset_follows_the_period():
+    # one curve holds 9T/8 at 1.0 GHz, and only 7T/8 at 1.1 ns
+    curve = probes(1.2e-9, 0.85e-9)
+    vc, target = whole_loop.preset(CORNER, 1, curve, period=1e-9)
+    assert target == pytest.approx(9 * 1e-9 / 8)
+    assert vc < (SLOW_VC + FAST_VC) / 2
+    vc, target = whole_loop.preset(CORNER, 1, curve, period=1.1e-9)
+    assert target == pytest.approx(7 * 1.1e-9 / 8)
+    assert vc > (SLOW_VC + FAST_VC) / 2
+
+
+def test_time_points_reads_the_row_count():
+    assert whole_loop.time_points("x\nNo. of Data Rows : 14862\n") == 14862
+    assert whole_loop.time_points("no rows here") == 0
+
+
 def test_spice_seconds_reads_the_analysis_time():
     assert whole_loop.spice_seconds("x\nTotal analysis time (seconds) = 41.34\n") == pytest.approx(41.34)
     assert math.isnan(whole_loop.spice_seconds("no time here"))

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from ishphaselock.measure import (band_overlap, check_chain, crossings, last_excursion, lock_time,
-                                  pair_by_count, peak_error, read_wrdata, settling_time,
-                                  static_error)
+                                  pair_by_count, peak_error, read_wrdata, settled_error,
+                                  settling_time, static_error)
 
 PS = 1e-12
 NS = 1e-9
@@ -227,6 +227,110 @@ def test_static_error_too_few_fails():
         static_error(times, errors, times[-8])
     with pytest.raises(ValueError, match="errors"):
         static_error(times, errors[1:], 0)
+
+
+def ss_tail(final, amplitude, tau, start=12 * NS, end=70 * NS):
+    """Pairs every T from start to end, decaying as final + amplitude exp(-(t - start)/tau)."""
+    times = np.arange(start, end, T)
+    return times, final + amplitude * np.exp(-(times - start) / tau)
+
+
+@pytest.mark.parametrize("final, amplitude, tau", [(0.3 * PS, 3 * PS, 40 * NS),
+                                                   (0.3 * PS, -3 * PS, 25 * NS)])
+def test_settled_error_slow_tail_reads_its_limit(final, amplitude, tau):
+    times, errors = ss_tail(final, amplitude, tau)
+    tail = settled_error(times, errors, 0)
+    assert tail.static == near(final, 1e-3 * PS)
+    assert tail.final == tail.static
+    assert tail.amplitude == near(amplitude, 1e-3 * PS)
+    assert tail.tau == pytest.approx(tau, rel=1e-3)
+    # the plain mean over the same pairs reads the tail too
+    assert abs(np.mean(errors) - final) > 0.5 * PS
+
+
+@pytest.mark.parametrize("amplitude", [2 * PS, -2 * PS])
+def test_settled_error_fast_tail_reads_the_settled_mean(amplitude):
+    times, errors = ss_tail(-1 * PS, amplitude, 4 * NS)
+    errors = errors + 0.05 * PS * (-1) ** np.arange(times.size)
+    tail = settled_error(times, errors, 0)
+    assert tail.amplitude == near(amplitude, 0.05 * PS)
+    assert tail.tau == pytest.approx(4 * NS, rel=0.05)
+    # the mean of a settled end of the record, which starts no earlier than 4 ln 20 = 12 ns in
+    suffixes = [np.mean(errors[k:]) for k in range(times.size - 15)]
+    start = int(np.argmin(np.abs(np.array(suffixes) - tail.static)))
+    assert tail.static == near(suffixes[start], 1e-6 * PS)
+    assert times[start] - times[0] >= 11.5 * NS
+    assert tail.static == near(-1 * PS, 0.01 * PS)
+    assert abs(np.mean(errors) + 1 * PS) > 0.1 * PS
+
+
+def test_settled_error_fit_starts_after():
+    times, errors = ss_tail(0.3 * PS, 3 * PS, 40 * NS, start=0)
+    errors[times <= 12 * NS] = 9 * PS
+    tail = settled_error(times, errors, 12 * NS)
+    assert tail.static == near(0.3 * PS, 1e-3 * PS)
+    assert tail.amplitude == near(3 * PS * math.exp(-times[times > 12 * NS][0] / (40 * NS)), 1e-3 * PS)
+
+
+@pytest.mark.parametrize("offset", [1.05 * PS, -1.05 * PS])
+def test_settled_error_flat_reads_mean(offset):
+    times, _ = ss_tail(0, 0, 1)
+    errors = offset + 0.05 * PS * (-1) ** np.arange(times.size)
+    tail = settled_error(times, errors, 0)
+    assert tail.static == near(np.mean(errors))
+    assert abs(tail.amplitude) < 0.1 * PS
+
+
+def test_settled_error_small_tail_reads_mean():
+    times, errors = ss_tail(1 * PS, 0.05 * PS, 20 * NS)
+    tail = settled_error(times, errors, 0)
+    assert tail.static == near(np.mean(errors))
+    assert tail.final == near(1 * PS, 1e-3 * PS)
+
+
+def test_settled_error_slow_tail_under_the_fast_settling():
+    # the fast settling's residue after the lock, over a 2.8 ps tail of 50 ns
+    times, slow = ss_tail(0.3 * PS, 2.8 * PS, 50 * NS)
+    errors = slow + 6 * PS * np.exp(-(times - times[0]) / (3.3 * NS))
+    tail = settled_error(times, errors, 0)
+    assert tail.tau == pytest.approx(50 * NS, rel=0.05)
+    assert tail.static == near(0.3 * PS, 0.05 * PS)
+    assert tail.amplitude > 1 * PS
+
+
+def test_settled_error_small_drift_reads_mean():
+    times, _ = ss_tail(0, 0, 1)
+    errors = 0.5 * PS + 0.05 * PS * (times - times[0]) / (times[-1] - times[0])
+    assert settled_error(times, errors, 0).static == near(np.mean(errors), 0.03 * PS)
+
+
+def test_settled_error_ripple_reads_mean():
+    # a 0.5 ps ripple of 9 ns, as the ff records at 1.0 GHz carry, is no drift
+    times, _ = ss_tail(0, 0, 1)
+    errors = 1.1 * PS + 0.5 * PS * np.sin(2 * np.pi * times / (9 * NS))
+    assert settled_error(times, errors, 0).static == near(1.1 * PS, 0.1 * PS)
+
+
+def test_settled_error_drift_fails():
+    times, _ = ss_tail(0, 0, 1)
+    errors = 3 * PS - 2 * PS * (times - times[0]) / (times[-1] - times[0])
+    with pytest.raises(ValueError, match="drift"):
+        settled_error(times, errors, 0)
+
+
+def test_settled_error_short_or_garbled_fails():
+    times, errors = ss_tail(0.3 * PS, 3 * PS, 4 * NS, start=55 * NS)
+    with pytest.raises(ValueError, match="15 pairs"):
+        settled_error(times, errors, times[-16])
+    assert settled_error(times, errors, times[-17]).static == near(0.3 * PS, 1e-3 * PS)
+    bad = errors.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        settled_error(times, bad, 0)
+    with pytest.raises(ValueError, match="not increasing"):
+        settled_error(times[::-1], errors, 0)
+    with pytest.raises(ValueError, match="errors"):
+        settled_error(times, errors[1:], 0)
 
 
 @pytest.mark.parametrize("start, final", [(78, 4), (-78, -4), (-40, 10)])

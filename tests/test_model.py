@@ -705,7 +705,8 @@ def fake_loop(monkeypatch, params, gain_scale):
 
     def run_step(corner, workdir, after, setup):
         times, errors = bench.model_step(other, setup["band"], setup["vc"], 160)
-        return {"band": 3, "vc": vc, "times": times + 2e-9, "errors": errors}
+        return {"band": 3, "vc": vc, "times": times + 2e-9, "errors": errors,
+                "time_points": 0, "spice_seconds": 0.0}
 
     module = types.SimpleNamespace(setup_step=setup_step, run_step=run_step, TOLERANCE=10e-12,
                                    HOLD=50e-9, AFTER=68e-9)

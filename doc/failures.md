@@ -391,3 +391,24 @@ window's pull-in, which has 0.6 mV left at ss. The model therefore carries the f
 state on VC, from the comparator bench's C_w and τ_w (see the loop model page). The model bench
 does not measure them yet, and the loop deck still starts its comparators from their operating
 point.
+
+**Step collapse at 1.0 GHz at ss.** The loop deck, run from its own preset at 1.0 GHz at ss, stopped
+15.90 ns into the record with "timestep too small" (1.6e-23 s) at clk_in, although the charge
+tolerance of 0.01 fC had held at the 1.6 GHz points. The last accepted steps were 2 to 3 ps, set by
+the truncation error, while the Q16 flop's master latch switched (F16MB rising at 58 mV/ps). With the
+default tolerance and a plain step limit the deck stopped sooner, at 0.65 ns with 5 ps (tt), 1.53 ns
+with 3 ps (tt), 1.22 ns with 2.5 ps (ff) and 13.7 ns with 2.5 ps (tt), and every time at a sampler
+flop's master latch as the master opened and its node shared charge with the data input. The cause
+is the keepers' series stacks. Their 24 inner nodes (F4KA to F17KD) are the only nodes in the design
+with no wire load, so they carry the devices' own capacitance alone, about 0.02 fC of swing, and the
+charge sharing kicks them past the rails within a couple of picoseconds. A step that crosses that
+makes Newton fail, and since ngspice retries a failed step from the failed iterate and the BSIM-CMG
+devices have no voltage limiting, every shorter retry fails too. The sampler bench's deck shows it in
+2 s: trap with a 3 or 5 ps limit collapses at tt, and with 0.1 or 0.15 fF on those 24 nodes (a copy of
+the netlist, as the divider's flops of the same kind carry) it runs at 3, 5 and 6 ps. The loop deck now
+keeps the charge tolerance and adds a 2.5 ps step limit (the 10-90 % time of the fastest edge, at ff),
+and runs from its preset at 1.0 and 1.6 GHz at every corner (see the loop bench). That costs about as
+much as before. The wire load on the stack nodes is left open, because it is a change to the sampler
+cell, and with it the loop ran at the default tolerance and the same limit at less than half the
+CPU.
+
