@@ -381,7 +381,12 @@ nearly cancel, and no tail shows. In a diagnostic run of the loop deck at ss who
 an ideal copy of VC (1440 s), the error stayed within 0.05 ps of zero from 30 ns after the release
 to the end. With C_w, τ_w and the start charge, the model (tests/cases/params_ss.json, run from the
 same preset by a short script that was not kept) gives 2.1 and 1.5 ps at 50 and 70 ns against the record's 1.5 and 1.1 ps, about a third high, which is the
-pump's gain near lock (1.34 Icp on transistors at ss, Icp in the model).
+pump's gain near lock (1.34 Icp on transistors at ss, Icp in the model). The loop bench at ss on the
+current tree (`signoff sim signoff/dll.toml loop --corner ss`, 1181 s of CPU) gave the same
+record, 3.15, 2.06, 1.47 and 1.06 ps at 20, 30, 50 and 70 ns and a static error of 2.06 ps. With
+C_w and τ_w added to the ss parameter set, the model's agreement with that record stays at 14.31 %
+on settling and 1.43 % on the peak (`benches/model.py --corner ss --compare-record`), because the
+tail lies inside the settling row's 10 % band.
 
 The tail can't be removed inside the comparators. Their filter must be slow against the 400 MHz
 kick, or the kick lands on VC. A passive network always charges its capacitor from VC, and a larger

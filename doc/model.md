@@ -28,7 +28,7 @@ VF_k+1 = VF_k + (VC_k − VF_k) · (1 − exp(−T/τ_w))
 VC_k+1 = VC_k − C_w · (VF_k+1 − VF_k) / (C_LF + C_vc) + (pump charge as above)
 ```
 
-and VC_LOW and VC_HIGH compare VF, not VC, with VLO and VHI. While PRESET holds VC at VMID the filters draw from VMID instead. After VC has moved by ΔV, the loop holds e ≈ C_w·ΔV/τ_w · exp(−t/τ_w) · T / Icp until the filters catch up, a tail of 1 to 2 ps that lasts about 100 ns. At the loop's bandwidth (ωτ_w near 6 or more) the filters act as a conductance of C_w/τ_w, 4 to 6 µS, beside about 100 µS of C_LF + C_vc, so the bandwidth rows leave them out. A parameter set without C_w and τ_w leaves the filters out as before.
+and VC_LOW and VC_HIGH compare VF, not VC, with VLO and VHI. While PRESET holds VC at VMID the filters draw from VMID instead. After VC has moved by ΔV, the loop holds e ≈ C_w·ΔV/τ_w · exp(−t/τ_w) · T / Icp until the filters catch up, a tail of 1 to 2 ps that lasts about 100 ns. At the loop's bandwidth (ωτ_w near 6 or more) the filters act as a conductance of C_w/τ_w, 4 to 6 µS, beside about 100 µS of C_LF + C_vc, so the bandwidth rows leave them out. A parameter set without C_w and τ_w leaves the filters out as before. Nor do the filters move the agreement rows. With C_w and τ_w added to tests/cases/params_ss.json, `benches/model.py --corner ss --compare-record` on the ss loop record gives 14.31 % on settling and 1.43 % on the peak, the same as without them, because the tail stays inside the 10 % settling band.
 
 A pulse is never longer than T. UP is dropped while the range code asserts BLKUP (D below 2T/3) and DN while it asserts BLKDN (D above 4T/3), as the PFD does. For a small error this is
 
