@@ -1,11 +1,11 @@
 # Whole-loop bench
 
-The loop bench runs the whole transistor loop (`dll_core`: input buffer, line, sampler, PFD, pump, bias, divider and window comparators) at 1.6 GHz from a known phase error and measures how it locks. The logic is not in the deck. Its outputs are sources behind 1 kΩ onto 3 fF: the band is held, PRESET stays low, and PUMP_EN rises once at 2 ns, which the PFD applies on a later falling input edge (R5), so the first pair it compares is a tap 0 edge and its own tap 16 edge.
+The loop bench runs the whole transistor loop (`dll_core`: input buffer, line, sampler, PFD, pump, bias, divider and window comparators) at 1.6 GHz from a known phase error and measures how it locks. The same deck runs at any input frequency with `make loop-at CORNER=c FREQ=f` (f in GHz). The logic is not in the deck. Its outputs are sources behind 1 kΩ onto 3 fF: the band is held, PRESET stays low, and PUMP_EN rises once at 2 ns, which the PFD applies on a later falling input edge (R5), so the first pair it compares is a tap 0 edge and its own tap 16 edge.
 
 ## How a run is set up
 
 1. The phase buffers' load is the model bench's fit (`benches/model_flop.sp`), made once for the blocks: one capacitor with the delay of eight flop clock pins, 2 fF and a wire.
-2. The band is the fastest one that reaches T (625 ps) at the slow end of the usable window. It is found by probing the open line (`line.probe`) at that end from band 0 up, which is the band the logic's search would settle in when T lies inside the window.
+2. The band is the fastest one that reaches T (625 ps at 1.6 GHz) at the slow end of the usable window. It is found by probing the open line (`open_line.probe`) at the bench's period at that end from band 0 up, which is the band the logic's search would settle in when T lies inside the window.
 3. That band is probed at the window's fast end and middle too. ln D is fitted as a quadratic in VC, and VC is preset for D = 9T/8, or for D = 7T/8 where 9T/8 lies beyond the slow end. Either way the preset stays inside the window, as the plan requires (L10).
 4. The deck `benches/loop.sp` runs with these settings as parameters.
 
@@ -15,10 +15,14 @@ The loop bench runs the whole transistor loop (`dll_core`: input buffer, line, s
 | vc0 | preset VC (`.ic` on the loop filter) |
 | period | reference period |
 | release | PUMP_EN rising edge |
-| stop | end of the record, at least 68 ns after the release |
+| stop | end of the record, 68 ns after the release unless stretched (below) |
 | cload | fitted phase-buffer load |
 
-The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock_ns` is the last time |e_k| exceeds 10 ps after the release, and at least 50 ns must follow it. A lock the record can't confirm reads as the whole record. When the model bench runs the loop (bench `loop`), it first runs the model from the same band and preset, and stretches the record to 1.6 times the model's lock time plus 50 ns and the enable delay, if that is longer than 68 ns, so that a transistor loop up to 1.6 times slower than the model still shows its hold time. `static_error_ps` is the mean error after the lock. `benches/loop.py` also gives `run_step(corner, workdir)`, which returns the band, the preset VC, the first error after the release and the paired (times, errors) arrays, so the model bench can run its model from the same start.
+The phase error is e_k = t16(k) − t0(k+1), edges counted from the start. `lock_ns` is the last time |e_k| exceeds 10 ps after the release, and at least 50 ns must follow it. A lock the record can't confirm reads as the whole record. When the model bench runs the loop (bench `loop`), it first runs the model from the same band and preset, and stretches the record to 1.6 times the model's lock time plus 50 ns and the enable delay, if that is longer than 68 ns, so that a transistor loop up to 1.6 times slower than the model still shows its hold time. `static_error_ps` is read from the settled part of the record (below). `ishphaselock.whole_loop` gives `setup_step(corner, workdir, cload, period)` and `run_step(corner, workdir, after, setup)`, which returns the band, the preset VC, the first error after the release and the paired (times, errors) arrays, so the model bench can run its model from the same start.
+
+## Static error
+
+After the fast settling the error can still creep. At ss the comparators' input filters take up charge from VC after acquisition (see the failure notes), and the record at ss came down from 3.2 ps at 20 ns to 1.1 ps at 70 ns, so the plain mean from the lock on read 2.1 ps. The bench therefore reads the static error from the settled part of the record (`measure.settled_error`). The pairs after the lock are fitted to e_inf + A exp(−(t − t1)/τ), with τ from four periods to twice the record after the lock. Right after the lock the fit mostly sees what is left of the fast settling, so the pairs from the time its tail falls under 0.1 ps are fitted again, up to four times. Where a fit's tail falls under 0.1 ps with at least 16 pairs left, `static_error_ps` is the mean of those pairs. Otherwise it is that fit's e_inf. `static_tail_ps` and `static_tail_ns` give A and τ of the slowest tail fitted (at the time of its first pair), so a value near the lower bound of τ is the fast settling's residue and not a slow mode. A tail at the longest τ that moves the pairs by less than 0.1 ps, or than the ripple about the fit, counts as settled. A larger one can't be told from a drift, and the bench fails.
 
 ## Results
 
@@ -63,32 +67,25 @@ The 12-minute budget would need about a third fewer device evaluations, which ta
 
 ## Time step
 
-The deck needs two settings that earlier loop decks lacked, and with them it runs with trap integration and no step limit below 12.5 ps.
+The deck integrates with trap, a charge tolerance of 0.01 fC (`chgtol=1e-17`) and a step limit of 2.5 ps, with KLU. Both settings are needed.
 
-First, ngspice's default charge tolerance (`chgtol`, 10 fC) is far above the charge our lightest nodes swing (a 0.15 fF wire and a few gates, 0.1 to 0.5 fC), so the truncation-error control never sees their edges and lets a time step cross a whole edge. Newton then fails on that step. ngspice retries at an eighth of the step, starting from the last iterate of the failed attempt. Native SPICE devices restart from their stored state and limit their junction voltages, but the BSIM-CMG devices come through OSDI without either (the kit's Verilog-A has no `$limit`), so every retry starts from the same point far outside the rails and the step falls to 1.6e-23 s. The node in the message (`clk_in`) is only the first free node of a solution vector that has gone bad everywhere. We set `chgtol=1e-17`, which keeps trtol (7) times the tolerance below the lightest node's swing.
+The step collapses where Newton fails on a step. ngspice then retries at an eighth of the step, starting from the last iterate of the failed attempt. Native SPICE devices restart from their stored state and limit their junction voltages, but the BSIM-CMG devices come through OSDI without either (the kit's Verilog-A has no `$limit`), so every retry starts from the same point far outside the rails and the step falls to about 1e-23 s. The node in the message (`clk_in`) is only the first free node of a solution vector that has gone bad everywhere. Every collapse we traced started at a sampler flop's master latch, as the master opened and its node shared charge with the data input. The keepers' series stacks there leave 24 inner nodes (F4KA to F17KD) with no wire load, the only such nodes in the design, about 0.02 fC of swing, and the charge sharing kicks them past the rails within a couple of picoseconds. With ngspice's default tolerance (10 fC) the step control sees none of the light nodes, and the step stays at its limit across their edges.
 
-Second, the operating point leaves every holding static latch at its balance point. The sampler's slave latches and the window comparators' output latches regenerate in the first 0.2 ns, on light nodes, before any clock edge. The deck starts them resolved with `.ic`, as a reset would.
+The charge tolerance lets the step control see those nodes, and the limit keeps a step from landing across an edge whose start the control has not seen. 2.5 ps is the 10-90 % time of the fastest edges in the loop at ff (the sampler's dummy clock inverter and data inverters, 2.55 ps, read from a run with a 1 ps limit). The tolerance alone held at the 1.6 GHz points, where it was tuned, but not at 1.0 GHz at ss.
 
-On the small deck from the tool notes (input buffer, 18 delay cells, every tap's detector buffer on 1 fF, trap, 12.5 ps limit, 10 ns at tt):
+Runs of the whole loop that stopped, each from the loop bench's preset:
 
-| chgtol | Result | Time points | CPU |
+| Settings | Point | Stopped at | Last steps, and where |
 |---|---|---|---|
-| 1e-14 (default) | stops at 0.29 ns | | |
-| 1e-15 | stops at 0.37 ns | | |
-| 1e-16 | runs | 3245 | 33 s |
-| 1e-17 | runs | 6548 | 62 s |
-| 1e-14, 3 ps limit | runs | 3530 | 33 s |
+| chgtol 1e-17, 12.5 ps limit (the earlier deck) | ss, 1.0 GHz | 15.90 ns | 2 to 3 ps, the Q16 flop's master (F16MB rising at 58 mV/ps) |
+| default chgtol, 5 ps limit | tt, 1.6 GHz | 0.65 ns | 5 ps, the Q8 flop's master |
+| default chgtol, 3 ps limit | tt, 1.6 GHz | 1.53 ns | 3 ps, the Q17 flop (EARLY rising) |
+| chgtol 1e-16, 5 ps limit | tt, 1.6 GHz | 3.77 ns | 3 ps, the Q16 flop's master |
+| default chgtol, 2.5 ps limit | ff, 1.6 GHz | 1.22 ns | 2.5 ps, the Q4 to Q8 flops' masters, F6KA and F6KB past the rails |
+| default chgtol, 2.5 ps limit | tt, 1.6 GHz | 13.7 ns | not traced |
 
-On the whole loop at tt, trap with a 12.5 ps limit:
+The same happens in the sampler bench's deck (sampler, detector buffers and PFD, 20 ns), a 2-second test. Over 18 runs (tt, ss and ff, 1.6 and 1.0 GHz, D of 7T/8, T and 9T/8), chgtol 1e-17 with a 12.5 ps or 4 ps limit each stopped once, and a plain limit of 2 or 2.5 ps ran all 18. With 0.15 fF on the 24 stack nodes (a copy of the sampler netlist carrying the wire load that the divider's flops of the same kind have), a 3 ps limit ran all 18, and the whole loop at ss and 1.0 GHz ran with the default tolerance and a 5 ps limit. That change to the sampler cell is not made here. It would let the deck drop the charge tolerance (see run time).
 
-| Setting | Result |
-|---|---|
-| default chgtol | stops at 0.18 ns (latches regenerating) |
-| latches set, default chgtol | stops at 0.23 ns (first clock edge) |
-| latches set, chgtol 3e-16 | stops at 0.99 ns |
-| latches set, chgtol 1e-16 | 4 ns in 51 s |
-| latches set, chgtol 5e-17 | stops at 7.5 ns, after the pump release |
-| latches set, chgtol 1e-17 | runs (this deck) |
-| gear with a 3 ps limit, as before | stops at 0.79 ns |
+The static latches start resolved with `.ic`, as after a reset. The operating point leaves the sampler's slave latches and the window comparators' output latches at their balance point, and before the step limit their regeneration stalled the step. With the present settings the deck also runs without them (tt, the first 4 ns), and the taps then move by at most 0.06 ps. We keep them for the defined start.
 
-Note that the step control, not a limit, now sets the step, and every edge is resolved to the truncation tolerance. In a DLL some node switches every 20 ps or so, so the run does not get cheaper than the old 3 ps limit. It gets more accurate and no longer stops.
+The step must not move the figures beyond numerical error. At tt and 1.6 GHz a finer run (chgtol 2e-18, 1.25 ps limit, 75,014 time points) gave the same lock_ns (8.876), and the deck's e_k were within 0.34 ps of it during acquisition and within 0.11 ps from 20 ns on. The static error read 0.457 ps against the finer run's 0.485 ps.
