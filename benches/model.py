@@ -14,10 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ishphaselock import bench_time, corners, measure, noise, spice  # noqa: E402
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
                                 line_delays_by_edge, vc_load)
-from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, flop_load, require,  # noqa: E402
-                                      run_deck, write_corner)
+from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, DesignFailure,  # noqa: E402
+                                      design_failure, flop_load, require, run_deck, write_corner)
 
-TEMPS = (0, 50, 105)
+RAMP_TEMPS = (0.0, 105.0)           # the ramp row's range, measured beside the corner's own
+JITTER_CORNERS = ("ss",)            # where the random-jitter rows are judged
 VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
 FREQUENCIES = np.linspace(1.0e9, 1.6e9, 13)
 FASTEST_CLOCK = 1.6e9               # where the logic's bias wait is shortest
@@ -46,7 +47,12 @@ def vc_grid(corner):
     return np.linspace(first * corner.vdd, last * corner.vdd, count)
 
 
-def line_delays(corner, workdir, cload, temps=TEMPS):
+def table_temps(corner):
+    """The delay table's temperatures: the corner's own and the ends of the ramp."""
+    return tuple(sorted({*RAMP_TEMPS, float(corner.temp)}))
+
+
+def line_delays(corner, workdir, cload, temps):
     """Line delay [temperature][band][VC] from the short line section, scaled to 16 cells."""
     grid = vc_grid(corner)
     if not 1 <= len(temps) <= 3:
@@ -118,17 +124,25 @@ def sampler_ratios(workdir):
 
 
 def bias_startup(corner, workdir):
-    """Start-up time from the bias bench's own transient; missing is a failure."""
+    """Start-up time from the bias bench's own transient.
+
+    A bias that ends away from its operating point, or never leaves its start, is a
+    DesignFailure.
+    """
     try:
         from ishphaselock import bias
         reference = bias.operating_point(corner, workdir / "bias")
         seconds, last, final = bias.startup(corner, workdir / "bias")[:3]
-    except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
-        raise BenchError(f"bias start-up missing: {error}") from None
-    if abs(final["vbnx"] - reference["vbnx_v"]) > 0.02 or abs(final["vbp"] - reference["vbp_v"]) > 0.02:
-        raise BenchError("bias start-up missing: the bias did not reach its operating point")
+    except spice.SpiceError as error:
+        raise design_failure(error) or BenchError(f"bias start-up: {error}") from None
+    except (AttributeError, ImportError, OSError, TypeError, ValueError) as error:
+        raise BenchError(f"bias start-up: {error}") from None
+    for net in ("vbnx", "vbp", "vmid"):
+        if abs(final[net] - reference[f"{net}_v"]) > 0.02:
+            raise DesignFailure(f"the bias starts but settles with {net} at {final[net]:.3f} V, "
+                                f"against {reference[f'{net}_v']:.3f} V at its operating point")
     if not seconds > 0:
-        raise BenchError(f"bias start-up missing: no settling time ({last})")
+        raise DesignFailure(f"no output of the bias moves after EN ({last})")
     return seconds
 
 
@@ -137,8 +151,14 @@ def cycle_charge_locked(corner, workdir):
     try:
         from ishphaselock import pump
         return float(pump.charge_per_cycle(corner, workdir / "cp"))
-    except (spice.SpiceError, AttributeError, ImportError, OSError, TypeError, ValueError) as error:
-        raise BenchError(f"locked-cycle charge missing: {error}") from None
+    except ImportError as error:
+        raise BenchError(f"locked-cycle charge: {error}") from None
+    except spice.SpiceError as error:
+        if isinstance(error, pump.NotSettled):
+            raise DesignFailure(str(error)) from None
+        raise design_failure(error) or BenchError(f"locked-cycle charge: {error}") from None
+    except (AttributeError, OSError, TypeError, ValueError) as error:
+        raise BenchError(f"locked-cycle charge: {error}") from None
 
 
 def lock_band(grid, delay, pump):
@@ -148,7 +168,7 @@ def lock_band(grid, delay, pump):
         at_low = np.interp(pump["vlo"], grid, log_delay)
         if at_low >= math.log(LOCK_PERIOD):
             return band, float(np.interp(-math.log(LOCK_PERIOD), -log_delay, grid))
-    raise BenchError(f"no band reaches {LOCK_PERIOD * 1e12:.0f} ps at VLO")
+    raise DesignFailure(f"no band reaches {LOCK_PERIOD * 1e12:.0f} ps at VLO")
 
 
 def vc_response(corner, workdir, cload, band, vc):
@@ -186,41 +206,73 @@ def vc_response(corner, workdir, cload, band, vc):
             "delay_step_up": up["step"], "delay_step_down": down["step"]}
 
 
-def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
-    """Every figure the model takes, as the parameter set's dictionary."""
+def measure_blocks(corner, command, temps, with_startup=True):
+    """Every figure the model takes, as the parameter set's dictionary, and the blocks that failed.
+
+    A block whose circuit fails (DesignFailure) leaves its figures null and its reason in the
+    second dictionary; a block that needs those figures is not measured.
+    """
     workdir = workdir_for(corner)
     write_corner(corner, workdir)
-    cload = flop_load(workdir)
-    grid, delay = line_delays(corner, workdir, cload, temps)
-    pump = pump_currents(corner, workdir)
-    up_width, down_width = pfd_least_pulse(workdir)
-    q_cycle = cycle_charge_locked(corner, workdir)
-    early, late = sampler_ratios(workdir)
-    at_temp = np.array([[np.interp(corner.temp, temps, delay[:, band, column])
-                         for column in range(len(grid))] for band in range(BANDS)])
-    band, vc = lock_band(grid, at_temp, pump)
-    load = vc_response(corner, workdir, cload, band, vc)
-    startup = None
-    if with_startup:
+    failures = {}
+
+    def attempt(block, measurement, *args):
+        if any(arg is None for arg in args):
+            failures[block] = "not measured, because a block it needs failed"
+            return None
         try:
-            startup = bias_startup(corner, workdir)
-        except BenchError as error:
-            print(f"# {error}", file=sys.stderr)
-    return {
+            return measurement(*args)
+        except DesignFailure as error:
+            failures[block] = str(error)
+            return None
+
+    cload = attempt("phase buffer load", flop_load, workdir)
+    table = attempt("line delay", line_delays, corner, workdir, cload, temps)
+    pump = attempt("pump", pump_currents, corner, workdir)
+    widths = attempt("PFD pulses", pfd_least_pulse, workdir)
+    q_cycle = attempt("locked-cycle charge", cycle_charge_locked, corner, workdir)
+    ratios = attempt("sampler", sampler_ratios, workdir)
+
+    # the VC step runs at the loop bench's lock, in the table at the corner's temperature
+    point = load = None
+    if table is None or pump is None:
+        failures["VC load"] = "not measured, because a block it needs failed"
+    else:
+        grid, delay = table
+        at_temp = np.array([[np.interp(corner.temp, temps, delay[:, band, column])
+                             for column in range(len(grid))] for band in range(BANDS)])
+        point = attempt("VC load", lock_band, grid, at_temp, pump)
+    if point is not None:
+        load = attempt("VC load", vc_response, corner, workdir, cload, *point)
+    startup = attempt("bias start-up", bias_startup, corner, workdir) if with_startup else None
+
+    grid = vc_grid(corner)
+    data = {
         "generated": f"{command}, corner {corner.name} ({corner.process}, {corner.vdd:g} V, "
                      f"{corner.temp:g} C, rscale {corner.rscale:g}, cscale {corner.cscale:g})",
         "corner": corner.name, "run": command,
-        "vdd": corner.vdd, "vlo": pump["vlo"], "vhi": pump["vhi"], "vmid": pump["vmid"],
-        "temp": corner.temp, "c_lf": spice.C_LF * corner.cscale,
+        "vdd": corner.vdd, "temp": corner.temp, "c_lf": spice.C_LF * corner.cscale,
         "vc": [round(float(v), 6) for v in grid], "temps": [float(t) for t in temps],
-        "delay": delay.tolist(),
-        "i_up": pump["i_up"].tolist(), "i_dn": pump["i_dn"].tolist(),
-        "q_cycle": q_cycle, "pfd_min_pulse": min(up_width, down_width),
-        "early_ratio": early, "late_ratio": late, "bias_startup": startup,
-        "c_vc": load["c_vc"], "delay_fast_share": load["delay_fast_share"],
-        "delay_lag": load["delay_lag"], "vc_response_band": band, "vc_response_vc": vc,
-        "flop_load": cload, "pfd_up_width": up_width, "pfd_dn_width": down_width,
+        "delay": None if table is None else table[1].tolist(),
+        "q_cycle": q_cycle, "bias_startup": startup, "flop_load": cload,
+        "pfd_min_pulse": None if widths is None else min(widths),
+        "pfd_up_width": None if widths is None else widths[0],
+        "pfd_dn_width": None if widths is None else widths[1],
+        "early_ratio": None if ratios is None else ratios[0],
+        "late_ratio": None if ratios is None else ratios[1],
+        "vc_response_band": None if point is None else point[0],
+        "vc_response_vc": None if point is None else point[1],
     }
+    for name in ("vlo", "vhi", "vmid", "i_up", "i_dn"):
+        value = None if pump is None else pump[name]
+        data[name] = value.tolist() if isinstance(value, np.ndarray) else value
+    for name in ("c_vc", "delay_fast_share", "delay_lag"):
+        data[name] = None if load is None else load[name]
+    return data, failures
+
+
+# every row needs these; the lock and ramp rows need the loop's figures as well
+ROW_FIGURES = ("delay", "vlo", "i_up", "c_vc")
 
 
 # model rows
@@ -360,20 +412,25 @@ def stored_record(corner, record):
 
 
 def check_line(corner, workdir, case, band=2):
-    """A parameter set's section delay against the whole line bench at one grid point, 50 C."""
+    """A parameter set's section delay against the whole line bench at one grid point.
+
+    The point is the band's nearest to 625 ps at the first of the set's temperatures that the
+    table holds (0 C, whatever the corner).
+    """
     from ishphaselock import open_line
     data = json.loads(Path(case).read_text())
     params = Params(data)
     if params.corner != corner.name:
         raise BenchError(f"{case} is for corner {params.corner}, not {corner.name}")
-    hot = spice.Corner(corner.name, corner.process, corner.vdd, 50, corner.rscale, corner.cscale,
-                       corner.header, corner.netlist, workdir / "line_check")
-    row = params.delay[list(params.temps).index(50), band]
+    temp = float(params.temps[0])
+    at = spice.Corner(corner.name, corner.process, corner.vdd, temp, corner.rscale, corner.cscale,
+                      corner.header, corner.netlist, workdir / "line_check")
+    row = params.delay[0, band]
     column = int(np.argmin(np.abs(row - LOCK_PERIOD)))
     section = float(row[column])
-    whole, _ = open_line.point(hot, band, float(params.vc[column]), section, data["flop_load"],
-                          workdir / "line_check", "check")
-    return band, float(params.vc[column]), section, whole
+    whole, _ = open_line.point(at, band, float(params.vc[column]), section, data["flop_load"],
+                               workdir / "line_check", "check")
+    return band, float(params.vc[column]), temp, section, whole
 
 
 # random jitter
@@ -608,24 +665,81 @@ def print_jitter(result, corner, command, path):
 # report
 
 def block_figures(data, params):
-    vmid = params.vmid
-    up, down = params.pump(vmid)
-    figures = {"flop_load_ff": data["flop_load"] * 1e15,
-               "icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6,
-               "vlo_v": params.vlo, "vmid_v": vmid, "vhi_v": params.vhi,
-               "pfd_up_ps": data["pfd_up_width"] * 1e12, "pfd_dn_ps": data["pfd_dn_width"] * 1e12,
-               "q_cycle_fc": params.q_cycle * 1e15,
-               "static_error_model_ps": -params.q_cycle / ((up + down) / 2) * 1e12,
-               "early_ratio": params.early_ratio, "late_ratio": params.late_ratio,
-               "c_vc_ff": params.c_vc * 1e15, "delay_fast_share": params.delay_fast_share,
-               "delay_lag_ns": params.delay_lag * 1e9,
-               }
-    if params.bias_startup is not None:
-        figures["bias_startup_ns"] = params.bias_startup * 1e9
-    for band in range(BANDS):
-        figures[f"gain_band{band}_per_v"] = params.gain(band, vmid, params.temp)
-        figures[f"delay_band{band}_vmid_ps"] = params.line_delay(band, vmid, params.temp) * 1e12
+    """The block figures that the runs gave; a failed block's are left out."""
+    figures = {}
+    if data["flop_load"] is not None:
+        figures["flop_load_ff"] = data["flop_load"] * 1e15
+    if params is not None:
+        up, down = params.pump(params.vmid)
+        figures.update({"icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6, "vlo_v": params.vlo,
+                        "vmid_v": params.vmid, "vhi_v": params.vhi})
+    if data["pfd_up_width"] is not None:
+        figures.update({"pfd_up_ps": data["pfd_up_width"] * 1e12,
+                        "pfd_dn_ps": data["pfd_dn_width"] * 1e12})
+    if params is not None and params.q_cycle is not None:
+        figures.update({"q_cycle_fc": params.q_cycle * 1e15,
+                        "static_error_model_ps": -params.q_cycle / ((up + down) / 2) * 1e12})
+    if data["early_ratio"] is not None:
+        figures.update({"early_ratio": data["early_ratio"], "late_ratio": data["late_ratio"]})
+    if params is not None:
+        figures.update({"c_vc_ff": params.c_vc * 1e15, "delay_fast_share": params.delay_fast_share,
+                        "delay_lag_ns": params.delay_lag * 1e9})
+    if data["bias_startup"] is not None:
+        figures["bias_startup_ns"] = data["bias_startup"] * 1e9
+    if params is not None:
+        for band in range(BANDS):
+            figures[f"gain_band{band}_per_v"] = params.gain(band, params.vmid, params.temp)
+            figures[f"delay_band{band}_vmid_ps"] = params.line_delay(band, params.vmid, params.temp) * 1e12
     return figures
+
+
+def model_rows(params, data, corner, command, workdir, blocks_only):
+    """Bandwidth rows, the random jitter where it is judged, and the lock and ramp rows."""
+    rows = bandwidths(params, params.temp)
+    low = min(rows, key=lambda row: row[4])
+    high = max(rows, key=lambda row: row[4])
+    for tag, row in (("min", low), ("max", high)):
+        band, period, vc, a, frequency = row
+        print(f"# bandwidth {tag}: band {band}, {1e-9 / period:.2f} GHz, VC {vc:.3f} V, a = {a:.3f}")
+    print(f"bandwidth_min_mhz = {low[4] * 1e-6:.4g}")
+    print(f"bandwidth_max_mhz = {high[4] * 1e-6:.4g}")
+    if blocks_only:
+        return
+
+    if corner.name in JITTER_CORNERS:
+        noise_began = time.time()
+        jitter = random_jitter(corner, workdir, params, data["flop_load"])
+        print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
+        print(f"noise_run_s = {time.time() - noise_began:.1f}")
+    else:
+        print(f"# random jitter: estimated at {', '.join(JITTER_CORNERS)}, where its rows are "
+              f"judged (make noise CORNER={corner.name} gives it here)")
+
+    runner = logic_runner()
+    wait = runner.bias_wait(FASTEST_CLOCK)
+    print(f"bias_wait_ns = {wait * 1e9:.4g}")
+    lacking = [name for name in ("q_cycle", "early_ratio", "late_ratio") if data[name] is None]
+    if lacking:
+        print(f"# lock_time_us and the ramp rows: not computed, because the loop needs "
+              f"{', '.join(lacking)}")
+        return
+    case = workdir / f"params_{corner.name}.json"
+    case.write_text(json.dumps(data, indent=1) + "\n")
+    lock, ramp = logic_rows(case, workdir)
+
+    # The model releases the pump on a settled bias. Without one by the logic's wait no
+    # lock is confirmed, and the row reads the model's give-up time.
+    if params.bias_startup is None or params.bias_startup >= wait:
+        late = ("no bias start-up" if params.bias_startup is None else
+                f"bias start-up {params.bias_startup * 1e9:.1f} ns")
+        print(f"# lock_time: {late} against the logic's wait of {wait * 1e9:.0f} ns, so no lock "
+              f"is confirmed (the model, from a settled bias, gives {lock * 1e6:.4g} us)")
+        lock = runner.LOCK_LIMIT
+    print(f"lock_time_us = {lock * 1e6:.4g}")
+    if ramp is not None:
+        print(f"ramp_lock_drops = {ramp['drops']}")
+        print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
+        print(f"ramp_band_moves = {ramp['moves']}")
 
 
 def main():
@@ -661,23 +775,29 @@ def main():
                 print(f"{name} = {value:.4g}")
             return 0
         if args.check_line:
-            band, vc, section, whole = check_line(corner, workdir, args.check_line)
-            print(f"# band {band}, VC {vc:.3f} V, 50 C")
+            band, vc, temp, section, whole = check_line(corner, workdir, args.check_line)
+            print(f"# band {band}, VC {vc:.3f} V, {temp:g} C")
             print(f"section_delay_ps = {section * 1e12:.2f}")
             print(f"line_delay_ps = {whole * 1e12:.2f}")
             print(f"section_error_pct = {(section - whole) / whole * 100:.3f}")
             return 0
         # the loop's comparison needs the blocks at the corner's own temperature alone
-        if args.loop or args.noise_only:
-            data = measure_blocks(corner, command, temps=(corner.temp,), with_startup=False)
-        else:
-            data = measure_blocks(corner, command)
-        params = Params(data)
+        alone = args.loop or args.noise_only
+        data, failures = measure_blocks(corner, command, (corner.temp,) if alone else table_temps(corner),
+                                        with_startup=not alone)
+        for block, reason in failures.items():
+            print(f"# {block}: {reason}")
+        missing = [name for name in ROW_FIGURES if data[name] is None]
+        params = None if missing else Params(data)
         if args.write_case:
+            if failures:
+                raise BenchError("a parameter set needs every block, and some failed")
             Path(args.write_case).write_text(json.dumps(data, indent=1) + "\n")
         for name, value in block_figures(data, params).items():
             print(f"{name} = {value:.4g}")
         print(f"blocks_run_s = {time.time() - began:.1f}")
+        if alone and failures:
+            raise BenchError("the comparison and the jitter estimate need every block, and some failed")
         if args.loop:
             for name, value in agreement(params, corner, data["flop_load"]).items():
                 print(f"{name} = {value:.4g}")
@@ -691,42 +811,12 @@ def main():
             print(f"model_run_s = {time.time() - began:.1f}")
             return 0
 
-        rows = bandwidths(params, params.temp)
-        low = min(rows, key=lambda row: row[4])
-        high = max(rows, key=lambda row: row[4])
-        for tag, row in (("min", low), ("max", high)):
-            band, period, vc, a, frequency = row
-            print(f"# bandwidth {tag}: band {band}, {1e-9 / period:.2f} GHz, VC {vc:.3f} V, a = {a:.3f}")
-        print(f"bandwidth_min_mhz = {low[4] * 1e-6:.4g}")
-        print(f"bandwidth_max_mhz = {high[4] * 1e-6:.4g}")
-
-        if not args.blocks_only:
-            noise_began = time.time()
-            jitter = random_jitter(corner, workdir, params, data["flop_load"])
-            print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
-            print(f"noise_run_s = {time.time() - noise_began:.1f}")
-
-        # a missing or late bias fails the bench once the other rows are out
-        failures = []
-        wait = logic_runner().bias_wait(FASTEST_CLOCK)
-        print(f"bias_wait_ns = {wait * 1e9:.4g}")
-        if params.bias_startup is None:
-            failures.append("bias start-up time missing: the bias bench gave none")
-        elif params.bias_startup >= wait:
-            failures.append(f"bias start-up {params.bias_startup * 1e9:.1f} ns exceeds the "
-                            f"logic's wait of {wait * 1e9:.0f} ns")
-        if not args.blocks_only:
-            case = workdir / f"params_{corner.name}.json"
-            case.write_text(json.dumps(data, indent=1) + "\n")
-            lock, ramp = logic_rows(case, workdir)
-            print(f"lock_time_us = {lock * 1e6:.4g}")
-            if ramp is not None:
-                print(f"ramp_lock_drops = {ramp['drops']}")
-                print(f"ramp_error_ps = {ramp['error_ps']:.4g}")
-                print(f"ramp_band_moves = {ramp['moves']}")
+        # A failed block leaves the rows that need it without a figure, which fails them.
+        if params is None:
+            print("# no model row is computed, because the model needs every block above")
+        else:
+            model_rows(params, data, corner, command, workdir, args.blocks_only)
         print(f"model_run_s = {time.time() - began:.1f}")
-        if failures:
-            raise BenchError("; ".join(failures))
     except (BenchError, spice.SpiceError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -23,6 +23,7 @@ xprebi 0 VDD preb_in presetb INVx2_ASAP7_75t_L
 vc vc 0 {vdd/2}
 xp VDD 0 up upb dn dnb vc vbp vbpc vbn vbnc preset presetb vmid cp
 
+.options klu
 .control
 op
 let vmid_v = v(vmid)

@@ -32,7 +32,7 @@ ct2 t2 0 {trial2}
 ct3 t3 0 {trial3}
 ct4 t4 0 {trial4}
 
-.options method=trap
+.options method=trap klu
 .tran 1p {50p+2.5*period} 0 2p
 .meas tran real_r trig v(tap) val='vdd/2' rise=2 targ v(real) val='vdd/2' rise=2
 .meas tran real_f trig v(tap) val='vdd/2' fall=1 targ v(real) val='vdd/2' fall=1

@@ -6,7 +6,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * core clock with 20 ps edges through its source resistance
-vclk clk_src 0 pulse(0 {vdd} 20p 20p 20p {period/2-20p} {period})
+vclk clk_src 0 pulse({vdd} 0 20p 20p 20p {period/2-20p} {period})
 rclk clk_src clk_in {200*rscale}
 cclk clk_in 0 {3f*cscale}
 xinbuf VDD VSS clk_in ck inbuf
@@ -55,22 +55,27 @@ cq1 q1 0 {1.15f*cscale*wire_scale}
 cq2 q2 0 {1.15f*cscale*wire_scale}
 cq3 q3 0 {1.15f*cscale*wire_scale}
 
-.options method=trap
+.options method=trap klu
 
-* VC is stepped from the fast end. The clock runs near the line delay, as in lock, with
-* the guess taken from the band's first point at the last temperature and extrapolated
-* from the last two points within a band. The second rising edge is timed, because the
-* band switches' floating nodes hold a DC state that slows the first edge by a third.
-* The step limit and the clock's edges scale with the period. The step stays at 3 ps or
-* less: 4 ps moves D by 0.4 % against 1 ps, and 10 ps stalls the run at the clock input.
+* Each point starts from its operating point with the clock high, so the band switches'
+* floating nodes see one falling edge and half a period low before the timed rising edge,
+* as in the running line. That first rising edge lies within 0.15 % of the delay after
+* twenty periods, where the second edge from rest reads up to 1.2 % long. The floating
+* nodes remember the period, so the clock runs within a tenth of the delay, or the point
+* is run again at the delay it gave. The guess comes from the band below at this
+* temperature, scaled by the two bands' first points, or from the previous temperature.
+* The step limit is a two-hundredth of the period and at most 3 ps (0.1 % of D at 640 ps).
+* Slow points would keep that accuracy at 10 ps, but there the step collapses at the clock
+* input on some points. The clock's edges are a thirtieth of the period.
 .control
 let temps = vector(3)
 let temps[0] = temp_0
 let temps[1] = temp_1
 let temps[2] = temp_2
 let half = vdd_c / 2
-let firsts = vector(8)
-let firsts = period_c * (1.25 ^ firsts)
+let points = 8 * vc_count
+let table = vector(points)
+let previous = vector(points)
 let tindex = 0
 while tindex < temp_count
   let temperature = temps[tindex]
@@ -80,50 +85,72 @@ while tindex < temp_count
     alter vb0 dc = vdd_c * (band % 2)
     alter vb1 dc = vdd_c * (floor(band / 2) % 2)
     alter vb2 dc = vdd_c * floor(band / 4)
-    let period = firsts[band]
-    let ratio = 1
     let index = 0
     while index < vc_count
       let vcv = vc_first + (vc_count - 1 - index) * vc_step
       alter vc dc = vcv
-      let period = period * ratio
+      let here = band * vc_count + index
+
+      * first guess of the delay
+      if band > 0
+        let below = here - vc_count
+        if index > 0
+          let period = table[below] * table[band * vc_count] / table[below - index]
+        else
+          if tindex > 0
+            let period = table[below] * previous[here] / previous[below]
+          else
+            let period = table[below] * 1.25
+          end
+        end
+      else
+        if tindex > 0
+          if index > 0
+            let period = previous[here] * table[here - 1] / previous[here - 1]
+          else
+            let period = previous[here]
+          end
+        else
+          if index = 0
+            let period = period_c
+          end
+          if index = 1
+            let period = table[here - 1]
+          end
+          if index > 1
+            let period = table[here - 1] * table[here - 1] / table[here - 2]
+          end
+        end
+      end
+
       let pass = 0
       while pass < 2
         let edge = period / 30
         let width = period / 2 - edge
-        alter @vclk[pulse] = [ 0 $&vdd_c $&edge $&edge $&edge $&width $&period ]
-        let tstop = edge + 1.4 * period + 50p
+        alter @vclk[pulse] = [ $&vdd_c 0 $&edge $&edge $&edge $&width $&period ]
+        let tstop = period + 50p
         let tmax = period / 200
         if tmax > 3p
           let tmax = 3p
         end
         tran $&tmax $&tstop
-        meas tran cells trig v(t1) val=$&half rise=2 targ v(t3) val=$&half rise=2
+        meas tran cells trig v(t1) val=$&half rise=1 targ v(t3) val=$&half rise=1
         set cellsv = $&cells
         destroy all
         let dline = $cellsv * 8
-        let miss = abs(dline - period) / dline
         let pass = pass + 1
-        if miss < 0.2
+        if abs(dline - period) < 0.1 * dline
           let pass = 2
-        end
-        if index > 0
-          let ratio = dline / last
         end
         let period = dline
       end
-      if index = 0
-        let firsts[band] = dline
-        if band < 7
-          let firsts[band + 1] = dline * 1.25
-        end
-      end
-      let last = dline
+      let table[here] = dline
       echo "delay $&temperature $&band $&vcv $&dline"
       let index = index + 1
     end
     let band = band + 1
   end
+  let previous = table
   let tindex = tindex + 1
 end
 .endc

@@ -33,7 +33,18 @@ cwub upb VSS {0.15f*cscale*wire_scale}
 cwd dn VSS {0.15f*cscale*wire_scale}
 cwdb dnb VSS {0.15f*cscale*wire_scale}
 
-.options method=trap gmin=1e-10 rshunt=1e9
+* The PFD's flops keep their state on dynamic nodes, which have no DC solution of their own.
+* They start as the disabled PFD holds them (EN low, UP and DN low); the nodes that the
+* clock's phase decides are left to the operating point.
+.ic v(xpfd.en1_x)={vdd} v(xpfd.en1_px)={vdd} v(xpfd.en1_ny)=0 v(xpfd.en1_qb)={vdd}
++ v(xpfd.en1_q)=0 v(xpfd.en2_x)={vdd} v(xpfd.en2_px)={vdd} v(xpfd.en2_ny)=0 v(xpfd.enrb)={vdd}
++ v(xpfd.u_nor)=0 v(xpfd.du)=0 v(xpfd.dbu)={vdd} v(xpfd.u_s1)=0 v(xpfd.u_s2)=0 v(xpfd.au)=0
++ v(xpfd.bu)={vdd} v(xpfd.u_s3)=0 v(xpfd.u_r)=0 v(xpfd.u_m)=0 v(xpfd.u_t)={vdd} v(xpfd.d_nor)=0
++ v(xpfd.dd)=0 v(xpfd.dbd)={vdd} v(xpfd.d_s1)=0 v(xpfd.d_s2)=0 v(xpfd.ad)=0 v(xpfd.bd)={vdd}
++ v(xpfd.d_s3)=0 v(xpfd.d_r)=0 v(xpfd.d_m)=0 v(xpfd.d_t)={vdd} v(xpfd.rstb)={vdd}
++ v(xpfd.rst_n)=0 v(xpfd.rst)=0
+
+.options method=trap klu
 .tran 1p {100p+5.5*period} 0 1p
 .meas tran up_width trig v(up) val='vdd/2' td={3*period} rise=1 targ v(up) val='vdd/2' td={3*period} fall=1
 .meas tran dn_width trig v(dn) val='vdd/2' td={3*period} rise=1 targ v(dn) val='vdd/2' td={3*period} fall=1

@@ -33,7 +33,7 @@ cq17 q17 0 {0.15f*cscale*wire_scale}
 ce early 0 {1f*cscale}
 cl late 0 {1f*cscale}
 
-.options method=trap chgtol=1e-17
+.options method=trap klu
 
 .tran 1p {start+(cycles+0.6)*period} 0 2p
 .meas tran early_flip when v(early)='vdd/2' fall=1 td={start+1.5*period}

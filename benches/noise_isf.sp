@@ -69,7 +69,7 @@ ik_phase_out 0 p3 pulse(0 {amp_phase_out} {start_phase + period} 1p 1p 1p {step_
 ik_detector_mid 0 xq1.mid pulse(0 {amp_detector_mid} {start_detector} 1p 1p 1p {step_detector + 3*period})
 ik_detector_out 0 q1 pulse(0 {amp_detector_out} {start_detector + period} 1p 1p 1p {step_detector + 3*period})
 
-.options method=trap
+.options method=trap klu
 .tran 0.5p {stop} 0 {maxstep}
 .control
 run

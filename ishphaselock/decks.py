@@ -29,10 +29,7 @@ def run(deck, workdir, name, timeout=None, may_fail=()):
     proc = subprocess.run(["ngspice", "-b", str(BENCHES / deck), "-o", log.name], cwd=workdir,
                           capture_output=True, text=True, timeout=timeout)
     text = (log.read_text() if log.exists() else "") + proc.stdout + proc.stderr
-    allowed = {item.lower() for item in may_fail}
-    bad = [line for line in text.splitlines() if spice.FATAL.search(line)
-           and "warning" not in line.lower()
-           and not (line.lower().split("measure")[-1].split() or [""])[0] in allowed]
+    bad = spice.failed_lines(text, may_fail)
     if proc.returncode != 0 or bad:
         detail = bad[:5] or text.strip().splitlines()[-5:]
         raise spice.SpiceError(f"{deck} in {workdir}: ngspice failed (exit {proc.returncode}): "

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
 TOP = "dll_ctrl"
+LOCK_LIMIT = 20e-6      # s, the model's give-up time for a lock at 1.6 GHz
 
 
 class SimulationError(RuntimeError):

@@ -16,8 +16,9 @@ FINE_STEP = 0.5e-3      # V, tabulation step of the smooth curves
 
 Sample = namedtuple("Sample", "s4 s6 s8 s12 early late vc_low vc_high error")
 
-SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "c_vc", "q_cycle", "pfd_min_pulse",
-           "early_ratio", "late_ratio", "delay_fast_share", "delay_lag")
+SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "c_vc", "delay_fast_share", "delay_lag")
+# null where the model bench's deck found the circuit failing; the loop can't run without them
+LOOP_SCALARS = ("q_cycle", "pfd_min_pulse", "early_ratio", "late_ratio")
 
 
 def _number(data, name):
@@ -61,6 +62,10 @@ class Params:
         self.run = _text(data, "run")
         for name in SCALARS:
             setattr(self, name, _number(data, name))
+        for name in LOOP_SCALARS:
+            if name not in data:
+                raise ValueError(f"{name}: missing")
+            setattr(self, name, None if data[name] is None else _number(data, name))
 
         # null while the bias bench has no start-up time, which the model bench reports as a failure
         if "bias_startup" not in data:
@@ -89,11 +94,11 @@ class Params:
         if np.any(self.i_up < 0) or np.any(self.i_dn < 0):
             raise ValueError("i_up, i_dn: currents are given as positive magnitudes")
         for name in ("vdd", "c_lf", "early_ratio", "late_ratio"):
-            if getattr(self, name) <= 0:
+            if getattr(self, name) is not None and getattr(self, name) <= 0:
                 raise ValueError(f"{name}: must be positive")
         if self.bias_startup is not None and self.bias_startup <= 0:
             raise ValueError("bias_startup: must be positive")
-        if self.pfd_min_pulse < 0:
+        if self.pfd_min_pulse is not None and self.pfd_min_pulse < 0:
             raise ValueError("pfd_min_pulse: negative")
         if self.c_vc < 0:
             raise ValueError("c_vc: negative")
@@ -103,7 +108,7 @@ class Params:
             raise ValueError("delay_lag: must be positive")
         if not 0 < self.vlo < self.vmid < self.vhi < self.vdd:
             raise ValueError("vlo, vmid, vhi: need 0 < vlo < vmid < vhi < vdd")
-        if not self.early_ratio < 1 < self.late_ratio:
+        if None not in (self.early_ratio, self.late_ratio) and not self.early_ratio < 1 < self.late_ratio:
             raise ValueError("early_ratio, late_ratio: need early_ratio < 1 < late_ratio")
         if not self.temps[0] <= self.temp <= self.temps[-1]:
             raise ValueError(f"temp: {self.temp} outside the measured {self.temps[0]} to "
@@ -113,6 +118,7 @@ class Params:
         self._log_delay = [[_Curve(self.vc, np.log(self.delay[index, band]))
                             for band in range(BANDS)] for index in range(len(self.temps))]
         self._i_up = _Curve(self.vc, self.i_up)
+        self._weight = (None, None, None)
         self._i_dn = _Curve(self.vc, self.i_dn)
 
     @classmethod
@@ -137,12 +143,16 @@ class Params:
         if not temps[0] <= temp <= temps[-1]:
             raise ValueError(f"temperature {temp} outside {temps[0]} to {temps[-1]}")
         band = int(band)
-        upper = 1
-        while upper < len(temps) - 1 and temps[upper] < temp:
-            upper += 1
         if len(temps) == 1:
             return math.exp(self._log_delay[0][band](vc))
-        weight = (temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
+
+        # the ramp asks at one temperature a few times in a row
+        if self._weight[0] != temp:
+            upper = 1
+            while upper < len(temps) - 1 and temps[upper] < temp:
+                upper += 1
+            self._weight = (temp, upper, (temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1]))
+        _, upper, weight = self._weight
         low = math.exp(self._log_delay[upper - 1][band](vc))
         high = math.exp(self._log_delay[upper][band](vc))
         return low + weight * (high - low)
@@ -236,6 +246,10 @@ class Loop:
     """The line, PFD, pump and capacitor, one reference period at a time."""
 
     def __init__(self, params, period, duty=0.5, temp=None, vc=None):
+        missing = [name for name in ("q_cycle", "early_ratio", "late_ratio")
+                   if getattr(params, name) is None]
+        if missing:
+            raise ValueError(f"the loop needs {', '.join(missing)}, which the parameter set lacks")
         self.params = params
         self.period = float(period)
         self.duty = float(duty)
@@ -246,6 +260,7 @@ class Loop:
         self.preset = False
         self.time = 0.0
         self._wait = None
+        self._pole = (None, None)
 
     @property
     def vc(self):
@@ -278,17 +293,27 @@ class Loop:
 
     def charge(self, error):
         """Charge one pair of edges puts on VC (C, positive towards UP)."""
-        up, down = self.params.pump(self.vc)
-        block_up, block_down = self.blocks(error + self.period)
-        pulse = min(abs(error), self.period)
+        params = self.params
+        period = self.period
+        delay = error + period
+        low = (1 - self.duty) * period
+        fmod = math.fmod
+        far = fmod(4 * delay / TAPS, period) > low or fmod(6 * delay / TAPS, period) > low
+        s8 = fmod(8 * delay / TAPS, period) > low
+        s12 = fmod(12 * delay / TAPS, period) > low
+        pulse = min(abs(error), period)
         if error > 0:
-            return (0 if block_up else up * pulse) + self.params.q_cycle
-        return (0 if block_down else -down * pulse) + self.params.q_cycle
+            blocked = not far and not s8 and not s12
+            return (0 if blocked else params._i_up(self._vc) * pulse) + params.q_cycle
+        blocked = far or (s8 and not s12)
+        return (0 if blocked else -params._i_dn(self._vc) * pulse) + params.q_cycle
 
     def run_period(self):
         """Advance one reference period; return the pair's error e_k."""
         error = self.error()
-        pole = self.params.lag_pole(self.period)
+        if self._pole[0] != self.period:
+            self._pole = (self.period, self.params.lag_pole(self.period))
+        pole = self._pole[1]
         self.vc_lagging = self._vc + (self.vc_lagging - self._vc) * pole
         if self.preset:
             self._vc = self.params.vmid

@@ -1,4 +1,6 @@
 """The model bench's decks: corner include, parameter files and the phase-buffer load fit."""
+import re
+
 import numpy as np
 
 from ishphaselock import spice
@@ -8,8 +10,25 @@ FLOP_TRIALS = (4e-15, 7e-15, 10e-15, 13e-15)
 LOCK_PERIOD = 625e-12
 
 
+# ngspice's last words once direct iteration, gmin and source stepping and its transient
+# operating point have all failed
+NO_OPERATING_POINT = re.compile(r"operating point could not|transient op failed|"
+                                r"dc solution failed|initial timepoint", re.IGNORECASE)
+
+
 class BenchError(RuntimeError):
     pass
+
+
+class DesignFailure(BenchError):
+    """The circuit was simulated and failed: no operating point, or a figure that never settles."""
+
+
+def design_failure(error):
+    """DesignFailure for a run that found no operating point, else None."""
+    if NO_OPERATING_POINT.search(str(error)):
+        return DesignFailure(f"no operating point ({error})")
+    return None
 
 
 def write_corner(corner, workdir):
@@ -27,7 +46,10 @@ def run_deck(name, workdir, params=None, control=None, may_fail=()):
     lines += [f".csparam {key}={value}" for key, value in (control or {}).items()]
     (workdir / f"{name}.par").write_text("\n".join(lines) + "\n")
     deck = (BENCHES / f"{name}.sp").read_text()
-    return spice.run(deck, workdir, name, may_fail=may_fail)
+    try:
+        return spice.run(deck, workdir, name, may_fail=may_fail)
+    except spice.SpiceError as error:
+        raise design_failure(error) or error from None
 
 
 def require(found, names, deck):

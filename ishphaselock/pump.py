@@ -71,12 +71,16 @@ def charge_between(data, begin, end):
             - np.interp(begin, data["time"], data["v(qacc)"])) * INTEGRATOR
 
 
+class NotSettled(spice.SpiceError):
+    """The pump ran but its charge per cycle still drifts over the record."""
+
+
 def steady(per_cycle, what):
     """Per-cycle charges must agree between the two halves of the record."""
     half = len(per_cycle) // 2
     early, late = np.mean(per_cycle[:half]), np.mean(per_cycle[half:])
     if abs(early - late) > 0.005 * FC + 0.05 * abs(late):
-        raise spice.SpiceError(f"{what} not settled: {early / FC:.4f} then {late / FC:.4f} fC")
+        raise NotSettled(f"{what} not settled: {early / FC:.4f} then {late / FC:.4f} fC")
     return float(np.mean(per_cycle))
 
 

@@ -14,6 +14,17 @@ DESIGN = ROOT / "spice" / "design.spice"
 FATAL = re.compile(r"(timestep too small|singular matrix|no convergence|"
                    r"simulation\(s\) aborted|error[: ]|could not find|unknown subckt|"
                    r"unknown model|fatal)", re.IGNORECASE)
+# ngspice only warns about an .ic or .nodeset on a node the circuit lacks
+MISSED_NODE = re.compile(r"non-existent node", re.IGNORECASE)
+
+
+def failed_lines(text, may_fail=()):
+    """Log lines that void a run, less the failed measures that a search expects."""
+    allowed = {name.lower() for name in may_fail}
+    return [line for line in text.splitlines()
+            if MISSED_NODE.search(line)
+            or (FATAL.search(line) and "warning" not in line.lower()
+                and not (line.lower().split("measure")[-1].split() or [""])[0] in allowed)]
 
 
 class SpiceError(RuntimeError):
@@ -123,10 +134,7 @@ def run(deck_text, workdir, name="deck", timeout=None, may_fail=()):
                           capture_output=True, text=True, timeout=timeout)
     text = log.read_text() if log.exists() else ""
     text += proc.stdout + proc.stderr
-    allowed = {name.lower() for name in may_fail}
-    bad = [line for line in text.splitlines() if FATAL.search(line)
-           and "warning" not in line.lower()
-           and not (line.lower().split("measure")[-1].split() or [""])[0] in allowed]
+    bad = failed_lines(text, may_fail)
     if proc.returncode != 0 or bad:
         detail = bad[:5] or text.strip().splitlines()[-5:]
         raise SpiceError(f"{deck}: ngspice failed (exit {proc.returncode}): "

@@ -82,7 +82,8 @@ class Bench:
         self.stimulus = None
         self.inputs = self.port = None
         self.reading = False
-        Clock(dut.clk, SIM_PERIOD_PS, unit="ps").start(start_high=False)
+        # the clock toggles in the simulator's own layer, which halves a long run's time
+        Clock(dut.clk, SIM_PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
 
     def seconds(self, cycles):
         return cycles * 4 * self.loop.period

@@ -6,10 +6,10 @@ import os
 import cocotb
 
 from harness import Bench
+from ishphaselock.logic_runner import LOCK_LIMIT
 from ishphaselock.model import Loop, Params
 
 FREQUENCY = 1.6e9
-LOCK_LIMIT = 20e-6
 RAMP_TIME = 1e-3
 RAMP_TEMPS = (0.0, 105.0)
 SETTLE = 100e-9

@@ -61,3 +61,19 @@ def test_wire_scale_missing_or_garbled_under_signoff_fails(monkeypatch, tmp_path
         monkeypatch.setenv("WIRE_SCALE", text)
     with pytest.raises(spice.SpiceError):
         spice.Corner.from_env()
+
+
+def test_failed_lines_catch_errors_and_missed_nodes():
+    from ishphaselock import spice
+    log = "\n".join([
+        "Warning: singular matrix:  check node x1.sw12",
+        "Warning : IC on non-existent node - xpfd.nosuch, ignored",
+        "Error: measure  late_flip failed",
+        "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+        "up_width = 1.8e-11",
+    ])
+    bad = spice.failed_lines(log)
+    assert bad == log.splitlines()[1:4]
+    # a search's expected miss is dropped, the others stay
+    assert spice.failed_lines(log, may_fail=("late_flip",)) == [log.splitlines()[1], log.splitlines()[3]]
+    assert spice.failed_lines("Warning: singular matrix:  check node vc\nx = 1") == []

@@ -3,6 +3,7 @@ import cmath
 import copy
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -427,7 +428,7 @@ def test_missing_field_fails(tmp_path, field):
 
 
 @pytest.mark.parametrize("field, value", [
-    ("vdd", "0.7"), ("c_lf", float("nan")), ("q_cycle", None), ("bias_startup", True),
+    ("vdd", "0.7"), ("c_lf", float("nan")), ("q_cycle", "0.01f"), ("bias_startup", True),
     ("bias_startup", -1e-9), ("bias_startup", "300n"),
     ("i_up", [30e-6] * 12), ("delay", [[[1e-9]]]), ("vc", [0.3, 0.2] + [0.4] * 11),
     ("early_ratio", 1.02), ("vlo", 0.5), ("c_lf", -1e-12), ("temp", 125.0),
@@ -439,6 +440,17 @@ def test_garbled_field_fails(tmp_path, field, value):
     data[field] = value
     with pytest.raises(ValueError, match=field.split("_")[0]):
         Params.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("field", ["q_cycle", "early_ratio", "late_ratio"])
+def test_loop_refuses_missing_loop_figure(tmp_path, field):
+    data = ideal_data()
+    data[field] = None
+    params = Params.load(write(tmp_path, data))
+    assert getattr(params, field) is None
+    assert params.loop_gain(0, params.vmid, params.temp, 1e-9) > 0
+    with pytest.raises(ValueError, match=field):
+        Loop(params, 1e-9)
 
 
 def test_garbled_file_fails(tmp_path):
@@ -491,16 +503,18 @@ def test_unmeasured_bias_startup_loads_as_none(tmp_path):
 
 # bench parsing and conversions, on synthetic ngspice output
 
+TABLE_TEMPS = (0.0, 50.0, 105.0)
+
+
 def line_log(grid, skip=None, garble=None):
-    import model as bench
     lines = []
-    for temp in bench.TEMPS:
+    for temp in TABLE_TEMPS:
         for band in range(BANDS):
             for vc in grid[::-1]:
                 if (temp, band, round(vc, 6)) == skip:
                     continue
                 value = 1e-9 * (1 + band / 4) * (1 + temp / 500) * math.exp(-5 * (vc - 0.35))
-                lines.append(f"delay {temp} {band} {vc:.6g} {value:.6e}")
+                lines.append(f"delay {temp:g} {band} {vc:.6g} {value:.6e}")
     if garble is not None:
         lines[garble] = lines[garble].replace("e-", "x-")
     return "\n".join(lines)
@@ -512,7 +526,7 @@ def test_line_delays_parse(monkeypatch, tmp_path):
     corner = spice.Corner.named("tt")
     grid = bench.vc_grid(corner)
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: line_log(grid))
-    found, delay = bench.line_delays(corner, tmp_path, 5e-15)
+    found, delay = bench.line_delays(corner, tmp_path, 5e-15, TABLE_TEMPS)
     assert found == pytest.approx(grid)
     assert delay.shape == (3, BANDS, len(grid))
     # band 4 at 105 C against band 0 at 0 C, same VC
@@ -553,7 +567,113 @@ def test_line_delays_missing_or_garbled_fails(monkeypatch, tmp_path, case):
             else line_log(grid, garble=17))
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
     with pytest.raises(bench.BenchError):
-        bench.line_delays(corner, tmp_path, 5e-15)
+        bench.line_delays(corner, tmp_path, 5e-15, TABLE_TEMPS)
+
+
+@pytest.mark.parametrize("name, temps", [("tt", (0, 25, 105)), ("ss", (0, 105)), ("ff", (0, 105))])
+def test_table_temps_hold_corner_and_ramp_ends(name, temps):
+    import model as bench
+    from ishphaselock import spice
+    assert bench.table_temps(spice.Corner.named(name)) == temps
+    assert bench.table_temps(spice.Corner.named("tt", temp=50)) == (0, 50, 105)
+
+
+def fake_blocks(monkeypatch, bench, fail=None):
+    """Every block measurement replaced by a known answer; `fail` raises DesignFailure."""
+    ran = []
+    grid = np.linspace(0.266, 0.434, 6)
+
+    def block(name, value):
+        def run(*args):
+            ran.append(name)
+            if name == fail:
+                raise bench.DesignFailure(f"{name} failed")
+            return value
+        return run
+
+    delay = np.array([[[1e-9 * (1 + band / 4) * math.exp(-5 * (vc - 0.35)) for vc in grid]
+                       for band in range(BANDS)]] * 3)
+    pump = {"vmid": 0.35, "vlo": 0.29, "vhi": 0.41, "i_up": np.full(6, 27e-6),
+            "i_dn": np.full(6, 27e-6)}
+    load = {"c_vc": 3e-13, "delay_fast_share": 0.5, "delay_lag": 1.8e-9}
+    monkeypatch.setattr(bench, "write_corner", lambda corner, workdir: None)
+    monkeypatch.setattr(bench, "flop_load", block("flop", 5e-15))
+    monkeypatch.setattr(bench, "line_delays", block("line", (grid, delay)))
+    monkeypatch.setattr(bench, "pump_currents", block("pump", pump))
+    monkeypatch.setattr(bench, "pfd_least_pulse", block("pfd", (18e-12, 23e-12)))
+    monkeypatch.setattr(bench, "cycle_charge_locked", block("charge", -1e-17))
+    monkeypatch.setattr(bench, "sampler_ratios", block("sampler", (0.94, 1.05)))
+    monkeypatch.setattr(bench, "vc_response", block("vc", load))
+    monkeypatch.setattr(bench, "bias_startup", block("startup", 1.2e-7))
+    return ran
+
+
+def test_measure_blocks_all_pass(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert failures == {}
+    assert ran == ["flop", "line", "pump", "pfd", "charge", "sampler", "vc", "startup"]
+    assert data["q_cycle"] == -1e-17 and data["early_ratio"] == 0.94
+    assert data["pfd_min_pulse"] == 18e-12 and data["c_vc"] == 3e-13
+    Params(data)
+
+
+@pytest.mark.parametrize("fail, dead, left", [
+    ("flop", ["flop_load", "delay", "c_vc"], ["vlo", "q_cycle", "early_ratio"]),
+    ("charge", ["q_cycle"], ["delay", "vlo", "c_vc", "early_ratio", "pfd_min_pulse"]),
+    ("pump", ["vlo", "i_up", "c_vc"], ["delay", "q_cycle"]),
+    ("startup", ["bias_startup"], ["delay", "q_cycle", "c_vc"]),
+])
+def test_measure_blocks_design_failure_leaves_nulls(monkeypatch, fail, dead, left):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench, fail)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert any(f"{fail} failed" in reason for reason in failures.values())
+    assert all(data[name] is None for name in dead)
+    assert all(data[name] is not None for name in left)
+    # a block that needs a failed one is not run
+    if fail in ("flop", "pump"):
+        assert "vc" not in ran
+
+
+def test_design_failure_only_for_a_missing_operating_point():
+    from ishphaselock import model_decks, spice
+    found = model_decks.design_failure(spice.SpiceError(
+        "deck: ngspice failed (exit 0): Error: Transient op failed, timestep too small"))
+    assert isinstance(found, model_decks.DesignFailure)
+    assert model_decks.design_failure(spice.SpiceError(
+        "doAnalyses: TRAN: Timestep too small; trouble with node clk_in")) is None
+    assert model_decks.design_failure(spice.SpiceError("unknown subckt pfd")) is None
+
+
+def pfd_inner_nodes():
+    from ishphaselock import spice
+    ports = set()
+    nodes = set()
+    for line in (spice.ROOT / "build" / "netlist" / "pfd.spice").read_text().splitlines():
+        words = line.split()
+        if line.startswith(".subckt"):
+            ports = {word.lower() for word in words[2:]}
+        elif line.startswith("NM"):
+            nodes.update(word.lower() for word in words[1:4])
+    return nodes - ports
+
+
+@pytest.mark.parametrize("deck", ["model_pfd.sp", "cp_lock.sp"])
+def test_pfd_start_state_names_real_nodes(deck):
+    """Each .ic names an inner net of the PFD, and every net that can float in DC is given."""
+    from ishphaselock import spice
+    text = (spice.ROOT / "benches" / deck).read_text()
+    start = text.index(".ic ")
+    block = text[start:text.index("\n\n", start)]
+    given = dict(re.findall(r"v\(xpfd\.(\w+)\)=(\S+)", block))
+    assert set(given) <= pfd_inner_nodes()
+    assert {"en1_qb", "enrb", "u_s3", "d_s3", "rst_n", "en1_x", "en2_x"} <= set(given)
+    # the disabled state: UP and DN low, both reset inputs released
+    assert given["u_t"] == given["d_t"] == "{vdd}" and given["rst"] == "0"
 
 
 def test_flop_load_interpolates(monkeypatch, tmp_path):
