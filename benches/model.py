@@ -28,8 +28,9 @@ VC_STEP = 4e-3                     # V, step on VC in model_vc
 VC_SETTLE = 8                       # periods before the step
 VC_HOLD = 14                        # periods after each step
 RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
-# sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires)
-SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
+# sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires);
+# a 2 ps step places each threshold within 1 ps, 0.0015 in D/T
+SAMPLER_SWEEP = (100e-12, -32e-12, 2e-12, 24)
 
 
 # decks and their parameters

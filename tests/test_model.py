@@ -791,13 +791,13 @@ def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
     import model as bench
     period = bench.LOCK_PERIOD
     start, first, step, cycles = bench.SAMPLER_SWEEP
-    # EARLY falls after the sample of cycle 20, LATE rises after cycle 10
-    text = (f"early_flip = {start + 20 * period + 30e-12:.6e}\n"
-            f"late_flip = {start + 10 * period + 30e-12:.6e}\n")
+    # EARLY falls after the sample of cycle 10, LATE rises after cycle 5
+    text = (f"early_flip = {start + 10 * period + 30e-12:.6e}\n"
+            f"late_flip = {start + 5 * period + 30e-12:.6e}\n")
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
     early, late = bench.sampler_ratios(tmp_path)
-    early_skew = first + 19.5 * step
-    late_skew = first + 9.5 * step
+    early_skew = first + 9.5 * step
+    late_skew = first + 4.5 * step
     assert early == pytest.approx(16 * (period + early_skew) / (17 * period))
     assert late == pytest.approx(16 * (period + late_skew) / (15 * period))
     assert early < 16 / 17 + 0.01 and late < 16 / 15
