@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ishphaselock import bench_time, corners, measure, noise, spice  # noqa: E402
+from ishphaselock import bench_time, corners, measure, noise, spice, window_load  # noqa: E402
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
                                 line_delays_by_edge, vc_load)
 from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, DesignFailure,  # noqa: E402
@@ -28,6 +28,7 @@ VC_STEP = 4e-3                     # V, step on VC in model_vc
 VC_SETTLE = 8                       # periods before the step
 VC_HOLD = 14                        # periods after each step
 RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
+WINDOW_RECORD = 40e-9               # s after the step; the 115 ns record moves C_w and tau_w < 0.5 %
 # sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires);
 # a 2 ps step places each threshold within 1 ps, 0.0015 in D/T
 SAMPLER_SWEEP = (100e-12, -32e-12, 2e-12, 24)
@@ -207,6 +208,17 @@ def vc_response(corner, workdir, cload, band, vc):
             "delay_step_up": up["step"], "delay_step_down": down["step"]}
 
 
+def window_filters(corner, workdir):
+    """C_w and tau_w of the window comparators' input filters, from a short vc_window_load run."""
+    try:
+        found = window_load.measure_load(corner, workdir / "window", record=WINDOW_RECORD)
+    except spice.SpiceError as error:
+        raise design_failure(error) or BenchError(f"window load: {error}") from None
+    except (OSError, ValueError) as error:
+        raise BenchError(f"window load: {error}") from None
+    return found["window_cap"], found["window_lag"]
+
+
 def measure_blocks(corner, command, temps, with_startup=True):
     """Every figure the model takes, as the parameter set's dictionary, and the blocks that failed.
 
@@ -246,6 +258,7 @@ def measure_blocks(corner, command, temps, with_startup=True):
     if point is not None:
         load = attempt("VC load", vc_response, corner, workdir, cload, *point)
     startup = attempt("bias start-up", bias_startup, corner, workdir) if with_startup else None
+    window = attempt("window filters", window_filters, corner, workdir) if with_startup else None
 
     grid = vc_grid(corner)
     data = {
@@ -269,6 +282,10 @@ def measure_blocks(corner, command, temps, with_startup=True):
         data[name] = value.tolist() if isinstance(value, np.ndarray) else value
     for name in ("c_vc", "delay_fast_share", "delay_lag"):
         data[name] = None if load is None else load[name]
+
+    # left out of the set when not measured, and the model then runs without the filters
+    if window is not None:
+        data["window_cap"], data["window_lag"] = window
     return data, failures
 
 
@@ -687,6 +704,9 @@ def block_figures(data, params):
                         "delay_lag_ns": params.delay_lag * 1e9})
     if data["bias_startup"] is not None:
         figures["bias_startup_ns"] = data["bias_startup"] * 1e9
+    if "window_cap" in data:
+        figures.update({"window_cap_ff": data["window_cap"] * 1e15,
+                        "window_lag_ns": data["window_lag"] * 1e9})
     if params is not None:
         for band in range(BANDS):
             figures[f"gain_band{band}_per_v"] = params.gain(band, params.vmid, params.temp)
@@ -720,6 +740,7 @@ def model_rows(params, data, corner, command, workdir, blocks_only):
     wait = runner.bias_wait(FASTEST_CLOCK)
     print(f"bias_wait_ns = {wait * 1e9:.4g}")
     lacking = [name for name in ("q_cycle", "early_ratio", "late_ratio") if data[name] is None]
+    lacking += [name for name in ("window_cap", "window_lag") if name not in data]
     if lacking:
         print(f"# lock_time_us and the ramp rows: not computed, because the loop needs "
               f"{', '.join(lacking)}")
@@ -728,15 +749,15 @@ def model_rows(params, data, corner, command, workdir, blocks_only):
     case.write_text(json.dumps(data, indent=1) + "\n")
     lock, ramp = logic_rows(case, workdir)
 
-    # The model releases the pump on a settled bias. Without one by the logic's wait no
-    # lock is confirmed, and the row reads the model's give-up time.
+    # The model releases the pump on a settled bias, so it gives no lock time for a bias
+    # that has not settled by the logic's wait, and the row is left without a figure.
     if params.bias_startup is None or params.bias_startup >= wait:
         late = ("no bias start-up" if params.bias_startup is None else
                 f"bias start-up {params.bias_startup * 1e9:.1f} ns")
-        print(f"# lock_time: {late} against the logic's wait of {wait * 1e9:.0f} ns, so no lock "
-              f"is confirmed (the model, from a settled bias, gives {lock * 1e6:.4g} us)")
-        lock = runner.LOCK_LIMIT
-    print(f"lock_time_us = {lock * 1e6:.4g}")
+        print(f"# lock_time_us: none, {late} against the logic's wait of {wait * 1e9:.0f} ns "
+              f"(the model, from a settled bias, gives {lock * 1e6:.4g} us)")
+    else:
+        print(f"lock_time_us = {lock * 1e6:.4g}")
     if ramp is not None:
         print(f"ramp_lock_drops = {ramp['drops']}")
         print(f"ramp_error_ps = {ramp['error_ps']:.4g}")

@@ -84,16 +84,16 @@ def start_charge(time, current, lag, period=CLOCK_PERIOD):
     return float(charge[-1] + last * lag)
 
 
-def measure_load(corner, workdir, vc0=None, step=STEP):
+def measure_load(corner, workdir, vc0=None, step=STEP, record=RECORD):
     """Filter charge per volt and its lag at the corner, and the charge a start from the
     operating point takes, from one run of benches/vc_window_load.sp."""
     vc0 = corner.vdd / 2 if vc0 is None else vc0
     workdir = decks.prepare(corner, Path(workdir),
                             {"vc0": vc0, "vc_step": step, "step_at": STEP_AT,
-                             "stop": STEP_AT + RECORD})
+                             "stop": STEP_AT + record})
     decks.run("vc_window_load.sp", workdir, "vc_window_load")
     data = measure.read_wrdata(workdir / "vc_window_load.txt", VECTORS)
-    if data["time"][-1] < 0.999 * (STEP_AT + RECORD):
+    if data["time"][-1] < 0.999 * (STEP_AT + record):
         raise spice.SpiceError(f"vc_window_load: transient stopped at {data['time'][-1]:g} s")
     # ngspice gives a source's current into its positive node, so the cells' share is minus that
     stepped, held = -data["i(vstep)"], -data["i(vheld)"]

@@ -687,6 +687,7 @@ def fake_blocks(monkeypatch, bench, fail=None):
     monkeypatch.setattr(bench, "sampler_ratios", block("sampler", (0.94, 1.05)))
     monkeypatch.setattr(bench, "vc_response", block("vc", load))
     monkeypatch.setattr(bench, "bias_startup", block("startup", 1.2e-7))
+    monkeypatch.setattr(bench, "window_filters", block("window", (2.2e-13, 4.3e-8)))
     return ran
 
 
@@ -696,10 +697,61 @@ def test_measure_blocks_all_pass(monkeypatch, tmp_path):
     ran = fake_blocks(monkeypatch, bench)
     data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
     assert failures == {}
-    assert ran == ["flop", "line", "pump", "pfd", "charge", "sampler", "vc", "startup"]
+    assert ran == ["flop", "line", "pump", "pfd", "charge", "sampler", "vc", "startup", "window"]
     assert data["q_cycle"] == -1e-17 and data["early_ratio"] == 0.94
     assert data["pfd_min_pulse"] == 18e-12 and data["c_vc"] == 3e-13
-    Params(data)
+    assert (data["window_cap"], data["window_lag"]) == (2.2e-13, 4.3e-8)
+    params = Params(data)
+    assert params.window_cap == 2.2e-13 and params.window_lag == 4.3e-8
+
+
+def test_measure_blocks_for_the_loop_leave_the_filters_out(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105),
+                                            with_startup=False)
+    assert failures == {} and "window" not in ran and "window_cap" not in data
+
+
+def test_failed_window_filters_leave_both_out(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    fake_blocks(monkeypatch, bench, "window")
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert "window failed" in failures["window filters"]
+    assert "window_cap" not in data and "window_lag" not in data
+    assert data["q_cycle"] is not None
+
+
+def test_window_filters_from_a_short_record(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice, window_load
+    asked = {}
+
+    def measure_load(corner, workdir, record):
+        asked.update(workdir=workdir, record=record)
+        return {"window_cap": 2.4e-13, "window_lag": 5.6e-8, "window_settled": 0.0,
+                "window_start_charge": 4e-15}
+
+    monkeypatch.setattr(window_load, "measure_load", measure_load)
+    corner = spice.Corner.named("ss")
+    assert bench.window_filters(corner, tmp_path) == (2.4e-13, 5.6e-8)
+    assert asked == {"workdir": tmp_path / "window", "record": bench.WINDOW_RECORD}
+
+    def garbled(corner, workdir, record):
+        raise ValueError("no charge towards the step after it: not a filter's response")
+
+    monkeypatch.setattr(window_load, "measure_load", garbled)
+    with pytest.raises(bench.BenchError, match="window load"):
+        bench.window_filters(corner, tmp_path)
+
+    def no_point(corner, workdir, record):
+        raise spice.SpiceError("vc_window_load.sp: ngspice failed (exit 0): Transient op failed")
+
+    monkeypatch.setattr(window_load, "measure_load", no_point)
+    with pytest.raises(bench.DesignFailure):
+        bench.window_filters(corner, tmp_path)
 
 
 @pytest.mark.parametrize("fail, dead, left", [

@@ -28,6 +28,15 @@ def test_slow_charge_recovers_cap_and_lag(step, cap, lag):
     assert settled == pytest.approx(0.1e-9, abs=0.05e-9)
 
 
+@pytest.mark.parametrize("cap, lag", [(245e-15, 56e-9), (190e-15, 32e-9)])
+def test_slow_charge_from_the_model_bench_record(cap, lag):
+    """40 ns after the step, under one time constant at ss, still gives both figures."""
+    time, current = record(cap, lag, 16e-3, settled=0.1e-9, stop=AT + 40e-9)
+    found_cap, found_lag, _ = slow_charge(time, current, AT, 16e-3)
+    assert found_cap == pytest.approx(cap, rel=0.02)
+    assert found_lag == pytest.approx(lag, rel=0.02)
+
+
 def test_slow_charge_tells_the_two_corners_apart():
     """Unequal filters in both orders: each fit keeps its own figures."""
     slow = slow_charge(*record(245e-15, 56e-9, 16e-3), AT, 16e-3)

@@ -170,8 +170,8 @@ corner (28 minutes of CPU at ff) above which the specification allows two shorte
 the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then
 the faults. On a clean clone of 8e8ecbd with eight cores it took 69 minutes: 40 for the rows, where
 the loop bench at ff is the critical path, and 29 for four faults (the logic bench, two model
-benches at each corner, and the flow). One of those faults is now a listed miss (see
-`signoff/pending`), so CI runs three. That is over the 30 minutes CI aims at,
+benches at each corner, and the flow). Both circuit faults that the model bench runs are now
+in the configuration, so CI runs five. That is over the 30 minutes CI aims at,
 because of the loop bench and the model bench in the faults. The
 model bench is over its 5 minutes too (its 144 line-section transients, the VC-load deck and the
 noise runs), and so is the power bench (331 s). The spacing bench ran 521 to 578 s a corner in CI

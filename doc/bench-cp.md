@@ -39,7 +39,7 @@ The pump current comes from the bias cell as it now stands (V/R reference): 26.8
 The bench is `benches/cp.py` with four plain decks. Each includes the corner's header and the cell netlists (`corner.inc`) and takes its settings from `params.inc`, which the script writes.
 
 - `cp_dc.sp` feeds the pump from the bias cell, drives its switch inputs from DC levels through `INVx2_ASAP7_75t_L`, and sweeps VC from 0.2 to 0.5 V in 5 mV steps with the pump idle, UP on and DN on. It gives the currents, their mismatch, the saturated range (mismatch within 2 %) and the clamp error (VX − VC, idle). At VMID it also reads the pump's idle supply current, from a supply of its own, and the capacitance the idle pump puts on VC, from a 100 MHz AC run.
-- `cp_lock.sp` is the locked cycle. Two sources with 25 ps edges stand in for taps 0 and 16, in phase, each through 200 Ω × rscale onto 3 fF and a real detector buffer, whose outputs carry 2.2 fF for the sampler pins as in the core. The core clock leads tap 0 by 50 ps into CKB, and EN rises at 0.2 ns and is retimed by the PFD itself. The real PFD drives the real pump, whose VC sits on C_LF × cscale (0.5 pF when the figures below were taken, 0.975 pF now), held at the chosen level through 10 kΩ. The pump current is integrated by a current-controlled source onto 100 fF, so the integrator reads 10 mV per fC. The bench reads the mean charge over 8 periods after 6 at 1.6 GHz and refuses the run if the two halves differ by more than 0.005 fC plus 5 %. Both transient decks run with `gmin=1e-10` and 1 GΩ shunts on every node, as the line decks do, because the operating point fails at ff without them. The shunt on the integrator then leaks under 0.1 aC a cycle.
+- `cp_lock.sp` is the locked cycle. Two sources with 25 ps edges stand in for taps 0 and 16, in phase, each through 200 Ω × rscale onto 3 fF and a real detector buffer, whose outputs carry 2.2 fF for the sampler pins as in the core. The core clock leads tap 0 by 50 ps into CKB, and EN rises at 0.2 ns and is retimed by the PFD itself. The real PFD drives the real pump, whose VC sits on C_LF × cscale (0.5 pF when the figures below were taken, 0.975 pF now), held at the chosen level through 10 kΩ. The pump current is integrated by a current-controlled source onto 100 fF, so the integrator reads 10 mV per fC. The bench reads the mean charge over 8 periods after 6 at 1.6 GHz and refuses the run if the two halves differ by more than 0.005 fC plus 5 %. `cp_edges.sp` runs with `gmin=1e-10` and 1 GΩ shunts on every node, as the line decks do. `cp_lock.sp`, which the model bench also runs, has neither. Its operating point failed without them because the PFD's flops keep their state on dynamic nodes, so the deck starts those nodes as the disabled PFD holds them (`.ic`, see the failure notes).
 - `cp_edges.sp` drives the pump's four switch inputs from the bench, each through 200 Ω × rscale with 8 ps edges like the PFD's, with UP and DN together as in lock. Each complement may lead or lag its true edge separately at the start and at the end of the pulse, and four extra dummies on VC (4 fins each, half the cell's dummy again) can be switched with the pulses. Runs with one side only give the charge that 150 ps pulses deliver without the other side's, and the clamp's recovery after each of them.
 - `cp_tail.sp` is the locked-cycle deck with tap 16 from a behavioural source whose lag jumps to T/8 and decays with 6.3 ns, as the error does in the whole loop's acquisition at ss, and returns to zero after 15 ns. It gives the charge of every cycle for 100 ns after that train (`--tail`, see Tail after acquisition).
 

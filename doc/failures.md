@@ -388,6 +388,21 @@ kick, or the kick lands on VC. A passive network always charges its capacitor fr
 resistor only stretches the tail past the logic's 100 ns mask after a band move. A follower ahead of
 each comparator has no headroom at the bottom of the window, and its mismatch would add to the
 window's pull-in, which has 0.6 mV left at ss. The model therefore carries the filters as a second
-state on VC, from the comparator bench's C_w and τ_w (see the loop model page). The model bench
-does not measure them yet, and the loop deck still starts its comparators from their operating
-point.
+state on VC, with C_w and τ_w that the model bench measures from a 40 ns record of the comparator
+load deck (see the loop model page). The loop deck still starts its comparators from their
+operating point.
+
+**Both circuit faults crashed the model bench.** Under the bias fault (R1 at half its value) the
+PFD deck found no operating point at tt, as described under the fourth cut. The deck carried 1 GΩ
+shunts and a gmin of 1e-10 so that the PFD's flops, whose state sits on dynamic nodes with no DC
+solution of their own, would converge, and with twice the pump current that was no longer enough.
+The PFD deck and the pump's locked-cycle deck now have neither, and start those nodes as the
+disabled PFD holds them (EN low, UP and DN low, by `.ic`), a state the circuit really has before EN.
+The other fault (the UP switch on the wrong phases) left the bias start-up run without a settling
+time, because the bias then settles with VBP at 0.294 V against 0.327 V at its operating point, and
+the bench stopped with an error. Now a block whose circuit fails (no operating point after
+ngspice's own gmin and source stepping, a bias that settles elsewhere, a pump whose cycle charge
+never settles) is printed as a comment and leaves its figures out, and the rows that need it print
+no figure, which fails them. The bench still exits non-zero when ngspice or the script fails. Under
+the bias fault the bench reads bandwidth_max_mhz 90.96 MHz at tt (limit 60), and under the UP switch
+fault bandwidth_min_mhz 5.04 MHz at tt (limit 15), with no lock in 20 µs.
