@@ -283,7 +283,9 @@ test or run in its last column exists.
      - Operating points found without per-deck tolerances (a supply ramp, source and gmin
        stepping, or node sets from the bias bench), and a design that does not start or lock
        printed as a failing figure.
-     - Open: both circuit faults in the configuration, each caught by a row.
+     - Both circuit faults in the configuration. ``signoff sim ... model`` on patched copies
+       failed bandwidth_high (bias) and bandwidth_low (UP switch) at tt, ss and ff and exited
+       0. Open: the faults check of a whole ``signoff run``.
    * - V3
      - A whole-loop run from the loop bench's own preset at another frequency and corner stops
        14 ns after the release on a step of 1.6e-23 s at clk_in, so the deck's step control

@@ -405,4 +405,6 @@ ngspice's own gmin and source stepping, a bias that settles elsewhere, a pump wh
 never settles) is printed as a comment and leaves its figures out, and the rows that need it print
 no figure, which fails them. The bench still exits non-zero when ngspice or the script fails. Under
 the bias fault the bench reads bandwidth_max_mhz 90.96 MHz at tt (limit 60), and under the UP switch
-fault bandwidth_min_mhz 5.04 MHz at tt (limit 15), with no lock in 20 µs.
+fault bandwidth_min_mhz 5.04 MHz at tt (limit 15), with no lock in 20 µs. At ss and ff they read
+72.06 and 106.0 MHz, and 3.08 and 5.61 MHz (`signoff sim signoff/dll.toml model --corner C` on a
+patched copy, schematic, model rows).

@@ -69,7 +69,7 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 
 | Field | Meaning | Measured by |
 |---|---|---|
-| vc, temps, delay | D[temperature][band][VC] (s) on a VC grid of 0.38 to 0.62 VDD | `model_line.sp` |
+| vc, temps, delay | D[temperature][band][VC] (s) on a VC grid of 0.38 to 0.62 VDD, at 0 °C, the corner's own temperature and 105 °C | `model_line.sp` |
 | i_up, i_dn | pump currents into and out of VC on the same grid (A) | `model_cp.sp` |
 | vlo, vmid, vhi | bias divider outputs (V) | `model_cp.sp` |
 | q_cycle | net charge a locked cycle leaves on VC (C, positive towards UP) | pump bench, with the PFD's own pulses |
@@ -79,14 +79,14 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | c_vc | capacitance on VC beside C_LF, in the running line (F) | `model_vc.sp` |
 | delay_fast_share, delay_lag | share f of a VC step that the delay takes at once, and the lag τ of the rest (s) | `model_vc.sp` |
 | bias_startup | time for every bias output to come within 1 % after EN, from zero current (s), or null while the bias bench gives none | bias bench |
-| window_cap, window_lag | C_w, the charge the window comparators' filters take per volt of VC (F), and their time constant τ_w (s) | `vc_window_load.sp` (optional) |
+| window_cap, window_lag | C_w, the charge the window comparators' filters take per volt of VC (F), and their time constant τ_w (s) | `vc_window_load.sp`, 40 ns after the step |
 | temp, vdd | the corner's own | corner |
 
-The line delay is read from a short section of the line: the dummy cell, three cells and the next cell, each tap with its phase buffer and detector buffer, the bias and the VCP replica. Each phase buffer carries one capacitor with the same delay as eight flop clock pins, 2 fF and a wire (`model_flop.sp` fits it in the same run). D is the delay across two cells times eight. Two details matter. The band switches leave floating nodes whose DC state slows the first edge after rest by a third, so the second rising edge is timed. The floating nodes also remember the period, so each point runs near its own delay as the locked line does. The time step is held at 3 ps or less, because 4 ps moves D by 0.4 %.
+The line delay is read from a short section of the line: the dummy cell, three cells and the next cell, each tap with its phase buffer and detector buffer, the bias and the VCP replica. Each phase buffer carries one capacitor with the same delay as eight flop clock pins, 2 fF and a wire (`model_flop.sp` fits it in the same run). D is the delay across two cells times eight. Two details matter. The band switches leave floating nodes whose DC state slows the first edge after rest by a third. Each point therefore starts from its operating point with the clock high, so those nodes see one falling edge and half a period low before the timed rising edge, as in the running line. The floating nodes also remember the period, so each point runs within a tenth of its own delay, or is run again at the delay it gave. The time step is held at 3 ps or less, because 4 ps moves D by 0.4 %.
 
 ## Results
 
-All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them. Every column comes from `signoff sim signoff/dll.toml model --corner C` on the tree with C_LF at 0.68 pF, one thread a corner, three corners side by side with a fourth run.
+All block figures are schematic simulations at the corner (nothing is drawn), and the rows marked model are computed by the model from them. Every column comes from `signoff sim signoff/dll.toml model --corner C` on this tree (C_LF at 0.68 pF), one thread a corner, two corners side by side with up to six other runs on the machine.
 
 | Figure | tt | ss | ff | Kind |
 |---|---|---|---|---|
@@ -94,28 +94,29 @@ All block figures are schematic simulations at the corner (nothing is drawn), an
 | I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 22.10 / 22.13 | 33.20 / 33.25 | schematic |
 | VLO / VMID / VHI (V) | 0.294 / 0.349 / 0.405 | 0.279 / 0.332 / 0.384 | 0.309 / 0.367 / 0.425 | schematic |
 | PFD least UP / DN width (ps) | 18.5 / 23.0 | 25.2 / 30.7 | 14.6 / 18.5 | schematic |
-| q_cycle (fC) | −0.0103 | −0.0036 | −0.0231 | schematic |
-| static error, −q_cycle/Icp (ps) | 0.39 | 0.16 | 0.70 | model |
-| early_ratio / late_ratio | 0.937 / 1.052 | 0.934 / 1.045 | 0.940 / 1.057 | schematic |
-| bias start-up (ns) | 124.2 | 165.6 | 89.3 | schematic |
-| C_vc (fF), delay fast share, lag (ns) | 349, 0.47, 1.82 | 317, 0.56, 1.63 | 509, 0.57, 1.47 | schematic |
-| delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic |
-| D at VMID, band 0 / band 7 (ps) | 439 / 1147 | 676 / 1570 | 284 / 840 | schematic |
-| bandwidth_min_mhz (limit at least 15) | 25.09 | 17.42 | 26.35 | model |
-| bandwidth_max_mhz (limit at most 60) | 45.35 | 33.25 | 50.13 | model |
-| lock_time_us | 1.251 | 1.251 | 1.246 | model |
+| q_cycle (fC) | −0.0099 | −0.0015 | −0.0160 | schematic |
+| static error, −q_cycle/Icp (ps) | 0.37 | 0.07 | 0.48 | model |
+| early_ratio / late_ratio | 0.937 / 1.051 | 0.934 / 1.044 | 0.940 / 1.058 | schematic |
+| bias start-up (ns) | 132.5 | 174.0 | 97.2 | schematic |
+| C_vc (fF), delay fast share, lag (ns) | 348, 0.47, 1.83 | 313, 0.55, 1.57 | 505, 0.57, 1.43 | schematic |
+| C_w (fF), τ_w (ns) | 216.6, 43.4 | 244.0, 56.3 | 188.1, 32.1 | schematic |
+| delay gain at VMID over the bands (1/V) | 7.37 to 7.56 | 7.10 to 7.32 | 6.24 to 7.07 | schematic |
+| D at VMID, band 0 / band 7 (ps) | 434 / 1148 | 670 / 1568 | 276 / 839 | schematic |
+| bandwidth_min_mhz (limit at least 15) | 25.05 | 17.62 | 26.62 | model |
+| bandwidth_max_mhz (limit at most 60) | 45.80 | 33.76 | 50.57 | model |
+| lock_time_us | 1.251 | 1.249 | 1.246 | model |
 | ramp_lock_drops | 0 | 0 | 0 | model |
-| ramp_error_ps | 0.38 | 0.16 | 0.70 | model |
-| random jitter at tap 16 (ps rms) | 0.829 | 1.123 | 0.649 | estimate |
-| bench run time, one thread | 12 min 24 s | 12 min 28 s | 12 min 57 s | |
+| ramp_error_ps | 0.37 | 0.16 | 0.48 | model |
+| random jitter at tap 16 (ps rms), judged at ss only | | 1.156 | | estimate |
+| bench CPU / wall time, one thread (s) | 350 / 425 | 407 / 408 | 298 / 299 | |
 
 The parameter sets in `tests/cases/` come from `make model-cases`, which runs `benches/model.py --corner C --blocks-only --write-case tests/cases/params_C.json` for each corner. The logic testbench reads them.
 
-The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.380 V, a = 0.067), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.233). Both rows hold, with 16 % to spare at each end. Over the corners, bands and window the bandwidth spreads 2.88:1 (17.42 to 50.13 MHz), against the 4:1 that 15 to 60 MHz allows. C_vc narrows the spread, because it is largest at ff, where the loop is fastest. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
+The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.379 V, a = 0.068), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.234). Both rows hold, with 17 % to spare at the bottom and 16 % at the top. Over the corners, bands and window the bandwidth spreads 2.87:1 (17.62 to 50.57 MHz), against the 4:1 that 15 to 60 MHz allows. C_vc narrows the spread, because it is largest at ff, where the loop is fastest. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
 
 The short section agrees with the whole line bench to 0.6 %: band 2 at VC = 0.370 V and 50 °C reads 560.1 ps against 563.5 ps from `benches/line.py`'s single point (`make model-check-line CORNER=tt`), whose 5 ps step reads up to 1 % long.
 
-With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 144, and no bias start-up), which is all the comparison with the transistor loop needs.
+With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 96 or 144, and no bias start-up or window filters), which is all the comparison with the transistor loop needs. The filters are left out there because the loop deck starts its comparators from their operating point, which the model can't follow.
 
 ## VC load and delay lag
 
@@ -143,6 +144,35 @@ The extra capacitance lowers the loop gain, and with C_LF at 0.975 pF bandwidth_
 
 The model's ratio e_(k+1)/e_k follows the transistors' within 0.02 over the first ten cycles at every corner. At ss it then holds at 0.89 a cycle where the transistors run at 0.88 (from the stored records with `--compare-record`, which reproduces the run's 9.1 %), which is most of what remains there. With every wire load doubled (`-D wire_scale=2`, ss and ff only) the settling error reads 14.3 % at ss (17.50 against 20.00 ns) and 0.03 % at ff, and the bandwidth rows 16.87 MHz at ss and 48.38 MHz at ff, because C_vc grows by about 5 %.
 
+## Window filters
+
+The bench takes C_w and τ_w from the comparator load deck (`vc_window_load.sp`, see the window comparator page). It steps the VC of one comparator by 16 mV at VDD/2 beside a second one held, and fits the mean current of each divided clock period after the step with an exponential. The comparator bench records 115 ns after the step (52 s a corner). The model bench records 40 ns, which takes 19 to 21 s. We refitted the comparator bench's own 115 ns records cut at 40 ns, and C_w and τ_w moved by at most 0.5 %:
+
+| Corner | C_w, 115 / 40 ns record (fF) | τ_w, 115 / 40 ns record (ns) | Model bench run (fF, ns) |
+|---|---|---|---|
+| tt | 215.8 / 216.6 | 43.2 / 43.4 | 216.6, 43.38 |
+| ss | 244.7 / 244.0 | 56.4 / 56.2 | 244.0, 56.25 |
+| ff | 189.4 / 188.1 | 32.3 / 32.1 | 188.1, 32.11 |
+
+The last column comes from `signoff sim signoff/dll.toml model --corner C` (schematic). The bandwidth rows don't use the filters (see Equations). The lock and ramp rows run with them, and the results below include them.
+
+## Run time
+
+The bench took 12.4 to 13 minutes of wall time a corner on one thread before this cut, and 673, 680 and 785 s at tt, ss and ff in CI on 8e8ecbd. Its line table then ran 144 to 288 short transients at 0, 50 and 105 °C, timing the second edge from rest, the random-jitter estimate ran at every corner, and `model_vc.sp` took 155 to 282 s with the loop deck's charge tolerance and without KLU. Now every deck it runs itself uses KLU, the line table times the first edge after a clock-high start at 0 °C, the corner's own temperature and 105 °C (144 points at tt, 96 at ss and ff), and the jitter estimate runs at ss only, where its rows are judged. The comparator load run (19 to 21 s) is new.
+
+| Part of the run (wall, s) | tt | ss | ff |
+|---|---|---|---|
+| line table (`model_line.sp`) | 168 | 119 | 88 |
+| `model_vc.sp` | 123 | 90 | 96 |
+| random-jitter estimate | | 85 | |
+| ramp through the logic | 44 | 40 | 42 |
+| locked cycle and sampler | 40 | 33 | 31 |
+| window comparators' load | 21 | 19 | 19 |
+| the rest (flop, pump, PFD, bias, lock) | 29 | 20 | 21 |
+| whole bench, CPU / wall | 350 / 425 | 407 / 408 | 298 / 299 |
+
+These come from the same runs as the results above, so the tt column ran beside six other runs and its wall time is high. The bench is still over the 3 CPU-minutes a corner it aims at and, at ss, over its 5-minute budget. The line table and `model_vc.sp` are now most of it. Skipping ngspice's first operating-point iteration (`noopiter`), which every point fails before gmin stepping, gave the same table at ss and 105 °C and saved 3 % (63.6 against 62.0 s), so it was not kept.
+
 ## Limits
 
-The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). Below the lowest measured VC the table continues ln D on its end slope, so far outside the range the line is slower than the transistors would be. At 250 MHz it reaches 4 ns, and the logic bench's `reference_250mhz` case then ends in SEARCH_FAIL through the rail rule rather than the code-00 rule, which the scripted case `code_restart` covers instead. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The model's pump gives Icp per unit of error near lock, where the pump bench measures 1.15 to 1.35 Icp with the PFD's own pulses, so a small error that makes up a steady current (the window filters' tail, for one) reads up to a third larger in the model than on transistors. `benches/model.py` does not yet measure C_w and τ_w, so the sets in `tests/cases/` lack them and the model runs without the filters until it does. The bench runs 12.4 to 13 minutes a corner against its 5-minute budget, with four runs side by side. Most of it goes to the 144 transients of the line section at a 3 ps step, and the random-jitter estimate takes 93 to 101 s and `model_vc.sp` 155 to 282 s.
+The model carries no noise itself. The bench estimates random jitter beside it from `.noise` and charge-kick ISFs, shaped by the same loop gain (see Random jitter at tap 16). Below the lowest measured VC the table continues ln D on its end slope, so far outside the range the line is slower than the transistors would be. At 250 MHz it reaches 4 ns, and the logic bench's `reference_250mhz` case then ends in SEARCH_FAIL through the rail rule rather than the code-00 rule, which the scripted case `code_restart` covers instead. The pump is described by its DC currents and one locked-cycle charge at VMID, so the static error does not follow the pump's mismatch across the window. The model's pump gives Icp per unit of error near lock, where the pump bench measures 1.15 to 1.35 Icp with the PFD's own pulses, so a small error that makes up a steady current (the window filters' tail, for one) reads up to a third larger in the model than on transistors. The sets in `tests/cases/` were written before the bench measured C_w and τ_w, so the logic testbench still runs the model without the filters until `make model-cases` is run again. The bench is still over its budget (see Run time).
