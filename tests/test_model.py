@@ -918,3 +918,25 @@ def test_lock_band_is_the_fastest_reaching_t_at_vlo():
     assert band == 1 and vc > 0.30
     with pytest.raises(bench.BenchError):
         bench.lock_band(grid, delay / 10, {"vlo": 0.30})
+
+
+@pytest.mark.parametrize("startup, window, printed", [
+    (300e-9, True, True),       # settled bias, filters measured
+    (None, True, False),        # no bias start-up: no lock time
+    (900e-9, True, False),      # bias settles after the logic's 800 ns wait
+    (300e-9, False, False),     # filters not measured: no logic runs
+])
+def test_lock_row_only_from_a_whole_model(monkeypatch, tmp_path, capsys, startup, window, printed):
+    import model as bench
+    from ishphaselock import spice
+    data = ideal_data()
+    data["bias_startup"] = startup
+    if window:
+        data.update(window_cap=2.2e-13, window_lag=4.3e-8)
+    monkeypatch.setattr(bench, "logic_rows",
+                        lambda case, workdir: (1.25e-6, {"drops": 0, "error_ps": 0.3, "moves": 0}))
+    bench.model_rows(Params(data), data, spice.Corner.named("tt"), "test", tmp_path, False)
+    out = capsys.readouterr().out
+    assert ("lock_time_us = 1.25\n" in out) == printed
+    assert ("ramp_error_ps = 0.3\n" in out) == window
+    assert "bandwidth_min_mhz = " in out
