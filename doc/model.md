@@ -114,7 +114,7 @@ The parameter sets in `tests/cases/` come from `make model-cases`, which runs `b
 
 The least bandwidth is at ss in band 2 at 1.45 GHz (VC 0.379 V, a = 0.068), and the greatest at ff in band 6 at 1.0 GHz (VC 0.331 V, a = 0.234). Both rows hold, with 17 % to spare at the bottom and 16 % at the top. Over the corners, bands and window the bandwidth spreads 2.87:1 (17.62 to 50.57 MHz), against the 4:1 that 15 to 60 MHz allows. C_vc narrows the spread, because it is largest at ff, where the loop is fastest. With the plan's 0.5 pF the loop spanned 30.8 to 155.3 MHz, because the cells' delay gain (7 to 7.5 /V) is twice what the plan assumed.
 
-The short section agrees with the whole line bench to 0.6 %: band 2 at VC = 0.370 V and 50 °C reads 560.1 ps against 563.5 ps from `benches/line.py`'s single point (`make model-check-line CORNER=tt`), whose 5 ps step reads up to 1 % long.
+On the earlier table, which timed the second edge from rest, the short section agreed with the whole line bench to 0.6 %: band 2 at VC = 0.370 V and 50 °C read 560.1 ps against 563.5 ps from `benches/line.py`'s single point (`make model-check-line CORNER=tt`), whose 5 ps step reads up to 1 % long.
 
 With `--loop` the bench measures the blocks at the corner's own temperature only (48 line points instead of 96 or 144, and no bias start-up or window filters), which is all the comparison with the transistor loop needs. The filters are left out there because the loop deck starts its comparators from their operating point, which the model can't follow.
 
@@ -154,7 +154,7 @@ The bench takes C_w and τ_w from the comparator load deck (`vc_window_load.sp`,
 | ss | 244.7 / 244.0 | 56.4 / 56.2 | 244.0, 56.25 |
 | ff | 189.4 / 188.1 | 32.3 / 32.1 | 188.1, 32.11 |
 
-The last column comes from `signoff sim signoff/dll.toml model --corner C` (schematic). The bandwidth rows don't use the filters (see Equations). The lock and ramp rows run with them, and the results below include them.
+The last column comes from `signoff sim signoff/dll.toml model --corner C` (schematic). The bandwidth rows don't use the filters (see Equations). The lock and ramp rows run with them, and the results above include them.
 
 ## Run time
 
@@ -171,7 +171,7 @@ The bench took 12.4 to 13 minutes of wall time a corner on one thread before thi
 | the rest (flop, pump, PFD, bias, lock) | 29 | 20 | 21 |
 | whole bench, CPU / wall | 350 / 425 | 407 / 408 | 298 / 299 |
 
-These come from the same runs as the results above, so the tt column ran beside six other runs and its wall time is high. The bench is still over the 3 CPU-minutes a corner it aims at and, at ss, over its 5-minute budget. The line table and `model_vc.sp` are now most of it. Skipping ngspice's first operating-point iteration (`noopiter`), which every point fails before gmin stepping, gave the same table at ss and 105 °C and saved 3 % (63.6 against 62.0 s), so it was not kept.
+These come from the same runs as the results above, so the tt column ran beside six other runs and its wall time is high. The bench is still over the 3 CPU-minutes a corner it aims at, and over its 5-minute budget at tt and ss. The line table and `model_vc.sp` are now most of it. Skipping ngspice's first operating-point iteration (`noopiter`), which every point fails before gmin stepping, gave the same table at ss and 105 °C and saved 3 % (63.6 against 62.0 s), so it was not kept.
 
 ## Limits
 
