@@ -3,6 +3,7 @@ import cmath
 import copy
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -509,7 +510,7 @@ def test_missing_field_fails(tmp_path, field):
 
 
 @pytest.mark.parametrize("field, value", [
-    ("vdd", "0.7"), ("c_lf", float("nan")), ("q_cycle", None), ("bias_startup", True),
+    ("vdd", "0.7"), ("c_lf", float("nan")), ("q_cycle", "0.01f"), ("bias_startup", True),
     ("bias_startup", -1e-9), ("bias_startup", "300n"),
     ("i_up", [30e-6] * 12), ("delay", [[[1e-9]]]), ("vc", [0.3, 0.2] + [0.4] * 11),
     ("early_ratio", 1.02), ("vlo", 0.5), ("c_lf", -1e-12), ("temp", 125.0),
@@ -521,6 +522,17 @@ def test_garbled_field_fails(tmp_path, field, value):
     data[field] = value
     with pytest.raises(ValueError, match=field.split("_")[0]):
         Params.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("field", ["q_cycle", "early_ratio", "late_ratio"])
+def test_loop_refuses_missing_loop_figure(tmp_path, field):
+    data = ideal_data()
+    data[field] = None
+    params = Params.load(write(tmp_path, data))
+    assert getattr(params, field) is None
+    assert params.loop_gain(0, params.vmid, params.temp, 1e-9) > 0
+    with pytest.raises(ValueError, match=field):
+        Loop(params, 1e-9)
 
 
 def test_garbled_file_fails(tmp_path):
@@ -573,16 +585,18 @@ def test_unmeasured_bias_startup_loads_as_none(tmp_path):
 
 # bench parsing and conversions, on synthetic ngspice output
 
+TABLE_TEMPS = (0.0, 50.0, 105.0)
+
+
 def line_log(grid, skip=None, garble=None):
-    import model as bench
     lines = []
-    for temp in bench.TEMPS:
+    for temp in TABLE_TEMPS:
         for band in range(BANDS):
             for vc in grid[::-1]:
                 if (temp, band, round(vc, 6)) == skip:
                     continue
                 value = 1e-9 * (1 + band / 4) * (1 + temp / 500) * math.exp(-5 * (vc - 0.35))
-                lines.append(f"delay {temp} {band} {vc:.6g} {value:.6e}")
+                lines.append(f"delay {temp:g} {band} {vc:.6g} {value:.6e}")
     if garble is not None:
         lines[garble] = lines[garble].replace("e-", "x-")
     return "\n".join(lines)
@@ -594,7 +608,7 @@ def test_line_delays_parse(monkeypatch, tmp_path):
     corner = spice.Corner.named("tt")
     grid = bench.vc_grid(corner)
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: line_log(grid))
-    found, delay = bench.line_delays(corner, tmp_path, 5e-15)
+    found, delay = bench.line_delays(corner, tmp_path, 5e-15, TABLE_TEMPS)
     assert found == pytest.approx(grid)
     assert delay.shape == (3, BANDS, len(grid))
     # band 4 at 105 C against band 0 at 0 C, same VC
@@ -635,7 +649,165 @@ def test_line_delays_missing_or_garbled_fails(monkeypatch, tmp_path, case):
             else line_log(grid, garble=17))
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
     with pytest.raises(bench.BenchError):
-        bench.line_delays(corner, tmp_path, 5e-15)
+        bench.line_delays(corner, tmp_path, 5e-15, TABLE_TEMPS)
+
+
+@pytest.mark.parametrize("name, temps", [("tt", (0, 25, 105)), ("ss", (0, 105)), ("ff", (0, 105))])
+def test_table_temps_hold_corner_and_ramp_ends(name, temps):
+    import model as bench
+    from ishphaselock import spice
+    assert bench.table_temps(spice.Corner.named(name)) == temps
+    assert bench.table_temps(spice.Corner.named("tt", temp=50)) == (0, 50, 105)
+
+
+def fake_blocks(monkeypatch, bench, fail=None):
+    """Every block measurement replaced by a known answer; `fail` raises DesignFailure."""
+    ran = []
+    grid = np.linspace(0.266, 0.434, 6)
+
+    def block(name, value):
+        def run(*args):
+            ran.append(name)
+            if name == fail:
+                raise bench.DesignFailure(f"{name} failed")
+            return value
+        return run
+
+    delay = np.array([[[1e-9 * (1 + band / 4) * math.exp(-5 * (vc - 0.35)) for vc in grid]
+                       for band in range(BANDS)]] * 3)
+    pump = {"vmid": 0.35, "vlo": 0.29, "vhi": 0.41, "i_up": np.full(6, 27e-6),
+            "i_dn": np.full(6, 27e-6)}
+    load = {"c_vc": 3e-13, "delay_fast_share": 0.5, "delay_lag": 1.8e-9}
+    monkeypatch.setattr(bench, "write_corner", lambda corner, workdir: None)
+    monkeypatch.setattr(bench, "flop_load", block("flop", 5e-15))
+    monkeypatch.setattr(bench, "line_delays", block("line", (grid, delay)))
+    monkeypatch.setattr(bench, "pump_currents", block("pump", pump))
+    monkeypatch.setattr(bench, "pfd_least_pulse", block("pfd", (18e-12, 23e-12)))
+    monkeypatch.setattr(bench, "cycle_charge_locked", block("charge", -1e-17))
+    monkeypatch.setattr(bench, "sampler_ratios", block("sampler", (0.94, 1.05)))
+    monkeypatch.setattr(bench, "vc_response", block("vc", load))
+    monkeypatch.setattr(bench, "bias_startup", block("startup", 1.2e-7))
+    monkeypatch.setattr(bench, "window_filters", block("window", (2.2e-13, 4.3e-8)))
+    return ran
+
+
+def test_measure_blocks_all_pass(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert failures == {}
+    assert ran == ["flop", "line", "pump", "pfd", "charge", "sampler", "vc", "startup", "window"]
+    assert data["q_cycle"] == -1e-17 and data["early_ratio"] == 0.94
+    assert data["pfd_min_pulse"] == 18e-12 and data["c_vc"] == 3e-13
+    assert (data["window_cap"], data["window_lag"]) == (2.2e-13, 4.3e-8)
+    params = Params(data)
+    assert params.window_cap == 2.2e-13 and params.window_lag == 4.3e-8
+
+
+def test_measure_blocks_for_the_loop_leave_the_filters_out(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105),
+                                            with_startup=False)
+    assert failures == {} and "window" not in ran and "window_cap" not in data
+
+
+def test_failed_window_filters_leave_both_out(monkeypatch):
+    import model as bench
+    from ishphaselock import spice
+    fake_blocks(monkeypatch, bench, "window")
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert "window failed" in failures["window filters"]
+    assert "window_cap" not in data and "window_lag" not in data
+    assert data["q_cycle"] is not None
+
+
+def test_window_filters_from_a_short_record(monkeypatch, tmp_path):
+    import model as bench
+    from ishphaselock import spice, window_load
+    asked = {}
+
+    def measure_load(corner, workdir, record):
+        asked.update(workdir=workdir, record=record)
+        return {"window_cap": 2.4e-13, "window_lag": 5.6e-8, "window_settled": 0.0,
+                "window_start_charge": 4e-15}
+
+    monkeypatch.setattr(window_load, "measure_load", measure_load)
+    corner = spice.Corner.named("ss")
+    assert bench.window_filters(corner, tmp_path) == (2.4e-13, 5.6e-8)
+    assert asked == {"workdir": tmp_path / "window", "record": bench.WINDOW_RECORD}
+
+    def garbled(corner, workdir, record):
+        raise ValueError("no charge towards the step after it: not a filter's response")
+
+    monkeypatch.setattr(window_load, "measure_load", garbled)
+    with pytest.raises(bench.BenchError, match="window load"):
+        bench.window_filters(corner, tmp_path)
+
+    def no_point(corner, workdir, record):
+        raise spice.SpiceError("vc_window_load.sp: ngspice failed (exit 0): Transient op failed")
+
+    monkeypatch.setattr(window_load, "measure_load", no_point)
+    with pytest.raises(bench.DesignFailure):
+        bench.window_filters(corner, tmp_path)
+
+
+@pytest.mark.parametrize("fail, dead, left", [
+    ("flop", ["flop_load", "delay", "c_vc"], ["vlo", "q_cycle", "early_ratio"]),
+    ("charge", ["q_cycle"], ["delay", "vlo", "c_vc", "early_ratio", "pfd_min_pulse"]),
+    ("pump", ["vlo", "i_up", "c_vc"], ["delay", "q_cycle"]),
+    ("startup", ["bias_startup"], ["delay", "q_cycle", "c_vc"]),
+])
+def test_measure_blocks_design_failure_leaves_nulls(monkeypatch, fail, dead, left):
+    import model as bench
+    from ishphaselock import spice
+    ran = fake_blocks(monkeypatch, bench, fail)
+    data, failures = bench.measure_blocks(spice.Corner.named("tt"), "test", (0, 25, 105))
+    assert any(f"{fail} failed" in reason for reason in failures.values())
+    assert all(data[name] is None for name in dead)
+    assert all(data[name] is not None for name in left)
+    # a block that needs a failed one is not run
+    if fail in ("flop", "pump"):
+        assert "vc" not in ran
+
+
+def test_design_failure_only_for_a_missing_operating_point():
+    from ishphaselock import model_decks, spice
+    found = model_decks.design_failure(spice.SpiceError(
+        "deck: ngspice failed (exit 0): Error: Transient op failed, timestep too small"))
+    assert isinstance(found, model_decks.DesignFailure)
+    assert model_decks.design_failure(spice.SpiceError(
+        "doAnalyses: TRAN: Timestep too small; trouble with node clk_in")) is None
+    assert model_decks.design_failure(spice.SpiceError("unknown subckt pfd")) is None
+
+
+def pfd_inner_nodes():
+    from ishphaselock import spice
+    ports = set()
+    nodes = set()
+    for line in (spice.ROOT / "build" / "netlist" / "pfd.spice").read_text().splitlines():
+        words = line.split()
+        if line.startswith(".subckt"):
+            ports = {word.lower() for word in words[2:]}
+        elif line.startswith("NM"):
+            nodes.update(word.lower() for word in words[1:4])
+    return nodes - ports
+
+
+@pytest.mark.parametrize("deck", ["model_pfd.sp", "cp_lock.sp"])
+def test_pfd_start_state_names_real_nodes(deck):
+    """Each .ic names an inner net of the PFD, and every net that can float in DC is given."""
+    from ishphaselock import spice
+    text = (spice.ROOT / "benches" / deck).read_text()
+    start = text.index(".ic ")
+    block = text[start:text.index("\n\n", start)]
+    given = dict(re.findall(r"v\(xpfd\.(\w+)\)=(\S+)", block))
+    assert set(given) <= pfd_inner_nodes()
+    assert {"en1_qb", "enrb", "u_s3", "d_s3", "rst_n", "en1_x", "en2_x"} <= set(given)
+    # the disabled state: UP and DN low, both reset inputs released
+    assert given["u_t"] == given["d_t"] == "{vdd}" and given["rst"] == "0"
 
 
 def test_flop_load_interpolates(monkeypatch, tmp_path):
@@ -671,13 +843,13 @@ def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
     import model as bench
     period = bench.LOCK_PERIOD
     start, first, step, cycles = bench.SAMPLER_SWEEP
-    # EARLY falls after the sample of cycle 20, LATE rises after cycle 10
-    text = (f"early_flip = {start + 20 * period + 30e-12:.6e}\n"
-            f"late_flip = {start + 10 * period + 30e-12:.6e}\n")
+    # EARLY falls after the sample of cycle 10, LATE rises after cycle 5
+    text = (f"early_flip = {start + 10 * period + 30e-12:.6e}\n"
+            f"late_flip = {start + 5 * period + 30e-12:.6e}\n")
     monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
     early, late = bench.sampler_ratios(tmp_path)
-    early_skew = first + 19.5 * step
-    late_skew = first + 9.5 * step
+    early_skew = first + 9.5 * step
+    late_skew = first + 4.5 * step
     assert early == pytest.approx(16 * (period + early_skew) / (17 * period))
     assert late == pytest.approx(16 * (period + late_skew) / (15 * period))
     assert early < 16 / 17 + 0.01 and late < 16 / 15
@@ -747,3 +919,25 @@ def test_lock_band_is_the_fastest_reaching_t_at_vlo():
     assert band == 1 and vc > 0.30
     with pytest.raises(bench.BenchError):
         bench.lock_band(grid, delay / 10, {"vlo": 0.30})
+
+
+@pytest.mark.parametrize("startup, window, printed", [
+    (300e-9, True, True),       # settled bias, filters measured
+    (None, True, False),        # no bias start-up: no lock time
+    (900e-9, True, False),      # bias settles after the logic's 800 ns wait
+    (300e-9, False, False),     # filters not measured: no logic runs
+])
+def test_lock_row_only_from_a_whole_model(monkeypatch, tmp_path, capsys, startup, window, printed):
+    import model as bench
+    from ishphaselock import spice
+    data = ideal_data()
+    data["bias_startup"] = startup
+    if window:
+        data.update(window_cap=2.2e-13, window_lag=4.3e-8)
+    monkeypatch.setattr(bench, "logic_rows",
+                        lambda case, workdir: (1.25e-6, {"drops": 0, "error_ps": 0.3, "moves": 0}))
+    bench.model_rows(Params(data), data, spice.Corner.named("tt"), "test", tmp_path, False)
+    out = capsys.readouterr().out
+    assert ("lock_time_us = 1.25\n" in out) == printed
+    assert ("ramp_error_ps = 0.3\n" in out) == window
+    assert "bandwidth_min_mhz = " in out
