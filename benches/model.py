@@ -15,7 +15,7 @@ from ishphaselock import bench_time, corners, measure, noise, spice  # noqa: E40
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,  # noqa: E402
                                 line_delays_by_edge, vc_load)
 from ishphaselock.model_decks import (LOCK_PERIOD, BenchError, flop_load, require,  # noqa: E402
-                                      run_deck, write_corner)
+                                      run_deck, sampler_thresholds, write_corner)
 
 TEMPS = (0, 50, 105)
 VC_GRID = (0.38, 0.62, 6)           # first and last VC as fractions of VDD, and points
@@ -27,8 +27,6 @@ VC_STEP = 4e-3                     # V, step on VC in model_vc
 VC_SETTLE = 8                       # periods before the step
 VC_HOLD = 14                        # periods after each step
 RECORD_MARGIN = 1.6                 # transistor lock against the model's, at most
-# sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires)
-SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
 
 
 # decks and their parameters
@@ -97,24 +95,6 @@ def pfd_least_pulse(workdir):
     if not (0 < up < LOCK_PERIOD / 2 and 0 < down < LOCK_PERIOD / 2):
         raise BenchError(f"model_pfd: widths {up:g}, {down:g} s out of range")
     return up, down
-
-
-def sampler_ratios(workdir):
-    """D/T at which EARLY falls and LATE rises, from the flops' skew thresholds."""
-    start, first, step, cycles = SAMPLER_SWEEP
-    params = {"period": LOCK_PERIOD, "start": start, "skew_first": first, "skew_step": step,
-              "cycles": cycles}
-    found = spice.measures(run_deck("model_sampler", workdir, params))
-    flips = require(found, ["early_flip", "late_flip"], "model_sampler")
-    skews = []
-    for flip in flips:
-        cycle = math.floor((flip - start) / LOCK_PERIOD)
-        if not 1 < cycle < cycles:
-            raise BenchError(f"model_sampler: threshold outside the sweep (cycle {cycle})")
-        skews.append(first + (cycle - 0.5) * step)
-    early, late = skews
-    # tap 17 trails the next tap 0 edge by 17D/16 - T, tap 16 the next tap 1 edge by 15D/16 - T
-    return 16 * (LOCK_PERIOD + early) / (17 * LOCK_PERIOD), 16 * (LOCK_PERIOD + late) / (15 * LOCK_PERIOD)
 
 
 def bias_startup(corner, workdir):
@@ -195,7 +175,7 @@ def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
     pump = pump_currents(corner, workdir)
     up_width, down_width = pfd_least_pulse(workdir)
     q_cycle = cycle_charge_locked(corner, workdir)
-    early, late = sampler_ratios(workdir)
+    early, late, s8_skew = sampler_thresholds(workdir)
     at_temp = np.array([[np.interp(corner.temp, temps, delay[:, band, column])
                          for column in range(len(grid))] for band in range(BANDS)])
     band, vc = lock_band(grid, at_temp, pump)
@@ -216,7 +196,7 @@ def measure_blocks(corner, command, temps=TEMPS, with_startup=True):
         "delay": delay.tolist(),
         "i_up": pump["i_up"].tolist(), "i_dn": pump["i_dn"].tolist(),
         "q_cycle": q_cycle, "pfd_min_pulse": min(up_width, down_width),
-        "early_ratio": early, "late_ratio": late, "bias_startup": startup,
+        "early_ratio": early, "late_ratio": late, "s8_skew": s8_skew, "bias_startup": startup,
         "c_vc": load["c_vc"], "delay_fast_share": load["delay_fast_share"],
         "delay_lag": load["delay_lag"], "vc_response_band": band, "vc_response_vc": vc,
         "flop_load": cload, "pfd_up_width": up_width, "pfd_dn_width": down_width,
@@ -617,6 +597,7 @@ def block_figures(data, params):
                "q_cycle_fc": params.q_cycle * 1e15,
                "static_error_model_ps": -params.q_cycle / ((up + down) / 2) * 1e12,
                "early_ratio": params.early_ratio, "late_ratio": params.late_ratio,
+               "s8_skew_ps": params.s8_skew * 1e12,
                "c_vc_ff": params.c_vc * 1e15, "delay_fast_share": params.delay_fast_share,
                "delay_lag_ns": params.delay_lag * 1e9,
                }

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ishphaselock import corners, decks, spice  # noqa: E402
+from ishphaselock import corners, decks, model, model_decks, spice  # noqa: E402
 
 PERIOD = 625e-12
 OUTPUTS = ["S4", "S6", "S8", "S12", "EARLY", "LATE", "BLKUP", "BLKDN"]
@@ -14,7 +14,7 @@ NODES = {"S4": "s4", "S6": "s6", "S8": "s8", "S12": "s12", "EARLY": "early", "LA
          "BLKUP": "blkup", "BLKDN": "blkdn"}
 Q1_LOAD = "3f"          # the core's trim on Q1 (cdq1)
 BISECTIONS = 6          # each edge found to 32 ps / 2**6 = 0.5 ps
-MARGIN = 6e-12          # an ideal-model boundary closer than this is a toss-up for the flops
+MARGIN = 6e-12          # a model boundary closer than this is a toss-up for the flops
 
 
 def workdir_for(corner):
@@ -39,25 +39,19 @@ def read(corner, delay, duty, tag):
     return code
 
 
-def ideal(delay, duty, tap, clock=0):
-    """Level of tap sampled on clock's rise in a clean line, and its distance to a flip (s)."""
-    phase = (-(tap - clock) * delay / 16) % PERIOD
-    level = int(phase < duty * PERIOD)
-    margin = min(abs(phase - duty * PERIOD), phase, PERIOD - phase)
-    return level, margin
+def model_thresholds(corner):
+    """(early_ratio, late_ratio, s8_skew) as the model bench measures them at this corner."""
+    workdir = workdir_for(corner) / "model_sampler"
+    model_decks.write_corner(corner, workdir)
+    return model_decks.sampler_thresholds(workdir)
 
 
-def expected(delay, duty):
-    s4, m4 = ideal(delay, duty, 4)
-    s6, m6 = ideal(delay, duty, 6)
-    s8, m8 = ideal(delay, duty, 8)
-    s12, m12 = ideal(delay, duty, 12)
-    early, m17 = ideal(delay, duty, 17)
-    q16, m16 = ideal(delay, duty, 16, clock=1)
-    slow = s4 | s6
-    code = {"S4": s4, "S6": s6, "S8": s8, "S12": s12, "EARLY": early, "LATE": 1 - q16,
-            "BLKUP": int(not slow and not s8 and not s12), "BLKDN": int(slow or (s8 and not s12))}
-    return code, min(m4, m6, m8, m12, m17, m16)
+def expected(delay, duty, thresholds):
+    """The loop model's outputs, and the least time from a reading to one of its edges (s)."""
+    levels = model.sampler(delay, PERIOD, duty, *thresholds)
+    code = dict(zip(OUTPUTS[:6], levels))
+    code["BLKUP"], code["BLKDN"] = model.range_blocks(*levels[:4])
+    return code, min(model.sampler_margins(delay, PERIOD, duty, *thresholds))
 
 
 def edge(corner, name, before, centre):
@@ -94,20 +88,24 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            measured = pool.submit(model_thresholds, corner)
             early = pool.submit(edge, corner, "EARLY", 1, 16 * PERIOD / 17)
             late = pool.submit(edge, corner, "LATE", 0, 16 * PERIOD / 15)
             codes = list(pool.map(lambda item: read(corner, item[1][0], item[1][1], f"case{item[0]}"),
                                   enumerate(cases)))
             early_edge, late_edge = early.result(), late.result()
-    except spice.SpiceError as error:
+            thresholds = measured.result()
+    except (spice.SpiceError, model_decks.BenchError) as error:
         print(f"sampler: {error}", file=sys.stderr)
         return 1
 
     print(f"# corner {corner.name}, {1e-9 / PERIOD:g} GHz, Q1 trim {Q1_LOAD}F")
-    print("#  D_ps   D/T  duty  S4 S6 S8 S12 EARLY LATE BLKUP BLKDN  stable  ideal")
+    print(f"# model: early_ratio {thresholds[0]:.4f}, late_ratio {thresholds[1]:.4f}, "
+          f"s8_skew {thresholds[2] * 1e12:.1f} ps (model_sampler.sp)")
+    print("#  D_ps   D/T  duty  S4 S6 S8 S12 EARLY LATE BLKUP BLKDN  stable  model")
     misses, unstable = 0, 0
     for (delay, share), code in zip(cases, codes):
-        want, margin = expected(delay, share)
+        want, margin = expected(delay, share, thresholds)
         agree = all(code[name] == want[name] for name in OUTPUTS)
         misses += int(not agree and margin > MARGIN)
         unstable += 1 - code["stable"]
@@ -124,6 +122,9 @@ def main():
     figures = {
         "early_edge_ps": early_edge * 1e12,
         "late_edge_ps": late_edge * 1e12,
+        "model_early_edge_ps": thresholds[0] * PERIOD * 1e12,
+        "model_late_edge_ps": thresholds[1] * PERIOD * 1e12,
+        "model_s8_skew_ps": thresholds[2] * 1e12,
         "lock_window_points": len(window),
         "lock_window_blocks": sum(code["BLKUP"] + code["BLKDN"] for code in window),
         "r6_code": int("".join(str(r6_code[name]) for name in ("S4", "S6", "S8", "S12")), 2),

@@ -17,7 +17,8 @@ FINE_STEP = 0.5e-3      # V, tabulation step of the smooth curves
 Sample = namedtuple("Sample", "s4 s6 s8 s12 early late vc_low vc_high error")
 
 SCALARS = ("vdd", "vlo", "vhi", "vmid", "temp", "c_lf", "c_vc", "q_cycle", "pfd_min_pulse",
-           "early_ratio", "late_ratio", "delay_fast_share", "delay_lag")
+           "early_ratio", "late_ratio", "s8_skew", "delay_fast_share", "delay_lag")
+TAP_SPACING = 1 / 1.6e9 / TAPS  # s, at the fastest clock
 
 
 def _number(data, name):
@@ -105,6 +106,8 @@ class Params:
             raise ValueError("vlo, vmid, vhi: need 0 < vlo < vmid < vhi < vdd")
         if not self.early_ratio < 1 < self.late_ratio:
             raise ValueError("early_ratio, late_ratio: need early_ratio < 1 < late_ratio")
+        if not abs(self.s8_skew) < TAP_SPACING:
+            raise ValueError(f"s8_skew: {self.s8_skew:g} s is more than a tap spacing from tap 0")
         if not self.temps[0] <= self.temp <= self.temps[-1]:
             raise ValueError(f"temp: {self.temp} outside the measured {self.temps[0]} to "
                              f"{self.temps[-1]}")
@@ -190,22 +193,49 @@ class _Curve:
         return self.values[index] + fraction * (self.values[index + 1] - self.values[index])
 
 
-def tap_high(position, delay, period, duty):
-    """Tap at `position` cells, sampled on tap 0's rising edge: (k D/16 mod T) > (1 - duty) T."""
-    return int(math.fmod(position * delay / TAPS, period) > (1 - duty) * period)
+def tap_high(position, delay, period, duty, skew=0.0):
+    """Tap at `position` cells, sampled `skew` after tap 0's rising edge.
+
+    It is high when ((k D/16 - skew) mod T) > (1 - duty) T.
+    """
+    return int((position * delay / TAPS - skew) % period > (1 - duty) * period)
 
 
-def sampler(delay, period, duty, early_ratio, late_ratio):
+def tap_margin(position, delay, period, duty, skew=0.0):
+    """Time (s) from that sampling instant to the tap's nearest edge."""
+    phase = (position * delay / TAPS - skew) % period
+    return min(abs(phase - (1 - duty) * period), phase, period - phase)
+
+
+def _sampled_taps(early_ratio, late_ratio, s8_skew):
+    return ((4, 0.0), (6, 0.0), (8, s8_skew), (12, 0.0), (TAPS / early_ratio, 0.0),
+            (TAPS / late_ratio, 0.0))
+
+
+def sampler(delay, period, duty, early_ratio, late_ratio, s8_skew):
     """(S4, S6, S8, S12, EARLY, LATE) from the tap times.
 
     EARLY is tap 17 sampled on tap 0 and LATE the inverse of tap 16 sampled on tap 1. Each
     is taken at the tap position that puts its edge at the measured ratio (17 and 15 cells
-    when ideal), so the flops' own offsets carry over.
+    when ideal), so the flops' own offsets carry over. S8 is read s8_skew after tap 0's edge,
+    where its flop was measured to decide, because near lock its edge falls there.
     """
-    codes = [tap_high(k, delay, period, duty) for k in (4, 6, 8, 12)]
-    early = tap_high(TAPS / early_ratio, delay, period, duty)
-    late = 1 - tap_high(TAPS / late_ratio, delay, period, duty)
-    return (*codes, early, late)
+    levels = [tap_high(position, delay, period, duty, skew)
+              for position, skew in _sampled_taps(early_ratio, late_ratio, s8_skew)]
+    levels[5] = 1 - levels[5]
+    return tuple(levels)
+
+
+def sampler_margins(delay, period, duty, early_ratio, late_ratio, s8_skew):
+    """Time (s) from each of sampler()'s readings to its tap's nearest edge, in its order."""
+    return tuple(tap_margin(position, delay, period, duty, skew)
+                 for position, skew in _sampled_taps(early_ratio, late_ratio, s8_skew))
+
+
+def range_blocks(s4, s6, s8, s12):
+    """(BLKUP, BLKDN) from the range code."""
+    far = s4 | s6
+    return int(not far and not s8 and not s12), int(far or (s8 and not s12))
 
 
 def bandwidth(a, period, fast_share=1.0, pole=0.0):
@@ -271,10 +301,12 @@ class Loop:
     def blocks(self, delay=None):
         """(BLKUP, BLKDN) from the range code."""
         delay = self.delay() if delay is None else delay
-        s4, s6, s8, s12, _, _ = sampler(delay, self.period, self.duty,
-                                        self.params.early_ratio, self.params.late_ratio)
-        far = s4 | s6
-        return int(not far and not s8 and not s12), int(far or (s8 and not s12))
+        return range_blocks(*self.sample_codes(delay)[:4])
+
+    def sample_codes(self, delay):
+        params = self.params
+        return sampler(delay, self.period, self.duty, params.early_ratio, params.late_ratio,
+                       params.s8_skew)
 
     def charge(self, error):
         """Charge one pair of edges puts on VC (C, positive towards UP)."""
@@ -312,10 +344,8 @@ class Loop:
         """Four reference periods, then what the retimed sampler and comparators show."""
         self.run_periods(4)
         delay = self.delay()
-        codes = sampler(delay, self.period, self.duty, self.params.early_ratio,
-                        self.params.late_ratio)
-        return Sample(*codes, int(self.vc < self.params.vlo), int(self.vc > self.params.vhi),
-                      delay - self.period)
+        return Sample(*self.sample_codes(delay), int(self.vc < self.params.vlo),
+                      int(self.vc > self.params.vhi), delay - self.period)
 
 
 # VC load and delay lag, from the model_vc deck

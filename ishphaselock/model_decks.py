@@ -1,4 +1,7 @@
-"""The model bench's decks: corner include, parameter files and the phase-buffer load fit."""
+"""The model bench's decks: corner include, parameter files, the phase-buffer load fit and the
+sampler's thresholds."""
+import math
+
 import numpy as np
 
 from ishphaselock import spice
@@ -6,6 +9,9 @@ from ishphaselock import spice
 BENCHES = spice.ROOT / "benches"
 FLOP_TRIALS = (4e-15, 7e-15, 10e-15, 13e-15)
 LOCK_PERIOD = 625e-12
+# sampler skew sweep: start, first skew, step, cycles (LATE flips near -19 ps at ss with 2x wires)
+SAMPLER_SWEEP = (100e-12, -32e-12, 1e-12, 48)
+S8_FIRST = -16e-12          # tap 8's first fall after tap 0; S8 decides near +10 ps at tt
 
 
 class BenchError(RuntimeError):
@@ -52,3 +58,26 @@ def flop_load(workdir, pins=8):
         raise BenchError(f"flop load outside the trial capacitors ({real:g} s against "
                          f"{trials[0]:g} to {trials[-1]:g} s)")
     return float(np.interp(real, trials, FLOP_TRIALS))
+
+
+def sampler_thresholds(workdir):
+    """(early_ratio, late_ratio, s8_skew) from the flops' skew thresholds at 1.6 GHz.
+
+    The ratios are D/T at which EARLY falls and LATE rises. s8_skew is how long after tap 0's
+    rise tap 8 must fall for S8 to read high.
+    """
+    start, first, step, cycles = SAMPLER_SWEEP
+    params = {"period": LOCK_PERIOD, "start": start, "skew_first": first, "skew_step": step,
+              "cycles": cycles, "s8_first": S8_FIRST}
+    found = spice.measures(run_deck("model_sampler", workdir, params))
+    flips = require(found, ["early_flip", "late_flip", "s8_flip"], "model_sampler")
+    skews = []
+    for flip, offset in zip(flips, (first, first, S8_FIRST)):
+        cycle = math.floor((flip - start) / LOCK_PERIOD)
+        if not 1 < cycle < cycles:
+            raise BenchError(f"model_sampler: threshold outside the sweep (cycle {cycle})")
+        skews.append(offset + (cycle - 0.5) * step)
+    early, late, s8_skew = skews
+    # tap 17 trails the next tap 0 edge by 17D/16 - T, tap 16 the next tap 1 edge by 15D/16 - T
+    return (16 * (LOCK_PERIOD + early) / (17 * LOCK_PERIOD),
+            16 * (LOCK_PERIOD + late) / (15 * LOCK_PERIOD), s8_skew)

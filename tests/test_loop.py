@@ -1,4 +1,4 @@
-"""Tests of the whole loop's start choice, the sampler's ideal code and the kit-cell copy."""
+"""Tests of the whole loop's start choice, the sampler's model code and the kit-cell copy."""
 import math
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ import sampler  # noqa: E402
 from ishphaselock import kitcells, measure, open_line, spice, whole_loop  # noqa: E402
 
 T = whole_loop.PERIOD
+IDEAL = (16 / 17, 16 / 15, 0.0)
 CORNER = spice.Corner.named("tt")
 SLOW_VC, FAST_VC = open_line.window(CORNER)
 
@@ -78,20 +79,35 @@ def test_spice_seconds_reads_the_analysis_time():
     (1.45, "BLKDN", 1), (1.00, "BLKDN", 0),
 ])
 def test_sampler_ideal_edges(ratio, name, level):
-    code, _ = sampler.expected(ratio * T, 0.5)
+    code, _ = sampler.expected(ratio * T, 0.5, IDEAL)
     assert code[name] == level
 
 
 def test_sampler_ideal_second_harmonic_reads_s4_only():
-    code, _ = sampler.expected(2.8 * T, 0.5)
+    code, _ = sampler.expected(2.8 * T, 0.5, IDEAL)
     assert (code["S4"], code["S6"], code["S8"], code["S12"]) == (1, 0, 0, 0)
     assert code["BLKDN"] == 1 and code["BLKUP"] == 0
 
 
 def test_sampler_ideal_duty_moves_s4():
-    low, _ = sampler.expected(2.1 * T, 0.45)
-    high, _ = sampler.expected(2.1 * T, 0.55)
+    low, _ = sampler.expected(2.1 * T, 0.45, IDEAL)
+    high, _ = sampler.expected(2.1 * T, 0.55, IDEAL)
     assert (low["S4"], high["S4"]) == (0, 1)
+
+
+def test_sampler_model_takes_s8_from_its_skew():
+    # tap 8 falls 9.375 ps after tap 0 at 1.03 T: high when ideal, low for a flop deciding 9.5 ps late
+    ideal, ideal_margin = sampler.expected(1.03 * T, 0.5, IDEAL)
+    late, late_margin = sampler.expected(1.03 * T, 0.5, (16 / 17, 16 / 15, 9.5e-12))
+    assert (ideal["S8"], late["S8"]) == (1, 0)
+    assert ideal_margin == pytest.approx(9.375e-12)
+    assert late_margin == pytest.approx(0.125e-12, abs=1e-18)
+    assert (late["BLKUP"], late["BLKDN"]) == (0, 0)
+    # measured ratios move EARLY and LATE
+    code, _ = sampler.expected(0.95 * T, 0.5, (0.96, 1.05, 0.0))
+    assert code["EARLY"] == 1
+    code, _ = sampler.expected(1.055 * T, 0.5, (0.96, 1.05, 0.0))
+    assert code["LATE"] == 1
 
 
 # kit cells: capacitance-only copy

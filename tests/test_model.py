@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from ishphaselock.model import (BANDS, ENABLE_DELAY, Loop, Params, bandwidth, delay_step,
-                                line_delays_by_edge, sampler, tap_high, vc_load)
+                                line_delays_by_edge, range_blocks, sampler, sampler_margins,
+                                tap_high, tap_margin, vc_load)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -32,7 +33,7 @@ def ideal_data(gain=GAIN, i_up=ICP, i_dn=ICP, q_cycle=0.0, c_vc=0.0, fast_share=
             "vc": vc.tolist(), "temps": [0, 50, 105], "delay": delay,
             "i_up": [i_up] * len(vc), "i_dn": [i_dn] * len(vc), "q_cycle": q_cycle,
             "pfd_min_pulse": 20e-12, "early_ratio": 16 / 17, "late_ratio": 16 / 15,
-            "bias_startup": 300e-9, "c_vc": c_vc, "delay_fast_share": fast_share,
+            "s8_skew": 0.0, "bias_startup": 300e-9, "c_vc": c_vc, "delay_fast_share": fast_share,
             "delay_lag": lag}
 
 
@@ -327,26 +328,70 @@ def test_line_delays_and_delay_step_refuse_bad_input():
     (3.5, 1, 0, 1, 1),
 ])
 def test_sampler_code_at_half_duty(ratio, s4, s6, s8, s12):
-    codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15)
+    codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15, 0.0)
     assert codes[:4] == (s4, s6, s8, s12)
 
 
 def test_sampler_s4_late_at_45_percent_duty():
-    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 0
-    assert sampler(2.15 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 0
-    assert sampler(2.25 * T, T, 0.45, 16 / 17, 16 / 15)[0] == 1
+    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15, 0.0)[0] == 0
+    assert sampler(2.15 * T, T, 0.45, 16 / 17, 16 / 15, 0.0)[0] == 0
+    assert sampler(2.25 * T, T, 0.45, 16 / 17, 16 / 15, 0.0)[0] == 1
     # S6 still reads too slow there
-    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15)[1] == 1
+    assert sampler(2.1 * T, T, 0.45, 16 / 17, 16 / 15, 0.0)[1] == 1
 
 
 def test_early_and_late_thresholds():
     for ratio, early, late in [(0.93, 1, 0), (0.95, 0, 0), (1.0, 0, 0), (1.06, 0, 0),
                                (1.075, 0, 1)]:
-        codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15)
+        codes = sampler(ratio * T, T, 0.5, 16 / 17, 16 / 15, 0.0)
         assert codes[4:] == (early, late), ratio
     # measured ratios move the edges
-    assert sampler(0.95 * T, T, 0.5, 0.96, 1.05)[4:] == (1, 0)
-    assert sampler(1.055 * T, T, 0.5, 0.96, 1.05)[4:] == (0, 1)
+    assert sampler(0.95 * T, T, 0.5, 0.96, 1.05, 0.0)[4:] == (1, 0)
+    assert sampler(1.055 * T, T, 0.5, 0.96, 1.05, 0.0)[4:] == (0, 1)
+
+
+def test_s8_read_at_its_skew():
+    # S8 rises where tap 8's fall passes the sampling instant, D = T + 2 skew at half duty
+    for skew in (9.5e-12, -4e-12):
+        edge = T + 2 * skew
+        assert sampler(edge - 0.5e-12, T, 0.5, 16 / 17, 16 / 15, skew)[2] == 0
+        assert sampler(edge + 0.5e-12, T, 0.5, 16 / 17, 16 / 15, skew)[2] == 1
+        # the other readings ignore it
+        assert (sampler(edge + 0.5e-12, T, 0.5, 16 / 17, 16 / 15, skew)[:2]
+                == sampler(edge + 0.5e-12, T, 0.5, 16 / 17, 16 / 15, 0.0)[:2])
+    # a skew of the wrong sign puts the edge on the other side of D = T
+    assert sampler(1.01 * T, T, 0.5, 16 / 17, 16 / 15, 9.5e-12)[2] == 0
+    assert sampler(1.01 * T, T, 0.5, 16 / 17, 16 / 15, -9.5e-12)[2] == 1
+    # near 2T tap 8's rise is read late by the same skew
+    assert sampler(2 * T + 10e-12, T, 0.5, 16 / 17, 16 / 15, 9.5e-12)[2] == 1
+    assert sampler(2 * T + 10e-12, T, 0.5, 16 / 17, 16 / 15, 0.0)[2] == 0
+
+
+def test_sampler_margins():
+    # tap 8 at D = 1.03 T falls 9.375 ps after tap 0
+    margins = sampler_margins(1.03 * T, T, 0.5, 16 / 17, 16 / 15, 0.0)
+    assert margins[2] == pytest.approx(0.015 * T)
+    assert sampler_margins(1.03 * T, T, 0.5, 16 / 17, 16 / 15, 9.5e-12)[2] == pytest.approx(
+        0.125e-12, abs=1e-18)
+    # tap 12 at 1.03 T: it rose 0.7725 T after tap 0, 0.2275 T before the next
+    assert margins[3] == pytest.approx(0.2275 * T)
+    assert tap_margin(12, 1.03 * T, T, 0.5) == pytest.approx(0.2275 * T)
+    # EARLY and LATE from their ratios: tap 17 at 16/17 T rises exactly on tap 0
+    assert sampler_margins(16 / 17 * T, T, 0.5, 16 / 17, 16 / 15, 0.0)[4] == pytest.approx(
+        0, abs=1e-18)
+    assert sampler_margins(T, T, 0.5, 16 / 17, 16 / 15, 0.0)[4] == pytest.approx(T / 16)
+    assert sampler_margins(T, T, 0.5, 16 / 17, 16 / 15, 0.0)[5] == pytest.approx(T / 16)
+    assert sampler_margins(T, T, 0.5, 0.96, 1.05, 0.0)[5] == pytest.approx(
+        T - 16 / 1.05 * T / 16)
+
+
+def test_range_blocks():
+    assert range_blocks(0, 0, 0, 0) == (1, 0)
+    assert range_blocks(0, 0, 0, 1) == (0, 0)
+    assert range_blocks(0, 0, 1, 1) == (0, 0)
+    assert range_blocks(0, 0, 1, 0) == (0, 1)
+    assert range_blocks(1, 0, 0, 1) == (0, 1)
+    assert range_blocks(0, 1, 0, 0) == (0, 1)
 
 
 def test_tap_high_formula():
@@ -417,7 +462,7 @@ def test_load_round_trip(tmp_path):
 
 @pytest.mark.parametrize("field", ["generated", "vdd", "vlo", "c_lf", "vc", "temps", "delay",
                                    "i_up", "i_dn", "q_cycle", "pfd_min_pulse", "early_ratio",
-                                   "late_ratio", "bias_startup", "temp", "c_vc",
+                                   "late_ratio", "s8_skew", "bias_startup", "temp", "c_vc",
                                    "delay_fast_share", "delay_lag"])
 def test_missing_field_fails(tmp_path, field):
     data = ideal_data()
@@ -432,7 +477,8 @@ def test_missing_field_fails(tmp_path, field):
     ("i_up", [30e-6] * 12), ("delay", [[[1e-9]]]), ("vc", [0.3, 0.2] + [0.4] * 11),
     ("early_ratio", 1.02), ("vlo", 0.5), ("c_lf", -1e-12), ("temp", 125.0),
     ("c_vc", -1e-13), ("c_vc", "0.3p"), ("delay_fast_share", 0.0), ("delay_fast_share", 1.5),
-    ("delay_lag", 0.0), ("delay_lag", None),
+    ("delay_lag", 0.0), ("delay_lag", None), ("s8_skew", 40e-12), ("s8_skew", -40e-12),
+    ("s8_skew", "9p"),
 ])
 def test_garbled_field_fails(tmp_path, field, value):
     data = ideal_data()
@@ -585,28 +631,39 @@ def test_flop_load_interpolates(monkeypatch, tmp_path):
         model_decks.flop_load(tmp_path)
 
 
-def test_sampler_ratios_from_flip_times(monkeypatch, tmp_path):
-    import model as bench
-    period = bench.LOCK_PERIOD
-    start, first, step, cycles = bench.SAMPLER_SWEEP
-    # EARLY falls after the sample of cycle 20, LATE rises after cycle 10
+def test_sampler_thresholds_from_flip_times(monkeypatch, tmp_path):
+    from ishphaselock import model_decks
+    period = model_decks.LOCK_PERIOD
+    start, first, step, cycles = model_decks.SAMPLER_SWEEP
+    # EARLY falls after the sample of cycle 20, LATE rises after cycle 10, S8 after cycle 26
     text = (f"early_flip = {start + 20 * period + 30e-12:.6e}\n"
-            f"late_flip = {start + 10 * period + 30e-12:.6e}\n")
-    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text)
-    early, late = bench.sampler_ratios(tmp_path)
+            f"late_flip = {start + 10 * period + 30e-12:.6e}\n"
+            f"s8_flip = {start + 26 * period + 30e-12:.6e}\n")
+    monkeypatch.setattr(model_decks, "run_deck", lambda *args, **kwargs: text)
+    early, late, s8_skew = model_decks.sampler_thresholds(tmp_path)
     early_skew = first + 19.5 * step
     late_skew = first + 9.5 * step
     assert early == pytest.approx(16 * (period + early_skew) / (17 * period))
     assert late == pytest.approx(16 * (period + late_skew) / (15 * period))
     assert early < 16 / 17 + 0.01 and late < 16 / 15
+    # S8's sweep has its own start
+    assert s8_skew == pytest.approx(model_decks.S8_FIRST + 25.5 * step)
+    assert s8_skew == pytest.approx(9.5e-12)
 
-    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: text.replace("late_flip", "x"))
-    with pytest.raises(bench.BenchError, match="late_flip"):
-        bench.sampler_ratios(tmp_path)
-    outside = f"early_flip = {start + (cycles + 2) * period:.6e}\nlate_flip = 1e-9\n"
-    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: outside)
-    with pytest.raises(bench.BenchError, match="outside"):
-        bench.sampler_ratios(tmp_path)
+    for name in ("late_flip", "s8_flip"):
+        monkeypatch.setattr(model_decks, "run_deck",
+                            lambda *args, name=name, **kwargs: text.replace(name, "x"))
+        with pytest.raises(model_decks.BenchError, match=name):
+            model_decks.sampler_thresholds(tmp_path)
+    outside = (f"early_flip = {start + (cycles + 2) * period:.6e}\nlate_flip = 1e-9\n"
+               f"s8_flip = 1e-9\n")
+    monkeypatch.setattr(model_decks, "run_deck", lambda *args, **kwargs: outside)
+    with pytest.raises(model_decks.BenchError, match="outside"):
+        model_decks.sampler_thresholds(tmp_path)
+    late_s8 = text.replace(f"{start + 26 * period + 30e-12:.6e}", f"{start + 60 * period:.6e}")
+    monkeypatch.setattr(model_decks, "run_deck", lambda *args, **kwargs: late_s8)
+    with pytest.raises(model_decks.BenchError, match="outside"):
+        model_decks.sampler_thresholds(tmp_path)
 
 
 def fake_loop(monkeypatch, params, gain_scale):
