@@ -394,6 +394,18 @@ ESTIMATE_NOTE = ("estimate: ngspice has no periodic noise analysis and its devic
                  "transient, so this is .noise at held points of the transition weighted by "
                  "charge-kick ISFs")
 
+# pump, bias and filter
+BIAS_LINES = ("vcp", "vbnx", "vbpx")
+BIAS_STEP = 5e-3            # V on one bias line at a time
+CLAMP_START = LOCK_PERIOD / 2
+CLAMP_SETTLE = 4            # cycles before the first kick on VX
+CLAMP_KICKS = 4             # one cycle in three, alternately positive and negative
+CLAMP_KICK = 0.5e-15        # C, a few millivolts on VX
+CLAMP_LEAD = 150e-12        # kick ahead of the pulses, so VX moves slowly across them
+PUMP_BIAS_NOTE = ("estimate: .noise of the pump held with its switches on and off and of the "
+                  "bias lines at the lock point, with VX - VC read at each pulse, carried to "
+                  "tap 16 through the sampled loop")
+
 
 def noise_lock_point(params, frequency=FASTEST_CLOCK):
     """(band, VC, a) of the lock point at this clock nearest VMID."""
@@ -406,9 +418,10 @@ def noise_lock_point(params, frequency=FASTEST_CLOCK):
     return band, vc, params.loop_gain(band, vc, params.temp, period)
 
 
-def run_isf(workdir, band, vc, cload, kicks, amplitudes, stop, name):
+def run_isf(workdir, band, vc, cload, kicks, amplitudes, stop, name, offsets=None):
     params = {"period": LOCK_PERIOD, "vc": vc, "b0": band % 2, "b1": band // 2 % 2,
               "b2": band // 4, "cload": cload, "stop": stop, "maxstep": NOISE_MAX_STEP}
+    params.update({f"d{line}": (offsets or {}).get(line, 0.0) for line in BIAS_LINES})
     for block in BLOCK_NODES:
         start, step = kicks.get(block, (LOCK_PERIOD, 1e-12))
         params.update({f"start_{block}": start, f"step_{block}": step})
@@ -525,7 +538,104 @@ def read_spectra(workdir, count):
     return frequencies, spectra
 
 
-def random_jitter(corner, workdir, params, cload, scale=1.0):
+def pair_delay(record, vdd):
+    """Delay of cells 2 and 3 (t1 to t3) on the settled cycle's rising edge."""
+    first, last = (cycle_edges(record, signal, vdd / 2, "rise", [WINDOW_CYCLE])[0]
+                   for signal in ("v(t1)", "v(t3)"))
+    return last - first
+
+
+def bias_gains(workdir, band, vc, cload, reference, vdd):
+    """Delay of the 16-cell line per volt on VCP, VBNX and VBPX (s/V), each line offset in turn
+    in the short reference run."""
+    base = pair_delay(reference, vdd)
+    gains = {}
+    for line in BIAS_LINES:
+        record = run_isf(workdir, band, vc, cload, {}, {}, (WINDOW_CYCLE + 2) * LOCK_PERIOD,
+                         f"isf_{line}", {line: BIAS_STEP})
+        gains[line] = 8 * (pair_delay(record, vdd) - base) / BIAS_STEP
+    return gains
+
+
+def clamp_share(workdir, vc, widths):
+    """Charge a locked pulse pair moves onto VC per volt of VX above VC at its start (F)."""
+    up, down = widths
+    cycles = CLAMP_SETTLE + 3 * CLAMP_KICKS + 1
+    settings = {"period": LOCK_PERIOD, "start": CLAMP_START, "vc": vc, "up_width": up,
+                "dn_width": down, "kick_amp": CLAMP_KICK / KICK_LENGTH,
+                "kick_first": CLAMP_START + CLAMP_SETTLE * LOCK_PERIOD - CLAMP_LEAD,
+                "stop": CLAMP_START + cycles * LOCK_PERIOD}
+    run_deck("noise_clamp", workdir, settings)
+    try:
+        data = measure.read_wrdata(workdir / "noise_clamp.txt", ["i(vvc)", "v(xcp.vx)", "v(vc)"])
+        # the pump's current into VC flows into the holding source
+        share = noise.charge_share(data["time"], data["i(vvc)"],
+                                   data["v(xcp.vx)"] - data["v(vc)"],
+                                   CLAMP_START + LOCK_PERIOD * np.arange(cycles),
+                                   CLAMP_SETTLE + 3 * np.arange(CLAMP_KICKS), LOCK_PERIOD)
+    except ValueError as error:
+        raise BenchError(f"noise_clamp: {error}") from None
+    if not share > 0:
+        raise BenchError(f"noise_clamp: VX above VC moved {share:g} C/V onto VC, not a positive charge")
+    return share
+
+
+def run_bias_noise(workdir, band, vc, capacitance):
+    """(frequencies, {name: density}) at the lock point: the current into VC with the pump's
+    switches on and off (A/sqrt(Hz)), VX - VC between pulses and VCP, VBNX, VBPX under the
+    line (V/sqrt(Hz))."""
+    runs = {"noise_pump": ({"vc": vc, "c_total": capacitance}, ("on", "off", "clamp")),
+            "noise_bias": ({"vc": vc, "b0": band % 2, "b1": band // 2 % 2, "b2": band // 4},
+                           BIAS_LINES)}
+    spectra, frequencies = {}, None
+    for deck, (settings, names) in runs.items():
+        for name in names:
+            (workdir / f"{deck}_{name}.txt").unlink(missing_ok=True)
+        run_deck(deck, workdir, settings)
+        for name in names:
+            path = workdir / f"{deck}_{name}.txt"
+            try:
+                table = np.loadtxt(path)
+            except (OSError, ValueError) as error:
+                raise BenchError(f"{deck}: {path.name}: {error}") from None
+            if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10:
+                raise BenchError(f"{deck}: {path.name} holds {table.shape} values")
+            if frequencies is None:
+                frequencies = table[:, 0]
+            elif table.shape[0] != frequencies.size or not np.allclose(table[:, 0], frequencies):
+                raise BenchError(f"{deck}: {path.name}: frequencies differ from the others")
+            spectra[name] = table[:, 1]
+    return frequencies, spectra
+
+
+def pump_bias_psd(params, band, vc, a, widths, share, gains, frequencies, spectra):
+    """PSD at tap 16 (s^2/Hz) of VC's charge noise (pump, clamp) and of each bias line."""
+    period = LOCK_PERIOD
+    window = float(np.mean(widths))
+    fast_share, pole = params.delay_fast_share, params.lag_pole(period)
+    try:
+        charge = {
+            "pump": noise.charge_psd(NOISE_FREQUENCIES, frequencies, spectra["on"], window, period)
+            + noise.charge_psd(NOISE_FREQUENCIES, frequencies, spectra["off"], period - window,
+                               period),
+            "clamp": share ** 2 * noise.sampled_psd(NOISE_FREQUENCIES, frequencies,
+                                                    spectra["clamp"], period)}
+        to_tap16 = noise.vc_charge_transfer(NOISE_FREQUENCIES, a, period,
+                                            params.gain(band, vc, params.temp),
+                                            params.c_lf + params.c_vc, fast_share, pole)
+        parts = {name: to_tap16 * psd for name, psd in charge.items()}
+        # each line moves every cell together, so its delay error is the mean over an edge's
+        # trip through the line, which takes one period in lock
+        line = noise.common_transfer(NOISE_FREQUENCIES, a, period, fast_share, pole)
+        for name in BIAS_LINES:
+            parts[name] = line * gains[name] ** 2 * noise.sampled_psd(
+                NOISE_FREQUENCIES, frequencies, spectra[name], period, average=period)
+    except ValueError as error:
+        raise BenchError(f"pump and bias noise: {error}") from None
+    return parts
+
+
+def random_jitter(corner, workdir, params, cload, scale=1.0, widths=None):
     """Added random jitter at tap 16 by group, the PSDs and the ISFs, at 1.6 GHz."""
     here = workdir / "noise"
     write_corner(corner, here)
@@ -562,11 +672,25 @@ def random_jitter(corner, workdir, params, cload, scale=1.0):
     rms["total"] = noise.integrate(NOISE_FREQUENCIES, total)
     peaks = {block: float(max(np.abs(isf["mid"]).max(), np.abs(isf["out"]).max()))
              for block, isf in gammas.items()}
-    return {"band": band, "vc": vc, "a": a, "floor": floor, "rms": rms, "peaks": peaks,
-            "frequencies": NOISE_FREQUENCIES.tolist(),
-            "psd": {group: psd.tolist() for group, psd in groups.items()},
-            "isf": {block: {key: np.asarray(value).tolist() for key, value in isf.items()}
-                    for block, isf in gammas.items()}}
+    result = {"band": band, "vc": vc, "a": a, "floor": floor, "rms": rms, "peaks": peaks,
+              "frequencies": NOISE_FREQUENCIES.tolist(),
+              "psd": {group: psd.tolist() for group, psd in groups.items()},
+              "isf": {block: {key: np.asarray(value).tolist() for key, value in isf.items()}
+                      for block, isf in gammas.items()}}
+    if widths is None:
+        return result
+
+    gains = bias_gains(here, band, vc, cload, reference, corner.vdd)
+    share = clamp_share(here, vc, widths)
+    noise_frequencies, bias_spectra = run_bias_noise(here, band, vc, params.c_lf + params.c_vc)
+    parts = pump_bias_psd(params, band, vc, a, widths, share, gains, noise_frequencies,
+                          bias_spectra)
+    added = {name: noise.integrate(NOISE_FREQUENCIES, psd) for name, psd in parts.items()}
+    added["with_pump_bias"] = noise.integrate(NOISE_FREQUENCIES, total + sum(parts.values()))
+    result.update({"pump_bias_rms": added, "clamp_share": share, "bias_gains": gains,
+                   "pump_window": float(np.mean(widths)),
+                   "pump_bias_psd": {name: psd.tolist() for name, psd in parts.items()}})
+    return result
 
 
 def print_jitter(result, corner, command, path):
@@ -580,6 +704,18 @@ def print_jitter(result, corner, command, path):
              "detector_buffers": "rj_detector_buffers_ps", "total": "rj_rms_ps"}
     for group, name in names.items():
         print(f"{name} = {result['rms'][group] * 1e12:.4g}")
+    if "pump_bias_rms" in result:
+        print(f"# random jitter with the pump, bias and filter: {PUMP_BIAS_NOTE}")
+        gains = ", ".join(f"{line.upper()} {value * 1e12 * 1e-3:.3g}"
+                          for line, value in result["bias_gains"].items())
+        print(f"# line delay per bias line (ps/mV): {gains}; pump window "
+              f"{result['pump_window'] * 1e12:.1f} ps; VX - VC at a pulse moves "
+              f"{result['clamp_share'] * 1e15:.1f} fC/V onto VC")
+        parts = {"pump": "rj_pump_ps", "clamp": "rj_clamp_ps", "vcp": "rj_vcp_ps",
+                 "vbnx": "rj_vbnx_ps", "vbpx": "rj_vbpx_ps",
+                 "with_pump_bias": "rj_with_pump_bias_ps"}
+        for part, name in parts.items():
+            print(f"{name} = {result['pump_bias_rms'][part] * 1e12:.4g}")
     record = dict(result, corner=corner.name, run=command, note=ESTIMATE_NOTE,
                   clock=FASTEST_CLOCK)
     path.write_text(json.dumps(record, indent=1) + "\n")
@@ -666,7 +802,8 @@ def main():
             return 0
         if args.noise_only:
             noise_began = time.time()
-            jitter = random_jitter(corner, workdir, params, data["flop_load"], args.kick_scale)
+            jitter = random_jitter(corner, workdir, params, data["flop_load"], args.kick_scale,
+                                   (data["pfd_up_width"], data["pfd_dn_width"]))
             print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
             print(f"noise_run_s = {time.time() - noise_began:.1f}")
             print(f"model_run_s = {time.time() - began:.1f}")
@@ -683,7 +820,8 @@ def main():
 
         if not args.blocks_only:
             noise_began = time.time()
-            jitter = random_jitter(corner, workdir, params, data["flop_load"])
+            jitter = random_jitter(corner, workdir, params, data["flop_load"],
+                                   widths=(data["pfd_up_width"], data["pfd_dn_width"]))
             print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
             print(f"noise_run_s = {time.time() - noise_began:.1f}")
 

@@ -21,12 +21,17 @@ vb2 b2 0 {vdd*b2}
 xg VDD VSS vc vcp vcp_gen
 cvcp vcp 0 {0.15f*cscale*wire_scale}
 
+* offsets on the cells' bias lines, for the line's delay per volt on each
+vdvcp vcpc vcp {dvcp}
+vdvbnx vbnxc vbnx {dvbnx}
+vdvbpx vbpxc vbpx {dvbpx}
+
 * dummy, three cells and the next cell
-xd VDD VSS ck t0 vc vcp vbnx vbpx b0 b1 b2 delay_cell
-x1 VDD VSS t0 t1 vc vcp vbnx vbpx b0 b1 b2 delay_cell
-x2 VDD VSS t1 t2 vc vcp vbnx vbpx b0 b1 b2 delay_cell
-x3 VDD VSS t2 t3 vc vcp vbnx vbpx b0 b1 b2 delay_cell
-xl VDD VSS t3 t4 vc vcp vbnx vbpx b0 b1 b2 delay_cell
+xd VDD VSS ck t0 vc vcpc vbnxc vbpxc b0 b1 b2 delay_cell
+x1 VDD VSS t0 t1 vc vcpc vbnxc vbpxc b0 b1 b2 delay_cell
+x2 VDD VSS t1 t2 vc vcpc vbnxc vbpxc b0 b1 b2 delay_cell
+x3 VDD VSS t2 t3 vc vcpc vbnxc vbpxc b0 b1 b2 delay_cell
+xl VDD VSS t3 t4 vc vcpc vbnxc vbpxc b0 b1 b2 delay_cell
 
 * every tap drives a phase buffer and a detector buffer
 xp0 VDD VSS t0 p0 phase_buffer

@@ -150,3 +150,127 @@ def phase_noise_dbc(psd, clock):
     """L(f) in dBc/Hz of a time-error PSD (s^2/Hz) on a clock of this frequency."""
     psd = np.asarray(psd, dtype=float)
     return 10 * np.log10((2 * math.pi * clock) ** 2 * psd / 2)
+
+
+# pump, bias and filter
+
+def _check_lag(fast_share, pole):
+    if not 0 < fast_share <= 1 or not 0 <= pole < 1:
+        raise ValueError(f"fast share {fast_share} or lag pole {pole} out of range")
+
+
+def _loop_terms(frequency, a, period, fast_share, pole):
+    """(z, G, z - 1 + a G): G is the delay's response to VC, its fast share at once and the
+    rest through the lag pole, as in the loop model."""
+    _check_gain(a)
+    _check_lag(fast_share, pole)
+    z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) * period)
+    follow = fast_share + (1 - fast_share) * (1 - pole) / (z - pole)
+    return z, follow, z - 1 + a * follow
+
+
+def vc_charge_transfer(frequency, a, period, gain, capacitance, fast_share=1.0, pole=0.0):
+    """|H|^2 (s^2/C^2) from charge put on VC once a period to tap 16's error.
+
+    VC integrates the charge on C, the line's delay follows VC with gain s through G(z), and
+    the loop takes the error back: H = (s T / C) G / (z - 1 + a G). Below the loop's
+    bandwidth H tends to 1/Icp, because the loop then balances the charge with the pump's.
+    """
+    if not (gain > 0 and capacitance > 0):
+        raise ValueError(f"gain {gain!r} and capacitance {capacitance!r} must be positive")
+    _, follow, loop = _loop_terms(frequency, a, period, fast_share, pole)
+    return np.abs(gain * period / capacitance * follow / loop) ** 2
+
+
+def common_transfer(frequency, a, period, fast_share=1.0, pole=0.0):
+    """|H|^2 from a delay error common to the whole line (a bias line's noise) to tap 16.
+
+    H = (z - 1) / (z - 1 + a G), a high-pass; with G = 1 it is line_transfer.
+    """
+    z, _, loop = _loop_terms(frequency, a, period, fast_share, pole)
+    return np.abs((z - 1) / loop) ** 2
+
+
+def _spectrum(spectrum_frequencies, density):
+    grid = _vector(spectrum_frequencies, "spectrum frequencies")
+    density = _vector(density, "density", grid.size)
+    if grid.size < 2 or np.any(grid <= 0) or np.any(np.diff(grid) <= 0):
+        raise ValueError("spectrum frequencies: need two or more, positive and ascending")
+    if np.any(density < 0):
+        raise ValueError("density: negative")
+    return grid, density
+
+
+def sampled_psd(frequencies, spectrum_frequencies, density, period, average=0.0):
+    """One-sided PSD of a noise read once a period, folded from its measured density.
+
+    Each reading is the noise's mean over `average` seconds (0 for its value at an instant).
+    Every component at |f - n/T| lands at f, weighted by the mean's response
+    sinc(pi nu average)^2, and the density counts as zero outside its measured span. A density
+    in X/sqrt(Hz) gives X^2/Hz, in the per-edge convention of edge_psd (2 sigma^2 T when the
+    readings are independent).
+    """
+    frequencies = _vector(frequencies, "frequencies")
+    grid, density = _spectrum(spectrum_frequencies, density)
+    if not (period > 0 and average >= 0):
+        raise ValueError(f"period {period!r} must be positive and average {average!r} not negative")
+    if frequencies[0] < grid[0] or frequencies[-1] > 0.5 / period:
+        raise ValueError(f"frequencies must lie within {grid[0]:g} Hz and half the clock rate")
+    log_power = np.log(np.maximum(density, 1e-300) ** 2)
+    count = int(math.ceil(grid[-1] * period)) + 1
+    total = np.zeros_like(frequencies)
+    for n in range(-count, count + 1):
+        offset = np.abs(frequencies - n / period)
+        inside = (offset >= grid[0]) & (offset <= grid[-1])
+        power = np.where(inside, np.exp(np.interp(np.log(np.maximum(offset, grid[0])),
+                                                  np.log(grid), log_power)), 0.0)
+        total += power * np.sinc(offset * average) ** 2
+    return total
+
+
+def charge_psd(frequencies, spectrum_frequencies, density, window, period):
+    """One-sided PSD (C^2/Hz) of the charge a noise current (A/sqrt(Hz)) puts on a node
+    through a switch closed for `window` seconds once a period.
+
+    For a white current W it tends to T window W, and for slow noise to S(f) window^2.
+    """
+    if not 0 < window <= period:
+        raise ValueError(f"window {window!r} must lie within the period")
+    return window ** 2 * sampled_psd(frequencies, spectrum_frequencies, density, period, window)
+
+
+def charge_share(time, current, offset, starts, kicked, period):
+    """Charge per volt (F) that a pulse moves into a held node for an offset at its start.
+
+    A cycle's charge is the current's integral from a quarter period before its pulse to a
+    quarter period before the next. Each kicked cycle k is compared, in charge and in offset,
+    with the straight line through the clean cycles k - 1 and k + 2, and the result is the
+    least-squares slope over the kicks.
+    """
+    time = _vector(time, "time")
+    current = _vector(current, "current", time.size)
+    offset = _vector(offset, "offset", time.size)
+    starts = _vector(starts, "starts")
+    kicked = np.asarray(kicked, dtype=int)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time: need two or more ascending points")
+    if not period > 0 or kicked.size == 0:
+        raise ValueError("charge_share: need a period and at least one kick")
+    if kicked.min() < 1 or kicked.max() + 2 >= starts.size:
+        raise ValueError("charge_share: every kick needs a clean cycle before and two after")
+    if starts[0] - period / 4 < time[0] or starts[-1] + 3 * period / 4 > time[-1]:
+        raise ValueError(f"charge_share: record {time[0]:g} to {time[-1]:g} s does not hold "
+                         "every cycle")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    begin = starts - period / 4
+    charges = np.interp(begin + period, time, cumulative) - np.interp(begin, time, cumulative)
+    offsets = np.interp(starts, time, offset)
+
+    def kick(values):
+        before, after = values[kicked - 1], values[kicked + 2]
+        return values[kicked] - (before + (after - before) / 3)
+
+    moved, charge = kick(offsets), kick(charges)
+    if not np.sum(moved ** 2) > 0:
+        raise ValueError("charge_share: the kicks did not move the offset")
+    return float(np.sum(charge * moved) / np.sum(moved ** 2))

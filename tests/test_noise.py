@@ -201,3 +201,288 @@ def test_read_spectra_rejects_missing_and_short_files(tmp_path):
     (tmp_path / "noise_phase_mid.txt").unlink()
     with pytest.raises(model.BenchError):
         model.read_spectra(tmp_path, 3)
+
+
+# pump, bias and filter
+
+WIDE = np.geomspace(1e6, 1e13, 141)
+
+
+def test_sampled_fast_noise_is_independent_readings():
+    # a single-pole noise at 2 GHz forgets itself within a period: 2 sigma^2 T, sigma^2 = S0 fc pi/2
+    density = np.sqrt(1e-16 / (1 + (WIDE / 2e9) ** 2))
+    psd = noise.sampled_psd(FREQUENCIES, WIDE, density, PERIOD)
+    assert psd == pytest.approx(np.full(FREQUENCIES.size, 2 * PERIOD * 1e-16 * 2e9 * math.pi / 2),
+                                rel=3e-3, abs=0)
+    # a slow noise is read as it is
+    slow = np.geomspace(1e6, 1e7, 11)
+    low = noise.sampled_psd([2e6], slow, np.full(11, 1e-8), PERIOD)
+    assert low[0] == pytest.approx(1e-16, rel=1e-6, abs=0)
+
+
+def test_mean_over_a_period_keeps_slow_noise_and_drops_the_clock_rate():
+    psd = noise.sampled_psd(FREQUENCIES, WIDE, np.full(WIDE.size, 1e-8), PERIOD, average=PERIOD)
+    # the mean over T of white noise is independent from one period to the next: S / T
+    assert psd == pytest.approx(np.full(FREQUENCIES.size, 2 * PERIOD * 0.5e-16 / PERIOD),
+                                rel=2e-3, abs=0)
+
+
+def test_charge_through_a_window_known_answers():
+    white = 1e-23
+    psd = noise.charge_psd(FREQUENCIES, WIDE, np.full(WIDE.size, math.sqrt(white)), 20e-12, PERIOD)
+    assert psd == pytest.approx(np.full(FREQUENCIES.size, PERIOD * 20e-12 * white), rel=2e-3, abs=0)
+    # twice the window, twice the charge variance
+    double = noise.charge_psd(FREQUENCIES, WIDE, np.full(WIDE.size, math.sqrt(white)), 40e-12,
+                              PERIOD)
+    assert double == pytest.approx(2 * psd, rel=2e-3, abs=0)
+    # flicker, slow against the period: S(f) window^2
+    slow_grid = np.geomspace(1e6, 1e8, 21)
+    flicker = np.sqrt(1e-17 / slow_grid)
+    slow = noise.charge_psd([1e6, 4e6], slow_grid, flicker, 20e-12, PERIOD)
+    assert slow == pytest.approx(1e-17 / np.array([1e6, 4e6]) * (20e-12) ** 2, rel=0.01, abs=0)
+
+
+def test_sampled_psd_refuses_bad_input():
+    grid = np.geomspace(1e6, 2e10, 44)
+    flat = np.full(grid.size, 1e-8)
+    with pytest.raises(ValueError):
+        noise.sampled_psd(FREQUENCIES, grid, flat[:10], PERIOD)
+    with pytest.raises(ValueError):
+        noise.sampled_psd(FREQUENCIES, grid[::-1], flat, PERIOD)
+    with pytest.raises(ValueError):
+        noise.sampled_psd(FREQUENCIES, grid, np.full(grid.size, np.nan), PERIOD)
+    with pytest.raises(ValueError):
+        noise.sampled_psd([1e5, 1e6], grid, flat, PERIOD)
+    with pytest.raises(ValueError):
+        noise.sampled_psd([1e6, 1e9], grid, flat, PERIOD)
+    with pytest.raises(ValueError):
+        noise.charge_psd(FREQUENCIES, grid, flat, 700e-12, PERIOD)
+
+
+GAIN, CAPACITANCE = 7.0, 1.0e-12
+ICP = 27e-6
+LOOP_A = ICP * PERIOD * GAIN / CAPACITANCE
+
+
+def test_vc_charge_transfer_known_points():
+    low = noise.vc_charge_transfer(1e3, LOOP_A, PERIOD, GAIN, CAPACITANCE)
+    assert low == pytest.approx(1 / ICP ** 2, rel=1e-4, abs=0)
+    top = noise.vc_charge_transfer(0.5 / PERIOD, LOOP_A, PERIOD, GAIN, CAPACITANCE)
+    assert top == pytest.approx((GAIN * PERIOD / CAPACITANCE / (2 - LOOP_A)) ** 2, rel=1e-9, abs=0)
+    # the lag leaves its DC gain alone and holds back the fast part
+    lagged = noise.vc_charge_transfer(1e3, LOOP_A, PERIOD, GAIN, CAPACITANCE, 0.5, 0.7)
+    assert lagged == pytest.approx(low, rel=1e-3, abs=0)
+    fast_share = 0.5
+    top_lag = noise.vc_charge_transfer(0.5 / PERIOD, LOOP_A, PERIOD, GAIN, CAPACITANCE, fast_share, 0.7)
+    follow = fast_share - (1 - fast_share) * 0.3 / 1.7
+    assert top_lag == pytest.approx((GAIN * PERIOD / CAPACITANCE * follow / (-2 + LOOP_A * follow)) ** 2,
+                                    rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise.vc_charge_transfer(1e6, LOOP_A, PERIOD, GAIN, 0.0)
+    with pytest.raises(ValueError):
+        noise.vc_charge_transfer(1e6, 2.5, PERIOD, GAIN, CAPACITANCE)
+    with pytest.raises(ValueError):
+        noise.vc_charge_transfer(1e6, LOOP_A, PERIOD, GAIN, CAPACITANCE, 0.0, 0.5)
+
+
+def test_common_transfer_is_the_line_path_without_lag():
+    for frequency in (1e6, 50e6, 800e6):
+        assert noise.common_transfer(frequency, 0.1, PERIOD) == pytest.approx(
+            noise.line_transfer(frequency, 0.1, PERIOD), rel=1e-9, abs=0)
+    assert noise.common_transfer(1e5, 0.1, PERIOD, 0.5, 0.7) < 1e-4
+
+
+def loop_params(c_lf, fast_share, lag):
+    from ishphaselock.model import BANDS, Params
+    vc = np.linspace(0.2, 0.5, 13)
+    delay = [[[PERIOD * 1.2 ** (band - 3) * math.exp(-GAIN * (v - 0.35)) for v in vc]
+              for band in range(BANDS)] for _ in range(3)]
+    return Params({"generated": "tests/test_noise.py", "corner": "tt", "run": "loop", "vdd": 0.7,
+                   "vlo": 0.294, "vhi": 0.406, "vmid": 0.35, "temp": 25.0, "c_lf": c_lf,
+                   "vc": vc.tolist(), "temps": [0, 50, 105], "delay": delay,
+                   "i_up": [ICP] * 13, "i_dn": [ICP] * 13, "q_cycle": 0.0,
+                   "pfd_min_pulse": 20e-12, "early_ratio": 16 / 17, "late_ratio": 16 / 15,
+                   "s8_skew": 0.0, "bias_startup": 300e-9, "c_vc": 0.0,
+                   "delay_fast_share": fast_share, "delay_lag": lag})
+
+
+def simulated_error_variance(params, charges=None, delays=None):
+    """The loop model locked in band 3, with a charge added to VC and a delay error added to
+    the line every period."""
+    from ishphaselock.model import Loop
+
+    class Disturbed(Loop):
+        step = 0
+
+        def charge(self, error):
+            return super().charge(error) + (charges[self.step] if charges is not None else 0.0)
+
+        def delay(self):
+            extra = delays[self.step] if delays is not None else 0.0
+            return super().delay() + extra
+
+        def run_period(self):
+            error = super().run_period()
+            self.step += 1
+            return error
+
+    loop = Disturbed(params, PERIOD)
+    loop.band = 3
+    loop.pump_en = True
+    loop.run_periods(2)
+    loop.step = 0
+    count = (charges if charges is not None else delays).size - 2
+    errors = np.array(loop.run_periods(count))
+    return float(np.var(errors[500:]))
+
+
+def predicted_variance(transfer, sigma):
+    grid = np.linspace(0, 0.5 / PERIOD, 20001)[1:]
+    return float(np.trapezoid(transfer(grid) * 2 * PERIOD * sigma ** 2, grid))
+
+
+@pytest.mark.parametrize("fast_share, lag", [(1.0, PERIOD / 100), (0.5, 1.8e-9)])
+def test_vc_charge_transfer_matches_the_loop_model(fast_share, lag):
+    params = loop_params(CAPACITANCE, fast_share, lag)
+    a = params.loop_gain(3, params.vmid, 25, PERIOD)
+    pole = params.lag_pole(PERIOD)
+    sigma = 2e-18
+    charges = np.random.default_rng(1).normal(0, sigma, 40000)
+    simulated = simulated_error_variance(params, charges=charges)
+
+    def transfer(frequency, capacitance=CAPACITANCE):
+        return noise.vc_charge_transfer(frequency, a, PERIOD, params.gain(3, params.vmid, 25),
+                                        capacitance, fast_share, pole)
+
+    assert simulated == pytest.approx(predicted_variance(transfer, sigma), rel=0.05, abs=0)
+    # C counted twice is caught
+    doubled = predicted_variance(lambda f: transfer(f, 2 * CAPACITANCE), sigma)
+    assert not simulated == pytest.approx(doubled, rel=0.3, abs=0)
+
+
+def test_common_transfer_matches_the_loop_model():
+    # a slow sine on the line's delay comes out at tap 16 scaled by |H|, well below the bandwidth
+    params = loop_params(CAPACITANCE, 0.5, 1.8e-9)
+    a = params.loop_gain(3, params.vmid, 25, PERIOD)
+    pole = params.lag_pole(PERIOD)
+    frequency = 0.5 / PERIOD / 160
+    steps = np.arange(8000)
+    delays = 0.5e-12 * np.sin(2 * math.pi * frequency * PERIOD * steps)
+    amplitude = math.sqrt(2 * simulated_error_variance(params, delays=delays))
+    predicted = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, a, PERIOD, 0.5, pole))
+    assert amplitude == pytest.approx(predicted, rel=0.03, abs=0)
+    # the loop's gain taken twice is caught
+    doubled = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, 2 * a, PERIOD, 0.5, pole))
+    assert not amplitude == pytest.approx(doubled, rel=0.3, abs=0)
+
+
+def pulse_record(share, kicks=(4, 7, 10, 13), cycles=17, start=PERIOD / 2):
+    """A held node taking 0.54 fC a cycle plus share times the offset at each pulse, with a
+    drifting offset and kicks of alternating sign on the kicked cycles."""
+    time = np.arange(0, start + cycles * PERIOD, 0.5e-12)
+    current = np.zeros_like(time)
+    offset = 0.2e-3 + 0.01e-3 * time / PERIOD
+    for number, cycle in enumerate(kicks):
+        at = start + cycle * PERIOD
+        offset = offset + (-1) ** number * 3e-3 * ((time > at - 50e-12) & (time < at + PERIOD / 2))
+    starts = start + PERIOD * np.arange(cycles)
+    for at in starts:
+        level = np.interp(at, time, offset)
+        pulse = (time >= at) & (time < at + 20e-12)
+        current[pulse] += (0.54e-15 + share * level) / (pulse.sum() * 0.5e-12)
+    return time, current, offset, starts, np.array(kicks)
+
+
+def test_charge_share_recovers_the_slope():
+    for share in (40e-15, 20e-15):
+        time, current, offset, starts, kicks = pulse_record(share)
+        found = noise.charge_share(time, current, offset, starts, kicks, PERIOD)
+        assert found == pytest.approx(share, rel=0.01, abs=0)
+    # a node that takes the opposite charge reads negative
+    time, current, offset, starts, kicks = pulse_record(40e-15)
+    assert noise.charge_share(time, -current, offset, starts, kicks, PERIOD) == pytest.approx(
+        -40e-15, rel=0.01, abs=0)
+
+
+def test_charge_share_refuses_bad_input():
+    time, current, offset, starts, kicks = pulse_record(40e-15)
+    with pytest.raises(ValueError):
+        noise.charge_share(time, current[:-5], offset, starts, kicks, PERIOD)
+    with pytest.raises(ValueError):
+        noise.charge_share(time, current, offset, starts, np.array([4, 15]), PERIOD)
+    with pytest.raises(ValueError):
+        noise.charge_share(time[:2000], current[:2000], offset[:2000], starts, kicks, PERIOD)
+    with pytest.raises(ValueError):
+        noise.charge_share(time, current, np.zeros_like(offset), starts, kicks, PERIOD)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        noise.charge_share(time, garbled, offset, starts, kicks, PERIOD)
+
+
+# the bench's reading of the pump and bias decks
+
+def fake_decks(monkeypatch, garble=None, drop=None, shift=None):
+    grid = np.geomspace(1e6, 1e11, 51)
+    levels = {"on": 4e-12, "off": 1e-13, "clamp": 3e-8, "vcp": 7e-9, "vbnx": 5e-9, "vbpx": 5e-9}
+
+    def run_deck(name, workdir, params=None, control=None, may_fail=()):
+        for part, level in levels.items():
+            path = workdir / f"{name}_{part}.txt"
+            if part not in {"noise_pump": ("on", "off", "clamp")}.get(name, model.BIAS_LINES):
+                continue
+            if part == drop:
+                continue
+            frequencies = grid * (1.01 if part == shift else 1.0)
+            np.savetxt(path, np.column_stack([frequencies, np.full(grid.size, level)]))
+            if part == garble:
+                path.write_text("1e6 4e-12\n1e7 garbled\n")
+        return ""
+
+    monkeypatch.setattr(model, "run_deck", run_deck)
+    return grid, levels
+
+
+def test_run_bias_noise_reads_every_spectrum(monkeypatch, tmp_path):
+    grid, levels = fake_decks(monkeypatch)
+    frequencies, spectra = model.run_bias_noise(tmp_path, 2, 0.35, 1e-12)
+    assert frequencies == pytest.approx(grid, rel=1e-9, abs=0)
+    assert set(spectra) == set(levels)
+    assert spectra["clamp"] == pytest.approx(np.full(grid.size, 3e-8), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("fault", [{"garble": "off"}, {"drop": "vbnx"}, {"shift": "vcp"}])
+def test_run_bias_noise_refuses_missing_or_garbled_spectra(monkeypatch, tmp_path, fault):
+    fake_decks(monkeypatch, **fault)
+    with pytest.raises(model.BenchError):
+        model.run_bias_noise(tmp_path, 2, 0.35, 1e-12)
+
+
+def test_pump_bias_psd_scales_with_its_inputs(monkeypatch, tmp_path):
+    fake_decks(monkeypatch)
+    frequencies, spectra = model.run_bias_noise(tmp_path, 2, 0.35, 1e-12)
+    params = loop_params(CAPACITANCE, 1.0, PERIOD / 100)
+    a = params.loop_gain(3, params.vmid, 25, PERIOD)
+    gains = {"vcp": 1.6e-9, "vbnx": 0.25e-9, "vbpx": 0.25e-9}
+    parts = model.pump_bias_psd(params, 3, params.vmid, a, (20e-12, 20e-12), 40e-15, gains,
+                                frequencies, spectra)
+    doubled = model.pump_bias_psd(params, 3, params.vmid, a, (20e-12, 20e-12), 80e-15,
+                                  {line: 2 * gain for line, gain in gains.items()},
+                                  frequencies, spectra)
+    for name in ("clamp",) + model.BIAS_LINES:
+        assert doubled[name] == pytest.approx(4 * parts[name], rel=1e-9, abs=0)
+    assert doubled["pump"] == pytest.approx(parts["pump"], rel=1e-9, abs=0)
+    # well below the bandwidth VC's charge shows as charge over the pump current
+    clamp = 40e-15 ** 2 * 2 * PERIOD * (3e-8) ** 2 * 1e11
+    assert parts["clamp"][0] == pytest.approx(clamp / ICP ** 2, rel=0.05, abs=0)
+
+
+def test_pair_delay_reads_the_settled_cycle():
+    edges = {"v(t1)": model.WINDOW_CYCLE * PERIOD + 100e-12 + PERIOD * np.arange(-4, 2),
+             "v(t3)": model.WINDOW_CYCLE * PERIOD + 180e-12 + PERIOD * np.arange(-4, 2)}
+    record = ramp_record({name: value[value > 0] for name, value in edges.items()},
+                         (model.WINDOW_CYCLE + 2) * PERIOD)
+    assert model.pair_delay(record, 1.0) == pytest.approx(80e-12, rel=1e-3, abs=0)
+    record["v(t3)"] = np.zeros_like(record["v(t3)"])
+    with pytest.raises(model.BenchError):
+        model.pair_delay(record, 1.0)
