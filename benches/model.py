@@ -613,6 +613,10 @@ def pump_bias_psd(params, band, vc, a, widths, share, gains, frequencies, spectr
     period = LOCK_PERIOD
     window = float(np.mean(widths))
     fast_share, pole = params.delay_fast_share, params.lag_pole(period)
+    filters = None
+    if params.window_lag is not None:
+        filters = (params.window_cap / (params.c_lf + params.c_vc),
+                   math.exp(-period / params.window_lag))
     try:
         charge = {
             "pump": noise.charge_psd(NOISE_FREQUENCIES, frequencies, spectra["on"], window, period)
@@ -622,11 +626,11 @@ def pump_bias_psd(params, band, vc, a, widths, share, gains, frequencies, spectr
                                                     spectra["clamp"], period)}
         to_tap16 = noise.vc_charge_transfer(NOISE_FREQUENCIES, a, period,
                                             params.gain(band, vc, params.temp),
-                                            params.c_lf + params.c_vc, fast_share, pole)
+                                            params.c_lf + params.c_vc, fast_share, pole, filters)
         parts = {name: to_tap16 * psd for name, psd in charge.items()}
         # each line moves every cell together, so its delay error is the mean over an edge's
         # trip through the line, which takes one period in lock
-        line = noise.common_transfer(NOISE_FREQUENCIES, a, period, fast_share, pole)
+        line = noise.common_transfer(NOISE_FREQUENCIES, a, period, fast_share, pole, filters)
         for name in BIAS_LINES:
             parts[name] = line * gains[name] ** 2 * noise.sampled_psd(
                 NOISE_FREQUENCIES, frequencies, spectra[name], period, average=period)

@@ -159,17 +159,29 @@ def _check_lag(fast_share, pole):
         raise ValueError(f"fast share {fast_share} or lag pole {pole} out of range")
 
 
-def _loop_terms(frequency, a, period, fast_share, pole):
-    """(z, G, z - 1 + a G): G is the delay's response to VC, its fast share at once and the
-    rest through the lag pole, as in the loop model."""
+def _loop_terms(frequency, a, period, fast_share, pole, window):
+    """(z, G, z - 1, the loop's denominator) of the loop model.
+
+    G is the delay's response to VC, its fast share at once and the rest through the lag
+    pole. window is (C_w/C, pole) of the window comparators' filters, which follow VC and take
+    charge from it; they turn VC's integrator z - 1 into (z - 1) K with
+    K = 1 + (C_w/C) (1 - pole) / (z - pole).
+    """
     _check_gain(a)
     _check_lag(fast_share, pole)
     z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) * period)
     follow = fast_share + (1 - fast_share) * (1 - pole) / (z - pole)
-    return z, follow, z - 1 + a * follow
+    integrator = z - 1
+    if window is not None:
+        share, window_pole = window
+        if not share >= 0 or not 0 <= window_pole < 1:
+            raise ValueError(f"window share {share} or pole {window_pole} out of range")
+        integrator = integrator * (1 + share * (1 - window_pole) / (z - window_pole))
+    return z, follow, integrator, integrator + a * follow
 
 
-def vc_charge_transfer(frequency, a, period, gain, capacitance, fast_share=1.0, pole=0.0):
+def vc_charge_transfer(frequency, a, period, gain, capacitance, fast_share=1.0, pole=0.0,
+                       window=None):
     """|H|^2 (s^2/C^2) from charge put on VC once a period to tap 16's error.
 
     VC integrates the charge on C, the line's delay follows VC with gain s through G(z), and
@@ -178,17 +190,17 @@ def vc_charge_transfer(frequency, a, period, gain, capacitance, fast_share=1.0, 
     """
     if not (gain > 0 and capacitance > 0):
         raise ValueError(f"gain {gain!r} and capacitance {capacitance!r} must be positive")
-    _, follow, loop = _loop_terms(frequency, a, period, fast_share, pole)
+    _, follow, _, loop = _loop_terms(frequency, a, period, fast_share, pole, window)
     return np.abs(gain * period / capacitance * follow / loop) ** 2
 
 
-def common_transfer(frequency, a, period, fast_share=1.0, pole=0.0):
+def common_transfer(frequency, a, period, fast_share=1.0, pole=0.0, window=None):
     """|H|^2 from a delay error common to the whole line (a bias line's noise) to tap 16.
 
     H = (z - 1) / (z - 1 + a G), a high-pass; with G = 1 it is line_transfer.
     """
-    z, _, loop = _loop_terms(frequency, a, period, fast_share, pole)
-    return np.abs((z - 1) / loop) ** 2
+    _, _, integrator, loop = _loop_terms(frequency, a, period, fast_share, pole, window)
+    return np.abs(integrator / loop) ** 2
 
 
 def _spectrum(spectrum_frequencies, density):

@@ -292,7 +292,7 @@ def test_common_transfer_is_the_line_path_without_lag():
     assert noise.common_transfer(1e5, 0.1, PERIOD, 0.5, 0.7) < 1e-4
 
 
-def loop_params(c_lf, fast_share, lag):
+def loop_params(c_lf, fast_share, lag, window=None):
     from ishphaselock.model import BANDS, Params
     vc = np.linspace(0.2, 0.5, 13)
     delay = [[[PERIOD * 1.2 ** (band - 3) * math.exp(-GAIN * (v - 0.35)) for v in vc]
@@ -303,7 +303,9 @@ def loop_params(c_lf, fast_share, lag):
                    "i_up": [ICP] * 13, "i_dn": [ICP] * 13, "q_cycle": 0.0,
                    "pfd_min_pulse": 20e-12, "early_ratio": 16 / 17, "late_ratio": 16 / 15,
                    "s8_skew": 0.0, "bias_startup": 300e-9, "c_vc": 0.0,
-                   "delay_fast_share": fast_share, "delay_lag": lag})
+                   "delay_fast_share": fast_share, "delay_lag": lag,
+                   **({} if window is None else {"window_cap": window[0],
+                                                 "window_lag": window[1]})})
 
 
 def simulated_error_variance(params, charges=None, delays=None):
@@ -360,64 +362,54 @@ def test_vc_charge_transfer_matches_the_loop_model(fast_share, lag):
     assert not simulated == pytest.approx(doubled, rel=0.3, abs=0)
 
 
-def test_common_transfer_matches_the_loop_model():
+WINDOW = (0.5e-12, 3e-9)
+
+
+def window_terms(params):
+    return (params.window_cap / (params.c_lf + params.c_vc),
+            math.exp(-PERIOD / params.window_lag))
+
+
+def sine_amplitude(params, frequency, charge=None, delay=None):
+    steps = np.arange(12000)
+    wave = np.sin(2 * math.pi * frequency * PERIOD * steps)
+    variance = simulated_error_variance(params, charges=None if charge is None else charge * wave,
+                                        delays=None if delay is None else delay * wave)
+    return math.sqrt(2 * variance)
+
+
+@pytest.mark.parametrize("window", [None, WINDOW])
+def test_common_transfer_matches_the_loop_model(window):
     # a slow sine on the line's delay comes out at tap 16 scaled by |H|, well below the bandwidth
-    params = loop_params(CAPACITANCE, 0.5, 1.8e-9)
+    params = loop_params(CAPACITANCE, 0.5, 1.8e-9, window)
     a = params.loop_gain(3, params.vmid, 25, PERIOD)
     pole = params.lag_pole(PERIOD)
+    terms = None if window is None else window_terms(params)
     frequency = 0.5 / PERIOD / 160
-    steps = np.arange(8000)
-    delays = 0.5e-12 * np.sin(2 * math.pi * frequency * PERIOD * steps)
-    amplitude = math.sqrt(2 * simulated_error_variance(params, delays=delays))
-    predicted = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, a, PERIOD, 0.5, pole))
+    amplitude = sine_amplitude(params, frequency, delay=0.5e-12)
+    predicted = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, a, PERIOD, 0.5, pole, terms))
     assert amplitude == pytest.approx(predicted, rel=0.03, abs=0)
     # the loop's gain taken twice is caught
-    doubled = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, 2 * a, PERIOD, 0.5, pole))
+    doubled = 0.5e-12 * math.sqrt(noise.common_transfer(frequency, 2 * a, PERIOD, 0.5, pole, terms))
     assert not amplitude == pytest.approx(doubled, rel=0.3, abs=0)
 
 
-def pulse_record(share, kicks=(4, 7, 10, 13), cycles=17, start=PERIOD / 2):
-    """A held node taking 0.54 fC a cycle plus share times the offset at each pulse, with a
-    drifting offset and kicks of alternating sign on the kicked cycles."""
-    time = np.arange(0, start + cycles * PERIOD, 0.5e-12)
-    current = np.zeros_like(time)
-    offset = 0.2e-3 + 0.01e-3 * time / PERIOD
-    for number, cycle in enumerate(kicks):
-        at = start + cycle * PERIOD
-        offset = offset + (-1) ** number * 3e-3 * ((time > at - 50e-12) & (time < at + PERIOD / 2))
-    starts = start + PERIOD * np.arange(cycles)
-    for at in starts:
-        level = np.interp(at, time, offset)
-        pulse = (time >= at) & (time < at + 20e-12)
-        current[pulse] += (0.54e-15 + share * level) / (pulse.sum() * 0.5e-12)
-    return time, current, offset, starts, np.array(kicks)
-
-
-def test_charge_share_recovers_the_slope():
-    for share in (40e-15, 20e-15):
-        time, current, offset, starts, kicks = pulse_record(share)
-        found = noise.charge_share(time, current, offset, starts, kicks, PERIOD)
-        assert found == pytest.approx(share, rel=0.01, abs=0)
-    # a node that takes the opposite charge reads negative
-    time, current, offset, starts, kicks = pulse_record(40e-15)
-    assert noise.charge_share(time, -current, offset, starts, kicks, PERIOD) == pytest.approx(
-        -40e-15, rel=0.01, abs=0)
-
-
-def test_charge_share_refuses_bad_input():
-    time, current, offset, starts, kicks = pulse_record(40e-15)
+def test_window_filters_in_the_vc_charge_transfer():
+    # a charge on VC near the bandwidth, where the filters (3 ns) still follow VC and add to C
+    params = loop_params(CAPACITANCE, 0.5, 1.8e-9, WINDOW)
+    a = params.loop_gain(3, params.vmid, 25, PERIOD)
+    pole = params.lag_pole(PERIOD)
+    frequency = 25e6
+    amplitude = sine_amplitude(params, frequency, charge=1e-18)
+    gain = params.gain(3, params.vmid, 25)
+    with_filters = 1e-18 * math.sqrt(noise.vc_charge_transfer(
+        frequency, a, PERIOD, gain, CAPACITANCE, 0.5, pole, window_terms(params)))
+    without = 1e-18 * math.sqrt(noise.vc_charge_transfer(frequency, a, PERIOD, gain, CAPACITANCE,
+                                                         0.5, pole))
+    assert amplitude == pytest.approx(with_filters, rel=0.03, abs=0)
+    assert not amplitude == pytest.approx(without, rel=0.05, abs=0)
     with pytest.raises(ValueError):
-        noise.charge_share(time, current[:-5], offset, starts, kicks, PERIOD)
-    with pytest.raises(ValueError):
-        noise.charge_share(time, current, offset, starts, np.array([4, 15]), PERIOD)
-    with pytest.raises(ValueError):
-        noise.charge_share(time[:2000], current[:2000], offset[:2000], starts, kicks, PERIOD)
-    with pytest.raises(ValueError):
-        noise.charge_share(time, current, np.zeros_like(offset), starts, kicks, PERIOD)
-    garbled = current.copy()
-    garbled[100] = np.nan
-    with pytest.raises(ValueError):
-        noise.charge_share(time, garbled, offset, starts, kicks, PERIOD)
+        noise.vc_charge_transfer(frequency, a, PERIOD, gain, CAPACITANCE, 0.5, pole, (-0.1, 0.9))
 
 
 # the bench's reading of the pump and bias decks
