@@ -323,13 +323,17 @@ test or run in its last column exists.
        D = 1.03T, so the model and the transistors disagree near lock (a listed miss).
      - low
      - The model takes S8's edge from the sampler bench, as it does for EARLY and LATE.
-     - Open: ``make sampler-bench`` with no listed miss.
+     - ``benches/sampler.py`` against the model's thresholds (``s8_skew`` from
+       ``model_sampler.sp``): no model miss at tt, ss, ff, ss_cold, ff_hot_low and
+       ss_rc_low; the tests of ``sampler()`` in ``tests/test_model.py``.
    * - V8
      - The random-jitter estimate leaves out the pump, bias and filter noise, which the plan
        budgets at 0.8 ps.
      - low
      - A second printed figure with them added. The row keeps the specification's words.
-     - Open: bench ``model``.
+     - Bench ``model`` prints ``rj_with_pump_bias_ps`` and its parts beside ``rj_rms_ps``
+       ("Random jitter at tap 16", Pump, bias and filter); the transfers' tests in
+       ``tests/test_noise.py``.
    * - V9
      - Benches import one another in a circle (line, model, loop), so a fit that two benches use
        lives in a third.

@@ -40,7 +40,7 @@ While RST is high CLK_DIV4 stays low. Note that the release is not synchronised:
 
 ## Results
 
-All figures are from transistor-level simulation of the schematics (schematic). The bench is a plain deck (`benches/sampler.sp`) run once per line delay and duty. The taps are 20 ps pulses behind 200 Ω, tap k started k·D/16 after tap 0, each through a real `detector_buffer`. Q0 and Q16 drive a real PFD, Q1 carries the core's trim, and every sampler output carries 0.3 fF for a retime pin and its wire. Each code is read after the second and third tap 0 edges, and both reads must agree (`unstable_codes`). EARLY's and LATE's edges are bisected to 0.5 ps.
+All figures are from transistor-level simulation of the schematics (schematic). The bench is a plain deck (`benches/sampler.sp`) run once per line delay and duty. The taps are 20 ps pulses behind 200 Ω, tap k started k·D/16 after tap 0, each through a real `detector_buffer`. Q0 and Q16 drive a real PFD, Q1 carries the core's trim, and every sampler output carries 0.3 fF for a retime pin and its wire. Each code is read after the second and third tap 0 edges, and both reads must agree (`unstable_codes`). EARLY's and LATE's edges are bisected to 0.5 ps. Every code is compared with the loop model's reading (`ishphaselock/model.py`, `sampler()`) with the thresholds the model bench measures at the same corner: the bench runs the model's own sampler deck (`model_sampler.sp`) first and prints early_ratio, late_ratio and s8_skew. A disagreement within 6 ps of one of the model's edges is listed as near edge, and any other is a MISS (`model_misses`).
 
 The slave latches start from a resolved state (`.ic`), because the operating point leaves a holding latch at its balance point, and its regeneration stalls ngspice's time step. The charge tolerance is the loop deck's (see the loop bench). The deck integrates with gear, because with trap the step collapsed at tap 0's source at the ss_rc_low crossing. At tt the two methods read the same codes, and LATE's edge moved from 663.9 ps (trap) to 664.4 ps (gear).
 
@@ -52,6 +52,8 @@ Command: `make sampler-bench CORNER=tt`.
 |---|---|---|
 | early_edge_ps | 584.5 | 588.2 (16T/17) |
 | late_edge_ps | 664.4 | 666.7 (16T/15) |
+| model_early_edge_ps, model_late_edge_ps | 585.9, 667.2 | the bench's own edges |
+| model_s8_skew_ps | 9.5 | 0 for an ideal flop |
 | lock_window_points | 4 |  |
 | lock_window_blocks | 0 | 0 |
 | r6_code (S4 S6 S8 S12) | 8 (1000) | S4 only (1000) |
@@ -60,13 +62,13 @@ Command: `make sampler-bench CORNER=tt`.
 | duty_cases | 6 |  |
 | duty_misses | 0 | 0 |
 | centre_misses | 0 | 0 |
-| model_misses | 1 | 0 |
+| model_misses | 0 | 0 |
 | unstable_codes | 0 | 0 |
 
-Every code the run read, with the ideal reading of a clean line beside it:
+Every code the run read, with the model's reading beside it:
 
 ```
-#  D_ps   D/T  duty  S4 S6 S8 S12 EARLY LATE BLKUP BLKDN  stable  ideal
+#  D_ps   D/T  duty  S4 S6 S8 S12 EARLY LATE BLKUP BLKDN  stable  model
 #  312.5 0.500 0.50  0  0  0   0     1    1     1     0       1  ok
 #  364.6 0.583 0.50  0  0  0   0     1    0     1     0       1  ok
 #  416.7 0.667 0.50  0  0  0   0     1    0     1     0       1  ok
@@ -76,19 +78,19 @@ Every code the run read, with the ideal reading of a clean line beside it:
 #  594.2 0.951 0.50  0  0  0   1     0    0     0     0       1  ok
 #  610.8 0.977 0.50  0  0  0   1     0    0     0     0       1  ok
 #  625.0 1.000 0.50  0  0  0   1     0    0     0     0       1  ok
-#  627.5 1.004 0.50  0  0  0   1     0    0     0     0       1  near edge
-#  644.1 1.030 0.50  0  0  0   1     0    0     0     0       1  MISS
+#  627.5 1.004 0.50  0  0  0   1     0    0     0     0       1  ok
+#  644.1 1.030 0.50  0  0  0   1     0    0     0     0       1  near edge
 #  660.7 1.057 0.50  0  0  1   1     0    0     0     0       1  ok
 #  677.1 1.083 0.50  0  0  1   1     0    1     0     0       1  ok
 #  729.2 1.167 0.50  0  0  1   1     0    1     0     0       1  ok
 #  781.2 1.250 0.50  0  0  1   1     0    1     0     0       1  ok
-#  833.3 1.333 0.50  0  0  1   1     0    1     0     0       1  ok
+#  833.3 1.333 0.50  0  0  1   1     0    1     0     0       1  near edge
 #  885.4 1.417 0.50  0  1  1   0     1    1     0     1       1  ok
 #  937.5 1.500 0.50  0  1  1   0     1    1     0     1       1  ok
 # 1750.0 2.800 0.50  1  0  0   0     1    0     0     1       1  ok
 # 1250.0 2.000 0.45  0  1  1   0     0    0     0     1       1  ok
 # 1312.5 2.100 0.45  0  1  0   1     0    0     0     1       1  ok
-# 1375.0 2.200 0.45  0  1  0   1     0    1     0     1       1  near edge
+# 1375.0 2.200 0.45  0  1  0   1     0    1     0     1       1  ok
 # 1250.0 2.000 0.55  1  1  1   1     0    0     0     1       1  ok
 # 1312.5 2.100 0.55  1  1  0   1     0    0     0     1       1  ok
 # 1375.0 2.200 0.55  1  1  0   1     0    1     0     1       1  ok
@@ -97,6 +99,18 @@ Every code the run read, with the ideal reading of a clean line beside it:
 ```
 
 At 45 % duty and D = 2.0T to 2.2T, S4 is low as the second review predicted, and S6 alone makes BLKDN. At D = T, S4 and S6 are low at both duties and neither block is raised. S8 reads 1 at 55 % duty near D = T because it sits on its decision point there, which the logic already allows for.
+
+S8's flop samples late, like the other range flops: Q0 reaches their clock through three inverters and the data goes straight to the master's gate. S8 therefore reads 1 only when tap 8 falls at least 9.5 ps after tap 0 at tt (12.5 ps at ss, 7.5 ps at ff), so it reads 0 up to about D = 1.03T. The model takes that skew from its sampler deck (s8_skew), and no case misses. The one code near an edge at 1.03T (644.1 ps) lies 0.05 ps from the model's S8 edge, and the one at 1.333T is S12 on its own edge.
+
+At ss and ff (`benches/sampler.py --corner ss --jobs 1`, 482 s, and `--corner ff`, 558 s) EARLY falls at 581.5 and 586 ps and LATE rises at 664.9 and 663.9 ps, and no case misses. The model's edges lie 1.8 to 4.4 ps from the bench's (584.0 and 669.3 ps at ss, 587.8 and 666.1 ps at ff). The tt run above took 347 s. At every corner and crossing the block, duty, centre and stability counts are zero misses and r6_code is 8, and the bench exits 0.
+
+At the crossings (`benches/sampler.py --corner NAME`, one thread) no case misses either:
+
+| Crossing | EARLY, LATE edge (ps) | model's EARLY, LATE edge (ps) | s8_skew (ps) | model_misses | run (s) |
+|---|---|---|---|---|---|
+| ss_cold | 582.0, 664.4 | 584.0, 668.3 | 11.5 | 0 | 408 |
+| ff_hot_low | 585.5, 663.4 | 586.8, 666.1 | 9.5 | 0 | 328 |
+| ss_rc_low | 583.0, 663.4 | 585.9, 667.2 | 12.5 | 0 | 295 |
 
 ### Divide-by-4
 
@@ -117,8 +131,4 @@ Reset held CLK_DIV4 low in every run (`div4_reset_ok = 1`). Each run checks 11 D
 
 EARLY falls 3.7 ps below 16T/17 and LATE rises 2.8 ps below 16T/15 at tt, so the lock window is about 3 ps narrower on the early side and 3 ps wider on the late side than planned. The lock point stays more than 30 ps from both edges.
 
-The one MISS is S8 at D = 1.03T (644 ps), 9.8 ps from its ideal edge: Q0's clock inverter samples later than the ideal line, so S8 reads 0 a little past D = T. The code there raises no block either way, so the bench's exit status (1 on this miss) overstates it.
-
-At ss (`make sampler-bench CORNER=ss`, 293 s) EARLY falls at 581.5 ps and LATE rises at 664.9 ps, and the same S8 case is the one MISS. At ff (`make sampler-bench CORNER=ff`, 380 s) the edges are at 586 and 663.9 ps and no case misses. The block, duty, centre and stability counts at both corners are as at tt.
-
-The sampler has been run at tt only. The div4 retime placement still relies on an assumed 120 ps sampler update, because the sampler bench does not measure the update time of its outputs.
+The div4 retime placement still relies on an assumed 120 ps sampler update, because the sampler bench does not measure the update time of its outputs.

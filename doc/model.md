@@ -51,7 +51,7 @@ The delay comes from a table of D against VC for every band at 0, 50 and 105 °C
 
 PRESET puts VC at VMID. With PUMP_EN low VC holds. When PUMP_EN rises the PFD retimes it through two flops on falling input edges, so its first pair is a tap 0 edge and its own tap 16 edge that leave 1.5 to 2.5 periods after PUMP_EN, the second or third pair. The model leaves VC alone for two pairs (`ENABLE_DELAY`) and moves it on the third, as the loop bench's records do (PUMP_EN 0.8 periods after a tap 0 edge). The first pulse therefore has the sign of D − T, as on transistors.
 
-Every logic cycle (four reference periods) the model returns what the retimed sampler and the window comparators show. Tap k sampled on tap 0's rising edge is high when (k·D/16 mod T) > (1 − duty)·T, which gives S4, S6, S8 and S12. EARLY is tap 17 sampled on tap 0 and LATE the inverse of tap 16 sampled on tap 1. We place each of those two taps where its edge falls at the measured ratio, 16/early_ratio and 16/late_ratio cells after tap 0, so the flops' own offsets carry over. VC_LOW and VC_HIGH compare VC with VLO and VHI.
+Every logic cycle (four reference periods) the model returns what the retimed sampler and the window comparators show. Tap k sampled on tap 0's rising edge is high when (k·D/16 mod T) > (1 − duty)·T, which gives S4, S6, S8 and S12. EARLY is tap 17 sampled on tap 0 and LATE the inverse of tap 16 sampled on tap 1. We place each of those two taps where its edge falls at the measured ratio, 16/early_ratio and 16/late_ratio cells after tap 0, so the flops' own offsets carry over. S8 is read s8_skew after tap 0's edge, so it is high when ((8·D/16 − s8_skew) mod T) > (1 − duty)·T. Near lock tap 8 falls close to tap 0's rise, and the range flops' clock passes three inverters that the data does not, so S8 decides about 10 ps late (at D = T + 2·s8_skew at 50 % duty). S4, S6 and S12 share that clock, but their edges lie far from lock and the model keeps them ideal. VC_LOW and VC_HIGH compare VC with VLO and VHI.
 
 | D/T at 50 % duty | S4 | S6 | S8 | S12 |
 |---|---|---|---|---|
@@ -75,6 +75,7 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | q_cycle | net charge a locked cycle leaves on VC (C, positive towards UP) | pump bench, with the PFD's own pulses |
 | pfd_min_pulse | least UP or DN width with coincident edges (s) | `model_pfd.sp` |
 | early_ratio, late_ratio | D/T where EARLY falls and LATE rises at 1.6 GHz | `model_sampler.sp` |
+| s8_skew | how long after tap 0's rise tap 8 must fall for S8 to read high, at 1.6 GHz (s) | `model_sampler.sp` |
 | c_lf | C_LF (0.68 pF, `spice/design.spice`) × cscale | corner |
 | c_vc | capacitance on VC beside C_LF, in the running line (F) | `model_vc.sp` |
 | delay_fast_share, delay_lag | share f of a VC step that the delay takes at once, and the lag τ of the rest (s) | `model_vc.sp` |
@@ -83,6 +84,8 @@ Each corner's set is a JSON file, tests/cases/params_CORNER.json, whose first ke
 | temp, vdd | the corner's own | corner |
 
 The line delay is read from a short section of the line: the dummy cell, three cells and the next cell, each tap with its phase buffer and detector buffer, the bias and the VCP replica. Each phase buffer carries one capacitor with the same delay as eight flop clock pins, 2 fF and a wire (`model_flop.sp` fits it in the same run). D is the delay across two cells times eight. Two details matter. The band switches leave floating nodes whose DC state slows the first edge after rest by a third, so the second rising edge is timed. The floating nodes also remember the period, so each point runs near its own delay as the locked line does. The time step is held at 3 ps or less, because 4 ps moves D by 0.4 %.
+
+`model_sampler.sp` drives taps 0, 1, 8, 16 and 17 through their detector buffers into the sampler at 1.6 GHz. Taps 16 and 17 run 1 ps a period slow, so their skew to the next tap 1 and tap 0 edges sweeps through EARLY's and LATE's thresholds, and tap 8's fall sweeps past tap 0's rise in the same way from 16 ps before it. Each threshold is read from the cycle in which its flop's output changes. Q1 carries the core's 3 fF trim. Without it the deck put LATE's edge at 657.6 ps at tt, 6.8 ps before the sampler bench's, and with it at 667.2 ps. The PFD's pins on Q0 and Q16 are left out, which moves EARLY's edge and S8's skew by about 1 ps at tt (a run by hand with the PFD in the deck).
 
 ## Results
 
