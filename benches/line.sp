@@ -95,11 +95,15 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 
 * the run ends at tap 16's second rising edge; the operating point goes straight to gmin
 * stepping, because plain Newton never converges from zero here
-.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter autostop
+.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter autostop klu
 .meas tran tap16_done when v(xline.t16)={vdd/2} rise=2
-.tran 1p {stop} 0 {maxstep}
+
+* The transient is started from the control block and the deck has no .tran line. In batch mode
+* ngspice runs a .tran again after the control block when autostop ended the first run.
+.csparam stop_c={stop}
+.csparam maxstep_c={maxstep}
 .control
-run
+tran 1p $&stop_c 0 $&maxstep_c
 set wr_singlescale
 set numdgt=15
 set wr_vecnames

@@ -51,18 +51,14 @@ C {lab_pin.sym} 480 200 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 520 170 0 0 {name=l22 lab=NS1}
 C {lab_pin.sym} 520 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 520 200 0 0 {name=l24 lab=VSS}
-C {sym/nfet.sym} 800 80 0 0 {name=M7 model=nmos_lvt nfin=12 l=20n}
-T {fixed load: band 0 near 540 ps at ss} 840 70 0 0 0.15 0.15 {}
-C {lab_pin.sym} 780 80 0 0 {name=l25 lab=X}
-C {lab_pin.sym} 820 50 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 820 110 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 80 0 0 {name=l28 lab=VSS}
-C {sym/nfet.sym} 200 400 0 0 {name=M8 model=nmos_lvt nfin=13 l=20n}
-T {band step: under a fifth of the own load} 240 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 180 400 0 0 {name=l29 lab=X}
-C {lab_pin.sym} 220 370 0 0 {name=l30 lab=SW10}
-C {lab_pin.sym} 220 430 0 0 {name=l31 lab=SW10}
-C {lab_pin.sym} 220 400 0 0 {name=l32 lab=VSS}
+C {sym/cap.sym} 800 80 0 0 {name=C12 value=\{0.68f*cscale\}}
+T {fixed load: band 0 near 600 ps at ss and 105 C} 840 70 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 50 0 0 {name=l25 lab=X}
+C {lab_pin.sym} 800 110 0 0 {name=l26 lab=VSS}
+C {sym/cap.sym} 200 400 0 0 {name=C13 value=\{0.66f*cscale\}}
+T {band step: first step 1.21 at ss and 105 C, about a fifth} 240 390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 370 0 0 {name=l29 lab=X}
+C {lab_pin.sym} 200 430 0 0 {name=l30 lab=SW10}
 C {sym/nfet.sym} 200 540 0 0 {name=M9 model=nmos_lvt nfin=6 l=20n}
 T {switch R well under the load} 240 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 180 540 0 0 {name=l33 lab=B0}
@@ -72,12 +68,10 @@ C {lab_pin.sym} 220 540 0 0 {name=l36 lab=VSS}
 C {sym/cap.sym} 200 660 0 0 {name=C1 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 200 630 0 0 {name=l37 lab=SW10}
 C {lab_pin.sym} 200 690 0 0 {name=l38 lab=VSS}
-C {sym/nfet.sym} 400 400 0 0 {name=M10 model=nmos_lvt nfin=26 l=20n}
+C {sym/cap.sym} 400 400 0 0 {name=C14 value=\{1.32f*cscale\}}
 T {2x bit 0} 440 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 380 400 0 0 {name=l39 lab=X}
-C {lab_pin.sym} 420 370 0 0 {name=l40 lab=SW11}
-C {lab_pin.sym} 420 430 0 0 {name=l41 lab=SW11}
-C {lab_pin.sym} 420 400 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 400 370 0 0 {name=l39 lab=X}
+C {lab_pin.sym} 400 430 0 0 {name=l40 lab=SW11}
 C {sym/nfet.sym} 400 540 0 0 {name=M11 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 380 540 0 0 {name=l43 lab=B1}
 C {lab_pin.sym} 420 510 0 0 {name=l44 lab=SW11}
@@ -86,12 +80,10 @@ C {lab_pin.sym} 420 540 0 0 {name=l46 lab=VSS}
 C {sym/cap.sym} 400 660 0 0 {name=C2 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 400 630 0 0 {name=l47 lab=SW11}
 C {lab_pin.sym} 400 690 0 0 {name=l48 lab=VSS}
-C {sym/nfet.sym} 600 400 0 0 {name=M12 model=nmos_lvt nfin=52 l=20n}
+C {sym/cap.sym} 600 400 0 0 {name=C15 value=\{2.64f*cscale\}}
 T {4x bit 0} 640 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 580 400 0 0 {name=l49 lab=X}
-C {lab_pin.sym} 620 370 0 0 {name=l50 lab=SW12}
-C {lab_pin.sym} 620 430 0 0 {name=l51 lab=SW12}
-C {lab_pin.sym} 620 400 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 600 370 0 0 {name=l49 lab=X}
+C {lab_pin.sym} 600 430 0 0 {name=l50 lab=SW12}
 C {sym/nfet.sym} 600 540 0 0 {name=M13 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 580 540 0 0 {name=l53 lab=B2}
 C {lab_pin.sym} 620 510 0 0 {name=l54 lab=SW12}
@@ -142,18 +134,14 @@ C {lab_pin.sym} 1780 200 0 0 {name=l83 lab=VBN}
 C {lab_pin.sym} 1820 170 0 0 {name=l84 lab=NS2}
 C {lab_pin.sym} 1820 230 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l86 lab=VSS}
-C {sym/nfet.sym} 2100 80 0 0 {name=M20 model=nmos_lvt nfin=12 l=20n}
-T {fixed load: band 0 near 540 ps at ss} 2140 70 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2080 80 0 0 {name=l87 lab=OUT}
-C {lab_pin.sym} 2120 50 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 2120 110 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 2120 80 0 0 {name=l90 lab=VSS}
-C {sym/nfet.sym} 1500 400 0 0 {name=M21 model=nmos_lvt nfin=13 l=20n}
-T {band step: under a fifth of the own load} 1540 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1480 400 0 0 {name=l91 lab=OUT}
-C {lab_pin.sym} 1520 370 0 0 {name=l92 lab=SW20}
-C {lab_pin.sym} 1520 430 0 0 {name=l93 lab=SW20}
-C {lab_pin.sym} 1520 400 0 0 {name=l94 lab=VSS}
+C {sym/cap.sym} 2100 80 0 0 {name=C16 value=\{0.68f*cscale\}}
+T {fixed load: band 0 near 600 ps at ss and 105 C} 2140 70 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2100 50 0 0 {name=l87 lab=OUT}
+C {lab_pin.sym} 2100 110 0 0 {name=l88 lab=VSS}
+C {sym/cap.sym} 1500 400 0 0 {name=C17 value=\{0.66f*cscale\}}
+T {band step: first step 1.21 at ss and 105 C, about a fifth} 1540 390 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 370 0 0 {name=l91 lab=OUT}
+C {lab_pin.sym} 1500 430 0 0 {name=l92 lab=SW20}
 C {sym/nfet.sym} 1500 540 0 0 {name=M22 model=nmos_lvt nfin=6 l=20n}
 T {switch R well under the load} 1540 530 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1480 540 0 0 {name=l95 lab=B0}
@@ -163,12 +151,10 @@ C {lab_pin.sym} 1520 540 0 0 {name=l98 lab=VSS}
 C {sym/cap.sym} 1500 660 0 0 {name=C6 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 1500 630 0 0 {name=l99 lab=SW20}
 C {lab_pin.sym} 1500 690 0 0 {name=l100 lab=VSS}
-C {sym/nfet.sym} 1700 400 0 0 {name=M23 model=nmos_lvt nfin=26 l=20n}
+C {sym/cap.sym} 1700 400 0 0 {name=C18 value=\{1.32f*cscale\}}
 T {2x bit 0} 1740 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1680 400 0 0 {name=l101 lab=OUT}
-C {lab_pin.sym} 1720 370 0 0 {name=l102 lab=SW21}
-C {lab_pin.sym} 1720 430 0 0 {name=l103 lab=SW21}
-C {lab_pin.sym} 1720 400 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1700 370 0 0 {name=l101 lab=OUT}
+C {lab_pin.sym} 1700 430 0 0 {name=l102 lab=SW21}
 C {sym/nfet.sym} 1700 540 0 0 {name=M24 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 1680 540 0 0 {name=l105 lab=B1}
 C {lab_pin.sym} 1720 510 0 0 {name=l106 lab=SW21}
@@ -177,12 +163,10 @@ C {lab_pin.sym} 1720 540 0 0 {name=l108 lab=VSS}
 C {sym/cap.sym} 1700 660 0 0 {name=C7 value=\{0.15f*cscale*wire_scale\}}
 C {lab_pin.sym} 1700 630 0 0 {name=l109 lab=SW21}
 C {lab_pin.sym} 1700 690 0 0 {name=l110 lab=VSS}
-C {sym/nfet.sym} 1900 400 0 0 {name=M25 model=nmos_lvt nfin=52 l=20n}
+C {sym/cap.sym} 1900 400 0 0 {name=C19 value=\{2.64f*cscale\}}
 T {4x bit 0} 1940 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1880 400 0 0 {name=l111 lab=OUT}
-C {lab_pin.sym} 1920 370 0 0 {name=l112 lab=SW22}
-C {lab_pin.sym} 1920 430 0 0 {name=l113 lab=SW22}
-C {lab_pin.sym} 1920 400 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 1900 370 0 0 {name=l111 lab=OUT}
+C {lab_pin.sym} 1900 430 0 0 {name=l112 lab=SW22}
 C {sym/nfet.sym} 1900 540 0 0 {name=M26 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 1880 540 0 0 {name=l115 lab=B2}
 C {lab_pin.sym} 1920 510 0 0 {name=l116 lab=SW22}

@@ -55,8 +55,8 @@ curves, decide.
 | ss, fast passives | 0.665 | 105 | 0.85 | 29.6 | 34.8 | 6.66 to 7.00 | 36.9 to 38.8 |
 
 The ss crossing at 0 C is the ss row at 0 C (same supply and passives). The passive crossings take
-the gain of their transistor corner, since the band loads are MOS capacitors and only the wires
-scale with `cscale`.
+the gain of their transistor corner, because scaling the loads by `cscale` scales the delay and
+leaves d ln D / dVC nearly unchanged.
 
 ## Operating point (schematic)
 

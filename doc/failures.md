@@ -391,3 +391,12 @@ window's pull-in, which has 0.6 mV left at ss. The model therefore carries the f
 state on VC, from the comparator bench's C_w and τ_w (see the loop model page). The model bench
 does not measure them yet, and the loop deck still starts its comparators from their operating
 point.
+
+**Ideal load capacitors and doubled wires.** The delay cell's eight MOS load capacitors were a
+quarter of its devices, so they became ideal capacitors times `cscale` with the same values. At 1x
+every line row is still met, but range_fast at ss and 105 C with doubled wires went from 601 to
+709 ps against 625 (`signoff sim signoff/dll.toml line --corner ss -D wire_scale=2`). The cause is
+the capacitor spread. A MOS load is worth less at ss and more at ff, which narrowed the corner
+spread of one band, while an ideal capacitor is 15 % heavier at ss and 15 % lighter at ff. Not
+fixed yet. The fixed load can't simply shrink, because band 7 at ff and 0 C has only 2 % above
+1000 ps at 1x and the ladder's first step is already about a fifth of the stage's own load.
