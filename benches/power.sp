@@ -75,7 +75,7 @@ cvh vc_high 0 {0.3f*cscale}
 .ic v(xcore.xwindow.q_lo)=0 v(xcore.xwindow.q_hi)=0
 
 * The loop bench's step control: 0.01 fC keeps the lightest nodes' edges visible to it.
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 klu
 .tran 1p {stop} 0 12.5p
 .control
 run

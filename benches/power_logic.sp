@@ -83,7 +83,7 @@ cr6 rdata_6 0 {1f*cscale}
 cr7 rdata_7 0 {1f*cscale}
 
 * Without the loop bench's charge tolerance the step collapses at 13 ps on the clock node.
-.options method=trap chgtol=1e-17
+.options method=trap chgtol=1e-17 klu
 .tran 1p {stop} 0 20p uic
 .control
 run

@@ -126,7 +126,7 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 
 * The operating point goes straight to gmin stepping, as in the line bench. The rippled run
 * comes first, then the same deck with the ripple off and a shorter record.
-.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter
+.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter klu
 .save v(clk_src) v(xline.t0) v(xline.t16) v(vc) v(VDD_LINE)
 .control
 set wr_singlescale

@@ -240,7 +240,7 @@ cq17 q17 0 {1.15f*cscale*wire_scale}
 * the draws are made once and the line settles once. Restarting from the operating point would
 * cost eight periods a step, because VCP takes that long to settle under switching. The slope stays
 * at the line's static delay gain, because VCP's lag behind a step would spoil a secant.
-.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter
+.options method=trap gmin=1e-10 rshunt=1e9 itl4=100 noopiter klu
 .control
 set wr_singlescale
 set numdgt=15

@@ -34,23 +34,25 @@ Before each rising clock edge, the bench reads every flop's QN and the outputs L
 
 ## Results
 
-Schematic figures at tt (0.70 V, 25 C), from `signoff sim signoff/dll.toml power --corner tt`, and with `-D wire_scale=2` added.
+Schematic figures at tt (0.70 V, 25 C), from `signoff sim signoff/dll.toml power --corner tt` on the delay cell with ideal load capacitors, and, for the earlier cell with MOS loads, the same run and the same with `-D wire_scale=2` added. The doubled-wire run has not been repeated on the new cell.
 
 The columns are the wire loads as drawn (`wire_scale` 1) and doubled for the margin report (`-D wire_scale=2`). The budget column is the power budget of the architecture (ishphaselock architecture, Budgets).
 
-| Figure (µW) | Budget | tt | tt, wires doubled |
-|---|---|---|---|
-| input buffer and dummy | 40 | 9.10 | 9.95 |
-| cells (16 and the load cell) | 330 | 107.28 | 117.06 |
-| phase buffers | 150 | 104.58 | 108.15 |
-| detector buffers | 40 | 31.22 | 35.76 |
-| pump, clamp and bias (with the replica) | 100 | 97.11 | 101.71 |
-| PFD and sampler | 50 (with retime) | 23.28 | 28.29 |
-| div4 (with retime) | 30 | 3.35 | 4.19 |
-| comparators | 10 | 5.15 | 5.45 |
-| loop, `loop_uw` | 750 | 381.04 | 410.52 |
-| logic, `logic_uw` | 120 | 48.94 | 49.02 |
-| **`total_uw`** (limit 1000) | 870 | **429.99** | **459.54** |
+| Figure (µW) | Budget | tt | tt, MOS loads | tt, MOS loads, wires doubled |
+|---|---|---|---|---|
+| input buffer and dummy | 40 | 9.43 | 9.10 | 9.95 |
+| cells (16 and the load cell) | 330 | 112.36 | 107.28 | 117.06 |
+| phase buffers | 150 | 104.63 | 104.58 | 108.15 |
+| detector buffers | 40 | 31.20 | 31.22 | 35.76 |
+| pump, clamp and bias (with the replica) | 100 | 103.52 | 97.11 | 101.71 |
+| PFD and sampler | 50 (with retime) | 23.41 | 23.28 | 28.29 |
+| div4 (with retime) | 30 | 3.35 | 3.35 | 4.19 |
+| comparators | 10 | 5.17 | 5.15 | 5.45 |
+| loop, `loop_uw` | 750 | 393.11 | 381.04 | 410.52 |
+| logic, `logic_uw` | 120 | 48.95 | 48.94 | 49.02 |
+| **`total_uw`** (limit 1000) | 870 | **442.06** | **429.99** | **459.54** |
+
+On the new cell the loop ran in band 0 with VC preset to 0.3157 V and ended at 0.3175 V, in lock by the bench's test but with every e_k within 6.01 ps (mean 5.38 ps), against 1.33 ps on the earlier cell. The preset comes from the fitted ln D between the line probes, and the loop moved VC up by 1.8 mV over the 7.5 ns, so the preset sat below D = T (the spacing bench trims to 0.3183 V at tt). We have not looked into why the fit is further off on the new cell. The pump and bias figure (103.5 µW) is over its 100 µW budget line, which the total leaves room for.
 
 Both runs were in lock. The loop ran in band 0 with VC preset to 0.3069 V (0.3232 V with doubled wires) and ended at 0.3072 V (0.3237 V), with every e_k in the window within 1.33 ps (0.85 ps) and neither comparator firing. The block figures add up to the supply's within 0.009 % (`split_residual_pct`). The logic maps onto 487 cells with 89 flops (DFFASRHQNx1, every register has an asynchronous reset) and reaches LOCK 499 cycles after reset in Icarus. In SPICE all 288 levels checked (89 flops and 7 outputs in each of three cycles) agree with the gate-level run.
 
@@ -58,12 +60,12 @@ Each block's figure is what its own VDD terminals draw. That includes charging w
 
 ## Run time
 
-Wall time of the whole bench with five to eight other runs on the machine. The loop's transient covers 7.5 ns and the logic's 7.5 ns (three divided cycles).
+CPU is the bench's own figures (`loop_cpu_s`, `logic_cpu_s`, `bench_cpu_s`) on one thread. Both decks now run KLU. The earlier figures are wall time with five to eight other runs on the machine, on the cell with MOS loads and without KLU. The loop's transient covers 7.5 ns and the logic's 7.5 ns (three divided cycles).
 
-| Run | tt | tt, wires doubled |
-|---|---|---|
-| line probes and loop transient (ngspice CPU for the transient) | 176 s (112 s) | 195 s (133 s) |
-| synthesis, Icarus and logic transient (ngspice CPU) | 123 s (120 s) | 133 s (130 s) |
-| whole bench, `signoff sim` | 300 s | 328 s |
+| Run | tt, KLU, ideal loads: CPU (wall) | tt, before: wall (ngspice CPU) | tt, wires doubled, before: wall (ngspice CPU) |
+|---|---|---|---|
+| line probes and loop transient | 83 s (95 s) | 176 s (112 s) | 195 s (133 s) |
+| synthesis, Icarus and logic transient | 94 s (97 s) | 123 s (120 s) | 133 s (130 s) |
+| whole bench, `signoff sim` | 192 s (193 s) | 300 s | 328 s |
 
-That is the 5-minute budget at tt and 28 s over it with doubled wires. The loop's share follows the loop bench's 15 to 25 CPU seconds a simulated nanosecond. Averaging one divided cycle instead of two saved about 40 s. In a longer run by hand at tt, two successive divided cycles of the loop agreed within 0.02 %, and four cycles of the logic within 0.6 %. The logic transient resolves every edge of about 6,000 devices with the loop's charge tolerance, and that tolerance is needed, because with the default the step collapses on the clock node 13 ps into the run.
+That is inside the 4-minute target at tt. KLU and the cell's fewer devices were changed together here, so their shares are not separated. Averaging one divided cycle instead of two saved about 40 s. In a longer run by hand at tt, two successive divided cycles of the loop agreed within 0.02 %, and four cycles of the logic within 0.6 %. The logic transient resolves every edge of about 6,000 devices with the loop's charge tolerance, and that tolerance is needed, because with the default the step collapses on the clock node 13 ps into the run.

@@ -86,21 +86,31 @@ make ripple-shares CORNER=ss                                 # each block's supp
 
 ## Results (schematic)
 
-| Figure | ss | ss, wire_scale = 2 | tt |
-|---|---|---|---|
-| band, VC trim (V) | 0, 0.3441 | 0, 0.3707 | 0, 0.3069 |
-| `d_minus_t_ps` | −4.39 | −6.45 | −0.23 |
-| `jitter_pp_offset0_ps` / `offset1` / `offset2` | 1.403 / 1.419 / 1.355 | 2.497 / 2.451 / 2.501 | 2.147 / 1.943 / 2.109 |
-| `jitter_pp_ps` | **1.419** | **2.501** | 2.147 |
-| `jitter_pp_quiet_ps` | 0.040 | 0.383 | 0.321 |
-| `vc_drift_mv` over 35 ns | −0.0044 | +0.0452 | −0.0358 |
-| `vc_drift_quiet_mv` over 10 ns | −0.0016 | +0.0069 | −0.0053 |
-| `vc_ripple_pp_mv` | 0.0227 | 0.0257 | 0.0222 |
-| wall time (s) | 238, 255 (two runs) | 271 | 352 |
+The first column is the delay cell with ideal load capacitors, from `signoff sim signoff/dll.toml
+ripple --corner ss` with KLU. The other columns are the earlier cell, whose loads were MOS
+capacitors, and have not been rerun.
 
-Runs: ss is `signoff sim signoff/dll.toml ripple --corner ss`, the margin column the same with
-`-D wire_scale=2`, and tt `.venv/bin/python benches/ripple.py --corner tt`. Wall times are on one
-thread, with a load average of 4 to 7 on the machine's eight cores. The row is judged at ss alone.
+| Figure | ss | ss, MOS loads | ss, MOS loads, wire_scale = 2 | tt, MOS loads |
+|---|---|---|---|---|
+| band, VC trim (V) | 0, 0.3716 | 0, 0.3441 | 0, 0.3707 | 0, 0.3069 |
+| `d_minus_t_ps` | −1.92 | −4.39 | −6.45 | −0.23 |
+| `jitter_pp_offset0_ps` / `offset1` / `offset2` | 3.020 / 3.139 / 3.176 | 1.403 / 1.419 / 1.355 | 2.497 / 2.451 / 2.501 | 2.147 / 1.943 / 2.109 |
+| `jitter_pp_ps` | **3.176** | **1.419** | **2.501** | 2.147 |
+| `jitter_pp_quiet_ps` | 0.052 | 0.040 | 0.383 | 0.321 |
+| `vc_drift_mv` over 35 ns | +0.0536 | −0.0044 | +0.0452 | −0.0358 |
+| `vc_drift_quiet_mv` over 10 ns | +0.0065 | −0.0016 | +0.0069 | −0.0053 |
+| `vc_ripple_pp_mv` | 0.0288 | 0.0227 | 0.0257 | 0.0222 |
+| CPU (s) | 166 | | | |
+| wall time (s) | 166 | 238, 255 (two runs) | 271 | 352 |
+
+Runs with MOS loads: ss is `signoff sim signoff/dll.toml ripple --corner ss`, the margin column the
+same with `-D wire_scale=2`, and tt `.venv/bin/python benches/ripple.py --corner tt`, with a load
+average of 4 to 7 on the machine's eight cores. The row is judged at ss alone, and is met with
+6.8 ps to spare on the new cell.
+
+The ripple figure doubled with the ideal loads. Band 0 at ss is now 603 ps at the window's fast end,
+so the trim puts VC at 0.3716 V, 6.6 mV inside it, against 0.3441 V before. We have not traced
+the cause, and the new figure has not been split by block (`make ripple-shares` was not rerun).
 
 The held VC sits about 0.8 mV above the trim, because it steps up when the clock starts switching
 the line's gates, so D is a few picoseconds short of T. That changes the ripple figure by far less

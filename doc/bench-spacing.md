@@ -83,33 +83,46 @@ make line-full-flops                                 # tt, 136 real flops agains
 
 ## Results
 
-Schematic, from `signoff sim signoff/dll.toml spacing --corner C` (run with the entry in a copy of
-that configuration), each corner at its own temperature. Run times are wall clock on one thread,
-with three to eight other runs on the machine. Running `benches/spacing.py --corner C` by hand gives
-the same figures to the last digit.
+Schematic, on the delay cell with ideal load capacitors, each corner at its own temperature. tt
+and ff are `signoff sim signoff/dll.toml spacing --corner C`, ss is `.venv/bin/python
+benches/spacing.py --corner ss` with `WIRE_SCALE=1` (the same corner and draws outside signoff).
+CPU is the bench's own `bench_cpu_s` on one thread, with KLU.
 
-| Corner | Band | VC for D = T (V) | nominal_error_ps | worst_error_ps | sigma_rms_ps | sigma_max_ps | Trim residual, worst (ps) | Run (s) |
+| Corner | Band | VC for D = T (V) | nominal_error_ps | worst_error_ps | sigma_rms_ps | sigma_max_ps | Trim residual, worst (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt (0.70 V, 25 C) | 0 | 0.3078 | 0.532 | 3.218 | 1.196 | 1.659 | 0.83 | 475 |
-| ss (0.665 V, 105 C) | 0 | 0.3438 | 0.320 | 3.366 | 1.235 | 1.599 | 0.84 | 552 |
-| ff (0.735 V, 0 C) | 2 | 0.3222 | 0.590 | 2.991 | 1.021 | 1.450 | 0.66 | 540 |
+| tt (0.70 V, 25 C) | 0 | 0.3183 | 0.439 | 3.395 | 1.163 | 1.822 | 0.98 | 337 |
+| ss (0.665 V, 105 C) | 0 | 0.3725 | 0.252 | 3.173 | 1.136 | 1.764 | 0.85 | 361 |
+| ff (0.735 V, 0 C) | 3 | 0.3243 | 0.642 | 3.014 | 1.010 | 1.481 | 0.92 | 403 |
 
-The row (at most 5 ps) is met at every corner, with 1.6 ps to spare at ss. The stretch row (3 ps)
-is met at ff only. Seed 3 gives the worst spacing at every corner, so the figure follows one draw
-rather than one corner. Per seed (ps):
+The row (at most 5 ps) is met at every corner, with 1.6 ps to spare at tt. The stretch row (3 ps)
+is missed at every corner, at ff by 0.014 ps. With the MOS loads the worst errors were 3.218,
+3.366 and 2.991 ps. Removing the loads changes the sequence of draws, and seed 2, not
+seed 3, now gives the worst spacing at every corner. Per seed (ps):
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.289 | 2.443 | 3.218 | 2.406 | 2.422 | 2.399 | 2.437 | 2.773 | 1.556 | 1.723 |
-| ss | 2.458 | 2.783 | 3.366 | 2.263 | 2.142 | 1.876 | 2.253 | 3.121 | 1.871 | 1.894 |
-| ff | 2.032 | 2.034 | 2.991 | 2.071 | 2.527 | 2.110 | 2.607 | 2.107 | 1.643 | 1.706 |
+| tt | 1.984 | 3.395 | 2.110 | 1.700 | 2.585 | 2.228 | 2.367 | 1.622 | 2.143 | 2.848 |
+| ss | 2.059 | 3.173 | 2.407 | 1.894 | 2.467 | 2.276 | 1.808 | 1.864 | 2.141 | 3.161 |
+| ff | 2.069 | 3.014 | 1.857 | 1.753 | 2.495 | 1.862 | 2.226 | 1.335 | 1.799 | 2.488 |
 
-Without mismatch the spacings stay within 0.6 ps of T/16, against the 1.0 ps that the budget of
+At ss, D = T now needs VC 0.3725 V, 5.7 mV inside the window's fast end, because band 0 at the
+fast end is 603 ps there (see the line bench).
+
+Without mismatch the spacings stay within 0.65 ps of T/16, against the 1.0 ps that the budget of
 the ishphaselock architecture allows for the systematic part (section Budgets).
-At tt and ss the short ones are s0, s1 and s8 (0.25 to 0.55 ps short). s0 and s8 begin half a period
+At tt and ss the short ones are s0, s1 and s8 (0.18 to 0.44 ps short). s0 and s8 begin half a period
 apart, at the input clock's rising and falling edges, which suggests coupling from the input
 buffer and dummy cell through the shared bias and VCP nodes. We have not tested this. At ff, in
-band 2, the short ones are s1, s6, s9 and s14 (0.3 to 0.6 ps short).
+band 3, the short ones are s1, s6, s9 and s14 (0.3 to 0.65 ps short).
+
+### Run time
+
+The deck runs KLU. At ff on the new cell the figures are the same to the last digit with and
+without it (3.014 ps worst, every seed alike). The run without KLU took 457 s wall with other
+runs on the machine (CPU not recorded), the one with KLU 403 s of CPU and 403 s wall. With the MOS
+loads and without KLU the bench took 475 to 552 s wall a corner, with three to eight other runs on
+the machine. Every ngspice session here is one transient with its own operating point, and the
+trim and the ten seeds run one after another.
 
 The mismatch part is larger than budgeted. The budget counts on a sigma of 0.8 ps per spacing,
 and the runs give 1.0 to 1.2 ps (rms over the 16 spacings, each over 10 seeds, so each sigma is
