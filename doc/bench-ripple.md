@@ -138,6 +138,14 @@ phases.
 The bias dominates because it drives the floor NMOS gates (VBNX) to its own supply, so the floor
 current follows the ripple. The line's own supply matters much less because VCP follows VDD.
 
+## Run time
+
+At ss on the new cell the bench takes 166 s of CPU on one thread (166 s wall), against 238 and 255 s
+wall before with MOS loads, without KLU and with other runs on the machine. The deck's two
+transients are 149 s of it (108 s rippled, 41 s quiet), and the three line probes and the load fit
+the rest. The same deck from the same includes without KLU took 160 s of CPU against 149 s with
+it, at the same time points and within 0.2 µV on every saved node.
+
 ## What was not run
 
 The bench holds VC, as the specification asks, so the loop does not correct the slow part of the

@@ -393,10 +393,17 @@ does not measure them yet, and the loop deck still starts its comparators from t
 point.
 
 **Ideal load capacitors and doubled wires.** The delay cell's eight MOS load capacitors were a
-quarter of its devices, so they became ideal capacitors times `cscale` with the same values. At 1x
-every line row is still met, but range_fast at ss and 105 C with doubled wires went from 601 to
-709 ps against 625 (`signoff sim signoff/dll.toml line --corner ss -D wire_scale=2`). The cause is
-the capacitor spread. A MOS load is worth less at ss and more at ff, which narrowed the corner
-spread of one band, while an ideal capacitor is 15 % heavier at ss and 15 % lighter at ff. Not
-fixed yet. The fixed load can't simply shrink, because band 7 at ff and 0 C has only 2 % above
-1000 ps at 1x and the ladder's first step is already about a fifth of the stage's own load.
+quarter of its devices, so they became ideal capacitors times `cscale` (0.68 fF fixed, 0.66, 1.32
+and 2.64 fF in the bands). At 1x every line row is still met, but range_fast at ss and 105 C with
+doubled wires went from 601 to 709 ps against 625 (`signoff sim signoff/dll.toml line --corner ss -D
+wire_scale=2`). The cause is the capacitor spread. A MOS load does not scale with `cscale` and is worth
+more at ff, which narrowed the corner spread of one band, while an ideal capacitor is 15 % heavier at ss and 15
+% lighter at ff. Not fixed. The fixed load can't simply shrink, because band 7 at ff and 0 C has
+only 2 % above 1000 ps at 1x and the ladder's first step is already about a fifth of the stage's own
+load. A larger cell doesn't help either. We ran single line points (the line bench's deck and its
+point function, on a copy of the cell netlist, not kept) with every delay-cell device at twice its
+fins and every load at twice its value. That cut band 0 at ss, 105 C and 2x to 568 ps, but band 7 at
+ff and 0 C fell to 971 ps and the first step at ss grew to 1.27. With the fixed load raised to 2.76
+fF to bring the step back to 1.20, the two read 745 and 1075 ps. Their ratio is 1.44 in both cells,
+against the 1.6 that the two range rows need together, so with the step held at a fifth no size
+change of this kind meets range_fast with doubled wires.
