@@ -99,9 +99,22 @@ Limits: fastest_ps at most 625, slowest_ps at least 1000, overlap_pct at least 1
 at both temperatures at 1x. Band 0 reaches 1.6 GHz with 3.5 % to spare at ss and 105 C, band 7
 reaches 1.0 GHz with 2.1 % to spare at ff and 0 C, and the least overlap is 75 % (ss, 105 C).
 
-With doubled wires (`-D wire_scale=2`) at ss, fastest_ps is 694.49 at 0 C and 708.58 at 105 C,
-over the limit (the MOS loads gave 601 ps at 105 C). slowest_ps is 3008.4 and overlap_pct 76.51 at
-105 C there.
+With doubled wires (`signoff sim signoff/dll.toml line --corner C -D wire_scale=2`), fastest_ps
+at ss is over the limit at both temperatures (the MOS loads gave 601 ps at 105 C). Every other
+figure is met.
+
+| Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct |
+|---|---|---|---|---|
+| tt | 0 | 410.88 | 1853.70 | 81.10 |
+| tt | 105 | 445.24 | 1767.92 | 76.99 |
+| ss | 0 | 694.49 | 3269.24 | 79.49 |
+| ss | 105 | 708.58 | 3008.40 | 76.51 |
+| ff | 0 | 254.51 | 1035.72 | 81.63 |
+| ff | 105 | 288.26 | 1040.14 | 77.06 |
+
+Band 0 at ss and 105 C has to fall by 13 % to meet the limit, or by 21 % for the 10 % margin, and
+band 7 at ff and 0 C has only 2 % to give. The failure notes (Fifth cut) give the size probes that
+were tried.
 
 Per band at ss and 105 C (ps), the corner that sets the fast end, at 1x:
 
