@@ -112,7 +112,7 @@ figure is met.
 | ff | 0 | 254.51 | 1035.72 | 81.63 |
 | ff | 105 | 288.26 | 1040.14 | 77.06 |
 
-Band 0 at ss and 105 C has to fall by 13 % to meet the limit, or by 21 % for the 10 % margin, and
+Band 0 at ss and 105 C has to fall by 12 % to meet the limit, or by 21 % for the 10 % margin, and
 band 7 at ff and 0 C has only 2 % to give. The failure notes (Fifth cut) give the size probes that
 were tried.
 
