@@ -47,6 +47,55 @@ The first step, band 0 to band 1, is 1.19 at tt, 1.22 at ss and 1.15 at ff (dela
 fast end and 0 C), a step of about a fifth of the stage's own load. A band
 spans 1.7 to 2.1 over the window, so the least overlap stays above 75 %.
 
+## What the ideal loads changed
+
+Delay D (ps) of every band at VMID (VC = VDD/2), each corner at its own temperature, wire_scale 1.
+These are single points from the line deck and its point function, run once on the cell with MOS
+loads (the schematic before this change) and once on the cell with ideal loads, with the same
+includes and the fitted phase-buffer load. The script was not kept.
+
+| Corner | Cell | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | MOS loads | 442.4 | 530.5 | 638.6 | 725.7 | 860.5 | 949.4 | 1058.7 | 1147.3 |
+| tt, 25 C | ideal loads | 479.4 | 576.3 | 698.2 | 795.1 | 949.9 | 1047.8 | 1170.8 | 1268.2 |
+| ss, 105 C | MOS loads | 674.9 | 781.2 | 918.8 | 1024.8 | 1204.6 | 1311.7 | 1449.9 | 1556.3 |
+| ss, 105 C | ideal loads | 795.6 | 965.5 | 1174.4 | 1336.5 | 1599.2 | 1767.7 | 1978.3 | 2145.4 |
+| ff, 0 C | MOS loads | 290.3 | 359.9 | 442.4 | 514.2 | 610.5 | 684.0 | 769.6 | 842.8 |
+| ff, 0 C | ideal loads | 282.2 | 330.9 | 394.2 | 446.0 | 527.2 | 578.7 | 644.8 | 696.7 |
+
+The cell with ideal loads is 8 to 11 % slower at tt. At ss it is 18 % slower in band 0
+and 38 % slower in band 7, and at ff 3 % and 17 % faster, so the spread between ss and ff of one
+band grew from 2.3 to 2.8 in band 0 and from 1.8 to 3.1 in band 7.
+
+The rest, worst of 0 and 105 C at each corner, from the line and spacing runs given in the
+results below and in the phase spacing page. For the MOS loads the range and overlap figures come
+from CI's run on the earlier cell (the margin report), and the gain and spacing from the bench pages
+as they stood before this change.
+
+| Figure | Corner | MOS loads | ideal loads |
+|---|---|---|---|
+| range_fast, 1x / 2x (ps) | tt | 358.74 / 411.42 | 385.65 / 445.24 |
+| | ss | 514.35 / 601.26 | 603.43 / 708.58 |
+| | ff | 260.56 / 291.68 | 255.33 / 288.26 |
+| range_slow, 1x / 2x (ps) | tt | 1590.39 / 1617.16 | 1741.35 / 1767.92 |
+| | ss | 2155.3 / 2202.28 | 2963.33 / 3008.40 |
+| | ff | 1219.98 / 1234.47 | 1020.97 / 1035.72 |
+| band_overlap, 1x / 2x (%) | tt | 76.74 / 78.42 | 75.65 / 76.99 |
+| | ss | 79.93 / 79.8 | 75.15 / 76.51 |
+| | ff | 70.05 / 74.42 | 76.42 / 77.06 |
+| delay gain over the window, 1x (/V) | tt | 6.06 to 7.19 | 6.06 to 7.24 |
+| | ss | 6.62 to 7.86 | 6.60 to 7.83 |
+| | ff | 5.16 to 6.58 | 5.09 to 6.60 |
+| spacing, worst of 10 seeds, 1x (ps) | tt | 3.218 | 3.395 |
+| | ss | 3.366 | 3.173 |
+| | ff | 2.991 | 3.014 |
+
+The delay gain hardly moves, because scaling every load scales the delay and leaves d ln D / dVC
+nearly unchanged. The same 24 points and three load fits took 114.7 s of CPU on the old cell and
+111.4 s on the new, one thread each, side by side. The new cell has 18 devices instead of 26, but
+its delays are longer at tt and ss, so each run covers more simulated time, and most of the line
+bench's saving came from the deck (see Run time).
+
 ## How the bench works
 
 `benches/line.sp` is a plain deck. It includes `line_corner.inc` (models, corner parameters, the kit
