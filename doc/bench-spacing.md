@@ -122,8 +122,9 @@ without it (3.014 ps worst, every seed alike). The run without KLU took 457 s wa
 runs on the machine (CPU not recorded), the one with KLU 403 s of CPU and 403 s wall. With the MOS
 loads and without KLU the bench took 475 to 552 s wall a corner, with three to eight other runs on
 the machine. The time goes into eleven ngspice sessions (the nominal run and ten seeds), one after another,
-each one operating point and one trimmed transient of at most 23.5 periods, about 30 s apiece at
-tt, plus about 10 s for the band probe and the load fit.
+each one operating point and one trimmed transient of at most 29.5 periods for a seed (four trim
+steps at most in these runs), about 30 s apiece at tt, plus about 10 s for the band probe and the
+load fit.
 
 The mismatch part is larger than budgeted. The budget counts on a sigma of 0.8 ps per spacing,
 and the runs give 1.0 to 1.2 ps (rms over the 16 spacings, each over 10 seeds, so each sigma is
