@@ -5,17 +5,16 @@ The line is a dummy cell, sixteen delay cells and a load cell, all the same `del
 starving devices take VC on the NMOS side and VCP on the PMOS side. Beside each of them sits a floor
 device whose gate the bias holds at the rail (VBNX at VDD, VBPX at VSS) while EN is high, so every
 stage keeps a strong-inversion current whatever VC does. The floor bounds the slow end and sets the
-delay gain. Each stage output carries a fixed load and three band loads, ideal capacitors times
-`cscale` (a layout would draw them as metal capacitors, because ASAP7 has no capacitor device). An
-NMOS switch ties the far plate of each band load to VSS under B0 to B2.
+delay gain. Each stage output carries a fixed MOS load and three band loads, NMOS capacitors whose
+channel is switched to VSS by B0 to B2.
 
 | Device | Fins | l | Reason |
 |---|---|---|---|
 | starving NMOS and PMOS | 36 | 200 nm | spacing mismatch; the length sets the delay |
 | floor NMOS and PMOS | 8 | 400 nm | about half the stage current at the fast end, gates at the rails |
 | switching NMOS and PMOS | 12 | 20 nm | mismatch, and a light load on the stage before |
-| fixed load | 0.68 fF times `cscale` | | band 0 at 603 ps at ss and 105 C, under 625 |
-| band loads | 0.66, 1.32, 2.64 fF times `cscale` | | first step 1.21 at ss and 105 C, about a fifth of the stage's own load |
+| fixed load (NMOS capacitor) | 12 | 20 nm | puts band 0 near 550 ps at ss and 105 C |
+| band loads (NMOS capacitors) | 13, 26, 52 | 20 nm | smallest step under a fifth of the stage's own load |
 | load switches | 6, 6, 8 | 20 nm | on-resistance well under the load's reactance |
 | replica (`vcp_gen`) | 36 | 200 nm | a full copy of one starving pair |
 
@@ -29,25 +28,95 @@ so the first step is the largest ratio, and it has to stay under the band's span
 a gap. The first cut, with 1.5, 3 and 6 fF capacitors, had a first step near 1.4 and a gap of 55 %
 between bands 0 and 1 at ss and 105 C.
 
-Two changes made the ladder close in the earlier cell. Its loads were MOS capacitors, which do not
-scale with `cscale` and are worth more at ff, where the lower threshold inverts more of the swing.
-And the floor no longer comes from a beta multiplier, whose current
+Two changes made the ladder close. The band loads are MOS capacitors instead of capacitors scaled by
+`cscale`, so ss no longer carries 15 % more load and ff 15 % less. A MOS capacitor is also worth
+more at ff, where the lower threshold inverts more of the swing, which widens the ladder exactly
+where the slow end needs it. And the floor no longer comes from a beta multiplier, whose current
 grows with absolute temperature. A floor device with its gate at the rail runs in strong inversion,
 where the mobility falls hot as it does in the VC path, so the delay gain holds up hot (5.2 /V at ff
 and 105 C against 3.7 /V in the first cut at ss and 105 C).
 
-The MOS capacitors were a quarter of the devices in every run, so the loads are now ideal capacitors
-times `cscale`, with the same values (0.68 fF fixed, 0.66, 1.32 and 2.64 fF in the bands). That
-puts the 15 % capacitor spread back into the corner spread. At 1x every row is still met at every
-corner and both temperatures, but with less room: band 0 at ss and 105 C went from 514 to 603 ps,
-and band 7 at ff and 0 C from 1220 to 1021 ps. With doubled wires band 0 at ss and 105 C reads
-709 ps against the limit of 625 (601 ps with the MOS loads), which stays open in the pending list.
+The first step, band 0 to band 1, is 1.19 at tt and 1.22 at ff (delay ratio at the fast end), a
+step of about a fifth of the stage's own load. A band spans 1.50 to 1.72 over the window, so the
+least overlap stays above 55 %.
 
-The first step, band 0 to band 1, is 1.19 at tt, 1.22 at ss and 1.15 at ff (delay ratio at the
-fast end and 0 C), a step of about a fifth of the stage's own load. A band
-spans 1.7 to 2.1 over the window, so the least overlap stays above 75 %.
+## How the bench works
 
-## What the ideal loads changed
+`benches/line.sp` is a plain deck. It includes `line_corner.inc` (models, corner parameters, the kit
+cells and our netlists) and `line_point.inc` (band, VC, period, the phase-buffer load capacitor and
+whether real flops hang on the phase buffers), which `benches/line.py` writes. The deck runs the
+line with the real `bias` (EN high) and `inbuf`, driven by a 20 ps clock edge through 200 Ω onto
+3 fF, with every detector buffer driving about one sampler pin (1.15 fF). Each run starts from the
+operating point and stops at tap 16's second rising edge. The first edge through a line at rest is
+slow (by a quarter at ss), so the delay is read on the later edge, traced back tap by tap to the tap 0
+edge that caused it. A line started from rest at a slow setting can lose its first pulse, and the
+trace doesn't count edges, so the result stays right.
+
+`benches/line.py` fits the phase-buffer load first, with the model bench's deck
+(`benches/model_flop.sp`): one phase buffer driving eight capacitance-only `DFFHQNx1_ASAP7_75t_L`
+clock pins, 2 fF and a wire, against four phase buffers on trial capacitors, interpolated. The line,
+the loop and the model therefore carry the same load. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
+seven. It then runs every band at both window ends, bands 0 to 3 at 1.6 GHz and bands 4 to 7 at
+1.0 GHz. At ss and 0 C band 6 reaches about 2.1 ns at the window's slow end, more than three periods
+of 1.6 GHz, and its narrow pulses die inside the line.
+The deck integrates with trap and a 5 ps limit, which reads the delay at most 1.1 % long against a
+1 ps run (0.2 % at the slow end, where the edges are slower). With `chgtol=1e-17` the step control
+sees every edge and the delay comes within 0.1 % whatever the limit, but each point takes three
+times as long, so the line bench keeps the step limit.
+It prints `fastest_ps`, `slowest_ps`, `overlap_pct` and the delay gain of each band over the window.
+
+The window ends are VLO + 7.5 mV and VHI - 7.5 mV (the constant `PULL_IN` in the bench), from the
+comparators' seeded mismatch run (7.42 mV at ss, the worst corner, in the window comparator bench).
+
+The bench used to take about 20 minutes a corner. Sixteen points now cost one operating point each
+(about 2.5 s, the bias and 700 devices straight into gmin stepping) and T + D of simulated time, instead of
+one long transient of stepped segments with ramps and settling time. The flops on the phase buffers
+are capacitance-only copies of the kit cells.
+
+## Results
+
+Schematic, from `signoff sim signoff/dll.toml line --corner C` (both temperatures side by side, one
+thread each). Run times are wall clock on one thread, with five to eight other runs on the machine.
+
+| Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct | gain (/V) | run (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 326.85 | 1639.64 | 80.55 | 7.04 to 7.19 | 291 |
+| tt | 105 | 358.74 | 1590.39 | 76.74 | 6.06 to 6.15 | 275 |
+| ss | 0 | 495.04 | 2283.85 | 82.33 | 7.40 to 7.86 | 260 |
+| ss | 105 | 514.35 | 2155.30 | 79.93 | 6.62 to 6.86 | 291 |
+| ff | 0 | 230.04 | 1219.98 | 74.84 | 6.00 to 6.58 | 209 |
+| ff | 105 | 260.56 | 1226.33 | 70.05 | 5.16 to 5.58 | 196 |
+
+Limits: fastest_ps at most 625, slowest_ps at least 1000, overlap_pct at least 10. Every row is met
+at both temperatures: band 0 reaches 1.6 GHz with 18 % to spare at ss and 105 C, band 7 reaches
+1.0 GHz with 22 % to spare at ff and 0 C, and the least overlap is 70 % (ff, 105 C). The crossings
+are in the crossings page.
+
+Per band at ss and 105 C (ps), the corner that sets the fast end:
+
+| Band | D at the fast end (VC 0.378 V) | D at the slow end (VC 0.287 V) | gain (/V) |
+|---|---|---|---|
+| 0 | 514.4 | 963.0 | 6.86 |
+| 1 | 594.8 | 1108.4 | 6.81 |
+| 2 | 697.9 | 1295.4 | 6.77 |
+| 3 | 778.4 | 1438.7 | 6.72 |
+| 4 | 910.4 | 1683.3 | 6.73 |
+| 5 | 991.8 | 1827.0 | 6.68 |
+| 6 | 1095.7 | 2013.2 | 6.66 |
+| 7 | 1176.7 | 2155.3 | 6.62 |
+
+Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 381 µW at tt
+and 0 C and 410 µW at 105 C.
+
+## Ideal load capacitors, tried and not kept
+
+The eight MOS load capacitors are about a quarter of the devices in every line, so we tried them as
+ideal capacitors times `cscale` with the same values (0.68 fF fixed, 0.66, 1.32 and 2.64 fF in the
+bands), which a layout would draw as metal capacitors. That puts the 15 % capacitor spread back into
+the corner spread. Every row was still met at 1x, but band 0 at ss and 105 C went from 514 to 603 ps
+and band 7 at ff and 0 C from 1220 to 1021 ps, and with doubled wires band 0 at ss read 709 ps
+against the limit of 625. The run time gained only about 3 % (below), so the cell keeps its MOS
+loads. The figures of that trial follow.
 
 Delay D (ps) of every band at VMID (VC = VDD/2), each corner at its own temperature, wire_scale 1.
 These are single points from the line deck and its point function, run once on the cell with MOS
@@ -96,91 +165,6 @@ nearly unchanged. The same 24 points and three load fits took 114.7 s of CPU on 
 its delays are longer at tt and ss, so each run covers more simulated time, and most of the line
 bench's saving came from the deck (see Run time).
 
-## How the bench works
-
-`benches/line.sp` is a plain deck. It includes `line_corner.inc` (models, corner parameters, the kit
-cells and our netlists) and `line_point.inc` (band, VC, period, the phase-buffer load capacitor and
-whether real flops hang on the phase buffers), which `benches/line.py` writes. The deck runs the
-line with the real `bias` (EN high) and `inbuf`, driven by a 20 ps clock edge through 200 Ω onto
-3 fF, with every detector buffer driving about one sampler pin (1.15 fF). Each run starts from the
-operating point and stops at tap 16's second rising edge. The first edge through a line at rest is
-slow (by a quarter at ss), so the delay is read on the later edge, traced back tap by tap to the tap 0
-edge that caused it. A line started from rest at a slow setting can lose its first pulse, and the
-trace doesn't count edges, so the result stays right.
-
-`benches/line.py` fits the phase-buffer load first, with the model bench's deck
-(`benches/model_flop.sp`): one phase buffer driving eight capacitance-only `DFFHQNx1_ASAP7_75t_L`
-clock pins, 2 fF and a wire, against four phase buffers on trial capacitors, interpolated. The line,
-the loop and the model therefore carry the same load. With `--flops` each phase buffer drives one real flop and the capacitor fitted for the other
-seven. It then runs every band at both window ends, bands 0 to 3 at 1.6 GHz and bands 4 to 7 at
-1.0 GHz. At ss and 0 C band 6 reaches about 2.1 ns at the window's slow end, more than three periods
-of 1.6 GHz, and its narrow pulses die inside the line.
-The deck integrates with trap and a 5 ps limit, which reads the delay at most 1.1 % long against a
-1 ps run (0.2 % at the slow end, where the edges are slower). With `chgtol=1e-17` the step control
-sees every edge and the delay comes within 0.1 % whatever the limit, but each point takes three
-times as long, so the line bench keeps the step limit.
-It prints `fastest_ps`, `slowest_ps`, `overlap_pct` and the delay gain of each band over the window.
-
-The window ends are VLO + 7.5 mV and VHI - 7.5 mV (the constant `PULL_IN` in the bench), from the
-comparators' seeded mismatch run (7.42 mV at ss, the worst corner, in the window comparator bench).
-
-The bench used to take about 20 minutes a corner. Sixteen points now cost one operating point each
-(about 2.5 s, the bias and 700 devices straight into gmin stepping) and T + D of simulated time, instead of
-one long transient of stepped segments with ramps and settling time. The flops on the phase buffers
-are capacitance-only copies of the kit cells.
-
-## Results
-
-Schematic, from `signoff sim signoff/dll.toml line --corner C` on the cell with ideal loads (both
-temperatures side by side, one thread each, on the shared machine). CPU is the bench's own
-`bench_cpu_s` (Python and its ngspice children) for one temperature.
-
-| Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct | gain (/V) | CPU (s) | wall (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 353.44 | 1826.93 | 79.82 | 7.12 to 7.24 | 70 | 88 |
-| tt | 105 | 385.65 | 1741.35 | 75.65 | 6.06 to 6.15 | 63 | 80 |
-| ss | 0 | 587.15 | 3221.77 | 78.25 | 7.41 to 7.83 | 90 | 108 |
-| ss | 105 | 603.43 | 2963.33 | 75.15 | 6.60 to 6.89 | 83 | 101 |
-| ff | 0 | 224.99 | 1020.97 | 80.75 | 5.99 to 6.60 | 57 | 60 |
-| ff | 105 | 255.33 | 1024.76 | 76.42 | 5.09 to 5.54 | 55 | 58 |
-
-Limits: fastest_ps at most 625, slowest_ps at least 1000, overlap_pct at least 10. Every row is met
-at both temperatures at 1x. Band 0 reaches 1.6 GHz with 3.5 % to spare at ss and 105 C, band 7
-reaches 1.0 GHz with 2.1 % to spare at ff and 0 C, and the least overlap is 75 % (ss, 105 C).
-
-With doubled wires (`signoff sim signoff/dll.toml line --corner C -D wire_scale=2`), fastest_ps
-at ss is over the limit at both temperatures (the MOS loads gave 601 ps at 105 C). Every other
-figure is met.
-
-| Corner | Temp (C) | fastest_ps | slowest_ps | overlap_pct |
-|---|---|---|---|---|
-| tt | 0 | 410.88 | 1853.70 | 81.10 |
-| tt | 105 | 445.24 | 1767.92 | 76.99 |
-| ss | 0 | 694.49 | 3269.24 | 79.49 |
-| ss | 105 | 708.58 | 3008.40 | 76.51 |
-| ff | 0 | 254.51 | 1035.72 | 81.63 |
-| ff | 105 | 288.26 | 1040.14 | 77.06 |
-
-Band 0 at ss and 105 C has to fall by 12 % to meet the limit, or by 21 % for the 10 % margin, and
-band 7 at ff and 0 C has only 2 % to give. The failure notes (Fifth cut) give the size probes that
-were tried.
-
-Per band at ss and 105 C (ps), the corner that sets the fast end, at 1x:
-
-| Band | D at the fast end (VC 0.378 V) | D at the slow end (VC 0.287 V) | gain (/V) |
-|---|---|---|---|
-| 0 | 603.43 | 1132.80 | 6.89 |
-| 1 | 729.91 | 1360.01 | 6.81 |
-| 2 | 886.46 | 1641.16 | 6.74 |
-| 3 | 1013.11 | 1863.11 | 6.67 |
-| 4 | 1206.92 | 2230.24 | 6.72 |
-| 5 | 1334.72 | 2456.94 | 6.68 |
-| 6 | 1493.68 | 2739.90 | 6.64 |
-| 7 | 1621.13 | 2963.33 | 6.60 |
-
-Supply power, band 0 at the fast end, for the deck (line, buffers, bias and inbuf) is 374 µW at tt
-and 0 C and 405 µW at 105 C.
-
 ## Run time
 
 The deck used to run its transient twice. With a `.tran` line and a `run` in the control block,
@@ -193,7 +177,9 @@ alone and 4.6 s with the new deck, for the same tap 16 crossing (2.11169 ns).
 | | CPU a temperature (s) | wall a temperature (s) |
 |---|---|---|
 | before (MOS loads, old deck) | not recorded | 196 to 291, five to eight other runs on the machine |
-| after (ideal loads, new deck) | 55 to 90 | 58 to 108, on the shared machine |
+| after (new deck, measured on the trial cell with ideal loads) | 55 to 90 | 58 to 108, on the shared machine |
+
+The kept cell's time with the new deck is in the README's run-time table, from CI.
 
 ## Every real flop on the phase buffers
 

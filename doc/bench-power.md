@@ -34,7 +34,7 @@ Before each rising clock edge, the bench reads every flop's QN and the outputs L
 
 ## Results
 
-Schematic figures at tt (0.70 V, 25 C), from `signoff sim signoff/dll.toml power --corner tt` on the delay cell with ideal load capacitors, and, for the earlier cell with MOS loads, the same run and the same with `-D wire_scale=2` added. The doubled-wire run has not been repeated on the new cell.
+Schematic figures at tt (0.70 V, 25 C), from `signoff sim signoff/dll.toml power --corner tt` on the trial delay cell with ideal load capacitors (not kept, see the line bench's page), and, for the earlier cell with MOS loads, the same run and the same with `-D wire_scale=2` added. The doubled-wire run has not been repeated on the new cell.
 
 The columns are the wire loads as drawn (`wire_scale` 1) and doubled for the margin report (`-D wire_scale=2`). The budget column is the power budget of the architecture (ishphaselock architecture, Budgets).
 

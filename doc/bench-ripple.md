@@ -86,7 +86,7 @@ make ripple-shares CORNER=ss                                 # each block's supp
 
 ## Results (schematic)
 
-The first column is the delay cell with ideal load capacitors, from `signoff sim signoff/dll.toml
+The first column is the trial delay cell with ideal load capacitors (not kept, see the line bench's page), from `signoff sim signoff/dll.toml
 ripple --corner ss` with KLU. The other columns are the earlier cell, whose loads were MOS
 capacitors, and have not been rerun.
 
@@ -105,10 +105,10 @@ capacitors, and have not been rerun.
 
 Runs with MOS loads: ss is `signoff sim signoff/dll.toml ripple --corner ss`, the margin column the
 same with `-D wire_scale=2`, and tt `.venv/bin/python benches/ripple.py --corner tt`, with a load
-average of 4 to 7 on the machine's eight cores. The row is judged at ss alone, and is met with
-6.8 ps to spare on the new cell.
+average of 4 to 7 on the machine's eight cores. The row is judged at ss alone, and was met with
+6.8 ps to spare on the trial cell.
 
-The ripple figure doubled with the ideal loads. Band 0 at ss is now 603 ps at the window's fast end,
+The ripple figure doubled with the trial's ideal loads. Band 0 at ss was 603 ps there at the window's fast end,
 so the trim puts VC at 0.3716 V, 6.6 mV inside it, against 0.3441 V before. We have not traced
 the cause, and the new figure has not been split by block (`make ripple-shares` was not rerun).
 

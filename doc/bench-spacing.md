@@ -83,7 +83,7 @@ make line-full-flops                                 # tt, 136 real flops agains
 
 ## Results
 
-Schematic, on the delay cell with ideal load capacitors, each corner at its own temperature. tt
+Schematic, on the trial delay cell with ideal load capacitors (not kept, see the line bench's page; the kept cell's figures are CI's), each corner at its own temperature. tt
 and ff are `signoff sim signoff/dll.toml spacing --corner C`, ss is `.venv/bin/python
 benches/spacing.py --corner ss` with `WIRE_SCALE=1` (the same corner and draws outside signoff).
 CPU is the bench's own `bench_cpu_s` on one thread, with KLU.
@@ -136,9 +136,8 @@ known only to about ±25 %). The run by device class below shows where it comes 
 chosen by subcircuit and device name (`CLASSES` in `benches/spacing.py`). Every other device,
 the replica, bias, input buffer and kit flops included, has no mismatch in these runs.
 
-The runs below were made on the earlier delay cell, whose fixed and band loads were MOS
-capacitors (class `loads`). The loads are now ideal capacitors, which carry no mismatch, so that
-class is gone. The other classes have not been rerun on the new cell.
+The runs below were made on the delay cell with its MOS loads (class `loads`), which the cell
+keeps. They have not been rerun since the KLU change.
 
 | Class | Devices (fins) |
 |---|---|

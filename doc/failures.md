@@ -439,8 +439,8 @@ fault bandwidth_min_mhz 5.04 MHz at tt (limit 15), with no lock in 20 µs. At ss
 72.06 and 106.0 MHz, and 3.08 and 5.61 MHz (`signoff sim signoff/dll.toml model --corner C` on a
 patched copy, schematic, model rows).
 
-**Ideal load capacitors and doubled wires.** The delay cell's eight MOS load capacitors were a
-quarter of its devices, so they became ideal capacitors times `cscale` (0.68 fF fixed, 0.66, 1.32
+**Ideal load capacitors and doubled wires.** The delay cell's eight MOS load capacitors are a
+quarter of its devices, so we tried them as ideal capacitors times `cscale` (0.68 fF fixed, 0.66, 1.32
 and 2.64 fF in the bands). At 1x every line row is still met, but range_fast at ss and 105 C with
 doubled wires went from 601 to 709 ps against 625 (`signoff sim signoff/dll.toml line --corner ss -D
 wire_scale=2`). The cause is the capacitor spread. A MOS load does not scale with `cscale` and is worth
@@ -453,4 +453,5 @@ fins and every load at twice its value. That cut band 0 at ss, 105 C and 2x to 5
 ff and 0 C fell to 971 ps and the first step at ss grew to 1.27. With the fixed load raised to 2.76
 fF to bring the step back to 1.20, the two read 745 and 1075 ps. Their ratio is 1.44 in both cells,
 against the 1.6 that the two range rows need together, so with the step held at a fifth no size
-change of this kind meets range_fast with doubled wires.
+change of this kind meets range_fast with doubled wires. The swap saved only about 3 % of the line
+bench's time, so the cell keeps its MOS loads.
