@@ -72,13 +72,12 @@ cvh vc_high 0 {0.3f*cscale}
 .ic v(xcore.xsampler.f12s)={vdd} v(xcore.xsampler.f16s)={vdd} v(xcore.xsampler.f17s)={vdd}
 .ic v(xcore.xwindow.q_lo)=0 v(xcore.xwindow.q_hi)=0
 
-* The sampler's keeper stacks leave 24 nodes with no wire load, about 0.02 fC of swing, and
-* their edges decide the step. At a step that misses such an edge Newton fails, and the
-* BSIM-CMG devices (no voltage limiting) restart every shorter retry from the failed iterate
-* until the step collapses. A charge tolerance of 0.01 fC lets the step control see those
-* nodes, and the 2.5 ps limit (the 10-90 % time of the fastest edge, at ff) keeps a step
-* from landing across an edge that the control has not seen start.
-.options method=trap klu chgtol=1e-17
+* Newton fails on a step that lands across a fast edge, and the BSIM-CMG devices (no voltage
+* limiting, no predictor through OSDI) restart every shorter retry from the failed iterate until
+* the step collapses. Every net now carries its wire load, so no node swings less than about
+* 0.1 fC, and the 2.5 ps limit, the 10-90 % time of the fastest edges (the sampler's clock
+* and data inverters at ff), keeps a step from landing across an edge it has not seen start.
+.options method=trap klu
 .tran 1p {stop} 0 2.5p
 .save v(xcore.xline.t0) v(xcore.xline.t1) v(xcore.xline.t2) v(xcore.xline.t3) v(xcore.xline.t4)
 + v(xcore.xline.t5) v(xcore.xline.t6) v(xcore.xline.t7) v(xcore.xline.t8) v(xcore.xline.t9)

@@ -658,6 +658,31 @@ def clamp_share(workdir, vc, widths):
     return share
 
 
+PUMP_MISMATCH = 2e-6    # A: a pump this far off balance at the lock point is no locked pump
+CLAMP_OFFSET = 10e-3    # V: VX this far off VC between pulses is no working clamp
+
+
+def pump_lock_point(found):
+    """Raise DesignFailure for a pump whose lock point the noise runs can't stand on."""
+    require(found, ("pump_mismatch_a", "clamp_offset_v"), "noise_pump")
+    if found["pump_mismatch_a"] > PUMP_MISMATCH:
+        raise DesignFailure(f"the pump's currents differ by {found['pump_mismatch_a']:.3g} A "
+                            f"at the lock point")
+    if found["clamp_offset_v"] > CLAMP_OFFSET:
+        raise DesignFailure(f"VX sits {found['clamp_offset_v'] * 1e3:.3g} mV off VC between "
+                            f"pulses")
+
+
+VCP_ROOM = 0.1          # V: VCP within this of a rail has left its mirror's range
+
+
+def vcp_room(found):
+    """Raise DesignFailure for a VCP at either rail under the noise run's line."""
+    level, room = require(found, ("vcp_level_v", "vcp_room_v"), "noise_bias")
+    if min(level, room) < VCP_ROOM:
+        raise DesignFailure(f"VCP sits at {level:.3f} V, within {VCP_ROOM} V of a rail")
+
+
 def run_bias_noise(workdir, band, vc, capacitance):
     """(frequencies, {name: density}) at the lock point: the current into VC with the pump's
     switches on and off (A/sqrt(Hz)), VX - VC between pulses and VCP, VBNX, VBPX under the
@@ -669,7 +694,11 @@ def run_bias_noise(workdir, band, vc, capacitance):
     for deck, (settings, names) in runs.items():
         for name in names:
             (workdir / f"{deck}_{name}.txt").unlink(missing_ok=True)
-        run_deck(deck, workdir, settings)
+        log = run_deck(deck, workdir, settings)
+        if deck == "noise_pump":
+            pump_lock_point(spice.measures(log))
+        else:
+            vcp_room(spice.measures(log))
         for name in names:
             path = workdir / f"{deck}_{name}.txt"
             try:
@@ -762,9 +791,15 @@ def random_jitter(corner, workdir, params, cload, scale=1.0, widths=None):
     if widths is None:
         return result
 
-    gains = bias_gains(here, band, vc, cload, reference, corner.vdd)
-    share = clamp_share(here, vc, widths)
-    noise_frequencies, bias_spectra = run_bias_noise(here, band, vc, params.c_lf + params.c_vc)
+    # A pump that can't hold the lock point leaves the second figure out; the row's stands.
+    try:
+        gains = bias_gains(here, band, vc, cload, reference, corner.vdd)
+        share = clamp_share(here, vc, widths)
+        noise_frequencies, bias_spectra = run_bias_noise(here, band, vc,
+                                                         params.c_lf + params.c_vc)
+    except DesignFailure as error:
+        result["pump_bias_failure"] = str(error)
+        return result
     parts = pump_bias_psd(params, band, vc, a, widths, share, gains, noise_frequencies,
                           bias_spectra)
     added = {name: noise.integrate(NOISE_FREQUENCIES, psd) for name, psd in parts.items()}
@@ -786,6 +821,8 @@ def print_jitter(result, corner, command, path):
              "detector_buffers": "rj_detector_buffers_ps", "total": "rj_rms_ps"}
     for group, name in names.items():
         print(f"{name} = {result['rms'][group] * 1e12:.4g}")
+    if "pump_bias_failure" in result:
+        print(f"# rj_with_pump_bias_ps: not computed, because {result['pump_bias_failure']}")
     if "pump_bias_rms" in result:
         print(f"# random jitter with the pump, bias and filter: {PUMP_BIAS_NOTE}")
         gains = ", ".join(f"{line.upper()} {value * 1e12 * 1e-3:.3g}"
@@ -853,9 +890,13 @@ def model_rows(params, data, corner, command, workdir, blocks_only):
 
     if corner.name in JITTER_CORNERS:
         noise_began = time.time()
-        jitter = random_jitter(corner, workdir, params, data["flop_load"],
-                               widths=(data["pfd_up_width"], data["pfd_dn_width"]))
-        print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
+        try:
+            jitter = random_jitter(corner, workdir, params, data["flop_load"],
+                                   widths=(data["pfd_up_width"], data["pfd_dn_width"]))
+        except DesignFailure as error:
+            print(f"# rj_rms_ps: not computed, because {error}")
+        else:
+            print_jitter(jitter, corner, command, workdir / f"phase_noise_{corner.name}.json")
         print(f"noise_run_s = {time.time() - noise_began:.1f}")
     else:
         print(f"# random jitter: estimated at {', '.join(JITTER_CORNERS)}, where its rows are "

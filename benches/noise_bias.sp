@@ -29,14 +29,10 @@ ivbpx 0 vbpx dc 0 ac 1
 * spectrum in the one before it, hence setplot previous.
 .control
 op
-let vcp_level = v(xline.vcp)
-let vcp_room = v(vdd) - vcp_level
-if vcp_level < 0.1
-  echo "error: VCP at $&vcp_level V"
-end
-if vcp_room < 0.1
-  echo "error: VCP at $&vcp_level V"
-end
+* the bench judges VCP's room before it reads a spectrum
+let vcp_level_v = v(xline.vcp)
+let vcp_room_v = v(vdd) - vcp_level_v
+print vcp_level_v vcp_room_v
 destroy all
 noise v(xline.vcp) ivcp dec 10 1meg 100g
 setplot previous

@@ -39,14 +39,10 @@ ivc_off 0 vc_off dc 0 ac 1
 * spectrum in the one before it, hence setplot previous.
 .control
 op
-let mismatch = abs(i(vhold_on))
-let clamp = abs(v(xcp_off.vx) - v(vc_off))
-if mismatch > 2u
-  echo "error: the pump's currents differ by $&mismatch A at the lock point"
-end
-if clamp > 10m
-  echo "error: VX sits $&clamp V off VC between pulses"
-end
+* the bench judges these two before it reads a spectrum
+let pump_mismatch_a = abs(i(vhold_on))
+let clamp_offset_v = abs(v(xcp_off.vx) - v(vc_off))
+print pump_mismatch_a clamp_offset_v
 destroy all
 noise v(vc_on) ivc_on dec 10 1meg 100g
 setplot previous

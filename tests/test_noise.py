@@ -414,7 +414,7 @@ def test_window_filters_in_the_vc_charge_transfer():
 
 # the bench's reading of the pump and bias decks
 
-def fake_decks(monkeypatch, garble=None, drop=None, shift=None):
+def fake_decks(monkeypatch, garble=None, drop=None, shift=None, mismatch=1e-8):
     grid = np.geomspace(1e6, 1e11, 51)
     levels = {"on": 4e-12, "off": 1e-13, "clamp": 3e-8, "vcp": 7e-9, "vbnx": 5e-9, "vbpx": 5e-9}
 
@@ -429,7 +429,9 @@ def fake_decks(monkeypatch, garble=None, drop=None, shift=None):
             np.savetxt(path, np.column_stack([frequencies, np.full(grid.size, level)]))
             if part == garble:
                 path.write_text("1e6 4e-12\n1e7 garbled\n")
-        return ""
+        if name == "noise_pump":
+            return f"pump_mismatch_a = {mismatch:g}\nclamp_offset_v = 1e-4\n"
+        return "vcp_level_v = 0.35\nvcp_room_v = 0.35\n"
 
     monkeypatch.setattr(model, "run_deck", run_deck)
     return grid, levels
@@ -448,6 +450,36 @@ def test_run_bias_noise_refuses_missing_or_garbled_spectra(monkeypatch, tmp_path
     fake_decks(monkeypatch, **fault)
     with pytest.raises(model.BenchError):
         model.run_bias_noise(tmp_path, 2, 0.35, 1e-12)
+
+
+def test_run_bias_noise_fails_the_design_on_an_unbalanced_pump(monkeypatch, tmp_path):
+    fake_decks(monkeypatch, mismatch=2.2e-5)
+    with pytest.raises(model.DesignFailure, match="differ by 2.2e-05 A"):
+        model.run_bias_noise(tmp_path, 2, 0.35, 1e-12)
+
+
+@pytest.mark.parametrize("found, failure", [
+    ({"pump_mismatch_a": 1.9e-6, "clamp_offset_v": 9e-3}, None),
+    ({"pump_mismatch_a": 2.1e-6, "clamp_offset_v": 1e-3}, model.DesignFailure),
+    ({"pump_mismatch_a": 1e-8, "clamp_offset_v": 11e-3}, model.DesignFailure),
+    ({"pump_mismatch_a": 1e-8}, model.BenchError)])
+def test_pump_lock_point(found, failure):
+    if failure is None:
+        model.pump_lock_point(found)
+    else:
+        with pytest.raises(failure):
+            model.pump_lock_point(found)
+
+
+@pytest.mark.parametrize("level, failure", [(0.35, None), (0.05, model.DesignFailure),
+                                            (0.65, model.DesignFailure), (None, model.BenchError)])
+def test_vcp_room(level, failure):
+    found = {} if level is None else {"vcp_level_v": level, "vcp_room_v": 0.7 - level}
+    if failure is None:
+        model.vcp_room(found)
+    else:
+        with pytest.raises(failure):
+            model.vcp_room(found)
 
 
 def test_pump_bias_psd_scales_with_its_inputs(monkeypatch, tmp_path):

@@ -393,9 +393,9 @@ kick, or the kick lands on VC. A passive network always charges its capacitor fr
 resistor only stretches the tail past the logic's 100 ns mask after a band move. A follower ahead of
 each comparator has no headroom at the bottom of the window, and its mismatch would add to the
 window's pull-in, which has 0.6 mV left at ss. The model therefore carries the filters as a second
-state on VC, from the comparator bench's C_w and τ_w (see the loop model page). The model bench
-does not measure them yet, and the loop deck still starts its comparators from their operating
-point.
+state on VC, with C_w and τ_w that the model bench measures from a 40 ns record of the comparator
+load deck (see the loop model page). The loop deck still starts its comparators from their
+operating point.
 
 **Step collapse at 1.0 GHz at ss.** The loop deck, run from its own preset at 1.0 GHz at ss, stopped
 15.90 ns into the record with "timestep too small" (1.6e-23 s) at clk_in, although the charge
@@ -417,10 +417,6 @@ much as before. The wire load on the stack nodes is left open, because it is a c
 cell, and with it the loop ran at the default tolerance and the same limit at less than half the
 CPU.
 
-
-state on VC, with C_w and τ_w that the model bench measures from a 40 ns record of the comparator
-load deck (see the loop model page). The loop deck still starts its comparators from their
-operating point.
 
 **Both circuit faults crashed the model bench.** Under the bias fault (R1 at half its value) the
 PFD deck found no operating point at tt, as described under the fourth cut. The deck carried 1 GΩ
