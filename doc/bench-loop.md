@@ -67,25 +67,38 @@ The 12-minute budget would need about a third fewer device evaluations, which ta
 
 ## Time step
 
-The deck integrates with trap, a charge tolerance of 0.01 fC (`chgtol=1e-17`) and a step limit of 2.5 ps, with KLU. Both settings are needed.
+The deck integrates with trap at ngspice's default charge tolerance and a step limit of 2.5 ps, with KLU.
 
-The step collapses where Newton fails on a step. ngspice then retries at an eighth of the step, starting from the last iterate of the failed attempt. Native SPICE devices restart from their stored state and limit their junction voltages, but the BSIM-CMG devices come through OSDI without either (the kit's Verilog-A has no `$limit`), so every retry starts from the same point far outside the rails and the step falls to about 1e-23 s. The node in the message (`clk_in`) is only the first free node of a solution vector that has gone bad everywhere. Every collapse we traced started at a sampler flop's master latch, as the master opened and its node shared charge with the data input. The keepers' series stacks there leave 24 inner nodes (F4KA to F17KD) with no wire load, the only such nodes in the design, about 0.02 fC of swing, and the charge sharing kicks them past the rails within a couple of picoseconds. With ngspice's default tolerance (10 fC) the step control sees none of the light nodes, and the step stays at its limit across their edges.
+The step collapses where Newton fails on a step. ngspice then retries at an eighth of the step, starting from the last iterate of the failed attempt. Native SPICE devices restart from their stored state and limit their junction voltages, but the BSIM-CMG devices come through OSDI without either (the kit's Verilog-A has no `$limit`), so every retry starts from the same point far outside the rails and the step falls to about 1e-23 s. The node in the message (`clk_in`) is only the first free node of a solution vector that has gone bad everywhere. Every collapse we traced started at a sampler flop's master latch, as the master opened and its node shared charge with the data input. The keepers' series stacks there left 24 inner nodes (F4KA to F17KD) with no wire load, the only such nodes in the design, about 0.02 fC of swing, and the charge sharing kicked them past the rails within a couple of picoseconds.
 
-The charge tolerance lets the step control see those nodes, and the limit keeps a step from landing across an edge whose start the control has not seen. 2.5 ps is the 10-90 % time of the fastest edges in the loop at ff (the sampler's dummy clock inverter and data inverters, 2.55 ps, read from a run with a 1 ps limit). The tolerance alone held at the 1.6 GHz points, where it was tuned, but not at 1.0 GHz at ss.
+The specification puts 0.15 fF of wire on every local net, so the sampler cell now carries it on those 24 nodes too, as the divider's flops of the same kind already did. That is the fix at the cause. With it the deck needs no charge tolerance of its own. The 2.5 ps limit is the 10-90 % time of the fastest edges in the loop at ff (the sampler's dummy clock inverter and data inverters, 2.55 ps, read from a run with a 1 ps limit), and it keeps a step from landing across an edge whose start the step control has not seen. With the wired sampler a 3 ps limit still stopped at ff, after 2.37 ns at 1.6 GHz and 11.8 ns at 1.0 GHz.
 
-Runs of the whole loop that stopped, each from the loop bench's preset:
+One set of options runs the whole loop from the loop bench's preset at both ends of the range at every corner. Each run below is `make loop-at CORNER=C FREQ=F` (`benches/loop.py`, 68 ns after the release, schematic, each corner at its own temperature), with the six runs side by side and two other runs on the eight cores. The step sits at its limit almost throughout, so the time points follow the record.
+
+| Corner | GHz | Band | Start error (ps) | lock_ns | static_error_ps | Tail A (ps), τ (ns) | Time points | Transient CPU | Whole run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.6 | 0 | −78.78 | 8.876 | 0.462 | −3.98, 2.5 | 29,365 | 681 s | 698 s |
+| tt | 1.0 | 3 | −124.99 | 13.270 | 0.771 | −4.48, 4.0 | 28,861 | 606 s | 645 s |
+| ss | 1.6 | 0 | +73.47 | 12.005 | 0.047 | 1.68, 56.8 | 29,365 | 622 s | 639 s |
+| ss | 1.0 | 1 | −127.70 | 13.270 | 0.120 | −0.22, 78.0 | 28,861 | 562 s | 591 s |
+| ff | 1.6 | 2 | −79.67 | 9.501 | 0.608 | 0.28, 37.9 | 29,365 | 688 s | 712 s |
+| ff | 1.0 | 6 | −127.86 | 11.270 | 1.206 | 0.36, 68.0 | 28,861 | 646 s | 692 s |
+
+A tail whose τ sits at the fit's lower bound (four periods: 2.5 ns at 1.6 GHz, 4.0 ns at 1.0 GHz) is what is left of the fast settling, not a slow mode. At ss the filters' slow tail shows at 1.6 GHz (1.7 ps, 57 ns) as the failure notes describe, and the fit reads the static error under it.
+
+Runs of the whole loop that stopped, each from the loop bench's preset, before the sampler carried its wires:
 
 | Settings | Point | Stopped at | Last steps, and where |
 |---|---|---|---|
-| chgtol 1e-17, 12.5 ps limit (the earlier deck) | ss, 1.0 GHz | 15.90 ns | 2 to 3 ps, the Q16 flop's master (F16MB rising at 58 mV/ps) |
+| chgtol 1e-17, 12.5 ps limit (an earlier deck) | ss, 1.0 GHz | 15.90 ns | 2 to 3 ps, the Q16 flop's master (F16MB rising at 58 mV/ps) |
 | default chgtol, 5 ps limit | tt, 1.6 GHz | 0.65 ns | 5 ps, the Q8 flop's master |
 | default chgtol, 3 ps limit | tt, 1.6 GHz | 1.53 ns | 3 ps, the Q17 flop (EARLY rising) |
 | chgtol 1e-16, 5 ps limit | tt, 1.6 GHz | 3.77 ns | 3 ps, the Q16 flop's master |
 | default chgtol, 2.5 ps limit | ff, 1.6 GHz | 1.22 ns | 2.5 ps, the Q4 to Q8 flops' masters, F6KA and F6KB past the rails |
 | default chgtol, 2.5 ps limit | tt, 1.6 GHz | 13.7 ns | not traced |
 
-The same happens in the sampler bench's deck (sampler, detector buffers and PFD, 20 ns), a 2-second test. Over 18 runs (tt, ss and ff, 1.6 and 1.0 GHz, D of 7T/8, T and 9T/8), chgtol 1e-17 with a 12.5 ps or 4 ps limit each stopped once, and a plain limit of 2 or 2.5 ps ran all 18. With 0.15 fF on the 24 stack nodes (a copy of the sampler netlist carrying the wire load that the divider's flops of the same kind have), a 3 ps limit ran all 18, and the whole loop at ss and 1.0 GHz ran with the default tolerance and a 5 ps limit. That change to the sampler cell is not made here. It would let the deck drop the charge tolerance (see run time).
+Before the wires, chgtol 1e-17 (0.01 fC, so that the step control saw the light nodes) with the 2.5 ps limit ran at all six points, but at 1143 to 1403 s of transient at 1.6 GHz, about twice the cost above. The sampler bench's deck (sampler, detector buffers and PFD, 20 ns) shows the same in 2 s: over 18 runs (tt, ss and ff, 1.6 and 1.0 GHz, D of 7T/8, T and 9T/8) on the unwired cell, chgtol 1e-17 with a 12.5 ps or 4 ps limit each stopped once, and a plain limit of 2 or 2.5 ps ran all 18.
 
 The static latches start resolved with `.ic`, as after a reset. The operating point leaves the sampler's slave latches and the window comparators' output latches at their balance point, and before the step limit their regeneration stalled the step. With the present settings the deck also runs without them (tt, the first 4 ns), and the taps then move by at most 0.06 ps. We keep them for the defined start.
 
-The step must not move the figures beyond numerical error. At tt and 1.6 GHz a finer run (chgtol 2e-18, 1.25 ps limit, 75,014 time points) gave the same lock_ns (8.876), and the deck's e_k were within 0.34 ps of it during acquisition and within 0.11 ps from 20 ns on. The static error read 0.457 ps against the finer run's 0.485 ps.
+The step must not move the figures beyond numerical error. At tt and 1.6 GHz a finer run (chgtol 2e-18, 1.25 ps limit, 75,014 time points) gave the same lock_ns (8.876), and the deck's e_k were within 0.34 ps of it during acquisition and within 0.11 ps from 20 ns on. The static error read 0.457 ps against the finer run's 0.485 ps. Both ran on the sampler before its wires; the present deck on the wired sampler gives 8.876 ns and 0.462 ps at the same point (table above), and the finer run was not repeated on it.

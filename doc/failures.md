@@ -411,11 +411,13 @@ makes Newton fail, and since ngspice retries a failed step from the failed itera
 devices have no voltage limiting, every shorter retry fails too. The sampler bench's deck shows it in
 2 s: trap with a 3 or 5 ps limit collapses at tt, and with 0.1 or 0.15 fF on those 24 nodes (a copy of
 the netlist, as the divider's flops of the same kind carry) it runs at 3, 5 and 6 ps. The loop deck now
-keeps the charge tolerance and adds a 2.5 ps step limit (the 10-90 % time of the fastest edge, at ff),
-and runs from its preset at 1.0 and 1.6 GHz at every corner (see the loop bench). That costs about as
-much as before. The wire load on the stack nodes is left open, because it is a change to the sampler
-cell, and with it the loop ran at the default tolerance and the same limit at less than half the
-CPU.
+first kept the charge tolerance and added a 2.5 ps step limit (the 10-90 % time of the fastest edge,
+at ff). That ran from its preset at 1.0 and 1.6 GHz at every corner, but at 1143 to 1403 s of
+transient at 1.6 GHz. The fix at the cause is in the cell: the specification puts 0.15 fF of wire
+on every local net, and the sampler now carries it on the 24 stack nodes. The loop deck then runs
+at ngspice's default charge tolerance with the 2.5 ps limit, at all six points (tt, ss and ff, 1.0
+and 1.6 GHz, `make loop-at`), in 562 to 688 s of transient. A 3 ps limit still stopped at ff, after
+2.37 ns at 1.6 GHz and 11.8 ns at 1.0 GHz. The runs are in the loop bench's page.
 
 
 **Both circuit faults crashed the model bench.** Under the bias fault (R1 at half its value) the
