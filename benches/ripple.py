@@ -215,10 +215,15 @@ def analyse(corner, data, segments):
     last = mean_over(data["time"], data["v(vc)"], segments[-1][1] - BEAT, segments[-1][1])
     inside = (data["time"] >= segments[0][0]) & (data["time"] < segments[-1][1])
     vc_ripple, _ = sine_fit(data["time"][inside], data["v(vc)"][inside], RIPPLE_FREQ)
+    # a VC that C_LF does not hold takes the delay off T; the offsets above still show it
+    try:
+        delay, lost = line_delay(edges["v(xline.t0)"], edges["v(xline.t16)"],
+                                 segments[0][0], segments[-1][1], PERIOD), None
+    except ValueError as error:
+        delay, lost = None, str(error)
     return {"worst": worst, "index": index, "spans": spans, "times": times, "offsets": offsets,
             "ripples": ripples, "vc_start": first, "vc_drift": last - first, "vc_ripple": vc_ripple,
-            "delay": line_delay(edges["v(xline.t0)"], edges["v(xline.t16)"],
-                                segments[0][0], segments[-1][1], PERIOD)}
+            "delay": delay, "delay_lost": lost}
 
 
 def main():
@@ -246,7 +251,11 @@ def main():
     print(f"cload_ff = {cload * 1e15:.3f}")
     print(f"vc_trim_v = {vc0:.4f}")
     print(f"vc_held_v = {quiet['vc_start']:.4f}")
-    print(f"d_minus_t_ps = {(quiet['delay'] - PERIOD) * 1e12:.2f}")
+    if quiet["delay"] is None:
+        print(f"# d_minus_t_ps: not measured, because {quiet['delay_lost']} "
+              f"(VC moved {quiet['vc_drift'] * 1e3:.1f} mV with the ripple off)")
+    else:
+        print(f"d_minus_t_ps = {(quiet['delay'] - PERIOD) * 1e12:.2f}")
     for index, (span, (pp, phase)) in enumerate(zip(rippled["spans"], rippled["ripples"])):
         print(f"jitter_pp_offset{index}_ps = {span * 1e12:.3f}")
         print(f"ripple_pp_offset{index}_mv = {pp * 1e3:.3f}")

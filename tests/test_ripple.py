@@ -206,6 +206,17 @@ def test_analyse_known_record():
         assert pp == pytest.approx(7e-3, rel=1e-3)
 
 
+def test_analyse_keeps_the_offsets_of_a_line_that_left_t():
+    data, segments = synthetic_record()
+    # tap 0 half a period early: no tap 0 edge lies near T before a tap 16 edge
+    data["v(xline.t0)"] = trapezoids(data["time"], reference(count=int(data["time"][-1] / T) + 1)
+                                     + T / 2)
+    result = ripple.analyse(CORNER, data, segments)
+    assert result["delay"] is None
+    assert "no tap 0 edge" in result["delay_lost"]
+    assert result["worst"] == near(6 * PS, 0.01 * PS)
+
+
 def test_analyse_refuses_missing_tap_edges():
     data, segments = synthetic_record()
     data["v(xline.t16)"] = np.where(data["time"] > 20 * NS, 0.0, data["v(xline.t16)"])
