@@ -74,7 +74,7 @@ the supply in each segment, which must read 7 mV peak-to-peak and the phase step
 | `jitter_pp_quiet_ps` | the same with no ripple, over one segment (VC droop and numerical floor) |
 | `ripple_pp_offsetN_mv`, `ripple_phase_offsetN_deg` | supply ripple fitted in each segment, and its phase against the first |
 | `vc_trim_v`, `vc_held_v` | VC from the trim, and VC averaged over the first beat of the quiet run |
-| `d_minus_t_ps` | mean tap 0 to tap 16 delay less T in the quiet run |
+| `d_minus_t_ps` | mean tap 0 to tap 16 delay less T in the quiet run; not printed, with the reason in a comment, when a tap 16 edge has no tap 0 edge within T/4 of T before it (VC not held), while the row's figure still is |
 | `vc_drift_mv`, `vc_drift_quiet_mv` | VC averaged over the last beat less over the first, over the measured record |
 | `vc_ripple_pp_mv` | 200 MHz component of VC in the rippled run |
 
@@ -151,3 +151,13 @@ it, at the same time points and within 0.2 µV on every saved node.
 The bench holds VC, as the specification asks, so the loop does not correct the slow part of the
 drift. It runs without mismatch, at 200 MHz only, and the row is judged at ss only. ff has not
 been run.
+
+## Fault
+
+The UP-switch fault (`tests/faults/cp_up_switch_phases.patch`, the switch into VC gated on the
+wrong phases) is aimed at this row. With the pump idle its switch ties VC to the clamped idle
+node, and VC held on C_LF runs off: on a patched copy at ss VC moved 113 mV over the rippled run
+and 33 mV over the quiet one, and `jitter_pp_ps` read 94.6 ps against the row's 10
+(`signoff sim signoff/dll.toml ripple --corner ss`, schematic, 275 s of CPU). Before the bench
+kept its figure when the line's delay left T, the same run stopped on the pairing of tap 0 and
+tap 16 edges and printed nothing.

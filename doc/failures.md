@@ -453,3 +453,19 @@ fF to bring the step back to 1.20, the two read 745 and 1075 ps. Their ratio is 
 against the 1.6 that the two range rows need together, so with the step held at a fifth no size
 change of this kind meets range_fast with doubled wires. The swap saved only about 3 % of the line
 bench's time, so the cell keeps its MOS loads.
+
+**The ripple bench stopped under the UP-switch fault.** With the UP switch gated on the wrong
+phases, the idle pump ties VC to its clamped node, and in the ripple bench VC ran 113 mV off the
+trim. The bench then stopped on the pairing of tap 0 and tap 16 edges for `d_minus_t_ps`, a
+diagnostic, and printed no figure, which is a crash and not a catch. The pairing now leaves that
+figure out with its reason, and the row's `jitter_pp_ps` (94.6 ps at ss against 10) fails. The
+fault was aimed at the model bench's bandwidth_low before (5.04, 3.08 and 5.61 MHz at tt, ss and
+ff), which costs three model benches, and now at the ripple row, one run of about five minutes.
+
+**The pump-noise deck stopped the model bench under the pump faults.** The deck for the pump's
+noise at the lock point (the second random-jitter figure, at ss) stopped with an error when the
+pump's two currents differed by more than 2 µA there, so under the mirror fault (3.1 µA) and the
+UP-switch fault (22 µA) the model bench exited 1 at ss in CI and neither fault was caught. The
+deck now prints the mismatch and the clamp's offset, and the bench treats a pump off balance (or
+VCP within 0.1 V of a rail in the bias deck) as a design failure: the second figure is left out
+with its reason, and the rows stand.
