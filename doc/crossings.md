@@ -13,7 +13,7 @@ The PFD, divider, buffer and window-comparator benches take a crossing by name i
 
 The PFD, the divider, the buffers and the window comparators work at every crossing. None of their runs failed, and no figure is worse than at the nearest corner by more than a few percent. The PFD's least pulse width stays under the 30 ps that the specification asks at ss, as it already does at the ss corner (26.08 ps, `make pfd-bench CORNER=ss`).
 
-Two of the later runs first failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. The model's sampler deck now sets the loop deck's charge tolerance (0.01 fC), and the sampler deck, which already had it, integrates with gear, because trap still collapsed there. Both then ran, and their figures are below. At the corners the sampler-threshold deck gives the same ratios as before to four digits. Every line range row holds at the three crossings where it ran, and every bandwidth lies inside 15 to 60 MHz.
+Two of the later runs first failed, both with a time step too small on tap 0's input node: the sampler at ss_rc_low and the model's sampler deck at ff_rc_high. The model's sampler deck then took the loop deck's charge tolerance of that time (0.01 fC), and the sampler deck, which already had it, integrates with gear, because trap still collapsed there. The model's sampler deck has since dropped the tolerance for KLU with its 2 ps limit, and the sampler cell now carries 0.15 fF on its keeper-stack nodes, the cause of those collapses (see the loop bench's page); the crossings have not been rerun on that deck. Both then ran, and their figures are below. At the corners the sampler-threshold deck gives the same ratios as before to four digits. Every line range row holds at the three crossings where it ran, and every bandwidth lies inside 15 to 60 MHz.
 
 ## PFD reset bench
 
