@@ -274,8 +274,11 @@ test or run in its last column exists.
        bench at its budget: KLU on every deck without ``.noise``, capacitors where a device is
        only a capacitor, the model bench's short decks merged, and faults on rows of short
        benches.
-     - Open. ``make run-time`` reads every bench's ``bench_cpu_s`` from CI's logs, and
-       ``make run-time-doc`` writes the README's table from them.
+     - Open, in the pending list: CI on a clean clone of 59ab10b took 43.9 minutes and
+       197.9 CPU-minutes (rows 146.3, faults 51.6), by ``make run-time`` from its logs; the
+       README's table comes from ``make run-time-doc``. The loop transient fell from 1200 to
+       1641 s to 773 to 799 s, and the UP-switch fault runs the ripple bench once instead of
+       the model bench three times.
    * - V2
      - A circuit fault crashes its bench instead of failing a row. With the pump's reference
        resistor at half its value the model bench's PFD deck finds no operating point at tt.
@@ -283,9 +286,12 @@ test or run in its last column exists.
      - Operating points found without per-deck tolerances (a supply ramp, source and gmin
        stepping, or node sets from the bias bench), and a design that does not start or lock
        printed as a failing figure.
-     - Both circuit faults in the configuration. ``signoff sim ... model`` on patched copies
-       failed bandwidth_high (bias) and bandwidth_low (UP switch) at tt, ss and ff and exited
-       0. Open: the faults check of a whole ``signoff run``.
+     - The faults check of CI's run on a clean clone of 59ab10b: 5 of 5 caught. The bias
+       resistor and mirror-fins faults fail bandwidth_high on the model bench, the UP-switch
+       fault fails ripple at ss (94.6 ps against 10), the logic and flow faults their rows.
+       A pump off balance at the lock point leaves the second random-jitter figure out
+       (``tests/test_noise.py``), and a line that left T leaves ``d_minus_t_ps`` out
+       (``tests/test_ripple.py``).
    * - V3
      - A whole-loop run from the loop bench's own preset at another frequency and corner stops
        14 ns after the release on a step of 1.6e-23 s at clk_in, so the deck's step control
@@ -293,8 +299,10 @@ test or run in its last column exists.
      - high
      - Find the cause in the deck or the cells, so that the loop runs from any preset from 1.0
        to 1.6 GHz at every corner with one set of options.
-     - Open: a make target for the whole loop at a chosen frequency, run at 1.0 and 1.6 GHz at
-       every corner.
+     - ``make loop-at CORNER=C FREQ=F``, run at 1.0 and 1.6 GHz at tt, ss and ff, all six
+       locked (loop bench's page, Time step). The cause was 24 keeper-stack nodes of the
+       sampler with no wire load; the cell now carries the specification's 0.15 fF on them, and
+       the deck runs at the default charge tolerance with a 2.5 ps limit.
    * - V4
      - After the fast settling the loop creeps: at ss the error falls from 3.2 ps at 20 ns to
        1.1 ps at 70 ns, a slow mode the model lacks, and ``static_error_ps`` averages that tail
@@ -302,7 +310,12 @@ test or run in its last column exists.
      - medium
      - Remove the slow mode or put it in the model, read the static error from a settled
        record, and print the tail's amplitude and time constant.
-     - Open: the loop bench at every corner and the agreement rows.
+     - The slow mode is the window comparators' input filters (about 245 fF behind 56 ns at
+       ss), not the trim loop; the model carries them as a second state on VC from the model
+       bench's window deck. The loop bench prints ``static_error_ps`` from a fit of the settled
+       record with ``static_tail_ps`` and ``static_tail_ns``: at ss 0.051 ps under a 1.65 ps,
+       55.6 ns tail (``signoff sim signoff/dll.toml loop``, schematic); ``tests/test_measure.py``
+       for the fit.
    * - V5
      - The static error under mismatch leaves out the detector buffers, the tap loads, the
        sampler pins and the loop's own error. The datasheet's sum at ss is 6.4 ps against the

@@ -31,27 +31,27 @@ Every figure is marked schematic (transistor-level simulation of the schematics)
 sampled loop, with parameters from schematic block benches at the same corner). Nothing is drawn,
 so no figure comes from an extracted layout. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C,
 passives 1.15) and ff (0.735 V, 0 C, passives 0.85). The range rows run at 0 and 105 C at each
-corner, and the table gives the worse of the two. Every figure in the table is from CI's whole run on commit 8e8ecbd
-(`.ci/run` on a clean clone).
+corner, and the table gives the worse of the two. Every figure in the table is from CI's whole run on
+a clean clone of 59ab10b (`.ci/run`, 2026-12-23, SIGNOFF PASS).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
-| range_fast | at most 625 ps | 358.7 | 514.4 | 260.6 | schematic | `signoff sim signoff/dll.toml line --corner C` |
-| range_slow | at least 1000 ps | 1590.4 | 2155.3 | 1220.0 | schematic | same |
-| band_overlap | at least 10 % | 76.7 | 79.9 | 70.1 | schematic | same |
+| range_fast | at most 625 ps | 358.74 | 514.35 | 260.56 | schematic | `signoff sim signoff/dll.toml line --corner C` |
+| range_slow | at least 1000 ps | 1590.39 | 2155.30 | 1219.98 | schematic | same |
+| band_overlap | at least 10 % | 76.74 | 79.93 | 70.05 | schematic | same |
 | spacing | at most 5 ps (stretch 3) | 3.217 | 3.366 | 2.987 | schematic, 10 mismatch seeds | `signoff sim signoff/dll.toml spacing --corner C` |
-| lock_tt, lock | at most 100 ns | 8.876 | 12.00 | 8.875 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
-| static_error | at most 5 ps | 0.43 | 2.06 | 0.64 | schematic | same |
-| agreement_settling | at most 20 % | 13.29 | 14.31 | 0.03 | model against schematic | same |
-| agreement_peak | at most 20 % | 1.64 | 1.43 | 0.08 | model against schematic | same |
-| bandwidth_low | at least 15 MHz | 24.9 | 17.4 | 26.29 | model | `signoff sim signoff/dll.toml model --corner C` |
-| bandwidth_high | at most 60 MHz | 44.98 | 33.2 | 50.03 | model | same |
-| lock_time | at most 3 µs | 1.251 | 1.251 | 1.246 | model | same |
+| lock_tt, lock | at most 100 ns | 8.876 | 12.00 | 9.501 | schematic | `signoff sim signoff/dll.toml loop --corner C` |
+| static_error | at most 5 ps | 0.462 | 0.051 | 0.608 | schematic, from a fit of the settled record | same |
+| agreement_settling | at most 20 % | 6.63 | 14.31 | 0.03 | model against schematic | same |
+| agreement_peak | at most 20 % | 8.62 | 6.27 | 3.21 | model against schematic | same |
+| bandwidth_low | at least 15 MHz | 25.05 | 17.62 | 26.62 | model | `signoff sim signoff/dll.toml model --corner C` |
+| bandwidth_high | at most 60 MHz | 45.80 | 33.76 | 50.57 | model | same |
+| lock_time | at most 3 µs | 1.246 | 1.246 | 1.246 | model | same |
 | ramp_lock | 0 drops | 0 | 0 | 0 | model | same |
-| ramp_error | at most 10 ps | 0.38 | 0.07 | 0.48 | model | same |
-| random_jitter | at most 3 ps rms (stretch 2) | 0.829 | 1.123 | 0.649 | estimate: schematic `.noise` and charge-kick ISFs, shaped by the model | `signoff sim signoff/dll.toml model --corner C` |
+| ramp_error | at most 10 ps | 0.37 | 0.16 | 0.48 | model | same |
+| random_jitter | at most 3 ps rms (stretch 2) | | 1.156 | | estimate: schematic `.noise` and charge-kick ISFs, shaped by the model | `signoff sim signoff/dll.toml model --corner ss` |
 | ripple | at most 10 ps p-p | | 1.514 | | schematic | `signoff sim signoff/dll.toml ripple --corner ss` |
-| power | at most 1000 µW | 433.61 | | | schematic | `signoff sim signoff/dll.toml power --corner tt` |
+| power | at most 1000 µW | 434.16 | | | schematic | `signoff sim signoff/dll.toml power --corner tt` |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 6, 0 | 0, 25, 0 | | | RTL in Icarus | `make logic` |
 | flow_violations, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.2033, 0.0205, 5.0 | | | routed logic, the flow's slow and fast Liberty | `signoff sim signoff/dll.toml flow` |
 
@@ -63,38 +63,50 @@ the phase buffers' first inverter (`make spacing-classes`, on the spacing bench'
 Random jitter is an estimate. ngspice has no periodic noise analysis, so the bench takes each
 block's device noise from `.noise` at operating points held through the transition, weights it by
 the impulse sensitivity measured with small charge kicks in one transient, and shapes it by the
-loop's transfer from each source to tap 16. Pump, bias and filter noise are not in the figure
-(the page of the noise bench gives the method and what it leaves out).
+loop's transfer from each source to tap 16. It is estimated at ss, where the row is judged. Pump,
+bias and filter noise are not in the row's figure. The bench prints them as a second figure,
+`rj_with_pump_bias_ps`, 1.296 ps at ss in the same run (pump 0.24, clamp 0.48, VCP 0.23 ps). The
+page of the noise bench gives the method and what it leaves out.
 
 Every row was also recomputed with every local wire load doubled, which stands in for the
-layout. `doc/margin.md` gives each row at both loads. Every row holds at 2×. The tightest are
+layout. `doc/margin.md` gives each row at both loads, from runs on an earlier tree. They have not
+been rerun since the sampler's keeper-stack wires, the loop deck's options and the static error's
+fit changed, so the 2× column is stale. In those runs every row held at 2×. The tightest were
 range_fast at ss (601.26 ps, 3.8 % inside its limit) and agreement_settling at ss (18.54 %, 7.3 %).
 
-The model carries the core's own capacitance on VC beside C_LF (318 to 512 fF) and the delay's lag
+The model carries the core's own capacitance on VC beside C_LF (313 to 505 fF) and the delay's lag
 behind VC (VCP follows VC through the replica), both measured by `benches/model_vc.sp` inside the
-model bench, and C_LF is 0.68 pF. It settles within 13.3, 14.3 and 0.03 % of the transistor loop
-at tt, ss and ff (`doc/failures.md` has the three attempts).
+model bench, and C_LF is 0.68 pF. It also carries the window comparators' input filters as a
+second state on VC (189 to 244 fF behind 32 to 56 ns), which the model bench measures. It settles
+within 6.6, 14.3 and 0.03 % of the transistor loop at tt, ss and ff (`doc/failures.md` has the
+three attempts).
 
 The static error row is judged at the corners without mismatch. With ten seeds of mismatch on the
 PFD, pump and bias, the worst seed leaves 3.31, 4.36 and 2.64 ps at tt, ss and ff
 (`make static-error-mismatch`), because a slow trim amplifier nulls the offset of the pump's clamp
-amplifier. The whole loop's own error at the corner (2.06 ps at ss) is not in that figure.
+amplifier. The whole loop's own error at the corner is not in that figure.
 
-Block figures, each from the bench named (details in `doc/`):
+The loop bench reads the static error from the settled record: a fit of the pairs after the lock
+to a decaying tail, whose amplitude and time constant it prints. At ss the comparators' filters
+leave a tail of 1.65 ps with 55.6 ns, and the fit reads 0.051 ps under it (the plain mean from the
+lock on read 2.06 ps on an earlier tree). The loop bench's page gives the fit.
+
+Block figures, each from the bench named (details in `doc/`). Those from the model bench come from the same CI run; those from a make target come from its own earlier run, which the bench's page names:
 
 | Block | Figure | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
 | Pump and bias | I_up / I_dn at VMID (µA) | 26.79 / 26.82 | 22.10 / 22.13 | 33.20 / 33.25 | schematic | model bench |
-| Pump | locked-cycle charge (fC), as static error (ps) | −0.0101, 0.38 | −0.0016, 0.07 | −0.0160, 0.48 | schematic, model | model bench |
+| Pump | locked-cycle charge (fC), as static error (ps) | −0.0099, 0.37 | −0.0015, 0.07 | −0.0160, 0.48 | schematic, model | model bench |
 | Bias | start-up from zero current, VMID on C_LF (ns) | 132.5 | 174.0 | 97.2 | schematic | model bench |
 | PFD | least UP / DN width (ps) | 18.5 / 23.0 | 25.2 / 30.7 | 14.6 / 18.5 | schematic | model bench |
-| Sampler | D/T where EARLY falls / LATE rises | 0.937 / 1.052 | 0.934 / 1.045 | 0.940 / 1.057 | schematic | model bench |
-| Line | delay gain at VMID over the bands (1/V) | 7.37 to 7.53 | 7.11 to 7.34 | 6.45 to 7.07 | schematic | model bench |
+| Sampler | D/T where EARLY falls / LATE rises; S8's skew (ps) | 0.937 / 1.068; 10.5 | 0.934 / 1.069; 13.5 | 0.940 / 1.066; 8.5 | schematic | model bench |
+| Line | delay gain at VMID over the bands (1/V) | 7.37 to 7.56 | 7.10 to 7.32 | 6.24 to 7.07 | schematic | model bench |
 | Comparators | window pull-in over 10 seeds (mV) | | 7.42 (worst corner) | | schematic | `make vc-window-bench` |
 | Phase buffer | capacitor for 8 clock pins and 2 fF (fF) | 4.97 | 5.11 | 4.94 | schematic | model bench |
-| Core | capacitance on VC beside C_LF (fF), delay's immediate share, lag (ns) | 356, 0.47, 1.83 | 319, 0.56, 1.63 | 512, 0.57, 1.46 | schematic | model bench |
+| Core | capacitance on VC beside C_LF (fF), delay's immediate share, lag (ns) | 348, 0.47, 1.83 | 313, 0.55, 1.57 | 505, 0.57, 1.43 | schematic | model bench |
+| Comparators | input filters' load on VC (fF), time constant (ns) | 217, 43.4 | 244, 56.3 | 188, 32.1 | schematic | model bench |
 | Supply ripple | tap 16 jitter with the ripple on inbuf / line / bias / pump alone, C_LF 0.975 pF and the pump before its trim amplifier (ps p-p) | | 0.07 / 0.28 / 1.31 / 0.05 | | schematic | `make ripple-shares CORNER=ss` |
-| Noise | random jitter from cells / inbuf and dummy / phase buffer / detector buffers (ps rms) | 0.783 / 0.243 / 0.110 / 0.051 | 1.067 / 0.304 / 0.158 / 0.064 | 0.599 / 0.217 / 0.105 / 0.066 | estimate | model bench |
+| Noise | random jitter from cells / inbuf and dummy / phase buffer / detector buffers (ps rms) | | 1.103 / 0.311 / 0.140 / 0.060 | | estimate | model bench |
 | Spacing | worst error with mismatch on the phase and detector buffers alone (ps) | | 2.628 | | schematic | `make spacing-classes` |
 | Pump, PFD and bias | static error over 10 mismatch seeds, sigma / worst (ps) | 2.02 / 3.31 | 2.71 / 4.36 | 1.48 / 2.64 | schematic, 10 seeds | `make static-error-mismatch` |
 
@@ -109,15 +121,15 @@ amplifier went in (about 5 µA at tt), which the total absorbs.
 | Block | Budget (µW) | tt (µW) |
 |---|---|---|
 | Input buffer and dummy cell | 40 | 9.10 |
-| Delay cells | 330 | 107.26 |
+| Delay cells | 330 | 107.25 |
 | Phase buffers | 150 | 104.56 |
 | Detector buffers | 40 | 31.21 |
 | Pump, clamp, trim amplifier, bias and replica | 100 | 100.81 |
-| PFD and sampler | 50 | 23.27 |
+| PFD and sampler | 50 | 23.82 |
 | div4 and retime flops | 30 | 3.35 |
 | Comparators | 10 | 5.15 |
-| Logic (gate netlist on kit cells, 400 MHz) | 120 | 48.94 |
-| Total | 870 | 433.61 |
+| Logic (gate netlist on kit cells, 400 MHz) | 120 | 48.95 |
+| Total | 870 | 434.16 |
 
 ## Getting started
 
@@ -140,42 +152,77 @@ Block benches are make targets (`line`, `cp-bench`, `bias-bench`, `pfd-bench`, `
 
 ## Run time
 
-Wall time on one thread, measured while five to eight other runs shared the machine's eight cores.
-The budgets are 12 minutes a corner for the loop and the spacing bench, 5 minutes a corner and
-temperature for the line, and 5 minutes for every other bench.
+The budgets, on one thread: 12 minutes a corner for the loop and the spacing bench, 5 minutes a
+corner and temperature for the line, and 5 minutes for every other bench; the whole sign-off
+(rows and faults) within 150 CPU-minutes, and CI within 30 minutes on 8 cores.
 
 Every sign-off bench prints its own CPU time (with its children, ngspice included) and wall time
 as `bench_cpu_s` and `bench_wall_s`. `make run-time` reads them from the logs of the last
 `signoff run` and prints one line a run with the CPU-minutes of the rows and the faults, and it
 exits non-zero when a run gave no figures. `make run-time-doc` writes the table below from the
-same logs. The table here is still the one measured by hand, with each bench run on its own.
+same logs. This one is from CI's run on a clean clone of 59ab10b (2026-12-23), which took 43.9
+minutes on 8 cores from the first package to the last line: 21.7 for the rows and 21.6 for the
+five faults, which signoff runs side by side, two cores each.
 
 <!-- run-time table: written by make run-time-doc -->
-| Bench | Command | tt | ss | ff |
-|---|---|---|---|---|
-| line, each temperature | `signoff sim signoff/dll.toml line --corner C` | 291, 275 s (220, 221 in CI) | 260, 291 s (254, 265) | 209, 196 s (200, 185) |
-| model (random jitter about 95 s, `model_vc.sp` 155 to 282 s of it) | `signoff sim signoff/dll.toml model --corner C` | 643 s (673 in CI) | 661 s (680) | 715 s (785) |
-| spacing (10 seeds) | `signoff sim signoff/dll.toml spacing --corner C` | 475 s (521 in CI) | 552 s (558) | 540 s (578) |
-| ripple | `signoff sim signoff/dll.toml ripple --corner ss` | | 244 s (274 in CI) | |
-| power | `signoff sim signoff/dll.toml power --corner tt` | 331 s (364 in CI) | | |
-| loop (the model bench's blocks, then the whole loop) | `signoff sim signoff/dll.toml loop --corner C` | 1584 s (1829 in CI) | 1269 s (1434) | 1844 s (2167) |
-| logic | `make logic` | 14 s | | |
-| flow (2 threads) | `signoff sim signoff/dll.toml flow` | 183 s (172 in CI) | | |
+CPU and wall time of every bench run in the last `signoff run signoff/dll.toml`, read from the figures `bench_cpu_s` and `bench_wall_s` that each bench prints (schematic netlists). signoff does not record the commit it ran on; the tree was at 59ab10b when the table was written. Runs of one check share the machine, so their wall times overlap.
+
+| Bench | Corner or fault | CPU s | Wall s |
+|---|---|---|---|
+| flow | tt | 278 | 214 |
+| line | ff_temp_0 | 103 | 103 |
+| line | ff_temp_105 | 93 | 93 |
+| line | ss_temp_0 | 143 | 143 |
+| line | ss_temp_105 | 128 | 128 |
+| line | tt_temp_0 | 118 | 118 |
+| line | tt_temp_105 | 117 | 118 |
+| logic | tt | 12 | 12 |
+| loop | ff | 1178 | 1181 |
+| loop | ss | 1164 | 1166 |
+| loop | tt | 1158 | 1160 |
+| model | ff | 417 | 418 |
+| model | ss | 634 | 635 |
+| model | tt | 512 | 513 |
+| power | tt | 378 | 379 |
+| ripple | ss | 400 | 404 |
+| spacing | ff | 643 | 644 |
+| spacing | ss | 683 | 688 |
+| spacing | tt | 620 | 623 |
+| model | bias_r1_half at ff | 354 | 354 |
+| model | bias_r1_half at ss | 527 | 527 |
+| model | bias_r1_half at tt | 408 | 408 |
+| model | cp_mirror_fins at ff | 353 | 353 |
+| model | cp_mirror_fins at ss | 482 | 482 |
+| model | cp_mirror_fins at tt | 451 | 451 |
+| ripple | cp_up_switch_phases at ss | 262 | 262 |
+| flow | flow_hold_margin at tt | 243 | 188 |
+| logic | logic_lock_count_short at tt | 16 | 16 |
+
+The rows took 146.3 CPU-minutes over 19 runs and the faults 51.6 over 9, 197.9 in all against 150.
+signoff's report gives 21.7 minutes for its spec check and 21.6 minutes for its faults check (wall); CI's own wall time is not in these logs.
 <!-- end of the run-time table -->
 
-The loop bench is over its budget. The deck needs a charge tolerance of 0.01 fC to keep its time
-step (see the loop bench's page), and at that tolerance every edge is resolved, 15 to 25 s a
-simulated nanosecond for a record of 68 to 77 ns. The transient stays under the 30 minutes a
-corner (28 minutes of CPU at ff) above which the specification allows two shorter runs in place of
-the whole loop, so the whole loop is run. CI runs the rows with the corners side by side and then
-the faults. On a clean clone of 8e8ecbd with eight cores it took 69 minutes: 40 for the rows, where
-the loop bench at ff is the critical path, and 29 for four faults (the logic bench, two model
-benches at each corner, and the flow). Both circuit faults that the model bench runs are now
-in the configuration, so CI runs five. That is over the 30 minutes CI aims at,
-because of the loop bench and the model bench in the faults. The
-model bench is over its 5 minutes too (its 144 line-section transients, the VC-load deck and the
-noise runs), and so is the power bench (331 s). The spacing bench ran 521 to 578 s a corner in CI
-against its 12 minutes.
+Against the budgets:
+
+| Bench | Budget, one run | CI on 8e8ecbd, CPU-s a run | This run, CPU-s a run | Cause of what is over |
+|---|---|---|---|---|
+| loop | 720 s | 1434 to 2167 (wall) | 1158 to 1178 | 2.5 ps step limit over a 68 to 72 ns record (29,000 to 31,000 points, 773 to 799 s), and the model bench's blocks before it (343 to 362 s) |
+| model | 300 s | 673 to 785 (wall) | 417 to 634 | line table (110 to 205 s, by the number of temperatures), `model_vc.sp` (133 to 140 s), sampler deck (48 to 53 s), and at ss the random-jitter estimate (143 s) |
+| spacing | 720 s | 521 to 578 (wall) | 620 to 683 | within budget |
+| line | 300 s | 185 to 265 (wall) | 93 to 143 | within budget |
+| power | 300 s | 364 (wall) | 378 | the whole loop's 7.5 ns with line probes (191 s) and the logic's synthesis and gate-level transient (153 s), both at a 0.01 fC charge tolerance |
+| ripple | 300 s | 274 (wall) | 400 | two transients of the whole line on a rippled supply |
+
+The whole run is 197.9 CPU-minutes against 150, and CI 43.9 minutes against 30, so `run_time`
+stays in the pending list. The rows alone take 146 CPU-minutes; the two pump-current faults each
+rerun the model bench at three corners (41 CPU-minutes together), because the bandwidth rows are
+the only ones that a doubled pump current moves. What changed since CI on 8e8ecbd (69 minutes, 40
+for the rows and 29 for four faults): the sampler's keeper-stack nodes carry their wire, so the
+loop deck runs at ngspice's default charge tolerance and its transient fell from 1200 to 1641 s to
+773 to 799 s; KLU in every deck without `.noise`; the model bench's line-section points time the
+first edge after a clock-high start; and the UP-switch fault moved from the model bench's three corners
+to the ripple row at ss. An ideal-capacitor delay cell saved about 3 % of the line bench and cost
+range margin, so the cell keeps its MOS loads (failure notes, fifth cut).
 
 ## Plots
 

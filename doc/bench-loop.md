@@ -26,15 +26,15 @@ After the fast settling the error can still creep. At ss the comparators' input 
 
 ## Results
 
-All figures are schematic, from `signoff sim signoff/dll.toml loop --corner C` (the model bench with `--loop`, which runs `run_step`), each corner at its own temperature, with C_LF at 0.68 pF. The model columns come from the same command. Start error and final VC are read from the same records with `benches/loop.py --corner C --remeasure`.
+All figures are schematic, from CI's run on a clean clone of 59ab10b (`signoff run signoff/dll.toml`, 2026-12-23; the loop bench is the model bench with `--loop`, which runs `run_step`), each corner at its own temperature, with C_LF at 0.68 pF. The model columns come from the same command. Start error and final VC are read from the same records with `whole_loop.analyse`.
 
-| Corner | Band | Preset VC (V) | Start error (ps) | Record (ns) | lock_ns | static_error_ps | Final VC (V) | Settling, transistors / model (ns) | Peak, transistors / model (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.3223 (7T/8) | −79.1 | 68.0 | 10.13 | 0.69 | 0.3072 | 10.63 / 10.62 | −79.1 / −80.3 |
-| ss | 0 | 0.3266 (9T/8) | +73.5 | 73.3 | 12.63 | 2.16 | 0.3437 | 13.75 / 15.00 | 74.9 / 76.0 |
-| ff | 2 | 0.3374 (7T/8) | −80.2 | 68.0 | 8.88 | 0.86 | 0.3215 | 9.38 / 10.00 | −80.2 / −80.1 |
+| Corner | Band | Preset VC (V) | Start error (ps) | Record (ns) | lock_ns | static_error_ps | Tail A (ps), τ (ns) | Final VC (V) | Settling, transistors / model (ns) | Peak, transistors / model (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.3223 (7T/8) | −78.78 | 68.0 | 8.876 | 0.462 | −3.98, 2.5 | 0.3073 | 9.38 / 10.00 | −78.78 / −85.57 |
+| ss | 0 | 0.3266 (9T/8) | +73.47 | 72.25 | 12.00 | 0.051 | 1.65, 55.6 | 0.3434 | 13.12 / 15.00 | 74.94 / 70.24 |
+| ff | 2 | 0.3374 (7T/8) | −79.67 | 68.0 | 9.501 | 0.608 | 0.28, 37.9 | 0.3216 | 10.00 / 10.00 | −79.67 / −82.23 |
 
-Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 0.03 % at tt, 9.1 % at ss and 6.6 % at ff, and on the peak 1.6 %, 1.4 % and 0.13 %. Settling times are read on the pair grid, so one period (0.625 ns) is 4.5 to 6.7 % of them.
+Limits: lock_ns at most 100, static_error_ps at most 5, and the model within 20 % of the transistors on settling time and peak error. The agreement on settling is 6.6 % at tt, 14.3 % at ss and 0.03 % at ff, and on the peak 8.6 %, 6.3 % and 3.2 %. Settling times are read on the pair grid, so one period (0.625 ns) is 4.2 to 6.7 % of them. The loop bench runs the model without the comparators' filters, because it measures the blocks at the corner's temperature without the bias start-up and the window deck; at ss the filters' tail lies inside the settling row's 10 % band.
 
 With C_LF at 0.975 pF and a model that put the pump's charge on C_LF alone, ff missed (22.2 %). The ratio e_(k+1)/e_k showed why. The model ran at 0.82 from the first corrected pair, while the transistors started at 0.93 and reached about 0.80 only after ten cycles. VC moved by only 0.57 to 0.67 of the model's step in each of the first ten cycles, which pointed at capacitance on VC beside C_LF, and the line's delay change per millivolt started at 2.7 ps/mV and rose to 5.5 to 6.5 ps/mV against a static slope of 4.5 ps/mV, so the delay follows VC with a lag (VCP trails VC through the replica). The model now carries both, measured at each corner by `model_vc.sp` (see the loop model page), and moves VC from the third pair after PUMP_EN, as these records do.
 
@@ -42,15 +42,17 @@ With C_LF at 0.975 pF and a model that put the pump's charge on C_LF alone, ff m
 
 ## Run time
 
-CPU time of the transient on one thread (ngspice's own figure), and the whole bench's wall time, with three corners side by side and a load average of 4 to 7 on the 8 cores:
+CPU time of the transient on one thread (ngspice's own figure), and the whole bench's CPU time (`bench_cpu_s`), in CI's run on a clean clone of 59ab10b, with the rows of every bench side by side on the 8 cores:
 
-| Corner | Record (ns) | Transient | CPU s per simulated ns | Whole bench |
-|---|---|---|---|---|
-| tt | 68.0 | 1434 s | 21.1 | 1942 s |
-| ss | 73.3 | 1200 s | 16.4 | 1601 s |
-| ff | 68.0 | 1641 s | 24.1 | 2199 s |
+| Corner | Record (ns) | Time points | Transient | CPU s per simulated ns | Blocks before it | Whole bench |
+|---|---|---|---|---|---|---|
+| tt | 68.0 | 29,360 | 775 s | 11.4 | 359 s | 1158 s |
+| ss | 72.25 | 31,140 | 773 s | 10.7 | 362 s | 1165 s |
+| ff | 68.0 | 29,360 | 799 s | 11.8 | 343 s | 1178 s |
 
-That is 27 to 37 minutes a corner, against the 12-minute budget. The block measurements before the transient, `model_vc.sp` among them, take 6 to 8 minutes of it. The tight charge tolerance resolves every edge.
+That is 19 to 20 minutes a corner, against the 12-minute budget. In CI on 8e8ecbd, with the charge tolerance of 0.01 fC, the transients took 1200 to 1641 s and the whole bench 1434 to 2167 s (wall). The step now sits at its 2.5 ps limit almost throughout, so the time points follow the record, and a 3 ps limit still stops at ff (see Time step). What is left to cut is the device evaluation at each point and the block measurements before the transient.
+
+The rest of this section was measured on the deck with the 0.01 fC tolerance, before the sampler's wires.
 
 Where the time goes was read from runs of this deck at tt with `.options acct`, over the same 70 ns record on one thread. Device evaluation takes 82 % of the run (1078 of 1314 s), about 4.4 ms per Newton iteration of the 1,100 BSIM-CMG devices. Each simulated nanosecond costs about 870 time points at 3.4 iterations each, and 27 % of the points are rejected, every one on the truncation error, none on Newton. The settings tried against it all failed or saved little:
 
@@ -63,7 +65,7 @@ Where the time goes was read from runs of this deck at tt with `.options acct`, 
 | `xmu=0.4` | moves e_k by 2 ps |
 | vntol 1e-5 or 1e-4 | 3 to 6 % fewer iterations, moves e_k by 0.07 to 0.17 ps |
 
-The 12-minute budget would need about a third fewer device evaluations, which takes a simulator built with its predictor (for step control on node voltages), device models with voltage limiting, or fewer devices. We keep the default solver, since KLU alone does not bring the bench within its budget.
+On that deck the 12-minute budget would have needed about a third fewer device evaluations. The present deck has about 430 time points a simulated nanosecond, half as many, and KLU; it is still over its budget by the block measurements and by about 11 s of transient a simulated nanosecond. The rest would take a simulator built with its predictor (for step control on node voltages), device models with voltage limiting, or fewer devices.
 
 ## Time step
 
