@@ -690,12 +690,15 @@ def run_bias_noise(workdir, band, vc, capacitance):
     runs = {"noise_pump": ({"vc": vc, "c_total": capacitance}, ("on", "off", "clamp")),
             "noise_bias": ({"vc": vc, "b0": band % 2, "b1": band // 2 % 2, "b2": band // 4},
                            BIAS_LINES)}
-    lock_point_checks = {"noise_pump": pump_lock_point, "noise_bias": vcp_room}
     spectra, frequencies = {}, None
     for deck, (settings, names) in runs.items():
         for name in names:
             (workdir / f"{deck}_{name}.txt").unlink(missing_ok=True)
-        lock_point_checks[deck](spice.measures(run_deck(deck, workdir, settings)))
+        log = run_deck(deck, workdir, settings)
+        if deck == "noise_pump":
+            pump_lock_point(spice.measures(log))
+        else:
+            vcp_room(spice.measures(log))
         for name in names:
             path = workdir / f"{deck}_{name}.txt"
             try:
