@@ -74,8 +74,8 @@ cvh vc_high 0 {0.3f*cscale}
 
 * Newton fails on a step that lands across a fast edge, and the BSIM-CMG devices (no voltage
 * limiting, no predictor through OSDI) restart every shorter retry from the failed iterate until
-* the step collapses. Every net now carries its wire load, so no node swings less than about
-* 0.1 fC, and the 2.5 ps limit, the 10-90 % time of the fastest edges (the sampler's clock
+* the step collapses. The sampler's 24 keeper-stack nodes, the only nets without a wire load,
+* now carry 0.15 fF like the rest, and the 2.5 ps limit, the 10-90 % time of the fastest edges (the sampler's clock
 * and data inverters at ff), keeps a step from landing across an edge it has not seen start.
 .options method=trap klu
 .tran 1p {stop} 0 2.5p

@@ -36,6 +36,7 @@ CLASSES = {
     "starving": {"delay_cell": {"NM1", "NM2", "NM5", "NM6", "NM14", "NM15", "NM18", "NM19"}},
     "switching": {"delay_cell": {"NM3", "NM4", "NM16", "NM17"}},
     "band_switches": {"delay_cell": {"NM9", "NM11", "NM13", "NM22", "NM24", "NM26"}},
+    "loads": {"delay_cell": {"NM7", "NM8", "NM10", "NM12", "NM20", "NM21", "NM23", "NM25"}},
     "buffers": {"phase_buffer": None, "detector_buffer": None},
     "phase_buffers": {"phase_buffer": None},
 }

@@ -2,7 +2,7 @@
 
 .PHONY: spacing-bench spacing-classes line-full-flops
 
-SPACING_CLASSES := starving switching band_switches buffers phase_buffers
+SPACING_CLASSES := starving switching band_switches loads buffers phase_buffers
 
 spacing-bench: setup netlists
 	$(PYTHON) benches/spacing.py --corner $(CORNER)

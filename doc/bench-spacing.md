@@ -144,7 +144,7 @@ keeps. They have not been rerun since the KLU change.
 | starving | `delay_cell` NM1, NM14 (PMOS on VCP) and NM5, NM18 (NMOS on VC), 36 each, with the floor devices NM2, NM15, NM6, NM19, 8 each, which carry the same current |
 | switching | `delay_cell` NM3, NM4, NM16, NM17, 12 each |
 | band_switches | `delay_cell` NM9, NM11, NM13, NM22, NM24, NM26, 6, 6 and 8 |
-| loads (earlier cell) | `delay_cell` fixed and band MOS capacitors NM7, NM8, NM10, NM12, NM20, NM21, NM23, NM25 |
+| loads | `delay_cell` fixed and band MOS capacitors NM7, NM8, NM10, NM12, NM20, NM21, NM23, NM25 |
 | buffers | every device of `phase_buffer` (4 / 4 and 10 / 12 fins) and `detector_buffer` (2 / 2 and 4 / 5) |
 | phase_buffers | `phase_buffer` alone |
 
@@ -159,7 +159,7 @@ spacings and as the largest.
 | starving | 1.052 | 0.403 | 0.625 | 471 |
 | switching | 1.275 | 0.452 | 0.685 | 439 |
 | band_switches | 0.309 | 0.006 | 0.009 | 486 |
-| loads (earlier cell) | 0.347 | 0.040 | 0.055 | 500 |
+| loads | 0.347 | 0.040 | 0.055 | 500 |
 | buffers | 2.628 | 1.035 | 1.536 | 503 |
 | phase_buffers | 2.347 | 0.926 | 1.328 | 453 |
 | every device (the row) | 3.366 | 1.235 | 1.599 | 552 |
