@@ -75,8 +75,9 @@ cvh vc_high 0 {0.3f*cscale}
 * Newton fails on a step that lands across a fast edge, and the BSIM-CMG devices (no voltage
 * limiting, no predictor through OSDI) restart every shorter retry from the failed iterate until
 * the step collapses. The sampler's 24 keeper-stack nodes, the only nets without a wire load,
-* now carry 0.15 fF like the rest, and the 2.5 ps limit, the 10-90 % time of the fastest edges (the sampler's clock
-* and data inverters at ff), keeps a step from landing across an edge it has not seen start.
+* now carry 0.15 fF like the rest, and the 2.5 ps limit, the 10-90 % time of the fastest edges
+* (the sampler's clock and data inverters at ff), keeps a step from landing across an edge it
+* has not seen start.
 .options method=trap klu
 .tran 1p {stop} 0 2.5p
 .save v(xcore.xline.t0) v(xcore.xline.t1) v(xcore.xline.t2) v(xcore.xline.t3) v(xcore.xline.t4)
