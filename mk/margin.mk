@@ -2,11 +2,11 @@
 
 .PHONY: margin margin-doc datasheet
 
-MARGIN_BENCHES := loop spacing line model power ripple
+MARGIN_BENCHES := loop spacing line model power ripple vernier vernier_loop vernier_preset
 MARGIN_BASE ?= build/signoff/dll/spec/values.csv
 MARGIN_DOUBLED ?= build/margin/all/spec/values.csv
 
-# about 50 minutes on 8 cores, the loop bench at ff the longest
+# about 50 minutes on 8 cores before the vernier benches joined, the loop bench at ff the longest
 margin: setup netlists
 	signoff sim signoff/dll.toml $(MARGIN_BENCHES) -D wire_scale=2 -j 8 --out build/margin/all
 

@@ -31,8 +31,12 @@ cdq12 Q12 VSS {1f*cscale}
 cdq13 Q13 VSS {1f*cscale}
 cdq14 Q14 VSS {1f*cscale}
 
+* Line V's pump takes its mirror gates through the sleep switches, so while EN is low its
+* mirrors, amplifier, trim and shaping tails draw nothing.
+xsleep VDD VSS EN VBN VBP VBNS VBPS pump_sleep
+
 * pump presets from VMIDV, never from VMID, which sets VLO and VHI
-xcp VDD VSS UP UPB DN DNB VC VBP VBPC VBN VBNC PRESET PRESETB VMIDV cp
+xcp VDD VSS UP UPB DN DNB VC VBPS VBPC VBNS VBNC PRESET PRESETB VMIDV cp
 clf VC VSS {c_lf_v*cscale}
 
 * Retiming flops in a second divider on the gated clock. It restarts from reset at each enable in
