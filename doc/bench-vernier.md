@@ -103,6 +103,23 @@ In the vernier bench, where line V's tap 0 also drives its buffers, the gate mov
 by 8.63 ps at 1.6 GHz and 8.46 ps at 1.0 GHz (offsets of 11.16 and 12.28 ps against 2.53 and
 3.82 ps before it).
 
+## Pump sleep
+
+Line V's pump takes VBN and VBP through `cells/pump_sleep.sch`. While EN_V is high, a transmission
+gate of 4 + 4 fins passes each line. While EN_V is low the gates are open and VBNS is held at VSS
+and VBPS at VDD, so the pump's source and sink mirrors, the clamp's tail, the trim and null tails
+and the shaping tail carry no current. The cascode lines VBPC and VBNC stay shared. The gates carry
+no DC current, so they drop nothing in steady state. Line V's replica still draws its current while
+line V is off (24.19 µW at tt, the power bench).
+
+When EN_V rises, line V's mirror gates take their charge from the VBN and VBP lines that the main
+pump also uses. We checked this once with the power bench's IP deck at tt (`benches/power_ip.sp`
+with EN_V rising at 4 ns and PRESET_V held, against the same run with EN_V low, a copy outside the
+benches, 2026-12-24, schematic). VBN dips from 0.332 to 0.300 V and VBP rises from 0.328 to
+0.343 V, and both are back within 3 ns. The main line's VC moves by 0.14 mV, and tap 16's lag moves
+by at most 1.62 ps, back within 0.3 ps three cycles later. The datasheet's enable sequence gives
+this figure, so that a TDC reading in those cycles can be discarded.
+
 ## Integral error
 
 `benches/vernier.sp` runs both lines open on one input buffer and bias, each VC from its own

@@ -207,7 +207,9 @@ samples in its window. Enabled while the main line is locked at tt and 1.6 GHz, 
 0.45 µs after the write, and the main line kept LOCK, its band and its error throughout (logic
 bench, RTL around the model). Line V's drift moves pulse BAND_MOVE_V with their own mask, and a
 move past band 0 or 7 sets SEARCH_FAIL_V and turns line V off without touching the main line.
-Hold, track and restart act on both lines. Clearing vernier_en turns line V off at the next
+Line V's pump takes its bias through sleep switches that close with EN_V, and their charge moves
+the main line's tap 16 by up to 1.6 ps for about three core periods (schematic, tt, a single run
+recorded in the vernier bench's page). Hold, track and restart act on both lines. Clearing vernier_en turns line V off at the next
 CLK_DIV4 edge, and its clock stops at the next falling core clock edge.
 
 Line V's slowest delay is 15/16 of the main line's, so a core clock just below the range can hold

@@ -817,3 +817,28 @@ IP drew 624.76 µW with line V off and 928.64 µW with it on at tt, over the 600
 the static error unmeasured, on a tail of 1.85 ps with a time constant of 94 ns or more. The line
 stays as it was. A second attempt must find the ten to thirty microwatts elsewhere (line V's
 replica and pump draw 54 µW while line V is off) and must find the tail's cause first.
+
+### Line and phase buffers, second attempt (not kept)
+
+The second attempt took the first attempt's cell and phase buffer unchanged and added sleep
+switches on line V's pump bias (`cells/pump_sleep.sch`), so that line V's pump, clamp, trim and
+shaping tails draw nothing while line V is off. The power bench at tt then gave 584.45 µW with line
+V off and 928.64 µW with it on (`signoff sim signoff/dll.toml power --corner tt`, schematic,
+2026-12-24), so the switches pay for the faster line with line V off. Line V's replica still draws
+24.19 µW while off.
+
+**Static error at ss still unmeasured.** The loop bench at ss (`signoff sim signoff/dll.toml loop
+--corner ss`, 582 CPU-s) locked in 13.25 ns with 18.21 % settling and 10.1 % peak agreement, and
+again left the static error unmeasured on a tail of 1.85 ps with a time constant of 94 ns or more.
+Reading tap 16's lag from the two records in 2.5 ns means shows where the fit fails. On the present
+cell (CI's run on 5f9bcc3) the lag falls smoothly from 1.74 ps at 30 ns to 0.72 ps at 74 ns, which
+is the window comparators' filter tail (the window comparator page). On the trial cell it falls
+faster to 1.36 ps at 30 ns, stays there until 40 ns and then decays as on the present cell, down to
+0.81 ps at 74 ns. A fast undershoot on top of the filter tail is no single exponential, so the fit
+takes its longest time constant. The trial cell's VCP lag (2.71 ns at ss against 1.57 ns, from the
+wider PMOS starving devices behind the 36/36 replica) adds phase lag inside the loop's bandwidth,
+which is the likely source of the undershoot. This was not confirmed by a run with the 60/60
+replica, which the first attempt measured at a 1.61 ns lag for 15 µW more in each line.
+
+**Not kept.** The sleep switches were kept and the cell was not. A third attempt should take the
+60/60 replica with a footer on line V's replica, which the line V subcircuit has no pin for yet.
