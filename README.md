@@ -38,7 +38,7 @@ sampled loop, with parameters from schematic block benches at the same corner). 
 so no figure comes from an extracted layout. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C,
 passives 1.15) and ff (0.735 V, 0 C, passives 0.85). The range rows run at 0 and 105 C at each
 corner, and the table gives the worse of the two. Every figure in both tables is from CI's whole
-run on a clean clone of 5f9bcc3 (`.ci/run`, 2026-12-24, SIGNOFF PASS).
+run on a clean clone of d47f3b0 (`.ci/run`, 2026-12-24, SIGNOFF PASS).
 
 | Row | Limit | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ run on a clean clone of 5f9bcc3 (`.ci/run`, 2026-12-24, SIGNOFF PASS).
 | ramp_error | at most 10 ps | 0.34 | 0.17 | 0.45 | model | same |
 | random_jitter | at most 3 ps rms (stretch 2) | | 1.154 | | estimate: schematic `.noise` and charge-kick ISFs, shaped by the model | `signoff sim signoff/dll.toml model --corner ss` |
 | ripple | at most 10 ps p-p | | 1.401 | | schematic | `signoff sim signoff/dll.toml ripple --corner ss` |
-| power | at most 1000 µW | 566.26 | | | schematic, the IP with line V off | `signoff sim signoff/dll.toml power --corner tt` |
+| power | at most 1000 µW | 525.95 | | | schematic, the IP with line V off | `signoff sim signoff/dll.toml power --corner tt` |
 | logic_failures, logic_cases, logic_unknown_outputs | 0, at least 6, 0 | 0, 37, 0 | | | RTL in Icarus | `make logic` |
 | flow_violations, flow_setup, flow_hold, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 0.1465, 0.0188, 5.0 | | | routed logic, the flow's slow and fast Liberty | `signoff sim signoff/dll.toml flow` |
 
@@ -75,7 +75,7 @@ D = T, and its limit is half a step (T/480).
 | vernier_inl_1g6 | at most 1.30 ps | 0.633 | 0.520 | 0.262 | schematic | `signoff sim signoff/dll.toml vernier --corner C` |
 | vernier_inl_1g0 | at most 2.08 ps | 0.355 | 0.538 | 0.277 | schematic | same |
 | vernier_lock | at most 100 ns | 11.391 | 13.271 | 13.263 | schematic, line V's loop alone | `signoff sim signoff/dll.toml vernier_loop --corner C` |
-| vernier_static_error | at most 5 ps | 0.550 | 0.027 | 0.837 | schematic, from a fit of the settled record | same |
+| vernier_static_error | at most 5 ps | 0.549 | 0.033 | 0.833 | schematic, from a fit of the settled record | same |
 | vernier_bandwidth_low | at least 15 MHz | 28.89 | 19.40 | 34.16 | model, line V's own blocks | `signoff sim signoff/dll.toml model --corner C` |
 | vernier_bandwidth_high | at most 60 MHz | 37.13 | 25.19 | 41.40 | model, line V's own blocks | same |
 | vernier_preset | 0 main comparator decisions | 0 | 0 | 0 | schematic | `signoff sim signoff/dll.toml vernier_preset --corner C` |
@@ -91,7 +91,7 @@ among them (bandwidth_high_tt 90.85 MHz). No release was run on 5f9bcc3.
 
 The power row is the whole IP, both channels on one input buffer and bias, and the logic with
 line V off as it is after reset. Line V's clock gate then holds its cells, buffers, sampler, PFD
-and divider still, and its channel draws 70.1 µW, nearly all of it static in its pump, shaping leg and replica. The IP with line V on draws 833.52 µW (vernier_power), and the power bench's page gives the split.
+and divider still, and sleep switches on its pump's bias cut the pump, clamp, trim and shaping tails, so its channel draws 29.8 µW, nearly all of it in its replica and comparators. The IP with line V on draws 833.52 µW (vernier_power), and the power bench's page gives the split.
 
 The spacing stretch row (3 ps) now reads as met at every corner, but the line did not improve.
 The bias gained three transistors for VMIDV, which moved every later device's mismatch draw, and
@@ -130,10 +130,9 @@ within 11.1, 18.2 and 0.03 % of the transistor loop at tt, ss and ff (`doc/failu
 three attempts).
 
 The static error row is judged at the corners without mismatch. With ten seeds of mismatch on
-every device between tap 0, tap 16 and VC, the worst seed leaves 2.87, 3.81 and 2.83 ps at tt, ss
-and ff (`make static-error-mismatch`), and added to the whole loop's own error as a worst case it
-comes to 3.95, 3.86 and 3.67 ps. Those runs were made on the pump before its shaping leg, with the
-loop's own errors of bd0d02f, and were not repeated. The detector buffers' first inverters give
+every device between tap 0, tap 16 and VC, the worst seed leaves 3.00, 3.83 and 2.30 ps at tt, ss
+and ff (`make static-error-mismatch` on eda21d7), and added to the whole loop's own error of CI's
+run on 5f9bcc3 as a worst case it comes to 3.97, 3.88 and 3.63 ps. The detector buffers' first inverters give
 the largest share.
 
 The loop bench reads the static error from the settled record: a fit of the pairs after the lock
@@ -168,7 +167,7 @@ block's figure is what its own supply terminals draw, so it includes the loads t
 TDC flops are on their own supply and are not counted. The pump and bias share is over its budget
 since the trim amplifier, VMIDV's divider, the halved dividers and the shaping leg went in, which
 the total absorbs. The first column is the IP and the logic with line V off (the power row), the second the
-IP with both lines locked (vernier_power). These are from CI's run on 5f9bcc3.
+IP with both lines locked (vernier_power). These are from CI's run on d47f3b0.
 
 | Block | Budget (µW) | Line V off (µW) | Line V on (µW) |
 |---|---|---|---|
@@ -176,15 +175,15 @@ IP with both lines locked (vernier_power). These are from CI's run on 5f9bcc3.
 | Delay cells | 330 | 107.28 | 107.28 |
 | Phase buffers | 150 | 104.58 | 104.59 |
 | Detector buffers | 40 | 31.22 | 31.22 |
-| Pump, clamp, trim amplifier, shaping leg, bias and replica | 100 | 117.52 | 117.52 |
+| Pump, clamp, trim amplifier, shaping leg, bias and replica | 100 | 117.53 | 117.52 |
 | PFD and sampler | 50 | 23.89 | 23.90 |
 | div4 and retime flops | 30 | 3.70 | 3.70 |
 | Comparators | 10 | 5.14 | 5.14 |
 | Line V: clock gate | | 0.21 | 3.12 |
 | Line V: cells / phase buffers / detector buffers | | 0.04 / 0.03 / 0.01 | 119.80 / 99.02 / 29.18 |
-| Line V: pump and replica / PFD and sampler / retime flops / comparators | | 64.49 / 0.02 / 0.01 / 5.31 | 52.06 / 24.01 / 3.05 / 5.18 |
+| Line V: pump, sleep switches and replica / PFD and sampler / retime flops / comparators | | 24.18 / 0.02 / 0.01 / 5.31 | 52.06 / 24.01 / 3.05 / 5.18 |
 | Logic (gate netlist on kit cells, 400 MHz), both channels | 120 | 92.54 | 94.26 |
-| Total | 870 | 566.26 | 833.52 |
+| Total | 870 | 525.95 | 833.52 |
 
 ## Getting started
 
@@ -216,79 +215,78 @@ Every sign-off bench prints its own CPU time (with its children, ngspice include
 as `bench_cpu_s` and `bench_wall_s`. `make run-time` reads them from the logs of the last
 `signoff run` and prints one line a run with the CPU-minutes of the rows and the faults, and it
 exits non-zero when a run gave no figures. `make run-time-doc` writes the table below from the
-same logs. This one is from CI's run on a clean clone of 5f9bcc3 (2026-12-24), which took 30.4
-minutes on 8 cores from the first package to the last line: 25.2 for the rows and 4.6 for the
+same logs. This one is from CI's run on a clean clone of d47f3b0 (2026-12-24), which took 33.8
+minutes on 8 cores from the first package to the last line: 28.6 for the rows and 4.6 for the
 five faults. The bias-resistor fault runs only with `--release`.
 
 <!-- run-time table: written by make run-time-doc -->
-CPU and wall time of every bench run in the last `signoff run signoff/dll.toml`, read from the figures `bench_cpu_s` and `bench_wall_s` that each bench prints (schematic netlists). signoff does not record the commit it ran on; the tree was at 5f9bcc3 when the table was written. Runs of one check share the machine, so their wall times overlap.
+CPU and wall time of every bench run in the last `signoff run signoff/dll.toml`, read from the figures `bench_cpu_s` and `bench_wall_s` that each bench prints (schematic netlists). signoff does not record the commit it ran on; the tree was at d47f3b0 when the table was written. Runs of one check share the machine, so their wall times overlap.
 
 | Bench | Corner or fault | CPU s | Wall s |
 |---|---|---|---|
-| bandwidth | tt | 111 | 112 |
-| flow | tt | 299 | 221 |
-| line | ff_temp_0 | 65 | 65 |
-| line | ff_temp_105 | 69 | 69 |
-| line | ss_temp_0 | 91 | 91 |
-| line | ss_temp_105 | 87 | 87 |
-| line | tt_temp_0 | 77 | 77 |
-| line | tt_temp_105 | 77 | 77 |
-| logic | tt | 13 | 13 |
-| loop | ff | 690 | 703 |
-| loop | ss | 648 | 660 |
-| loop | tt | 654 | 667 |
-| model | ff | 326 | 341 |
-| model | ss | 454 | 467 |
-| model | tt | 372 | 384 |
-| power | tt | 580 | 592 |
-| ripple | ss | 168 | 168 |
-| spacing | ff | 418 | 418 |
-| spacing | ss | 368 | 369 |
-| spacing | tt | 375 | 378 |
-| vernier | ff | 114 | 115 |
-| vernier | ss | 74 | 75 |
-| vernier | tt | 77 | 77 |
-| vernier_loop | ff | 719 | 719 |
-| vernier_loop | ss | 624 | 624 |
-| vernier_loop | tt | 668 | 668 |
-| vernier_preset | ff | 129 | 130 |
-| vernier_preset | ss | 106 | 106 |
-| vernier_preset | tt | 126 | 126 |
+| bandwidth | tt | 138 | 140 |
+| flow | tt | 357 | 268 |
+| line | ff_temp_0 | 75 | 84 |
+| line | ff_temp_105 | 78 | 88 |
+| line | ss_temp_0 | 104 | 117 |
+| line | ss_temp_105 | 102 | 115 |
+| line | tt_temp_0 | 89 | 101 |
+| line | tt_temp_105 | 90 | 103 |
+| logic | tt | 15 | 16 |
+| loop | ff | 802 | 822 |
+| loop | ss | 746 | 768 |
+| loop | tt | 776 | 802 |
+| model | ff | 383 | 402 |
+| model | ss | 546 | 564 |
+| model | tt | 433 | 445 |
+| power | tt | 664 | 687 |
+| ripple | ss | 183 | 190 |
+| spacing | ff | 458 | 470 |
+| spacing | ss | 396 | 418 |
+| spacing | tt | 418 | 439 |
+| vernier | ff | 145 | 145 |
+| vernier | ss | 106 | 106 |
+| vernier | tt | 94 | 95 |
+| vernier_loop | ff | 772 | 772 |
+| vernier_loop | ss | 716 | 716 |
+| vernier_loop | tt | 782 | 782 |
+| vernier_preset | ff | 154 | 154 |
+| vernier_preset | ss | 127 | 127 |
+| vernier_preset | tt | 152 | 153 |
 | bandwidth | cp_mirror_fins at tt | 116 | 116 |
-| ripple | cp_up_switch_phases at ss | 166 | 166 |
-| flow | flow_hold_margin at tt | 307 | 212 |
-| logic | logic_lock_count_short at tt | 16 | 16 |
-| vernier | vernier_load_cell at ff | 99 | 98 |
-| vernier | vernier_load_cell at ss | 76 | 76 |
-| vernier | vernier_load_cell at tt | 95 | 95 |
+| ripple | cp_up_switch_phases at ss | 167 | 167 |
+| flow | flow_hold_margin at tt | 312 | 217 |
+| logic | logic_lock_count_short at tt | 15 | 15 |
+| vernier | vernier_load_cell at ff | 105 | 105 |
+| vernier | vernier_load_cell at ss | 72 | 72 |
+| vernier | vernier_load_cell at tt | 94 | 94 |
 
-The rows took 143.0 CPU-minutes over 29 runs and the faults 14.6 over 7, 157.6 in all against 150.
-signoff's report gives 25.2 minutes for its spec check and 4.6 minutes for its faults check (wall); CI's own wall time is not in these logs.
+The rows took 165.0 CPU-minutes over 29 runs and the faults 14.7 over 7, 179.7 in all against 150.
+signoff's report gives 28.6 minutes for its spec check and 4.6 minutes for its faults check (wall); CI's own wall time is not in these logs.
 <!-- end of the run-time table -->
 
 Against the budgets:
 
-| Bench | Budget, one run | CI on bd0d02f, CPU-s a run | CI on 5f9bcc3, CPU-s a run | What is over, or what changed |
+| Bench | Budget, one run | CI on 5f9bcc3, CPU-s a run | CI on d47f3b0, CPU-s a run | What is over, or what changed |
 |---|---|---|---|---|
-| loop | 720 s | 952 to 1014 | 648 to 690 | within budget on a quiet machine; the same deck as before |
-| vernier_loop | 720 s | 779 to 896 | 624 to 719 | within budget on a quiet machine |
-| model | 300 s | 491 to 669 | 326 to 454 | over |
-| spacing | 720 s | 499 to 602 | 368 to 418 | within budget |
-| line | 300 s | 80 to 109 | 65 to 91 | within budget; line V's range is read from the same runs |
-| vernier | 300 s | 87 to 135 | 74 to 114 | within budget; line V now runs behind its clock gate |
-| vernier_preset | 300 s | 107 to 125 | 106 to 129 | within budget |
-| bandwidth | 300 s | 185 | 111 | within budget: gives the pump faults a short bench |
-| power | 300 s | 672 | 580 | over: the IP deck with line V off (the power row, in place of the main core's own deck) and with line V on, and a logic deck for each mode |
-| ripple | 300 s | 235 | 168 | within budget |
-| flow | 300 s | 441 | 299 | within budget on this run (two threads) |
+| loop | 720 s | 648 to 690 | 746 to 802 | over on this run; the same deck in both |
+| vernier_loop | 720 s | 624 to 719 | 716 to 782 | over on this run; line V's pump now sleeps while off |
+| model | 300 s | 326 to 454 | 383 to 546 | over |
+| spacing | 720 s | 368 to 418 | 396 to 458 | within budget |
+| line | 300 s | 65 to 91 | 75 to 104 | within budget; line V's range is read from the same runs |
+| vernier | 300 s | 74 to 114 | 94 to 145 | within budget |
+| vernier_preset | 300 s | 106 to 129 | 127 to 154 | within budget |
+| bandwidth | 300 s | 111 | 138 | within budget: gives the pump faults a short bench |
+| power | 300 s | 580 | 664 | over: the IP deck with line V off (the power row) and with line V on, and a logic deck for each mode |
+| ripple | 300 s | 168 | 183 | within budget |
+| flow | 300 s | 299 | 357 | over on this run (two threads) |
 
-The whole run took 157.6 CPU-minutes against 150, rows 143.0 and faults 14.6, against 211.8 on
-bd0d02f. Most of the fall is the machine's, not the design's. The line and spacing benches, whose
-decks did not change, took 19 to 30 % less CPU on this run, which ran alone on a freshly started
-machine. The design's own changes cut little: the power bench lost the main core's deck and gained
-the IP deck with line V off, and line V's gate and the shaped pump add devices to every deck that
-holds them. Scaled by the line and spacing benches' fall, the same tree would have taken about
-200 CPU-minutes on the earlier run's machine, so `run_time` stays in the pending list.
+The whole run took 179.7 CPU-minutes against 150, rows 165.0 and faults 14.7, against 157.6 on
+5f9bcc3 and 211.8 on bd0d02f. Between 5f9bcc3 and d47f3b0 only line V's channel changed, yet the
+main loop's deck took 15 % more CPU and the line and spacing decks 8 to 14 % more, so the rise is
+the machine's. For its first few minutes this run also shared the machine with one other ngspice
+run. Trees with the same benches have taken from about 158 to 212 CPU-minutes depending on the
+machine, so `run_time` stays in the pending list.
 The cuts tried, kept and dropped, are in the failure notes (sixth and seventh cuts). Neither the
 loop benches nor the spacing bench gave a safe cut: a 3 ps step stops the loop deck at ff, a
 record under 66 ns leaves the static error at ss unmeasured, and a 10 ps step moves the spacing

@@ -219,38 +219,38 @@ Each run gives the net charge Q of a locked cycle (the mean over 8 periods after
 
 The bench adds the whole loop's own static error at the corner, which is the loop bench's `static_error` row. `make static-error-mismatch` reads it from signoff's `values.csv` files named in `STATIC_ERROR_OWN` (by default the whole run's `build/signoff/dll/spec/values.csv`, the file the datasheet is made from). It stops before any simulation if a corner's row is missing, given twice or not a number in ps, and prints the file and line it used. We chose this over a number kept in the Makefile, because such a number goes stale as soon as the loop changes and nothing shows it. The loop bench prints the magnitude only, so the two are added as magnitudes. The seeds also carry the bench's own systematic error (its run without mismatch), which the loop's figure holds as well, so the sum takes the larger of the worst |e| and the worst |e − nominal|. That is the worst case, and a sum by sign or in quadrature would be smaller.
 
-Commands: `.venv/bin/python benches/static_error_mismatch.py C --own build/own/C/spec/values.csv` for C = tt, ss and ff, which is `make static-error-mismatch` one corner at a time, schematic, on 7509850, each beside one other ngspice run. The values files came from `signoff sim signoff/dll.toml loop --corner C -j 1 --out build/own/C` on f1662d1, and their `static_error` figures are those of CI's run on e923bfb.
+Commands: `.venv/bin/python benches/static_error_mismatch.py tt ff --own V` and `... ss --own V`, which is `make static-error-mismatch` in two processes, schematic, on eda21d7 (the shaped pump), one thread each, 2026-12-24. V is the values file of CI's run on a clean clone of 5f9bcc3, whose loop and pump are those of eda21d7.
 
 | Figure | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) |
 |---|---|---|---|
 | band, VC for D = T (V) | 0, 0.3069 | 0, 0.3441 | 2, 0.3207 |
-| pump current at that VC (µA) | 26.81 | 22.10 | 33.23 |
-| charge gain over the pump current | 1.212 | 1.219 | 1.081 |
-| static error without mismatch (ps) | 0.62 | −0.11 | 1.22 |
-| mean over the seeds (ps) | 0.38 | −0.40 | 0.97 |
-| sigma over the seeds (ps) | 1.57 | 1.63 | 1.39 |
-| worst \|e\| (ps), seed | 2.87, seed 8 | 3.81, seed 8 | 2.83, seed 1 |
-| worst \|e − nominal\| (ps) | 3.49 | 3.70 | 3.07 |
-| the loop's own error, from its `static_error` row (ps) | 0.4616 | 0.05116 | 0.6075 |
-| sum (ps) | 3.95 | 3.86 | 3.67 |
-| CPU time on one thread (s) | 745 | 813 | 644 |
+| pump current at that VC (µA) | 28.48 | 29.21 | 34.76 |
+| charge gain over the pump current | 1.233 | 1.242 | 1.107 |
+| static error without mismatch (ps) | 0.57 | −0.06 | 1.04 |
+| mean over the seeds (ps) | 0.29 | −0.39 | 0.77 |
+| sigma over the seeds (ps) | 1.49 | 1.46 | 1.29 |
+| worst \|e\| (ps), seed | 3.00, seed 8 | 3.83, seed 8 | 2.30, seed 1 |
+| worst \|e − nominal\| (ps) | 3.57 | 3.77 | 3.13 |
+| the loop's own error, from its `static_error` row (ps) | 0.3972 | 0.04764 | 0.5033 |
+| sum (ps) | 3.97 | 3.88 | 3.63 |
+| CPU time on one thread (s) | 596 | 591 | 652 |
 
 Per seed, static error (ps):
 
 | Seed | tt | ss | ff |
 |---|---|---|---|
-| 1 | 2.34 | 0.77 | 2.83 |
-| 2 | 1.21 | −0.08 | 1.79 |
-| 3 | 0.25 | −0.92 | 0.85 |
-| 4 | −1.17 | −2.31 | −0.61 |
-| 5 | 2.26 | 1.75 | 2.41 |
-| 6 | 0.02 | −0.31 | 0.64 |
-| 7 | 0.93 | 0.74 | 1.56 |
-| 8 | −2.87 | −3.81 | −1.84 |
-| 9 | −0.13 | −0.45 | 0.67 |
-| 10 | 0.99 | 0.57 | 1.42 |
+| 1 | 1.98 | 1.28 | 2.30 |
+| 2 | 0.63 | −0.79 | 1.12 |
+| 3 | 1.29 | 0.39 | 1.59 |
+| 4 | −0.23 | −0.39 | 0.13 |
+| 5 | 1.74 | 1.24 | 1.96 |
+| 6 | −0.86 | −1.18 | −0.18 |
+| 7 | 0.37 | −0.52 | 1.01 |
+| 8 | −3.00 | −3.83 | −2.09 |
+| 9 | −0.33 | −0.52 | 0.30 |
+| 10 | 1.27 | 0.37 | 1.56 |
 
-With the loop's own error added as a worst case, every corner meets the 5 ps of the static_error row, and none meets the 3 ps aim. The run without mismatch lands near the loop's own figure (0.62 against 0.46 ps at tt, −0.11 against 0.05 at ss), which is a check on the deck, but at ff it reads 1.22 against 0.61 ps.
+With the loop's own error added as a worst case, every corner meets the 5 ps of the static_error row, and none meets the 3 ps aim. The shaped pump moved the sums by less than 0.05 ps from the run on the pump before it (3.95, 3.86 and 3.67 ps on 7509850, with the loop's own errors of e923bfb). The run without mismatch lands near the loop's own figure (0.57 against 0.40 ps at tt, −0.06 against 0.05 at ss), which is a check on the deck, but at ff it reads 1.04 against 0.50 ps.
 
 With mismatch on one device class at a time (`make static-error-classes`, ss, 10 seeds each, on 7509850), the detector buffers stand out. Each run's CPU time is for its ten seeds, and each `make` run adds about 115 s for the line probes and the two runs without mismatch. The two classes marked "about 700" ran in one process before the bench timed its seeds apart, 1544 s for both with their setup.
 
@@ -307,6 +307,6 @@ In the fast path alone the pair and the mirror load gave 3.75 mV each, for 7.5 m
 
 ## Open points
 
-With every device from the taps to VC, the worst seed and the loop's own error together meet 5 ps at every corner but not the 3 ps aim (3.95, 3.86 and 3.67 ps at tt, ss and ff, on the pump before its shaping leg, which that run did not repeat). Detector buffers with 6-fin first inverters would bring tt and ss under 3 ps and ff to 3.25 ps, at about 0.47 fF more on every tap (see Static error under mismatch). On the earlier bench, with draws on the PFD, pump and bias alone, the shaping leg moved the worst seed at ss from 4.36 to 4.14 ps, and the leg alone gave 1.15 ps. At ss the trim loop's gain is lowest (about 10), so the fast path and the null pair still give about 0.9 mV of the 0.96 mV offset sigma there (root sum of squares), and the clamp's fast path and the trim amplifier are the next largest classes.
+With every device from the taps to VC, the worst seed and the loop's own error together meet 5 ps at every corner but not the 3 ps aim (3.97, 3.88 and 3.63 ps at tt, ss and ff, on the shaped pump). Detector buffers with 6-fin first inverters would bring tt and ss under 3 ps and ff to 3.25 ps, at about 0.47 fF more on every tap (see Static error under mismatch). On the earlier bench, with draws on the PFD, pump and bias alone, the shaping leg moved the worst seed at ss from 4.36 to 4.14 ps, and the leg alone gave 1.15 ps. At ss the trim loop's gain is lowest (about 10), so the fast path and the null pair still give about 0.9 mV of the 0.96 mV offset sigma there (root sum of squares), and the clamp's fast path and the trim amplifier are the next largest classes.
 
 An AC check of VX − VC against VC at VMID, not kept as a bench, shows the trim loop acting below about 10 to 30 MHz at every corner, which is at or below the loop's bandwidth (15 to 60 MHz). Its effect on acquisition is the tail above, a few tenths of a picosecond, so the model keeps the pump as its DC currents and one locked-cycle charge. The trim loop does change the pump's gain near lock by up to 16 %, which the model does not carry. The pump, clamp and bias are now about 0.8 µW over their 100 µW budget at tt by the idle-current estimate, and the power bench must be run again. A smaller null tail (4 fins) would bring them back under it at the cost of less trim loop gain at ss. The shaping leg adds 14.7 µA of idle supply current at tt (12.7 µA at ss, 18.0 µA at ff), about 10 µW a pump, and line V carries a second pump, so the power bench must be run again. With the leg, the ten seeds were run again at ss only (Static error under mismatch).

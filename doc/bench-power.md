@@ -111,6 +111,8 @@ Line V adds 328.3 µW, close to the main core's own clocked blocks, because it i
 
 With line V's clock gate, the pump's shaping leg and the halved dividers together, CI's run on a clean clone of 5f9bcc3 (2026-12-24, 580 CPU-s) gives `total_uw` = 566.26 µW with line V off and `vernier_total_uw` = 833.52 µW with it on, at tt (schematic). Line V's channel draws 70.1 µW while off, 64.49 µW of it in its pump and replica. The README and the datasheet give the split.
 
+Line V's pump then got sleep switches on its bias (the vernier bench's page, Pump sleep). `signoff sim signoff/dll.toml power --corner tt` on 46771ed (2026-12-24, one thread, schematic) gives `total_uw` = 525.95 µW with line V off and `vernier_total_uw` = 833.52 µW with it on. Line V's pump, sleep switches and replica draw 24.18 µW while off, which is the replica's current with VC_V at VMIDV, against 64.49 µW before, and 52.06 µW while on, as before. Every other block reads as in CI's run on 5f9bcc3 to within 0.01 µW.
+
 On the tree before line V's clock gate, with the pump's shaping leg and the bias's halved dividers, the same command (2026-12-24, 497 CPU-s) gives `total_uw` = 494.89 µW and `vernier_total_uw` = 830.79 µW at tt (schematic). The main pump, clamp and bias line went from 104.27 to 117.73 µW, and line V's pump, clamp and replica from 44.77 to 52.06 µW, which is the leg's 14.7 µA a pump and the dividers' extra 10 µA. Every other block moved by under 0.1 µW, the main line locked in band 0 from 0.3069 V to 0.3073 V with every e_k within 1.12 ps, and the logic still reads 92.61 µW. The pump and bias line is now 18 % over its 100 µW budget line, which the total's 505 µW of room absorbs.
 
 The figures below are from earlier runs. With line V's channel in the logic (two channels, line V off), `signoff sim signoff/dll.toml power --corner tt` gave 477.87 µW in all at tt: the loop 385.28 µW and the logic 92.59 µW, which is 19.4 % of the total and within its 120 µW budget line. The loop was in lock in band 0, preset to 0.3069 V and ending at 0.3072 V, with every e_k within 1 ps and neither comparator firing. Its blocks read 9.10 (input buffer and dummy), 107.25 (cells), 104.56 (phase buffers), 31.21 (detector buffers), 100.81 (pump, clamp and bias), 23.89 (PFD and sampler), 3.35 (div4) and 5.14 µW (comparators), with a split residual of 0.008 %. The logic maps onto 927 cells with 169 flops, reaches LOCK 499 cycles after reset in Icarus as before, and all 540 levels checked (169 flops and 11 outputs in each of three cycles) agree with the gate-level run. The logic's power went from 48.95 to 92.59 µW because line V's channel doubles the flops on the clock, and its flops burn clock power even while line V is off. Its transient took 190 s against 94 s, and the bench 336 CPU-s against 184 s on e923bfb's CI run.

@@ -262,7 +262,7 @@ None of them was run with doubled wires.
 <!-- own rows -->
 
 Power at tt and 1.6 GHz in lock, by block, from the power bench (schematic; the logic as its
-synthesized gate netlist at 400 MHz) in CI's run on 5f9bcc3. The first column is the power row:
+synthesized gate netlist at 400 MHz) in CI's run on d47f3b0. The first column is the power row:
 the IP and the logic with line V off, as after reset. The second column is the IP with both lines
 locked (vernier_power).
 
@@ -272,19 +272,19 @@ locked (vernier_power).
 | Delay cells | 107.28 | 107.28 |
 | Phase buffers | 104.58 | 104.59 |
 | Detector buffers | 31.22 | 31.22 |
-| Pump, clamp, trim amplifier, shaping leg, bias and replica | 117.52 | 117.52 |
+| Pump, clamp, trim amplifier, shaping leg, bias and replica | 117.53 | 117.52 |
 | PFD and sampler | 23.89 | 23.90 |
 | div4 and retime flops | 3.70 | 3.70 |
 | Comparators | 5.14 | 5.14 |
 | Line V's clock gate | 0.21 | 3.12 |
 | Line V's cells, phase buffers, detector buffers | 0.04, 0.03, 0.01 | 119.80, 99.02, 29.18 |
-| Line V's pump and replica, PFD and sampler, retime flops, comparators | 64.49, 0.02, 0.01, 5.31 | 52.06, 24.01, 3.05, 5.18 |
+| Line V's pump, sleep switches and replica, PFD and sampler, retime flops, comparators | 24.18, 0.02, 0.01, 5.31 | 52.06, 24.01, 3.05, 5.18 |
 | Logic, both channels | 92.54 | 94.26 |
-| Total | 566.26 | 833.52 |
+| Total | 525.95 | 833.52 |
 
-With line V off its channel still draws 70.1 µW, nearly all of it static in its pump (with the
-clamp, trim amplifier and shaping leg) and its replica, which runs with VC_V at VMIDV. Its window
-comparators keep deciding on CLK_DIV4.
+With line V off its channel still draws 29.8 µW. Sleep switches on its pump's bias cut the pump,
+clamp, trim amplifier and shaping leg, and what is left is its replica, which runs with VC_V at
+VMIDV, and its window comparators, which keep deciding on CLK_DIV4.
 
 ## Plots
 
@@ -331,19 +331,18 @@ TDC calibration must absorb it.
 
 | Figure | tt | ss | ff | Kind | Run |
 |---|---|---|---|---|---|
-| Static error over 10 mismatch seeds, every device from taps 0 and 16 to VC, sigma / worst (ps) | 1.57 / 2.87 | 1.63 / 3.81 | 1.39 / 2.83 | schematic | `make static-error-mismatch` on 7509850 |
-| Worst shift of a seed from the same deck without mismatch (ps) | 3.49 | 3.70 | 3.07 | schematic | `make static-error-mismatch` on 7509850 |
-| Static error of the whole loop without mismatch (ps) | 0.46 | 0.05 | 0.61 | schematic | bench `loop`, CI on e923bfb, the same on f1662d1 (0.40, 0.05 and 0.50 on 5f9bcc3) |
-| Worst case of the two together (ps) | 3.95 | 3.86 | 3.67 | schematic | `make static-error-mismatch` on 7509850 |
+| Static error over 10 mismatch seeds, every device from taps 0 and 16 to VC, sigma / worst (ps) | 1.49 / 3.00 | 1.46 / 3.83 | 1.29 / 2.30 | schematic | `make static-error-mismatch` on eda21d7 |
+| Worst shift of a seed from the same deck without mismatch (ps) | 3.57 | 3.77 | 3.13 | schematic | `make static-error-mismatch` on eda21d7 |
+| Static error of the whole loop without mismatch (ps) | 0.40 | 0.05 | 0.50 | schematic | bench `loop`, CI on 5f9bcc3 |
+| Worst case of the two together (ps) | 3.97 | 3.88 | 3.63 | schematic | `make static-error-mismatch` on eda21d7 |
 
 The mismatch run holds no mismatch in the line's own cells, and the whole loop holds none at all,
 so the two figures can add. The loop bench gives the magnitude of its error only. The sum
 therefore takes the larger of the worst seed and the worst shift from the run without mismatch,
-and adds the loop's error to it in the same direction. It comes to at most 3.95 ps (at tt), inside
+and adds the loop's error to it in the same direction. It comes to at most 3.97 ps (at tt), inside
 the 5 ps of the static_error row but over the 3 ps aim at every corner. That sum is arithmetic over
-two simulations, and the loop with mismatch was not run. The mismatch runs were made on the pump before its
-shaping leg and were not repeated on it. The largest share comes from the
-detector buffers' first inverters (1.16 of 1.63 ps sigma at ss), and the pump's page gives every
+two simulations, and the loop with mismatch was not run. The largest share comes from the
+detector buffers' first inverters (1.16 of 1.63 ps sigma at ss, on the pump before its shaping leg), and the pump's page gives every
 class. The loop's own error at ss is read from a fit of the settled record, under a tail of
 1.65 ps with a 55.6 ns time constant from the window comparators' filters, which the mean from the
 lock on would include.
