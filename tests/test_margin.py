@@ -55,7 +55,7 @@ def test_table_flags_a_row_that_fails_doubled(tmp_path):
 def test_missing_run_reads_not_run(tmp_path):
     base = margin.read_values([write(tmp_path / "a.csv", [("range_fast", "tt temp=0", 400)])])
     lines, failing, _ = margin.table([MAX_ROW], ["tt", "ss"], base, {})
-    assert any("| ss | not run | not run |" in line for line in lines)
+    assert any("| ss | no figure | no figure |" in line for line in lines)
     assert failing == []
 
 
@@ -92,7 +92,7 @@ def test_datasheet_least_margin_in_either_order(tmp_path, order):
                                                          for corner, value in order])])
     lines = margin.datasheet_table([MIN_ROW], ["tt", "ss"], base, {})
     assert "+10.0 % (ss)" in lines[2]
-    assert lines[2].endswith("| not run | schematic | line |")
+    assert lines[2].endswith("| no figure | schematic | line |")
 
 
 def test_datasheet_marks_an_unmet_row_and_its_kind(tmp_path):
@@ -137,6 +137,6 @@ def test_own_rows_fill_their_own_mark(tmp_path):
     lines = margin.datasheet_table([own], ["tt", "ss"], base, {})
     text = margin.fill("a\n<!-- rows -->\nb\n<!-- own rows -->\n", lines, margin.OWN_ROWS_MARK)
     assert "<!-- rows -->" in text and "<!-- own rows -->" not in text
-    assert "| vernier_inl_1g6 | ≤ 1.3 | ps | 0.567 | 0.532 | +56.4 % (tt) | not run |" in text
+    assert "| vernier_inl_1g6 | ≤ 1.3 | ps | 0.567 | 0.532 | +56.4 % (tt) | no figure |" in text
     with pytest.raises(margin.MarginError):
         margin.fill("no mark here", lines, margin.OWN_ROWS_MARK)

@@ -103,7 +103,7 @@ def table(specs, corners, base, doubled):
         for corner in spec.get("corners", corners):
             one = worst(base.get((spec["name"], corner), []), spec)
             two = worst(doubled.get((spec["name"], corner), []), spec)
-            cells = [f"{value:g}" if value is not None else "not run" for value in (one, two)]
+            cells = [f"{value:g}" if value is not None else "no figure" for value in (one, two)]
             rooms = [fmt_margin(value, spec) if value is not None else "" for value in (one, two)]
             name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
             lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | {corner} | "
@@ -114,7 +114,7 @@ def table(specs, corners, base, doubled):
 
 
 def least(values, spec, corners):
-    """The corner with the least margin and its text, or None when nothing ran."""
+    """The corner with the least margin and its text, or None when no corner has a figure."""
     found = [(margin(value, spec)[0], corner, value) for corner, value in zip(corners, values)
              if value is not None]
     if not found:
@@ -142,12 +142,12 @@ def datasheet_table(specs, corners, base, doubled):
             if corner not in kept:
                 cells.append("")
             else:
-                cells.append(f"{value:g}" if value is not None else "not run")
-        room = least(ones, spec, corners) or "not run"
+                cells.append(f"{value:g}" if value is not None else "no figure")
+        room = least(ones, spec, corners) or "no figure"
         if bench in NO_WIRES:
             room_doubled = "no wire load"
         else:
-            room_doubled = least(twos, spec, corners) or "not run"
+            room_doubled = least(twos, spec, corners) or "no figure"
         name = spec["name"]
         if spec.get("stretch"):
             name += " (stretch)"

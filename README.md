@@ -112,15 +112,14 @@ the stretch row's 2 ps. The pump's noise deck holds the whole pump cell, its sha
 page of the noise bench gives the method and what it leaves out.
 
 Every row was also recomputed with every local wire load doubled, which stands in for the
-layout. `doc/margin.md` gives each row at both loads, from `signoff sim` runs on e923bfb, before
-line V, its clock gate and the shaped pump went in, and the vernier rows were not run at 2×. Every
-row with a figure held at 2×. The tightest were range_fast at ss (601.26 ps, 3.8 % inside its
-limit) and bandwidth_low at ss (15.68 MHz, 4.5 %). The line has not changed since, so range_fast's
-margin stands. The bandwidth rows were rerun at 2× on the shaped pump with the bandwidth bench,
-and both lines hold at least 10 % at every corner, with both wire loads, and at the four crossings
-(main 19.37 to 49.26 MHz, line V 18.45 to 47.45 MHz, the loop model's page). The static error at ss
-is not measured at 2×, because the window comparators' tail is then slower than the record can
-resolve (failure notes, sixth cut).
+layout. `doc/margin.md` gives each row at both loads, from `signoff sim` runs on d47f3b0 (2026-12-24),
+and the datasheet adds the vernier rows. At 2× agreement_settling misses its limit at ss (20.02 %
+against 20 %), and line V's static error is not measured at tt, because the window comparators'
+tail is then slower than the record can resolve. Every other row holds at 2×. The tightest are
+range_fast at ss (601.26 ps, 3.8 % inside its limit), the spacing stretch row at tt and ff
+(2.73 ps, 9.0 %) and vernier_range_fast at ss (563.69 ps, 9.8 %). The bandwidth rows hold at least
+10 % at every corner with both wire loads and, from the bandwidth bench, at the four crossings
+(main 19.37 to 49.26 MHz, line V 18.45 to 47.45 MHz, the loop model's page).
 
 The model carries the core's own capacitance on VC beside C_LF (314 to 479 fF) and the delay's lag
 behind VC (VCP follows VC through the replica), both measured by `benches/model_vc.sp` inside the
