@@ -6,7 +6,8 @@ MARGIN_BENCHES := loop spacing line model power ripple vernier vernier_loop vern
 MARGIN_BASE ?= build/signoff/dll/spec/values.csv
 MARGIN_DOUBLED ?= build/margin/all/spec/values.csv
 
-# about 50 minutes on 8 cores before the vernier benches joined, the loop bench at ff the longest
+# the six main benches took 17 minutes on 8 cores on d47f3b0; the three vernier_loop runs add
+# about 13 minutes each
 margin: setup netlists
 	signoff sim signoff/dll.toml $(MARGIN_BENCHES) -D wire_scale=2 -j 8 --out build/margin/all
 

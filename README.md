@@ -114,8 +114,8 @@ page of the noise bench gives the method and what it leaves out.
 Every row was also recomputed with every local wire load doubled, which stands in for the
 layout. `doc/margin.md` gives each row at both loads, from `signoff sim` runs on d47f3b0 (2026-12-24),
 and the datasheet adds the vernier rows. At 2× agreement_settling misses its limit at ss (20.02 %
-against 20 %), and line V's static error is not measured at tt, because the window comparators'
-tail is then slower than the record can resolve. Every other row holds at 2×. The tightest are
+against 20 %), and line V's static error is not measured at tt, on a tail of 1.96 ps that the
+record can't tell from a drift. Every other row holds at 2×. The tightest are
 range_fast at ss (601.26 ps, 3.8 % inside its limit), the spacing stretch row at tt and ff
 (2.73 ps, 9.0 %) and vernier_range_fast at ss (563.69 ps, 9.8 %). The bandwidth rows hold at least
 10 % at every corner with both wire loads and, from the bandwidth bench, at the four crossings
@@ -214,77 +214,76 @@ Every sign-off bench prints its own CPU time (with its children, ngspice include
 as `bench_cpu_s` and `bench_wall_s`. `make run-time` reads them from the logs of the last
 `signoff run` and prints one line a run with the CPU-minutes of the rows and the faults, and it
 exits non-zero when a run gave no figures. `make run-time-doc` writes the table below from the
-same logs. This one is from CI's run on a clean clone of d47f3b0 (2026-12-24), which took 33.8
-minutes on 8 cores from the first package to the last line: 28.6 for the rows and 4.6 for the
-five faults. The bias-resistor fault runs only with `--release`.
+same logs. This one is from CI's run on a clean clone of c658f97 (2026-12-24), which took 38.1
+minutes on 8 cores from the first package to the last line: 32.2 for the rows and 5.2 for the
+five faults. CI on d47f3b0, an hour earlier with the same benches, took 33.8 minutes. The bias-resistor fault runs only with `--release`.
 
 <!-- run-time table: written by make run-time-doc -->
-CPU and wall time of every bench run in the last `signoff run signoff/dll.toml`, read from the figures `bench_cpu_s` and `bench_wall_s` that each bench prints (schematic netlists). signoff does not record the commit it ran on; the tree was at d47f3b0 when the table was written. Runs of one check share the machine, so their wall times overlap.
+CPU and wall time of every bench run in the last `signoff run signoff/dll.toml`, read from the figures `bench_cpu_s` and `bench_wall_s` that each bench prints (schematic netlists). signoff does not record the commit it ran on; the tree was at c658f97 when the table was written. Runs of one check share the machine, so their wall times overlap.
 
 | Bench | Corner or fault | CPU s | Wall s |
 |---|---|---|---|
-| bandwidth | tt | 138 | 140 |
-| flow | tt | 357 | 268 |
-| line | ff_temp_0 | 75 | 84 |
-| line | ff_temp_105 | 78 | 88 |
-| line | ss_temp_0 | 104 | 117 |
-| line | ss_temp_105 | 102 | 115 |
-| line | tt_temp_0 | 89 | 101 |
-| line | tt_temp_105 | 90 | 103 |
-| logic | tt | 15 | 16 |
-| loop | ff | 802 | 822 |
-| loop | ss | 746 | 768 |
-| loop | tt | 776 | 802 |
-| model | ff | 383 | 402 |
-| model | ss | 546 | 564 |
-| model | tt | 433 | 445 |
-| power | tt | 664 | 687 |
-| ripple | ss | 183 | 190 |
-| spacing | ff | 458 | 470 |
-| spacing | ss | 396 | 418 |
-| spacing | tt | 418 | 439 |
+| bandwidth | tt | 152 | 153 |
+| flow | tt | 371 | 276 |
+| line | ff_temp_0 | 88 | 88 |
+| line | ff_temp_105 | 94 | 94 |
+| line | ss_temp_0 | 111 | 112 |
+| line | ss_temp_105 | 120 | 120 |
+| line | tt_temp_0 | 100 | 100 |
+| line | tt_temp_105 | 101 | 101 |
+| logic | tt | 20 | 20 |
+| loop | ff | 928 | 945 |
+| loop | ss | 898 | 912 |
+| loop | tt | 921 | 938 |
+| model | ff | 448 | 462 |
+| model | ss | 614 | 631 |
+| model | tt | 512 | 532 |
+| power | tt | 783 | 799 |
+| ripple | ss | 220 | 220 |
+| spacing | ff | 560 | 564 |
+| spacing | ss | 492 | 495 |
+| spacing | tt | 526 | 527 |
 | vernier | ff | 145 | 145 |
-| vernier | ss | 106 | 106 |
-| vernier | tt | 94 | 95 |
-| vernier_loop | ff | 772 | 772 |
-| vernier_loop | ss | 716 | 716 |
-| vernier_loop | tt | 782 | 782 |
-| vernier_preset | ff | 154 | 154 |
-| vernier_preset | ss | 127 | 127 |
-| vernier_preset | tt | 152 | 153 |
-| bandwidth | cp_mirror_fins at tt | 116 | 116 |
-| ripple | cp_up_switch_phases at ss | 167 | 167 |
-| flow | flow_hold_margin at tt | 312 | 217 |
-| logic | logic_lock_count_short at tt | 15 | 15 |
-| vernier | vernier_load_cell at ff | 105 | 105 |
-| vernier | vernier_load_cell at ss | 72 | 72 |
-| vernier | vernier_load_cell at tt | 94 | 94 |
+| vernier | ss | 97 | 97 |
+| vernier | tt | 98 | 98 |
+| vernier_loop | ff | 866 | 867 |
+| vernier_loop | ss | 750 | 750 |
+| vernier_loop | tt | 783 | 783 |
+| vernier_preset | ff | 147 | 147 |
+| vernier_preset | ss | 120 | 120 |
+| vernier_preset | tt | 138 | 138 |
+| bandwidth | cp_mirror_fins at tt | 126 | 126 |
+| ripple | cp_up_switch_phases at ss | 189 | 189 |
+| flow | flow_hold_margin at tt | 352 | 246 |
+| logic | logic_lock_count_short at tt | 19 | 19 |
+| vernier | vernier_load_cell at ff | 132 | 132 |
+| vernier | vernier_load_cell at ss | 78 | 77 |
+| vernier | vernier_load_cell at tt | 101 | 100 |
 
-The rows took 165.0 CPU-minutes over 29 runs and the faults 14.7 over 7, 179.7 in all against 150.
-signoff's report gives 28.6 minutes for its spec check and 4.6 minutes for its faults check (wall); CI's own wall time is not in these logs.
+The rows took 186.7 CPU-minutes over 29 runs and the faults 16.6 over 7, 203.3 in all against 150.
+signoff's report gives 32.2 minutes for its spec check and 5.2 minutes for its faults check (wall); CI's own wall time is not in these logs.
 <!-- end of the run-time table -->
 
 Against the budgets:
 
-| Bench | Budget, one run | CI on 5f9bcc3, CPU-s a run | CI on d47f3b0, CPU-s a run | What is over, or what changed |
+| Bench | Budget, one run | CI on 5f9bcc3, CPU-s a run | CI on c658f97, CPU-s a run | What is over, or what changed |
 |---|---|---|---|---|
-| loop | 720 s | 648 to 690 | 746 to 802 | over on this run; the same deck in both |
-| vernier_loop | 720 s | 624 to 719 | 716 to 782 | over on this run; line V's pump now sleeps while off |
-| model | 300 s | 326 to 454 | 383 to 546 | over |
-| spacing | 720 s | 368 to 418 | 396 to 458 | within budget |
-| line | 300 s | 65 to 91 | 75 to 104 | within budget; line V's range is read from the same runs |
-| vernier | 300 s | 74 to 114 | 94 to 145 | within budget |
-| vernier_preset | 300 s | 106 to 129 | 127 to 154 | within budget |
-| bandwidth | 300 s | 111 | 138 | within budget: gives the pump faults a short bench |
-| power | 300 s | 580 | 664 | over: the IP deck with line V off (the power row) and with line V on, and a logic deck for each mode |
-| ripple | 300 s | 168 | 183 | within budget |
-| flow | 300 s | 299 | 357 | over on this run (two threads) |
+| loop | 720 s | 648 to 690 | 898 to 928 | over on this run; the same deck in both |
+| vernier_loop | 720 s | 624 to 719 | 750 to 867 | over on this run; line V's pump now sleeps while off |
+| model | 300 s | 326 to 454 | 448 to 614 | over |
+| spacing | 720 s | 368 to 418 | 492 to 560 | within budget |
+| line | 300 s | 65 to 91 | 88 to 120 | within budget; line V's range is read from the same runs |
+| vernier | 300 s | 74 to 114 | 97 to 145 | within budget |
+| vernier_preset | 300 s | 106 to 129 | 120 to 147 | within budget |
+| bandwidth | 300 s | 111 | 152 | within budget: gives the pump faults a short bench |
+| power | 300 s | 580 | 783 | over: the IP deck with line V off (the power row) and with line V on, and a logic deck for each mode |
+| ripple | 300 s | 168 | 220 | within budget |
+| flow | 300 s | 299 | 371 | over on this run (two threads) |
 
-The whole run took 179.7 CPU-minutes against 150, rows 165.0 and faults 14.7, against 157.6 on
-5f9bcc3 and 211.8 on bd0d02f. Between 5f9bcc3 and d47f3b0 only line V's channel changed, yet the
-main loop's deck took 15 % more CPU and the line and spacing decks 8 to 14 % more, so the rise is
-the machine's. For its first few minutes this run also shared the machine with one other ngspice
-run. Trees with the same benches have taken from about 158 to 212 CPU-minutes depending on the
+The whole run took 203.3 CPU-minutes against 150, rows 186.7 and faults 16.6, against 179.7 on
+d47f3b0 an hour earlier with the same benches, 157.6 on 5f9bcc3 and 211.8 on bd0d02f. Between
+5f9bcc3 and c658f97 only line V's channel changed, yet the main loop's deck took 35 % more CPU and
+the line and spacing decks about a third more, so the rise is the machine's. Trees with the same benches have taken from about 158 to 212 CPU-minutes depending on the
 machine, so `run_time` stays in the pending list.
 The cuts tried, kept and dropped, are in the failure notes (sixth and seventh cuts). Neither the
 loop benches nor the spacing bench gave a safe cut: a 3 ps step stops the loop deck at ff, a

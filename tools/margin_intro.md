@@ -22,7 +22,8 @@ With doubled wires agreement_settling at ss reads 20.02 % against its limit of 2
 settling time misses the transistor loop's by a hair there. It reads 18.21 % at 1×, and the cause
 has not been found. Line V's static error at tt with doubled wires is not measured, because the fit
 of its settled record found a tail of 1.96 ps at a time constant of 86 ns or more, which it can't
-tell from a drift. The tail is the window comparators' filters, slower against the heavier VC node.
+tell from a drift. We take it for the window comparators' filters, as on the main loop, but no run
+has traced it on line V.
 The main loop's static error at ss with doubled wires was measured this time (its row reads at most
 0.79 ps, at ff). The least margins at 2× apart from these are range_fast at ss (3.8 %) and the
 spacing stretch row at tt and ff (9.0 %).
